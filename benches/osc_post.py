@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# benches/osc_post.py   Figures of the whole-circuit transient
+# -----------------------------------------------------------------------------
+"""Reads osc.raw from the run folder and prints the osc bench's figures."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import probes  # noqa: E402
+from meas import rawfile, report, waveform  # noqa: E402
+
+# Windows of the deck's timeline, in seconds
+EN_LOW = (0.5e-9, 1.0e-9)
+DIVIDER_ON = (9e-9, 14e-9)
+FINAL = (11e-9, 14e-9)
+DIVIDER_OFF = (17e-9, 20e-9)
+CONDUCTING_VBE = 0.7
+
+
+def differential(plot, positive, negative):
+    return rawfile.vector(plot, f"v({positive})") - rawfile.vector(plot, f"v({negative})")
+
+
+def stress(plot, devices):
+    """Largest Vce, smallest Vce while conducting, largest Vbc and largest MOS terminal pair voltage."""
+    def volts(net):
+        return np.zeros_like(plot["time"]) if net in probes.GROUND else rawfile.vector(plot, f"v({net})")
+
+    worst = {"vce_peak": (-np.inf, ""), "vce_min": (np.inf, ""), "vbc_peak": (-np.inf, ""), "mos_stress": (-np.inf, "")}
+    for path, model, nets in devices:
+        if model == "npn13g2":
+            vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
+            vce, vbc = vc - ve, vb - vc
+            conducting = vb - ve >= CONDUCTING_VBE
+            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max()}
+            if np.any(conducting):
+                candidates["vce_min"] = vce[conducting].min()
+            for name, value in candidates.items():
+                better = value < worst[name][0] if name == "vce_min" else value > worst[name][0]
+                if better:
+                    worst[name] = (float(value), path)
+        else:
+            terminals = [volts(nets[terminal]) for terminal in ("d", "g", "s", "b")]
+            value = max(np.abs(one - other).max() for index, one in enumerate(terminals) for other in terminals[index + 1:])
+            if value > worst["mos_stress"][0]:
+                worst["mos_stress"] = (float(value), path)
+    missing = [name for name, (value, _) in worst.items() if not np.isfinite(value)]
+    if missing:
+        raise waveform.MeasureError(f"no device gave {', '.join(missing)}")
+    return worst
+
+
+def figures(folder, deck):
+    plot = rawfile.last(pathlib.Path(folder) / "osc.raw", "transient")
+    time = rawfile.vector(plot, "time")
+    tank = differential(plot, "xdut.tp", "xdut.tn")
+    divided = differential(plot, "divp", "divn")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
+    vddo = float(os.environ.get("SIGNOFF_VDDO", "2.5"))
+    supply = -rawfile.vector(plot, "i(vcc)")
+    supply_out = -rawfile.vector(plot, "i(vddo)")
+
+    enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), vdd / 2, "rise")
+    t90, amplitude = waveform.settle_time(time, tank, enable, *FINAL)
+    f_tank = waveform.frequency(time, tank, *DIVIDER_ON)
+    f_divided = waveform.frequency(time, divided, *DIVIDER_ON)
+    f_off = waveform.frequency(time, tank, *DIVIDER_OFF)
+    middle = sum(DIVIDER_ON) / 2
+    drift = waveform.frequency(time, tank, middle, DIVIDER_ON[1]) - waveform.frequency(time, tank, DIVIDER_ON[0], middle)
+    power = vdd * waveform.mean_in(time, supply, *DIVIDER_ON) + vddo * waveform.mean_in(time, supply_out, *DIVIDER_ON)
+    worst = stress(plot, probes.circuit_devices(deck))
+
+    values = {
+        "div_ratio": f_tank / f_divided,
+        "t90_ns": t90 * 1e9,
+        "vce_peak_v": worst["vce_peak"][0],
+        "vce_min_v": worst["vce_min"][0],
+        "vbc_peak_v": worst["vbc_peak"][0],
+        "mos_stress_v": worst["mos_stress"][0],
+        "power_mw": power * 1e3,
+        "pull_mhz": (f_off - f_tank) / 1e6,
+        "drift_mhz": drift / 1e6,
+        "freq_ghz": f_tank / 1e9,
+        "amp_v": amplitude,
+        "tail_v": waveform.mean_in(time, rawfile.vector(plot, "v(xdut.tail)"), *DIVIDER_ON),
+        "icc_off_ua": waveform.mean_in(time, supply, *EN_LOW) * 1e6,
+        "iddo_off_ua": waveform.mean_in(time, supply_out, *EN_LOW) * 1e6,
+    }
+    places = {name: worst[name][1] for name in worst}
+    return values, places
+
+
+def main():
+    deck = pathlib.Path(__file__).resolve().parent / "fixture.inc"
+    places = {}
+
+    def compute():
+        values, found = figures(report.run_folder(), deck)
+        places.update(found)
+        return values
+
+    report.emit("osc", compute)
+    for name, place in places.items():
+        print(f"worst {name} at {place}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# benches/out_post.py   Buffer output power and second-harmonic rejection
+# -----------------------------------------------------------------------------
+"""Reads out.raw and prints the buffer's fundamental power and HD2 rejection."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from meas import rawfile, report, spectrum, waveform  # noqa: E402
+
+WINDOW = (4e-9, 6e-9)
+LOAD_OHM = 100.0
+
+
+def figures(folder):
+    plot = rawfile.last(pathlib.Path(folder) / "out.raw", "transient")
+    time = rawfile.vector(plot, "time")
+    output = rawfile.vector(plot, "v(outp)") - rawfile.vector(plot, "v(outn)")
+    tank = rawfile.vector(plot, "v(xdut.tp)") - rawfile.vector(plot, "v(xdut.tn)")
+    fundamental, amplitudes = spectrum.harmonics(time, output, 3, *WINDOW)
+    _, tank_amplitudes = spectrum.harmonics(time, tank, 1, *WINDOW)
+    return {
+        "pout_dbm": spectrum.power_dbm(amplitudes[0], LOAD_OHM),
+        "hd2_rej_db": spectrum.rejection_db(amplitudes[0], amplitudes[1]),
+        "hd3_rej_db": spectrum.rejection_db(amplitudes[0], amplitudes[2]),
+        "out_freq_ghz": fundamental / 1e9,
+        "tank_amp_v": tank_amplitudes[0],
+    }
+
+
+if __name__ == "__main__":
+    report.emit("out", figures, report.run_folder())

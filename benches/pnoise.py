@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# benches/pnoise.py   Leeson phase-noise estimate at 24.125 GHz
+# -----------------------------------------------------------------------------
+"""Places vco24 at 24.125 GHz by AC, confirms by two transients, estimates phase noise.
+
+The figure is a Leeson estimate from .noise, the loaded tank Q and the simulated
+amplitude, plus the FM term of the varactor gate and VTUNE noise and the tail
+noise at twice the carrier. Flicker noise is left out.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import tank  # noqa: E402
+from meas import noise_factor, phase_noise, report, resonance, search  # noqa: E402
+
+TARGET = 24.125e9
+OFFSET = 1e6
+CENTRE_V = 0.75
+RANGE_V = (0.0, 1.5)
+CODES = 16
+GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
+# The core's HBTs, their substrate resistors and base resistors, and the whole bias
+# block are active; every other noise source is a tank loss.
+ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
+TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
+GATE = "xdut.xvar.gp"
+
+
+def place(scale):
+    """Code and AC voltage for the target, with AC frequencies scaled by scale."""
+    codes = tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes")
+    code, _ = search.band_code(lambda one: scale * codes[one][0], TARGET, CODES)
+    curve = [scale * f0 for f0, *_ in tank.resonances([(code, voltage) for voltage in GRID], "tuning")]
+    return code, curve, search.interpolate_inverse(GRID, curve, TARGET)
+
+
+def figures():
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    code, curve, vtune = place(1.0)
+    first, _ = tank.transient(code, vtune, "tran1")
+    code, curve, vtune = place(first / TARGET)
+    frequency, amplitude = tank.transient(code, vtune, "tran2")
+    kvco = search.slope_at(GRID, curve, vtune)
+
+    (f0, total, sweep, admittance), = tank.resonances([(code, vtune)], "placed")
+    core_sweep, core = tank.core_admittance("core")
+    if len(core_sweep) != len(sweep) or abs(core_sweep - sweep).max() > 1.0:
+        raise search.MeasureError("the core and tank sweeps have different frequency grids")
+    passive = admittance - core.real
+    load = resonance.value_at(sweep, passive, f0).real
+    q_loaded = resonance.loaded_q(sweep, passive, f0)
+
+    body = [f".param band={code} vtune={vtune:.6f}"]
+    tank_noise = tank.noise("noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
+    factor = noise_factor.noise_factor(noise_factor.parse_contributions(tank_noise), ACTIVE)
+    gate_noise = tank.noise("noise_gate", f"v({GATE},vtune)", "VTUNE", OFFSET, body)
+    tail_noise = tank.noise("noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
+    gate_density = tank.noise_density(gate_noise, "onoise_spectrum")
+    tail_current = tank.noise_density(tail_noise, "inoise_spectrum") / math.pi
+
+    leeson = phase_noise.leeson_dbc(factor, amplitude, 1 / load, frequency, q_loaded, OFFSET, temperature)
+    fm = phase_noise.fm_dbc(kvco, gate_density, OFFSET)
+    tank_current = 4 * phase_noise.BOLTZMANN * (temperature + 273.15) * load
+    tail = leeson - 10 * math.log10(factor) + 10 * math.log10(tail_current ** 2 / tank_current)
+    print("pnoise: Leeson estimate from .noise at the operating point; flicker noise is left out")
+    return {"pn_dbc": phase_noise.sum_dbc(leeson, fm, tail), "leeson_dbc": leeson, "fm_dbc": fm, "tail_dbc": tail,
+            "q_loaded": q_loaded, "nf_db": 10 * math.log10(factor), "amp_v": amplitude, "r_load_ohm": 1 / load,
+            "kvco_mhz_v": kvco / 1e6, "vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
+
+
+if __name__ == "__main__":
+    report.emit("pnoise", figures)

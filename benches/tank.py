@@ -1,0 +1,91 @@
+# -----------------------------------------------------------------------------
+# benches/tank.py   Resonance and transient frequency of vco24
+# -----------------------------------------------------------------------------
+"""AC resonance at the tank port and transient frequency, for the command benches."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import ngspice  # noqa: E402
+from meas import rawfile, resonance, spectrum, waveform  # noqa: E402
+
+SWEEP = "ac lin 1001 15e9 35e9"
+PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
+TRANSIENT_NS = 5.0
+WINDOW_NS = (3.0, 5.0)
+
+
+def admittance(plot):
+    """Y_diff at the tank port for 1 A injected into TP and drawn out of TN."""
+    volts = rawfile.vector(plot, "v(xdut.tp)") - rawfile.vector(plot, "v(xdut.tn)")
+    if (abs(volts) == 0).any():
+        raise waveform.MeasureError("the tank port has no AC voltage")
+    return 1 / volts
+
+
+def resonances(points, name, extra=()):
+    """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run."""
+    control = ["set filetype=binary", "set appendwrite"]
+    for band, vtune in points:
+        control += [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset", SWEEP,
+                    f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
+    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra], control)
+    plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / f"{name}.raw") if title.lower().startswith("ac")]
+    if len(plots) != len(points):
+        raise waveform.MeasureError(f"{name}.raw holds {len(plots)} sweeps for {len(points)} points")
+    found = []
+    for plot in plots:
+        frequency, values = plot["frequency"], admittance(plot)
+        f0, at = resonance.resonance(frequency, values)
+        found.append((f0, at, frequency, values))
+    return found
+
+
+def transient(band, vtune, name):
+    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance."""
+    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset",
+               f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
+    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", ".save v(xdut.tp) v(xdut.tn)"]
+    ngspice.run(name, body, control)
+    plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
+    time = rawfile.vector(plot, "time")
+    tank = rawfile.vector(plot, "v(xdut.tp)") - rawfile.vector(plot, "v(xdut.tn)")
+    start, stop = (edge * 1e-9 for edge in WINDOW_NS)
+    fundamental, amplitudes = spectrum.harmonics(time, tank, 1, start, stop)
+    if amplitudes[0] < 0.05:
+        raise waveform.MeasureError(f"the tank does not oscillate at code {band}, {vtune:.3f} V ({amplitudes[0]:.3g} V)")
+    return fundamental, amplitudes[0]
+
+
+def core_admittance(name):
+    """(frequency, Y_diff) of the core alone with its bias, TP and TN held at VCC."""
+    control = [SWEEP, "set filetype=binary", f"write {name}.raw i(vcore_p) i(vcore_n)"]
+    ngspice.run(name, [".include " + str(ngspice.ROOT / "benches" / "core_alone.inc")], control)
+    plot = rawfile.last(ngspice.folder() / f"{name}.raw", "ac")
+    return plot["frequency"], core_admittance_of(plot)
+
+
+def core_admittance_of(plot):
+    """Y_diff of the core alone, driven by +0.5 V and -0.5 V on TP and TN."""
+    into_positive = -rawfile.vector(plot, "i(vcore_p)")
+    into_negative = -rawfile.vector(plot, "i(vcore_n)")
+    return (into_positive - into_negative) / 2
+
+
+def noise(name, output, probe, frequency, body=()):
+    """Output text of a one-frequency .noise run with per-device contributions."""
+    control = [f"noise {output} {probe} lin 1 {frequency:.6e} {frequency:.6e} 1", "setplot noise1", "print all"]
+    return ngspice.run(name, list(body), control)
+
+
+def noise_density(text, vector):
+    """The value of one noise1 vector (inoise_spectrum, onoise_spectrum) in printed output."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == vector and words[1] == "=":
+            value = float(words[2])
+            if value > 0:
+                return value
+    raise waveform.MeasureError(f"no positive {vector} in the noise output")

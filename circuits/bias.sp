@@ -1,0 +1,197 @@
+* ------------------------------------------------------------------------------
+* bias.sp   Reference mirrors, core tail, VB, VVAR and rails
+* ------------------------------------------------------------------------------
+
+.subckt bias IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV
++ VCC VDDO VSS
+
+* ------------------------------------------------------------------------------
+* Control logic
+* ------------------------------------------------------------------------------
+
+* enable inverters
+xmen1p    enable_bar    EN            VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmen1n    enable_bar    EN            VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmen2p    enable_int    enable_bar    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmen2n    enable_int    enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* divider enable from EN and DIVEN
+xmdv1p    divider_off   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmdv2p    divider_off   DIVEN         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmdv1n    divider_off   enable_int    divider_mid   VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmdv2n    divider_mid   DIVEN         VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmdv3p    divider_on    divider_off   VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmdv3n    divider_on    divider_off   VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* trim inverters
+xmt0ap    trim_bar0     ITRIM0        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt0an    trim_bar0     ITRIM0        VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmt0bp    trim_int0     trim_bar0     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt0bn    trim_int0     trim_bar0     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmt1ap    trim_bar1     ITRIM1        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt1an    trim_bar1     ITRIM1        VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmt1bp    trim_int1     trim_bar1     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt1bn    trim_int1     trim_bar1     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmt2ap    trim_bar2     ITRIM2        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt2an    trim_bar2     ITRIM2        VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmt2bp    trim_int2     trim_bar2     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmt2bn    trim_int2     trim_bar2     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* ------------------------------------------------------------------------------
+* Reference input and PMOS master
+* ------------------------------------------------------------------------------
+
+* IREF diode
+xqin      IREF          IREF          ref_emitter   VSS  npn13G2  Nx=1
+xrin      ref_emitter   VSS           VSS  rppd  w=1u     l=3.6u               $ 1 kOhm, pin near 0.9 V
+
+* IREF is steered to VSS when EN is low so the bench source never opens.
+xmsteer   IREF          enable_bar    VSS           VSS  sg13_lv_nmos  w=4u     l=0.13u
+
+* master sink, 8x IREF
+xqpm      master_sink   IREF          pm_emitter    VSS  npn13G2  Nx=8         $ 0.8 mA slews the master gate line in about 2 ns
+xrpm      pm_emitter    VSS           VSS  rppd  w=8u     l=3.6u               $ 125 Ohm, 8x the IREF leg
+
+* The series NMOS holds the sink collector at VSS when EN is low, because the
+* master gate then rises to VCC and would put VCC across the npn13G2.
+xmpmsw    master_gate   enable_int    master_sink   VSS  sg13_lv_nmos  w=8u     l=0.13u
+xmpmhold  master_sink   enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+xmpm      master_gate   master_gate   VCC           VCC  sg13_lv_pmos  w=77.6u  l=0.5u  ng=8   $ 800 uA, trimmed for the 3% Vds loss of the outputs
+xmpmoff   master_gate   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+
+* ------------------------------------------------------------------------------
+* Core tail
+* ------------------------------------------------------------------------------
+
+* reference current, fixed part and binary slices
+xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=27.9u  l=0.5u  ng=4   $ 279 uA, 5.6 mA at code 0
+xmtb0     tail_base     gate_trim0    VCC           VCC  sg13_lv_pmos  w=3.28u  l=0.5u  ng=1   $ 8% of 8 mA per code
+xmtb1     tail_base     gate_trim1    VCC           VCC  sg13_lv_pmos  w=6.57u  l=0.5u  ng=1
+xmtb2     tail_base     gate_trim2    VCC           VCC  sg13_lv_pmos  w=13.1u  l=0.5u  ng=2
+
+* slice gate switches
+xmg0n     master_gate   trim_int0     gate_trim0    VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmg0p     master_gate   trim_bar0     gate_trim0    VCC  sg13_lv_pmos  w=1u     l=0.13u
+xmg0off   gate_trim0    trim_int0     VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+xmg1n     master_gate   trim_int1     gate_trim1    VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmg1p     master_gate   trim_bar1     gate_trim1    VCC  sg13_lv_pmos  w=1u     l=0.13u
+xmg1off   gate_trim1    trim_int1     VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+xmg2n     master_gate   trim_int2     gate_trim2    VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmg2p     master_gate   trim_bar2     gate_trim2    VCC  sg13_lv_pmos  w=1u     l=0.13u
+xmg2off   gate_trim2    trim_int2     VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+
+* reference diode and 20x tail
+xqtref    tail_base     tail_base     tref_emitter  VSS  npn13G2  Nx=1
+xrtref    tref_emitter  VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm, 40 mV at 0.4 mA
+xqtail1   TAIL          tail_base     tail_e1       VSS  npn13G2  Nx=5         $ 0.4 mA per emitter at code 4
+xqtail2   TAIL          tail_base     tail_e2       VSS  npn13G2  Nx=5
+xqtail3   TAIL          tail_base     tail_e3       VSS  npn13G2  Nx=5
+xqtail4   TAIL          tail_base     tail_e4       VSS  npn13G2  Nx=5
+xrtail1   tail_e1       VSS           VSS  rppd  w=10u    l=0.5u               $ 20 Ohm, 40 mV at 2 mA
+xrtail2   tail_e2       VSS           VSS  rppd  w=10u    l=0.5u
+xrtail3   tail_e3       VSS           VSS  rppd  w=10u    l=0.5u
+xrtail4   tail_e4       VSS           VSS  rppd  w=10u    l=0.5u
+xctail    tail_base     VSS           cap_cmim  w=26u   l=26u                  $ 1 pF, shunts reference noise at 2 f0
+xmtoff    tail_base     enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+
+* ------------------------------------------------------------------------------
+* VB
+* ------------------------------------------------------------------------------
+
+* VCC - VB is set to 0.63 VCC less the Vbe of a diode, so the core tail node
+* follows a fixed share of VCC and no rppd sheet spread enters it.
+xmvbsw    vb_top        enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
+xrvbtop   vb_top        vbe_node      VSS  rppd  w=1u     l=18.7u              $ 4.9 kOhm
+xrvbbot   vbe_node      VSS           VSS  rppd  w=1u     l=32.2u              $ 8.4 kOhm, tap at 0.63 VCC
+xqvbd     vbe_node      vbe_node      vbd_emitter   VSS  npn13G2  Nx=1
+xrvbd     vbd_emitter   VSS           VSS  rppd  w=1u     l=1.27u              $ 400 Ohm
+
+* 4x copy draws the drop through R_top || R_bot / 4
+xqvbm     vb_sink       vbe_node      vbm_emitter   VSS  npn13G2  Nx=4
+xrvbm     vbm_emitter   VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm, 4x the diode leg
+xmvbsw2   VB            enable_int    vb_sink       VSS  sg13_lv_nmos  w=4u     l=0.13u
+xmvbhold  vb_sink       enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xrvb      VCC           VB            VSS  rppd  w=4u     l=11.8u              $ 780 Ohm, equals 3.1 kOhm / 4
+xcvb      VB            VCC           cap_cmim  w=26u   l=26u                  $ 1 pF, 0.8 ns with R_vb
+
+* ------------------------------------------------------------------------------
+* VVAR
+* ------------------------------------------------------------------------------
+
+* The replica has about 0.1 V of headroom at ss_cold, so it gets its own PMOS
+* mirror run near weak inversion instead of a copy of the master.
+xqvs      vvar_sink     IREF          vs_emitter    VSS  npn13G2  Nx=1
+xrvs      vs_emitter    VSS           VSS  rppd  w=1u     l=3.6u
+xmvssw    vvar_gate     enable_int    vvar_sink     VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmvshold  vvar_sink     enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmvd      vvar_gate     vvar_gate     VCC           VCC  sg13_lv_pmos  w=100u   l=1u    ng=10
+xmvdoff   vvar_gate     enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+
+* replica of one varactor finger
+xmvv      replica_gate  vvar_gate     VCC           VCC  sg13_lv_pmos  w=20u    l=1u    ng=2   $ 20 uA
+xmrep     replica_gate  replica_gate  replica_source VSS sg13_lv_nmos  w=5u     l=0.2u  ng=2   $ 4 uA/um, centre of the C-V step
+xrrep     replica_source VSS          VSS  rppd  w=0.5u   l=75.6u              $ 39 kOhm, source at 0.75 V
+xmvvoff   replica_gate  enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* low-pass against 1 MHz noise on the varactor gates
+xrvvf     replica_gate  VVAR          VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
+xcvvf     VVAR          VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 6.4 us
+xmvvdis   VVAR          enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* The filter would take microseconds to charge from the replica, so for about
+* 30 ns after EN rises a 100x replica drives VVAR directly.
+xrpd      enable_int    delay_node    VSS  rppd  w=0.5u   l=389u               $ 200 kOhm
+xcpd      delay_node    VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF, 40 ns
+xmpd1p    delay_bar     delay_node    VCC           VCC  sg13_lv_pmos  w=1u     l=0.5u
+xmpd1n    delay_bar     delay_node    VSS           VSS  sg13_lv_nmos  w=0.5u   l=0.5u
+xmpd2p    pulse_bar     enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpd3p    pulse_bar     delay_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpd2n    pulse_bar     enable_int    pulse_mid     VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmpd3n    pulse_mid     delay_bar     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmpd4p    pulse         pulse_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpd4n    pulse         pulse_bar     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+xmfgn     master_gate   pulse         gate_fast     VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmfgp     master_gate   pulse_bar     gate_fast     VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmfgoff   gate_fast     pulse         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmvf      fast_gate     gate_fast     VCC           VCC  sg13_lv_pmos  w=200u   l=0.5u  ng=20  $ 2 mA during the pulse
+xmrf      fast_gate     fast_gate     fast_source   VSS  sg13_lv_nmos  w=500u   l=0.2u  ng=200 $ 100x the replica
+xrrf      fast_source   VSS           VSS  rppd  w=20u    l=30.7u              $ 400 Ohm, matched to the replica at tt
+xmfsw     fast_gate     pulse_bar     VVAR          VCC  sg13_lv_pmos  w=40u    l=0.13u ng=4
+
+* ------------------------------------------------------------------------------
+* Rails for the buffer and the divider
+* ------------------------------------------------------------------------------
+
+* NBUF, 2 units
+xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
+xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
+xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
+xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
+xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
+xmnbufoff NBUF          enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+
+* NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
+* below VCC even with every current off.
+xrncas    VCC           NCAS          VSS  rsil  w=4u     l=4u                 $ rsil, an rppd here stalled the ss_hot operating point
+xcncas    NCAS          VSS           cap_cmim  w=26u   l=26u                  $ 1 pF
+
+* NDIVIN, 1 unit
+xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, up to 8 units
+xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
+xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
+xmndivinoff NDIVIN      enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+
+* NDIV, 2 units, gated by DIVEN
+xmndiv    NDIV          gate_div      VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
+xmgdn     master_gate   divider_on    gate_div      VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmgdp     master_gate   divider_off   gate_div      VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmgdoff   gate_div      divider_on    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xqndiv1   NDIV          NDIV          ndiv_e1       VSS  npn13G2  Nx=1
+xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
+xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
+xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
+xmndivoff NDIV          divider_off   VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+
+.ends bias

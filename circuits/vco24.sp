@@ -1,0 +1,38 @@
+* ------------------------------------------------------------------------------
+* vco24.sp   24 GHz LC VCO macro, top level
+* ------------------------------------------------------------------------------
+
+.subckt vco24 VCC VDDO VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 ITRIM0 ITRIM1 ITRIM2
++ DIVEN OUTP OUTN DIVP DIVN
+
+* tank and core
+XIND    COILP   COILN   VCC                       ind_tank
+XWCP    COILP   TP                                tank_wire  len=15
+XWCN    COILN   TN                                tank_wire  len=15
+XCORE   TP      TN      TAIL    VB      VSS       vco_core
+XVAR    TP      TN      VTUNE   VVAR    VSS       varactor
+XWBP    TP      BANKP                             tank_wire  len=20
+XWBN    TN      BANKN                             tank_wire  len=20
+XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN VCC VSS  band_bank
+
+* bias
+XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV VCC VDDO VSS  bias
+
+* output buffer and test divider
+XBUF    TP      TN      OUTP    OUTN    NBUF    NCAS    VDDO    VSS   buffer
+XDIVIN  TP      TN      CLOCKP  CLOCKN  NDIVIN  VDDO    VSS           div_in
+XDIV    CLOCKP  CLOCKN  DIVP    DIVN    NDIV    VDDO    VSS           div16
+
+* wire loads between blocks, estimates
+XWTP    TP      VSS     cparasitic  c=6f
+XWTN    TN      VSS     cparasitic  c=6f
+XWCKP   CLOCKP  VSS     cparasitic  c=4f
+XWCKN   CLOCKN  VSS     cparasitic  c=4f
+XWTAIL  TAIL    VSS     cparasitic  c=8f
+XWVB    VB      VSS     cparasitic  c=10f
+XWVVAR  VVAR    VSS     cparasitic  c=10f
+XWNBUF  NBUF    VSS     cparasitic  c=20f
+XWNCAS  NCAS    VSS     cparasitic  c=10f
+XWNDI   NDIVIN  VSS     cparasitic  c=20f
+XWNDIV  NDIV    VSS     cparasitic  c=40f
+.ends vco24

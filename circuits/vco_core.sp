@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------------------
+* vco_core.sp   Cross-coupled npn13G2 pair with capacitive base drive
+* ------------------------------------------------------------------------------
+
+* n = 1 + C2/C1 is set with the series value of C1 and C2 held at cser, so the
+* tank load barely moves with n. The HBT input capacitance adds to C2, which
+* makes the effective ratio at 24 GHz higher than n.
+.subckt vco_core TP TN TAIL VB VSS
+.param n      = 2
+.param cser   = 130f
+.param cone   = 'cser*n/(n-1)'
+.param ctwo   = 'cser*n'
+.param sone   = 'sqrt(cone/1.5e-15)*1e-6'
+.param stwo   = 'sqrt(ctwo/1.5e-15)*1e-6'
+
+* switching pair
+XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ 0.92 mA per emitter at the 8 mA peak
+XQ2   TN      B2      TAIL    VSS     npn13G2   Nx=10               $ matches XQ1
+
+* base dividers
+XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 260 fF at n = 2
+XC1N  TN      B1      cap_cmim        w='sone'  l='sone'       $ matches XC1P
+XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 260 fF at n = 2, about twice the HBT input C
+XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
+
+* base bias
+XRB1  VB      B1      VSS     rppd    w=1u      l=11u         $ 2.9 kOhm, far above the base-node reactance
+XRB2  VB      B2      VSS     rppd    w=1u      l=11u         $ matches XRB1
+
+* wire loads, estimates
+XWTP  TP      VSS     cparasitic      c=3f
+XWTN  TN      VSS     cparasitic      c=3f
+XWB1  B1      VSS     cparasitic      c=2f
+XWB2  B2      VSS     cparasitic      c=2f
+XWTL  TAIL    VSS     cparasitic      c=4f
+.ends vco_core

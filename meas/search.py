@@ -1,0 +1,130 @@
+# -----------------------------------------------------------------------------
+# meas/search.py   Band code and tuning voltage searches
+# -----------------------------------------------------------------------------
+"""Searches over a measured oscillator frequency.
+
+A higher band code adds capacitance, so the frequency falls as the code rises; a
+higher tuning voltage raises the frequency. Each search takes a function that
+measures the frequency and calls it a bounded number of times.
+"""
+
+from .waveform import MeasureError
+
+
+def band_code(measure, target, codes=16):
+    """Binary search of the code, then the nearer of the last code and its neighbours.
+
+    Returns (code, {code: frequency measured}).
+    """
+    if codes < 2 or codes & (codes - 1):
+        raise MeasureError(f"code count must be a power of two, not {codes}")
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            value = measure(code)
+            if value is None or not value > 0:
+                raise MeasureError(f"no frequency at code {code}")
+            seen[code] = float(value)
+        return seen[code]
+
+    code, step = codes // 2, codes // 4
+    while step >= 1:
+        code += step if at(code) > target else -step
+        step //= 2
+    at(code)
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour < codes:
+            at(neighbour)
+    near = [one for one in (code - 1, code, code + 1) if one in seen]
+    best = min(near, key=lambda one: abs(seen[one] - target))
+    return best, seen
+
+
+def tuning_voltage(measure, target, low, high, tolerance_hz, steps=8, first=None):
+    """Voltage in [low, high] at which the measured frequency equals target.
+
+    Regula falsi with the Illinois rule, at most steps measurements. The frequency
+    must rise with the voltage. Returns (voltage, frequency there, measurements).
+    """
+    if not low < high:
+        raise MeasureError(f"empty voltage range {low} to {high}")
+    points = []
+
+    def at(voltage):
+        value = measure(voltage)
+        if value is None or not value > 0:
+            raise MeasureError(f"no frequency at {voltage} V")
+        points.append((voltage, float(value)))
+        return float(value)
+
+    f_low, f_high = at(low), at(high)
+    if f_high <= f_low:
+        raise MeasureError(f"frequency does not rise with the voltage ({f_low:.6g} Hz at {low} V, {f_high:.6g} Hz at {high} V)")
+    if not f_low <= target <= f_high:
+        side = "below" if target < f_low else "above"
+        raise MeasureError(f"{target:.6g} Hz lies {side} the range {f_low:.6g} to {f_high:.6g} Hz")
+    error_low, error_high = f_low - target, f_high - target
+    voltage = first if first is not None else low - error_low * (high - low) / (error_high - error_low)
+    kept = 0
+    while len(points) < steps:
+        error = at(voltage) - target
+        if abs(error) <= tolerance_hz:
+            return voltage, error + target, points
+        if error < 0:
+            low, error_low = voltage, error
+            error_high /= 2 if kept == -1 else 1
+            kept = -1
+        else:
+            high, error_high = voltage, error
+            error_low /= 2 if kept == 1 else 1
+            kept = 1
+        voltage = low - error_low * (high - low) / (error_high - error_low)
+    best = min(points, key=lambda point: abs(point[1] - target))
+    if abs(best[1] - target) > tolerance_hz:
+        raise MeasureError(f"no voltage within {tolerance_hz:.3g} Hz of the target after {steps} measurements")
+    return best[0], best[1], points
+
+
+def corrected_voltage(measure, slope, target, start, tolerance_hz, steps=3, low=0.0, high=1.5):
+    """Newton steps on measured frequency with a slope (Hz/V) from a cheaper model.
+
+    Starts at start, stays inside [low, high]; at most steps measurements.
+    Returns (voltage, frequency there, measurements).
+    """
+    voltage, points = start, []
+    for _ in range(steps):
+        value = measure(voltage)
+        if value is None or not value > 0:
+            raise MeasureError(f"no frequency at {voltage} V")
+        points.append((voltage, float(value)))
+        if abs(value - target) <= tolerance_hz:
+            return voltage, float(value), points
+        gradient = slope(voltage)
+        if not gradient > 0:
+            raise MeasureError(f"the tuning slope at {voltage:.3f} V is not positive")
+        voltage = min(high, max(low, voltage - (value - target) / gradient))
+        if voltage in (low, high) and any(abs(voltage - point[0]) < 1e-9 for point in points):
+            raise MeasureError(f"{target:.6g} Hz lies outside {low} to {high} V")
+    best = min(points, key=lambda point: abs(point[1] - target))
+    raise MeasureError(f"no voltage within {tolerance_hz:.3g} Hz of the target after {steps} measurements "
+                       f"(nearest {best[1]:.6g} Hz at {best[0]:.3f} V)")
+
+
+def interpolate_inverse(voltages, frequencies, target):
+    """Voltage at which a rising piecewise-linear curve reaches target."""
+    pairs = list(zip(voltages, frequencies))
+    if len(pairs) < 2:
+        raise MeasureError("need two or more points")
+    for (v0, f0), (v1, f1) in zip(pairs[:-1], pairs[1:]):
+        if f0 <= target <= f1 and f1 > f0:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise MeasureError(f"{target:.6g} Hz is not reached between {frequencies[0]:.6g} and {frequencies[-1]:.6g} Hz")
+
+
+def slope_at(voltages, frequencies, voltage):
+    """Slope of a piecewise-linear curve at voltage, Hz/V."""
+    for v0, v1, f0, f1 in zip(voltages[:-1], voltages[1:], frequencies[:-1], frequencies[1:]):
+        if v0 <= voltage <= v1:
+            return (f1 - f0) / (v1 - v0)
+    raise MeasureError(f"{voltage} V lies outside the curve")

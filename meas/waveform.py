@@ -1,0 +1,108 @@
+# -----------------------------------------------------------------------------
+# meas/waveform.py   Crossings, frequency and envelope of transients
+# -----------------------------------------------------------------------------
+"""Time-domain measurements on sampled waveforms (time in s, values in V)."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _window(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and values must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if start is None:
+        start = time[0]
+    if stop is None:
+        stop = time[-1]
+    if not start < stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start} to {stop} lies outside the run {time[0]} to {time[-1]}")
+    return time, values, start, stop
+
+
+def crossings(time, values, level=0.0, edge="rise", start=None, stop=None):
+    """Interpolated times at which values cross level on the given edge inside the window."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    time, values, start, stop = _window(time, values, start, stop)
+    above = values - level
+    before, after = above[:-1], above[1:]
+    if edge == "rise":
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    found = time[index] + share * (time[index + 1] - time[index])
+    return found[(found >= start) & (found <= stop)]
+
+
+def frequency(time, values, start=None, stop=None, level=0.0, least_cycles=2):
+    """Mean frequency over whole cycles between the first and last rising crossing."""
+    found = crossings(time, values, level, "rise", start, stop)
+    if len(found) < least_cycles + 1:
+        raise MeasureError(f"only {len(found)} rising crossings in the window; need {least_cycles + 1}")
+    return (len(found) - 1) / (found[-1] - found[0])
+
+
+def cycle_amplitudes(time, values, start=None, stop=None):
+    """Half the peak-to-peak value of each cycle, cycles cut at rising zero crossings.
+
+    Returns (cycle end times, amplitudes).
+    """
+    time, values, start, stop = _window(time, values, start, stop)
+    edges = crossings(time, values, 0.0, "rise", start, stop)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising crossings, so no whole cycle")
+    ends, amplitudes = [], []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= second)
+        if not np.any(inside):
+            continue
+        piece = values[inside]
+        ends.append(second)
+        amplitudes.append((piece.max() - piece.min()) / 2)
+    return np.array(ends), np.array(amplitudes)
+
+
+def settle_time(time, values, start, final_start, final_stop, share=0.9):
+    """Time from start until the cycle amplitude first reaches share of its final value.
+
+    The final value is the mean cycle amplitude between final_start and final_stop.
+    """
+    if not 0 < share < 1:
+        raise MeasureError(f"share must lie between 0 and 1, not {share}")
+    _, final = cycle_amplitudes(time, values, final_start, final_stop)
+    if len(final) == 0:
+        raise MeasureError("no whole cycle in the final window")
+    target = share * float(np.mean(final))
+    ends, amplitudes = cycle_amplitudes(time, values, start, final_stop)
+    reached = np.nonzero(amplitudes >= target)[0]
+    if len(reached) == 0:
+        raise MeasureError("the amplitude never reaches its share of the final value")
+    return float(ends[reached[0]] - start), float(np.mean(final))
+
+
+def mean_in(time, values, start, stop):
+    """Time average of values over the window, by the trapezoid rule."""
+    time, values, start, stop = _window(time, values, start, stop)
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    sampled = np.interp(grid, time, values)
+    return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def edge_time(time, values, level, edge="rise", start=None, stop=None):
+    """The first crossing of level on the given edge inside the window."""
+    found = crossings(time, values, level, edge, start, stop)
+    if len(found) == 0:
+        raise MeasureError(f"no {edge} crossing of {level} in the window")
+    return float(found[0])

@@ -1,0 +1,7 @@
+# -----------------------------------------------------------------------------
+# tests/conftest.py   Test set-up for the measurement code
+# -----------------------------------------------------------------------------
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))

@@ -1,0 +1,96 @@
+# -----------------------------------------------------------------------------
+# tests/test_waveform.py   Crossings, frequency and settling time
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import waveform
+from meas.waveform import MeasureError
+
+
+def sine(frequency, stop, step, amplitude=1.0, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_frequency_known():
+    time, values = sine(24.125e9, 2e-9, 0.5e-12)
+    assert waveform.frequency(time, values) == pytest.approx(24.125e9, rel=1e-5)
+
+
+def test_frequency_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(rng.uniform(0, 4e-9, 12000))
+    values = np.sin(2 * np.pi * 1.5e9 * time)
+    assert waveform.frequency(time, values) == pytest.approx(1.5e9, rel=1e-4)
+
+
+def test_rise_and_fall_differ():
+    time, values = sine(1e9, 1.1e-9, 1e-13)
+    rise = waveform.crossings(time, values, 0.0, "rise")
+    fall = waveform.crossings(time, values, 0.0, "fall")
+    assert rise[0] == pytest.approx(1e-9, abs=1e-13)
+    assert fall[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+def test_level_sign():
+    time, values = sine(1e9, 1e-9, 1e-13)
+    above = waveform.edge_time(time, values, 0.5, "rise")
+    below = waveform.edge_time(time, values, -0.5, "rise")
+    assert above == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 1e9), rel=1e-3)
+    assert below > 0.5e-9
+
+
+def test_too_few_crossings_fails():
+    time, values = sine(1e9, 1.5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, values)
+
+
+def test_garbled_input_fails():
+    time, values = sine(1e9, 5e-9, 1e-12)
+    values[100] = np.nan
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, values)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time[::-1], values)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, values[:-1])
+
+
+def test_window_outside_run_fails():
+    time, values = sine(1e9, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, values, 1e-9, 6e-9)
+
+
+def test_settle_time_known():
+    time = np.arange(0, 20e-9, 0.5e-12)
+    growth = 1 - np.exp(-np.clip(time - 2e-9, 0, None) / 2e-9)
+    values = 0.8 * growth * np.sin(2 * np.pi * 24e9 * time)
+    t90, final = waveform.settle_time(time, values, 2e-9, 16e-9, 19.9e-9)
+    assert final == pytest.approx(0.8, rel=0.02)
+    assert t90 == pytest.approx(2e-9 * np.log(10), abs=0.06e-9)
+
+
+def test_settle_time_bad_input_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    values = np.sin(2 * np.pi * 5e9 * time) * np.where(time < 9e-9, 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        waveform.settle_time(time, np.zeros_like(time), 0.0, 9.0e-9, 9.9e-9)
+    with pytest.raises(MeasureError):
+        waveform.settle_time(time, values, 0.0, 9.0e-9, 9.9e-9, share=1.5)
+
+
+def test_settle_time_late_growth():
+    time = np.arange(0, 10e-9, 1e-12)
+    values = np.sin(2 * np.pi * 5e9 * time) * np.where(time < 6e-9, 0.1, 1.0)
+    t90, final = waveform.settle_time(time, values, 1e-9, 8e-9, 9.9e-9)
+    assert final == pytest.approx(1.0, rel=0.01)
+    assert t90 == pytest.approx(6.2e-9 - 1e-9, abs=0.21e-9)
+
+
+def test_mean_in_known():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.where(time < 0.25e-9, 4.0, 0.0)
+    assert waveform.mean_in(time, values, 0, 1e-9) == pytest.approx(1.0, rel=0.01)
