@@ -28,17 +28,20 @@ def differential(plot, positive, negative):
 
 
 def stress(plot, devices):
-    """Largest Vce, smallest Vce while conducting, largest Vbc and largest MOS terminal pair voltage."""
+    """Largest Vce, smallest Vce while conducting, largest Vbc, largest collector current per
+    emitter and largest MOS terminal pair voltage."""
     def volts(net):
         return np.zeros_like(plot["time"]) if net in probes.GROUND else rawfile.vector(plot, f"v({net})")
 
-    worst = {"vce_peak": (-np.inf, ""), "vce_min": (np.inf, ""), "vbc_peak": (-np.inf, ""), "mos_stress": (-np.inf, "")}
+    worst = {"vce_peak": (-np.inf, ""), "vce_min": (np.inf, ""), "vbc_peak": (-np.inf, ""), "mos_stress": (-np.inf, ""),
+             "ic_peak": (-np.inf, "")}
     for path, model, nets in devices:
         if model == "npn13g2":
             vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
             vce, vbc = vc - ve, vb - vc
             conducting = vb - ve >= CONDUCTING_VBE
-            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max()}
+            per_emitter = rawfile.vector(plot, probes.collector_current(path)) / nets["nx"]
+            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": per_emitter.max()}
             if np.any(conducting):
                 candidates["vce_min"] = vce[conducting].min()
             for name, value in candidates.items():
@@ -83,6 +86,7 @@ def figures(folder, deck):
         "vce_min_v": worst["vce_min"][0],
         "vbc_peak_v": worst["vbc_peak"][0],
         "mos_stress_v": worst["mos_stress"][0],
+        "ic_peak_ma": worst["ic_peak"][0] * 1e3,
         "power_mw": power * 1e3,
         "pull_mhz": (f_off - f_tank) / 1e6,
         "drift_mhz": drift / 1e6,

@@ -30,23 +30,40 @@ GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
 TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
 GATE = "xdut.xvar.gp"
-
-
-def place(scale):
-    """Code and AC voltage for the target, with AC frequencies scaled by scale."""
-    codes = tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes")
-    code, _ = search.band_code(lambda one: scale * codes[one][0], TARGET, CODES)
-    curve = [scale * f0 for f0, *_ in tank.resonances([(code, voltage) for voltage in GRID], "tuning")]
-    return code, curve, search.interpolate_inverse(GRID, curve, TARGET)
+LARGE_SIGNAL_RATIO = 1.033  # transient frequency over AC resonance, tune bench at tt
+LARGE_SIGNAL_SLOPE = 0.4    # transient Kvco over AC Kvco, tune bench at tt
+LEAST_STEP_V = 0.03
 
 
 def figures():
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    code, curve, vtune = place(1.0)
-    first, _ = tank.transient(code, vtune, "tran1")
-    code, curve, vtune = place(first / TARGET)
-    frequency, amplitude = tank.transient(code, vtune, "tran2")
-    kvco = search.slope_at(GRID, curve, vtune)
+    codes = [f0 for f0, *_ in tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes")]
+    curves = {}
+
+    def place(scale):
+        """Code and AC voltage for the target, with AC frequencies scaled by scale."""
+        code, _ = search.band_code(lambda one: scale * codes[one], TARGET, CODES)
+        if code not in curves:
+            curves[code] = [f0 for f0, *_ in tank.resonances([(code, volts) for volts in GRID], f"tuning{code}")]
+        curve = [scale * f0 for f0 in curves[code]]
+        return code, curve, search.interpolate_inverse(GRID, curve, TARGET)
+
+    # Both transients run at one code, so that their difference gives the
+    # large-signal Kvco. The swing smooths the C-V step, so the AC slope
+    # overstates Kvco.
+    code, curve, first_vtune = place(LARGE_SIGNAL_RATIO)
+    first, first_amplitude = tank.transient(code, first_vtune, "tran1")
+    step = (TARGET - first) / (LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, first_vtune))
+    if abs(step) < LEAST_STEP_V:
+        step = LEAST_STEP_V if step >= 0 else -LEAST_STEP_V
+    second_vtune = min(RANGE_V[1], max(RANGE_V[0], first_vtune + step))
+    second, second_amplitude = tank.transient(code, second_vtune, "tran2")
+    kvco = (second - first) / (second_vtune - first_vtune)
+    if not kvco > 0:
+        raise search.MeasureError(f"the frequency does not rise from {first_vtune:.3f} to {second_vtune:.3f} V")
+    nearer = min(((first_vtune, first, first_amplitude), (second_vtune, second, second_amplitude)),
+                 key=lambda point: abs(point[1] - TARGET))
+    vtune, frequency, amplitude = nearer
 
     (f0, total, sweep, admittance), = tank.resonances([(code, vtune)], "placed")
     core_sweep, core = tank.core_admittance("core")
@@ -59,7 +76,7 @@ def figures():
     body = [f".param band={code} vtune={vtune:.6f}"]
     tank_noise = tank.noise("noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
     factor = noise_factor.noise_factor(noise_factor.parse_contributions(tank_noise), ACTIVE)
-    gate_noise = tank.noise("noise_gate", f"v({GATE},vtune)", "VTUNE", OFFSET, body)
+    gate_noise = tank.noise("noise_gate", f"v({GATE},vtune)", "IPROBE", OFFSET, [tank.PROBE, *body])
     tail_noise = tank.noise("noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
     gate_density = tank.noise_density(gate_noise, "onoise_spectrum")
     tail_current = tank.noise_density(tail_noise, "inoise_spectrum") / math.pi

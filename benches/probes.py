@@ -10,6 +10,7 @@ probes` writes it again after any circuit change.
 """
 
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -24,7 +25,10 @@ class ProbeError(ValueError):
 
 
 def read_subcircuits(paths):
-    """{name: (ports, [(instance, nets, model)])} from SPICE files, continuation lines joined."""
+    """{name: (ports, [(instance, nets, model, parameters)], defaults)} from SPICE files.
+
+    parameters and defaults map parameter names to their expressions as written.
+    """
     found = {}
     for path in paths:
         lines = joined_lines(pathlib.Path(path).read_text())
@@ -37,40 +41,75 @@ def read_subcircuits(paths):
                     raise ProbeError(f"{path}: nested .subckt {words[1]}")
                 ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
                 current = words[1].lower()
-                found[current] = (ports, [])
+                found[current] = (ports, [], assignments(" ".join(words[2:])))
             elif head == ".ends":
                 current = None
+            elif head == ".param" and current is not None:
+                found[current][2].update(assignments(line[len(words[0]):]))
             elif current is not None and head[0] == "x":
-                plain = [word for word in words[1:] if "=" not in word]
+                plain = [word for word in re.sub(r"\w+\s*=\s*('[^']*'|\{[^}]*\}|\S+)", " ", line).split()[1:]]
                 if not plain:
                     raise ProbeError(f"{path}: instance {words[0]} has no model")
-                found[current][1].append((head, [net.lower() for net in plain[:-1]], plain[-1].lower()))
+                found[current][1].append((head, [net.lower() for net in plain[:-1]], plain[-1].lower(), assignments(line)))
     return found
+
+
+def assignments(text):
+    """{name: expression} of the name=value pairs in a line, quotes and braces taken off."""
+    return {name.lower(): value.strip("'{}") for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", text)}
+
+
+def evaluate(expression, scope):
+    """Value of a parameter expression of numbers, names and arithmetic."""
+    text = re.sub(r"(?<=\d)([a-zA-Z]+)\b", lambda match: "e" + str(SCALE[match[1].lower()]) if match[1].lower() in SCALE else match[0], expression)
+    if not re.fullmatch(r"[\w.+\-*/() ,]+", text):
+        raise ProbeError(f"cannot evaluate {expression!r}")
+    try:
+        return float(eval(text, {"__builtins__": {}, "sqrt": math.sqrt}, dict(scope)))
+    except Exception as error:
+        raise ProbeError(f"cannot evaluate {expression!r}: {error}") from None
+
+
+SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
 
 
 def flatten(subcircuits, top, instance, outer_nets):
     """Every kit transistor under instance of top: [(path, model, {terminal: net})].
 
-    outer_nets are the bench's nets on the ports of top, in port order.
+    outer_nets are the bench's nets on the ports of top, in port order. An
+    npn13G2 also carries its emitter count under the key nx.
     """
     devices = []
 
-    def walk(name, path, mapping):
+    def scope_of(name, given, parent):
+        """Parameters of a subcircuit instance; one that can't be evaluated is left out, and fails only where used."""
+        scope = {}
+        for key, expression in subcircuits[name][2].items():
+            try:
+                scope[key] = evaluate(given[key], parent) if key in given else evaluate(expression, scope)
+            except ProbeError:
+                continue
+        return scope
+
+    def walk(name, path, mapping, scope):
         if name not in subcircuits:
             raise ProbeError(f"subcircuit {name} is not defined")
-        for child, nets, model in subcircuits[name][1]:
+        for child, nets, model, given in subcircuits[name][1]:
             here = f"{path}.{child}"
             named = [mapping.get(net, net if net in GROUND else f"{path}.{net}") for net in nets]
             if model in TERMINALS:
                 terminals = TERMINALS[model]
                 if len(named) < len(terminals):
                     raise ProbeError(f"{here}: {model} with {len(named)} nets")
-                devices.append((here, model, dict(zip(terminals, named))))
+                found = dict(zip(terminals, named))
+                if model == "npn13g2":
+                    found["nx"] = int(round(evaluate(given.get("nx", "1"), scope)))
+                devices.append((here, model, found))
             elif model in subcircuits:
                 child_ports = subcircuits[model][0]
                 if len(child_ports) != len(named):
                     raise ProbeError(f"{here}: {len(named)} nets for the {len(child_ports)} ports of {model}")
-                walk(model, here, dict(zip(child_ports, named)))
+                walk(model, here, dict(zip(child_ports, named)), scope_of(model, given, scope))
 
     top = top.lower()
     if top not in subcircuits:
@@ -78,7 +117,7 @@ def flatten(subcircuits, top, instance, outer_nets):
     ports = subcircuits[top][0]
     if len(outer_nets) != len(ports):
         raise ProbeError(f"{len(outer_nets)} bench nets for the {len(ports)} ports of {top}")
-    walk(top, instance.lower(), dict(zip(ports, [net.lower() for net in outer_nets])))
+    walk(top, instance.lower(), dict(zip(ports, [net.lower() for net in outer_nets])), scope_of(top, {}, {}))
     return devices
 
 
@@ -113,10 +152,16 @@ def circuit_devices(deck, instance="xdut", folder=None):
     return flatten(subcircuits, model, instance, nets)
 
 
+def collector_current(path):
+    """The vector of an npn13G2's collector current, as ngspice names it."""
+    return f"@q.{path}.qnpn13g2[ic]"
+
+
 def save_commands(devices):
-    """Control-section save commands, ten nets a line."""
-    nets = sorted({net for _, _, terminals in devices for net in terminals.values() if net not in GROUND})
-    return ["save " + " ".join(f"v({net})" for net in nets[start:start + 10]) for start in range(0, len(nets), 10)]
+    """Control-section save commands, ten vectors a line: every terminal net and npn13G2 collector current."""
+    nets = sorted({net for _, _, terminals in devices for key, net in terminals.items() if key != "nx" and net not in GROUND})
+    vectors = [f"v({net})" for net in nets] + [collector_current(path) for path, model, _ in devices if model == "npn13g2"]
+    return ["save " + " ".join(vectors[start:start + 10]) for start in range(0, len(vectors), 10)]
 
 
 def main():

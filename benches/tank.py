@@ -25,13 +25,19 @@ def admittance(plot):
     return 1 / volts
 
 
-def resonances(points, name, extra=()):
+def at_temperature(temperature):
+    """Body lines that move a run off the corner's temperature; the last .temp wins."""
+    return [] if temperature is None else [f".temp {temperature}"]
+
+
+def resonances(points, name, extra=(), temperature=None):
     """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run."""
     control = ["set filetype=binary", "set appendwrite"]
     for band, vtune in points:
         control += [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset", SWEEP,
                     f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
-    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra], control)
+    (ngspice.folder() / f"{name}.raw").unlink(missing_ok=True)
+    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control)
     plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / f"{name}.raw") if title.lower().startswith("ac")]
     if len(plots) != len(points):
         raise waveform.MeasureError(f"{name}.raw holds {len(plots)} sweeps for {len(points)} points")
@@ -43,11 +49,11 @@ def resonances(points, name, extra=()):
     return found
 
 
-def transient(band, vtune, name):
+def transient(band, vtune, name, temperature=None):
     """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance."""
     control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset",
                f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
-    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", ".save v(xdut.tp) v(xdut.tn)"]
+    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", ".save v(xdut.tp) v(xdut.tn)", *at_temperature(temperature)]
     ngspice.run(name, body, control)
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")

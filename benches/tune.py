@@ -8,8 +8,13 @@ The code search is the tester's binary search with the nearer neighbour kept.
 Its frequencies are AC resonances scaled by the ratio of transient to AC
 frequency at the first code tried, and the chosen code is confirmed by a
 transient. The tuning voltage is then found by transient frequency.
+
+A part is trimmed once, at 27 C. The code found at 27 C is then held at -40 C
+and 125 C, where the tuning range from 0.3 to 1.2 V must still span 24.00 to
+24.25 GHz. Those ends are transient frequencies with the divider on.
 """
 
+import os
 import pathlib
 import sys
 
@@ -22,33 +27,60 @@ TARGET = 24.125e9
 CENTRE_V = 0.75
 RANGE_V = (0.0, 1.5)
 TOLERANCE = 2e6
-TRANSIENTS = 5
+TRANSIENTS = 8
 CODES = 16
+TRIM_TEMPERATURE = 27
+HOLD_TEMPERATURES = (-40, 125)
+HOLD_RANGE_V = (0.3, 1.2)
+BAND_EDGES = (24.00e9, 24.25e9)
 
 
-def figures():
-    found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes")
+def trim(temperature, transients):
+    """(code, AC-to-transient ratio, transient function) of the tester's search at one
+    temperature, None being the corner's."""
+    found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], f"codes{suffix(temperature)}", temperature=temperature)
     ac = {code: found[code][0] for code in range(CODES)}
-    transients = []
 
     def tran(code, vtune):
         transients.append((code, vtune))
         if len(transients) > TRANSIENTS:
             raise search.MeasureError(f"more than {TRANSIENTS} transients")
-        return tank.transient(code, vtune, f"tran{len(transients)}")[0]
+        return tank.transient(code, vtune, f"tran{len(transients)}", temperature)[0]
 
     first, _ = search.band_code(lambda code: ac[code], TARGET, CODES)
     scale = tran(first, CENTRE_V) / ac[first]
     code, _ = search.band_code(lambda one: scale * ac[one], TARGET, CODES)
+    return code, scale, tran
 
+
+def suffix(temperature):
+    return "" if temperature is None else f"_{temperature:+d}c".replace("+", "p").replace("-", "m")
+
+
+def figures():
+    transients = []
+    code, scale, tran = trim(None, transients)
     grid = [RANGE_V[0] + step * 0.1 for step in range(16)]
     tuning = tank.resonances([(code, voltage) for voltage in grid], "tuning")
     curve = [scale * f0 for f0, *_ in tuning]
     guess = search.interpolate_inverse(grid, curve, TARGET)
     vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage),
                                                    lambda voltage: search.slope_at(grid, curve, voltage),
-                                                   TARGET, guess, TOLERANCE, TRANSIENTS - len(transients), *RANGE_V)
-    return {"vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9, "transients": len(transients)}
+                                                   TARGET, guess, TOLERANCE, 5, *RANGE_V)
+    values = {"vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
+
+    # one trim at 27 C, held over temperature
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    trimmed = code if abs(corner_temperature - TRIM_TEMPERATURE) < 0.01 else trim(TRIM_TEMPERATURE, transients)[0]
+    margins = []
+    for temperature in HOLD_TEMPERATURES:
+        low = tank.transient(trimmed, HOLD_RANGE_V[0], f"hold_low{suffix(temperature)}", temperature)[0]
+        high = tank.transient(trimmed, HOLD_RANGE_V[1], f"hold_high{suffix(temperature)}", temperature)[0]
+        margins += [BAND_EDGES[0] - low, high - BAND_EDGES[1]]
+        name = "cold" if temperature < TRIM_TEMPERATURE else "hot"
+        values |= {f"f_{name}_low_ghz": low / 1e9, f"f_{name}_high_ghz": high / 1e9}
+    values |= {"code_27c": trimmed, "hold_margin_mhz": min(margins) / 1e6, "transients": len(transients) + 4}
+    return values
 
 
 if __name__ == "__main__":

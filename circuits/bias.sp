@@ -103,6 +103,7 @@ xmtoff    tail_base     enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     
 * follows a fixed share of VCC and no rppd sheet spread enters it.
 xmvbsw    vb_top        enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
 xrvbtop   vb_top        vbe_node      VSS  rppd  w=1u     l=18.7u              $ 4.9 kOhm
+xcvbtop   vb_top        VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick
 xrvbbot   vbe_node      VSS           VSS  rppd  w=1u     l=32.2u              $ 8.4 kOhm, tap at 0.63 VCC
 xqvbd     vbe_node      vbe_node      vbd_emitter   VSS  npn13G2  Nx=1
 xrvbd     vbd_emitter   VSS           VSS  rppd  w=1u     l=1.27u              $ 400 Ohm
@@ -164,13 +165,21 @@ xmfsw     fast_gate     pulse_bar     VVAR          VCC  sg13_lv_pmos  w=40u    
 * Rails for the buffer and the divider
 * ------------------------------------------------------------------------------
 
+* The rail clamps let go about 1 ns after EN rises. Released at once, the
+* rails float while the master gate falls, and its coupling through the
+* large mirror PMOS pulls them below VSS.
+xrhold    enable_bar    rail_hold     VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xchold    rail_hold     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF, 1 ns with xrhold
+xrdhold   divider_off   divider_hold  VSS  rppd  w=0.5u   l=38.6u
+xcdhold   divider_hold  VSS           cap_cmim  w=6u    l=6u
+
 * NBUF, 2 units
 xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
 xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
 xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
 xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmnbufoff NBUF          enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
 * below VCC even with every current off.
@@ -181,7 +190,7 @@ xcncas    NCAS          VSS           cap_cmim  w=26u   l=26u                  $
 xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, up to 8 units
 xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
 xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
-xmndivinoff NDIVIN      enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 
 * NDIV, 2 units, gated by DIVEN
 xmndiv    NDIV          gate_div      VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -192,6 +201,6 @@ xqndiv1   NDIV          NDIV          ndiv_e1       VSS  npn13G2  Nx=1
 xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
 xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmndivoff NDIV          divider_off   VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 
 .ends bias

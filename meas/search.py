@@ -87,10 +87,11 @@ def tuning_voltage(measure, target, low, high, tolerance_hz, steps=8, first=None
 
 
 def corrected_voltage(measure, slope, target, start, tolerance_hz, steps=3, low=0.0, high=1.5):
-    """Newton steps on measured frequency with a slope (Hz/V) from a cheaper model.
+    """Newton steps on measured frequency, then secant steps between measurements.
 
-    Starts at start, stays inside [low, high]; at most steps measurements.
-    Returns (voltage, frequency there, measurements).
+    The first step takes its slope (Hz/V) from a cheaper model; later steps take the
+    slope of the last two measurements. Stays inside [low, high]; at most steps
+    measurements. Returns (voltage, frequency there, measurements).
     """
     voltage, points = start, []
     for _ in range(steps):
@@ -101,6 +102,9 @@ def corrected_voltage(measure, slope, target, start, tolerance_hz, steps=3, low=
         if abs(value - target) <= tolerance_hz:
             return voltage, float(value), points
         gradient = slope(voltage)
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            secant = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            gradient = secant if secant > 0 else gradient
         if not gradient > 0:
             raise MeasureError(f"the tuning slope at {voltage:.3f} V is not positive")
         voltage = min(high, max(low, voltage - (value - target) / gradient))

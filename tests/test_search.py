@@ -78,3 +78,13 @@ def test_interpolate_inverse_and_slope():
         search.interpolate_inverse(voltages, frequencies, 24.4e9)
     with pytest.raises(MeasureError):
         search.slope_at(voltages, frequencies, 2.0)
+
+
+def test_corrected_voltage_wrong_model_slope():
+    # the model slope is 2.5 times too steep, as the AC slope of the varactor is
+    def true(voltage):
+        return 24.0e9 + 0.2e9 * voltage
+
+    voltage, found, points = search.corrected_voltage(true, lambda v: 0.5e9, 24.125e9, 0.3, 1e6, steps=4)
+    assert voltage == pytest.approx(0.625, abs=0.005)
+    assert len(points) <= 3
