@@ -40,7 +40,7 @@ def stress(plot, devices):
             vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
             vce, vbc = vc - ve, vb - vc
             conducting = vb - ve >= CONDUCTING_VBE
-            per_emitter = rawfile.vector(plot, probes.collector_current(path)) / nets["nx"]
+            per_emitter = rawfile.vector(plot, probes.collector_vector(path)) / nets["nx"]
             candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": per_emitter.max()}
             if np.any(conducting):
                 candidates["vce_min"] = vce[conducting].min()

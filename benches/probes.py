@@ -153,8 +153,13 @@ def circuit_devices(deck, instance="xdut", folder=None):
 
 
 def collector_current(path):
-    """The vector of an npn13G2's collector current, as ngspice names it."""
+    """An npn13G2's collector current as a save command names it."""
     return f"@q.{path}.qnpn13g2[ic]"
+
+
+def collector_vector(path):
+    """The same current as ngspice names it in a raw file."""
+    return f"i({collector_current(path)})"
 
 
 def save_commands(devices):

@@ -47,3 +47,57 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
      - VB is set about VCC + Vbe - 1.0 V, so the tail node sits near 0.5 V, and the
        differential amplitude is 1.0 V, not 0.8 V. The n sweep used VB = Vbe + 0.375 V.
      - Not fixed in this circuit. Listed in signoff/pending.
+   * - The buffer's pair reached 1.98 V Vce and its tail saturated about 2 ns after EN
+       rose (osc at tt).
+     - NBUF turned on the tail and the follower sinks before the switched follower bias
+       arrived, so the tail pulled the pair emitters to VSS.
+     - The pair is AC-coupled from the followers with its bases biased from NCAS, the
+       follower bases are tied to VDDO, and the sinks turn on about 2 ns later through an
+       RC from NBUF. vce_peak_v fell to 1.445 V.
+   * - NBUF, NDIVIN and NDIV went to about -0.1 V at the EN edge.
+     - The rail clamps let go before the master gate fell, which then coupled the rails down
+       through the PMOS gate-drain capacitance.
+     - The clamps let go through a 1 ns RC after EN.
+   * - vb_top in the bias block went to -0.09 V at the EN edge.
+     - The gate edge of its own PMOS switch coupled into the node.
+     - 0.1 pF on vb_top.
+   * - A capacitor on the buffer's tail node cut the HD2 rejection under mismatch to
+       23.9 dB.
+     - The 2 f0 current through it turned into a differential output through the pair's
+       mismatch.
+     - A 500 Ohm resistor in series with it, giving 30.5 dB.
+   * - The buffer left its tail at 1.4 to 1.96 V Vce with EN low (first cut).
+     - The follower bases sat at VDDO with every current off, so the stack floated up.
+     - The stack is held from NCAS (VCC) through the pair's base bias when EN is low.
+   * - An rppd on NCAS stalled the operating point at ss_hot.
+     - Convergence of the r3_cmc model at that node.
+     - NCAS is fed through rsil.
+   * - The idle clock transistor of a CML latch exceeded 1.5 V Vce.
+     - With its side of the pair off, its emitter followed the conducting side.
+     - A 2 kOhm/units rppd joins the two pair emitters, with 10 fF to the tail node.
+   * - The osc bench showed a 152 MHz step in the tank frequency at the DIVEN edge
+       (pull_mhz = -152 at tt).
+     - The DIVEN toggle moves the tank by only 0.1 MHz (osc with DIVEN held high). VVAR was
+       still rising through the varactor's C-V step for 20 ns after EN, and the two
+       windows sat on different parts of that ramp.
+     - See the VVAR settling entry.
+   * - VVAR took more than 20 ns to settle after EN, so the tank frequency in the osc
+       bench drifts by up to 45 MHz within a window and by 150 to 220 MHz between the
+       two windows.
+     - The 800 kOhm and 8 pF filter that keeps the VVAR noise low at 1 MHz is charged by a
+       30 ns pre-charge path, whose PMOS-only switch passes low voltages poorly and whose
+       100x replica settles as a 4 ns RC from 0.3 V. At the corners the fast replica also
+       sits 56 mV below the slow one.
+     - Not fixed. A transmission gate brought VVAR to 0.61 V at 8 ns (tt), which is not
+       enough. Listed in signoff/pending.
+   * - The collector currents of the osc bench's npn13G2 devices were missing from its
+       raw file.
+     - A save command names the current @q...[ic], but the raw file names it
+       i(@q...[ic]).
+     - The probe list gives both names.
+   * - "The temperature limiting function received NaN" at the start of every operating
+       point, and at ss_hot the enabled operating point of the osc bench once failed.
+     - The npn13G2 thermal node at zero power in the first Newton iteration, in any
+       circuit. Dynamic gmin stepping recovers from it in the present circuit at every
+       corner and in the mismatch samples run.
+     - No change. A bench whose operating point fails stops with an error.

@@ -8,9 +8,9 @@ The plan of the macro was reviewed before any circuit existed. Each finding was 
 a concrete failing case and the plan was fixed. A second set of cases was found later by
 reading the plan and the specification. The table below keeps each case with its
 severity, the fix or the reason for none, and the test or run of this project that covers
-it. The status column gives what that run shows on the schematic at tt (run
-``signoff sim signoff/vco24.toml BENCH --corner tt`` unless another run is named), or says
-that it was not run yet.
+it. The status column gives what that run shows on the schematic (runs of
+``signoff sim signoff/vco24.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold``, mismatch left
+out), or says that it was not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +29,14 @@ that it was not run yet.
      - VB referred to VCC, a single-ended amplitude near 0.4 V, Vce at most 1.5 V, forward
        Vbc at most Vbe(T) - 0.45 V, tail Vce at least 0.3 V.
      - osc prints vbc_peak_v, vce_min_v and tail_v; ``make sweep-n``.
-     - STATUS-DR1
+     - Open. Core forward Vbc 0.588 V at tt and 0.730 V at ff_cold against about 0.40 V, vce_min_v 0.289 V (tt) and 0.187 V (ff_cold), tail_v 0.51 to 0.69 V. Listed in signoff/pending.
    * - DR-2
      - A loop-gain rule of gm R_p / n overstates the gain by two and ignores the emitter
        resistance, so an n chosen by it does not start at ss_hot.
      - serious
      - LG = -Re(Y_core)/G_L at f0 from AC, between 2 at ss_hot and 5 at ff_cold.
      - steps prints loop_gain at every corner; osc t90_ns at ss_hot.
-     - STATUS-DR2
+     - loop_gain 3.58 (tt), 2.27 (ss_hot), 3.49 (ss_cold), 5.23 (ff_cold, above 5, listed in signoff/pending). t90_ns 6.24 at ss_hot.
    * - DR-3
      - Benches without the bias block put ideal sources between blocks and leave the VVAR
        source noise out of the FM term.
@@ -44,7 +44,7 @@ that it was not run yet.
      - Every bench contains the bias block fed from IREF, and the FM term includes the VVAR
        source, the gate rppd and the VTUNE source resistance.
      - Every deck instantiates vco24 with its bias block; pnoise prints fm_dbc.
-     - STATUS-DR3
+     - fm_dbc -104.2 (tt), -104.7 (ss_hot), -103.9 (ss_cold), -104.8 dBc/Hz (ff_cold).
    * - DR-4
      - An off bank switch with its source and drain at VCC sees VCC plus part of the tank
        swing across its gate oxide.
@@ -52,7 +52,7 @@ that it was not run yet.
      - Off-state switch nodes held near 0.7 V by an EN-gated divider, and no sg13_lv
        terminal pair above the corner's VCC.
      - osc prints mos_stress_v, the largest terminal-pair voltage of any sg13_lv device.
-     - STATUS-DR4
+     - Open. mos_stress_v 1.584 V at tt and 1.660 V at ff_cold, from the bias block's VVAR fast path and logic edges and a bank driver. The varactor gates reach 1.57 V to bulk at tt (scratch run of the tank cells). Listed in signoff/pending.
    * - DR-5
      - Steps of 1.6% of C put the centre code off centre and leave too few codes at
        ff_cold, and the C-V centre moves with temperature.
@@ -61,7 +61,7 @@ that it was not run yet.
        from a replica of the varactor threshold.
      - cv prints tune_low_steps and tune_high_steps at every corner; tune at every corner;
        the model's trim_landing.
-     - STATUS-DR5
+     - tune_low_steps 1.08 to 2.21 over the corners, tune_high_steps 1.07 to 1.35 at tt, ss_hot and ss_cold but 0.645 at ff_cold (listed). band_cover 0.73 to 0.89 V at every corner. trim_landing is not built.
    * - DR-6
      - With DIVEN low the divider's input follower loses its current and its emitter
        peak-detects to about 2.4 V across an off npn13G2.
@@ -69,27 +69,27 @@ that it was not run yet.
      - div_in biased whenever EN is high, DIVEN gating only latch and driver tails, off
        devices held, osc covering EN low and both DIVEN states.
      - osc vce_peak_v over the whole run, with an EN-low interval and a DIVEN toggle.
-     - STATUS-DR6
+     - vce_peak_v 1.445 V (tt), 1.370 (ss_hot), 1.319 (ss_cold), 1.508 V (ff_cold) over the whole run.
    * - DR-7
      - Three-level CML on 2.375 V at -40 C leaves the latch tails at about 0.26 V.
      - serious
      - Clock swing of 0.2 to 0.25 V, little tail degeneration, tail Vce at least 0.3 V at
        ss_cold.
      - osc function row at ss_cold; the slow-cold crossing run of div16.
-     - STATUS-DR7
+     - div_ratio 15.998 at ss_cold. The slow-cold crossing run of div16 was not run.
    * - DR-8
      - If EN low opens the IREF path, the ideal bench source drives the pin to kilovolts.
      - serious
      - EN low steers IREF to VSS.
      - osc EN-low interval, which prints icc_off_ua and iddo_off_ua.
-     - STATUS-DR8
+     - icc_off_ua 0.023 and iddo_off_ua 0.0002 at tt, at most 0.17 uA at any corner.
    * - DR-9
      - The phase-noise budget had no line for F, the FM term or the tail noise at 2 f0.
      - serious
      - Three printed terms: Leeson with F from .noise, FM from the 1 MHz gate noise, and
        the tail term from the 2 f0 tail noise.
      - pnoise prints leeson_dbc, fm_dbc and tail_dbc at every corner.
-     - STATUS-DR9
+     - pn_dbc -98.2 (tt), -97.7 (ss_hot), -98.5 (ss_cold), -98.5 dBc/Hz (ff_cold), each with its three terms.
    * - DR-10
      - Repeating the search of tune in pnoise, or a 1 ps noise step, would push CI past
        35 minutes.
@@ -97,20 +97,20 @@ that it was not run yet.
      - pnoise places by AC and confirms with two transients, trrandom steps of 10 ps, only
        needed nodes saved.
      - CI wall time, recorded in the README.
-     - STATUS-DR10
+     - CI wall time in the README.
    * - DR-11
      - 3 mA per emitter lies above the model's IKF, and above about 1.3 mA Vbe leaves the
        model's range at ss_cold.
      - minor
      - 1.2 mA or less per emitter at the current peak.
      - Sizing comments beside each npn13G2; osc prints ic_peak_ma.
-     - STATUS-DR11
+     - Open. ic_peak_ma 2.98 mA at tt in the buffer's followers (the core peaks at 1.10 mA). Listed in signoff/pending.
    * - DR-12
      - The first amplitude figures of the plan disagreed with one another.
      - minor
      - Amplitude set by the stress rule of DR-1, tail current by I = pi V_d / (2 R_p).
      - The runs of DR-1; osc prints amp_v.
-     - STATUS-DR12
+     - amp_v 1.02 V differential at tt (0.78 to 1.18 V over the corners), above the 0.8 V of the plan, which is part of the DR-1 item.
    * - R2-1
      - One trim at 27 C with the divider on can use up the whole 0.7-step tuning margin,
        so 24.00 to 24.25 GHz may not stay reachable at -40 C and 125 C.
@@ -118,7 +118,7 @@ that it was not run yet.
      - The tune bench holds the code found at 27 C and measures the tuning range at -40 C
        and 125 C. The project's row band_hold bounds its margin.
      - tune prints hold_margin_mhz and the band ends at both temperatures.
-     - STATUS-R21
+     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure.
    * - R2-2
      - The wiring between the inductor and the core, varactor and bank adds about 15 pH to
        a tank of 100 to 160 pH, which no capacitive wire estimate shows.
@@ -127,4 +127,4 @@ that it was not run yet.
        15 um per side to the inductor and 20 um per side to the bank, in every bench.
      - Every bench contains vco24 with its tank_wire instances; steps and tune re-centre
        with them.
-     - STATUS-R22
+     - The tank of every bench holds the tank_wire estimates. tune trims 24.125 GHz at codes 5 to 14 over the corners.

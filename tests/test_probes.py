@@ -45,8 +45,8 @@ def test_wrong_ports_and_missing_cell_fail(tmp_path):
 def plot_of(values):
     time = np.linspace(0, 1e-9, 5)
     return {"time": time, **{f"v({net})": np.asarray(wave, dtype=float) for net, wave in values.items()},
-            "@q.x.a.qnpn13g2[ic]": np.array([0, 1e-3, 2e-3, 1e-3, 0]),
-            "@q.x.b.qnpn13g2[ic]": np.array([0, 3e-3, 0, 0, 0])}
+            "i(@q.x.a.qnpn13g2[ic])": np.array([0, 1e-3, 2e-3, 1e-3, 0]),
+            "i(@q.x.b.qnpn13g2[ic])": np.array([0, 3e-3, 0, 0, 0])}
 
 
 def test_stress_picks_worst_in_either_order():

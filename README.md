@@ -25,7 +25,42 @@ tester counts to set the band.
 
 ## 2 Results
 
-The table gives each figure of the specification against its limit. RESULTS-TABLE
+The table gives each row of the specification against its limit, with the worst value over
+the tt, ss_hot, ss_cold and ff_cold corners. Every figure comes from the schematic (no layout
+is drawn yet), from `signoff sim signoff/vco24.toml BENCH` on this tree, with mismatch where
+the row has samples. `signoff run` in CI repeats these runs and prints its own table in
+`build/signoff/vco24/spec/table.md`.
+
+| Row | Figure | Limit | Worst (corner) | Source |
+|---|---|---|---|---|
+| function_tt | osc.div_ratio | 15.98 to 16.02 | 15.999 (tt) | schematic |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.996 (ff_cold) | schematic |
+| startup | osc.t90_ns | 20 ns max | 6.24 ns (ss_hot) | schematic |
+| vce_peak | osc.vce_peak_v | 1.6 V max | 1.508 V (ff_cold) | schematic |
+| power | osc.power_mw | 140 mW max | 89.9 mW (tt) | schematic |
+| output_power | out.pout_dbm | -6 dBm min | -2.96 dBm (ss_hot) | schematic |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 30.5 dB (tt, sample 9) | schematic |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.735 to 0.893 V | schematic |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.811 (tt) | schematic |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.236 (tt) | schematic |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -97.7 dBc/Hz (ss_hot) | schematic, Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -97.7 dBc/Hz (ss_hot) | schematic, Leeson estimate |
+| model_frequency | model.freq_err_pct | 0.5% max | not built | |
+| trim_landing | model.trim_err_steps | 0.5 step max | not built | |
+
+The project adds three rows of its own. They follow from the design review
+(`doc/design_review.rst`).
+
+| Row | Figure | Limit | Worst (corner) | Source |
+|---|---|---|---|---|
+| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.08 (ss_hot) | schematic, AC |
+| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.645 (ff_cold), unmet | schematic, AC |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 58 MHz (ff_cold) | schematic |
+
+The phase-noise figure is a Leeson estimate from .noise at the operating point, the loaded
+tank Q and the simulated amplitude, with the FM and tail terms added. Flicker noise is left
+out. Rows that the specification takes from extracted transistors are met on the schematic
+only, and every open item is listed in `signoff/pending`.
 
 ## 3 Use
 
