@@ -27,9 +27,9 @@ tester counts to set the band.
 
 The table gives each row of the specification against its limit, with the worst value over
 the tt, ss_hot, ss_cold and ff_cold corners. Every figure comes from the schematic (no layout
-is drawn yet), from `signoff sim signoff/vco24.toml BENCH` on this tree, with mismatch where
-the row has samples. `signoff run` in CI repeats these runs and prints its own table in
-`build/signoff/vco24/spec/table.md`.
+is drawn yet), from `signoff run signoff/vco24.toml` in a clean clone of this tree run by
+`.ci/run`, with mismatch where the row has samples. That run ended SIGNOFF OPEN, and its
+table is `build/signoff/vco24/spec/table.md`.
 
 | Row | Figure | Limit | Worst (corner) | Source |
 |---|---|---|---|---|
@@ -72,7 +72,8 @@ Two commands do everything on a fresh machine with the tools of section 4:
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages into `build/venv`, then runs `make check` and prints
-`signoff/pending`, the list of what is not met or not built yet. `make sweep-n` runs the
+`signoff/pending`, the list of what is not met or not built yet. It took 10 min 47 s of wall
+time on 8 cores in a clean clone with an empty HOME. `make sweep-n` runs the
 recorded sweep of the divider ratio n (`doc/sweep_n.rst`).
 
 ## 4 Tools
