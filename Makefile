@@ -23,7 +23,7 @@ test:
 sim: probes
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-# ---- What CI runs
+# ---- What CI runs: the tests, then signoff run on every configuration
 check: all test
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \

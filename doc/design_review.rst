@@ -4,9 +4,9 @@ vco24 design review
 1 Review of the plan
 --------------------
 
-The plan of the macro was reviewed before any circuit existed. Each finding was worked as
-a concrete failing case and the plan was fixed. A second set of cases was found later by
-reading the plan and the specification. The table below keeps each case with its
+Before any circuit existed, the plan of the macro was worked through as concrete failing
+cases (DR-1 to DR-12), and the plan was fixed. A second set of cases (R2-1 and R2-2) was
+found later by reading the plan and the specification. The table below keeps each case with its
 severity, the fix or the reason for none, and the test or run of this project that covers
 it. The status column gives what that run shows on the schematic (runs of
 ``signoff sim signoff/vco24.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold``, mismatch left

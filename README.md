@@ -71,8 +71,8 @@ Two commands do everything on a fresh machine with the tools of section 4:
 | `make sim` | simulates the whole circuit at tt (the osc bench) and prints its figures |
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages into `build/venv`, then runs `make check` and prints
-`signoff/pending`, the list of what is not met or not built yet. It took 10 min 47 s of wall
+`.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
+`make check` and prints `signoff/pending`, the list of what is not met or not built yet. It took 10 min 47 s of wall
 time on 8 cores in a clean clone with an empty HOME. `make sweep-n` runs the
 recorded sweep of the divider ratio n (`doc/sweep_n.rst`).
 
