@@ -52,7 +52,7 @@ out), or says that it was not run yet.
      - Off-state switch nodes held near 0.7 V by an EN-gated divider, and no sg13_lv
        terminal pair above the corner's VCC.
      - osc prints mos_stress_v, the largest terminal-pair voltage of any sg13_lv device.
-     - Open. mos_stress_v 1.584 V at tt and 1.660 V at ff_cold, from the bias block's VVAR fast path and logic edges and a bank driver. The varactor gates reach 1.57 V to bulk at tt (scratch run of the tank cells). Listed in signoff/pending.
+     - Open. mos_stress_v 1.584 V at tt and 1.660 V at ff_cold, from the bias block's VVAR fast path and logic edges and a bank driver. The varactor gates reach 1.57 V to bulk at tt in a block run of the tank cells that is not one of the project's benches. Listed in signoff/pending.
    * - DR-5
      - Steps of 1.6% of C put the centre code off centre and leave too few codes at
        ff_cold, and the C-V centre moves with temperature.
