@@ -17,14 +17,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import tank  # noqa: E402
+from benches.tank import CENTRE_V, CODES, GRID, RANGE_V, TARGET  # noqa: E402
 from meas import noise_factor, phase_noise, report, resonance, search  # noqa: E402
 
-TARGET = 24.125e9
 OFFSET = 1e6
-CENTRE_V = 0.75
-RANGE_V = (0.0, 1.5)
-CODES = 16
-GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
 # The core's HBTs, their substrate resistors and base resistors, and the whole bias
 # block are active; every other noise source is a tank loss.
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")

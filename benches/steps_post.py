@@ -9,10 +9,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.tank import admittance as tank_admittance, core_admittance_of  # noqa: E402
+from benches.tank import CODES, admittance as tank_admittance, core_admittance_of  # noqa: E402
 from meas import rawfile, report, resonance, waveform  # noqa: E402
 
-CODES = 16
 
 
 def figures(folder):

@@ -11,6 +11,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import ngspice  # noqa: E402
 from meas import rawfile, resonance, spectrum, waveform  # noqa: E402
 
+TARGET = 24.125e9
+CENTRE_V = 0.75
+RANGE_V = (0.0, 1.5)
+CODES = 16
+GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
 SWEEP = "ac lin 1001 15e9 35e9"
 PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
 TRANSIENT_NS = 5.0

@@ -21,14 +21,11 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import tank  # noqa: E402
+from benches.tank import CENTRE_V, CODES, GRID, RANGE_V, TARGET  # noqa: E402
 from meas import report, search  # noqa: E402
 
-TARGET = 24.125e9
-CENTRE_V = 0.75
-RANGE_V = (0.0, 1.5)
 TOLERANCE = 2e6
 TRANSIENTS = 8
-CODES = 16
 TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-40, 125)
 HOLD_RANGE_V = (0.3, 1.2)
@@ -60,12 +57,11 @@ def suffix(temperature):
 def figures():
     transients = []
     code, scale, tran = trim(None, transients)
-    grid = [RANGE_V[0] + step * 0.1 for step in range(16)]
-    tuning = tank.resonances([(code, voltage) for voltage in grid], "tuning")
+    tuning = tank.resonances([(code, voltage) for voltage in GRID], "tuning")
     curve = [scale * f0 for f0, *_ in tuning]
-    guess = search.interpolate_inverse(grid, curve, TARGET)
+    guess = search.interpolate_inverse(GRID, curve, TARGET)
     vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage),
-                                                   lambda voltage: search.slope_at(grid, curve, voltage),
+                                                   lambda voltage: search.slope_at(GRID, curve, voltage),
                                                    TARGET, guess, TOLERANCE, 5, *RANGE_V)
     values = {"vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
 

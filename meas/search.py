@@ -41,51 +41,6 @@ def band_code(measure, target, codes=16):
     return best, seen
 
 
-def tuning_voltage(measure, target, low, high, tolerance_hz, steps=8, first=None):
-    """Voltage in [low, high] at which the measured frequency equals target.
-
-    Regula falsi with the Illinois rule, at most steps measurements. The frequency
-    must rise with the voltage. Returns (voltage, frequency there, measurements).
-    """
-    if not low < high:
-        raise MeasureError(f"empty voltage range {low} to {high}")
-    points = []
-
-    def at(voltage):
-        value = measure(voltage)
-        if value is None or not value > 0:
-            raise MeasureError(f"no frequency at {voltage} V")
-        points.append((voltage, float(value)))
-        return float(value)
-
-    f_low, f_high = at(low), at(high)
-    if f_high <= f_low:
-        raise MeasureError(f"frequency does not rise with the voltage ({f_low:.6g} Hz at {low} V, {f_high:.6g} Hz at {high} V)")
-    if not f_low <= target <= f_high:
-        side = "below" if target < f_low else "above"
-        raise MeasureError(f"{target:.6g} Hz lies {side} the range {f_low:.6g} to {f_high:.6g} Hz")
-    error_low, error_high = f_low - target, f_high - target
-    voltage = first if first is not None else low - error_low * (high - low) / (error_high - error_low)
-    kept = 0
-    while len(points) < steps:
-        error = at(voltage) - target
-        if abs(error) <= tolerance_hz:
-            return voltage, error + target, points
-        if error < 0:
-            low, error_low = voltage, error
-            error_high /= 2 if kept == -1 else 1
-            kept = -1
-        else:
-            high, error_high = voltage, error
-            error_low /= 2 if kept == 1 else 1
-            kept = 1
-        voltage = low - error_low * (high - low) / (error_high - error_low)
-    best = min(points, key=lambda point: abs(point[1] - target))
-    if abs(best[1] - target) > tolerance_hz:
-        raise MeasureError(f"no voltage within {tolerance_hz:.3g} Hz of the target after {steps} measurements")
-    return best[0], best[1], points
-
-
 def corrected_voltage(measure, slope, target, start, tolerance_hz, steps=3, low=0.0, high=1.5):
     """Newton steps on measured frequency, then secant steps between measurements.
 

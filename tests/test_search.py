@@ -29,28 +29,6 @@ def test_band_code_missing_measure_fails():
         search.band_code(lambda code: None, 24e9)
 
 
-def test_tuning_voltage_known():
-    def linear(voltage):
-        return 23.8e9 + 0.5e9 * voltage
-    voltage, found, points = search.tuning_voltage(linear, 24.125e9, 0.3, 1.2, 1e6)
-    assert voltage == pytest.approx(0.65, abs=0.01)
-    assert len(points) <= 8
-
-
-def test_tuning_voltage_curved():
-    def curved(voltage):
-        return 24.0e9 + 0.3e9 * voltage ** 2
-    voltage, found, _ = search.tuning_voltage(curved, 24.125e9, 0.0, 1.5, 1e6)
-    assert voltage == pytest.approx((0.125 / 0.3) ** 0.5, abs=0.005)
-
-
-def test_tuning_voltage_out_of_range_fails():
-    with pytest.raises(MeasureError):
-        search.tuning_voltage(lambda v: 25e9 + 1e8 * v, 24.125e9, 0.3, 1.2, 1e6)
-    with pytest.raises(MeasureError):
-        search.tuning_voltage(lambda v: 25e9 - 1e8 * v, 24.125e9, 0.3, 1.2, 1e6)
-
-
 def test_corrected_voltage_known():
     def true(voltage):
         return 23.9e9 + 0.4e9 * voltage + 0.1e9 * voltage ** 2
