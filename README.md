@@ -72,7 +72,7 @@ Two commands do everything on a fresh machine with the tools of section 4:
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
-`make check` and prints `signoff/pending`, the list of what is not met or not built yet. It took 10 min 47 s of wall
+`make check` and prints `signoff/pending`, the list of what is not met or not built yet. It took 12 min 3 s of wall
 time on 8 cores in a clean clone with an empty HOME. `make sweep-n` runs the
 recorded sweep of the divider ratio n (`doc/sweep_n.rst`).
 
