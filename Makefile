@@ -2,18 +2,27 @@
 # Makefile   Build, simulate and check the vco24 macro
 # -----------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
+DRAWN   := vco_core varactor band_array
 
-.PHONY: all probes test sim check sweep-n clean
+.PHONY: all probes layout layout-png test sim check sweep-n clean
 
-all: probes
+all: probes layout
 
 # ---- Generated probe lists
 probes: build/probes/osc_save.inc
 
 build/probes/osc_save.inc: benches/fixture.inc benches/probes.py $(wildcard circuits/*.sp)
 	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save $@
+
+# ---- Drawn cells; the kit's PCells compile into build/, never into the kit
+layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/draw_core.py
+
+layout-png: layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/plot_layout.py $(DRAWN)
 
 # ---- Measurement code
 test:

@@ -1,23 +1,6 @@
 * ------------------------------------------------------------------------------
-* band_bank.sp   Four-bit binary switched-MIM band bank
+* band_bank.sp   Bit drivers, hold divider and centring capacitors
 * ------------------------------------------------------------------------------
-
-* ------------------------------------------------------------------------------
-* Unit cell
-* ------------------------------------------------------------------------------
-* Off-state switch nodes are held at HOLD (about 0.7 V), so that the tank swing
-* on top of them keeps every terminal pair of the switch below VCC.
-.subckt band_unit TP TN GATE BIAS VSS
-XCUP  TP      SWP     cap_cmim        w=3.5u    l=3.5u        $ 19 fF, 1.0% of f per unit
-XCUN  TN      SWN     cap_cmim        w=3.5u    l=3.5u        $ matches XCUP
-XMSW  SWP     GATE    SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=10      $ on-state Q of 13, off C of 3.4 fF
-XRSP  SWP     BIAS    VSS     rppd    w=0.5u    l=80u         $ 41 kOhm, light tank load
-XRSN  SWN     BIAS    VSS     rppd    w=0.5u    l=80u         $ matches XRSP
-
-* wire loads, estimates
-XWSP  SWP     VSS     cparasitic      c=1f
-XWSN  SWN     VSS     cparasitic      c=1f
-.ends band_unit
 
 * ------------------------------------------------------------------------------
 * Bit driver
@@ -35,7 +18,7 @@ XMP3  BIAS    GATE    HOLD    HOLD    sg13_lv_pmos  w=1u    l=0.13u
 * ------------------------------------------------------------------------------
 * Bank
 * ------------------------------------------------------------------------------
-.subckt band_bank TP TN BAND0 BAND1 BAND2 BAND3 EN VCC VSS
+.subckt band_bank TP TN BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC VSS
 .param sfix   = 4.85u
 
 * hold divider, open and discharged while EN is low
@@ -54,27 +37,4 @@ XD0   BAND0   G0      S0      HOLD    VCC     VSS     band_driver
 XD1   BAND1   G1      S1      HOLD    VCC     VSS     band_driver
 XD2   BAND2   G2      S2      HOLD    VCC     VSS     band_driver
 XD3   BAND3   G3      S3      HOLD    VCC     VSS     band_driver
-
-* bit 0, 1 unit
-XU0A  TP      TN      G0      S0      VSS     band_unit
-
-* bit 1, 2 units
-XU1A  TP      TN      G1      S1      VSS     band_unit
-XU1B  TP      TN      G1      S1      VSS     band_unit
-
-* bit 2, 4 units
-XU2A  TP      TN      G2      S2      VSS     band_unit
-XU2B  TP      TN      G2      S2      VSS     band_unit
-XU2C  TP      TN      G2      S2      VSS     band_unit
-XU2D  TP      TN      G2      S2      VSS     band_unit
-
-* bit 3, 8 units
-XU3A  TP      TN      G3      S3      VSS     band_unit
-XU3B  TP      TN      G3      S3      VSS     band_unit
-XU3C  TP      TN      G3      S3      VSS     band_unit
-XU3D  TP      TN      G3      S3      VSS     band_unit
-XU3E  TP      TN      G3      S3      VSS     band_unit
-XU3F  TP      TN      G3      S3      VSS     band_unit
-XU3G  TP      TN      G3      S3      VSS     band_unit
-XU3H  TP      TN      G3      S3      VSS     band_unit
 .ends band_bank

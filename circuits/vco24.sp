@@ -13,7 +13,8 @@ XCORE   TP      TN      TAIL    VB      VSS       vco_core
 XVAR    TP      TN      VTUNE   VVAR    VSS       varactor
 XWBP    TP      BANKP                             tank_wire  len=20
 XWBN    TN      BANKN                             tank_wire  len=20
-XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN VCC VSS  band_bank
+XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC VSS  band_bank
+XARRAY  BANKP   BANKN   G0 G1 G2 G3 S0 S1 S2 S3 VSS     band_array
 
 * bias
 XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV VCC VDDO VSS  bias

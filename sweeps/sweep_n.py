@@ -51,7 +51,7 @@ TRAN_STOP = 12e-9
 TRAN_KEEP = 9e-9
 
 ACTIVE = ("q.xcore.", "r.xcore.xq", "n.xcore.xrb")
-CELLS = ("ind_tank", "tank_wire", "vco_core", "varactor", "band_bank")
+CELLS = ("ind_tank", "tank_wire", "vco_core", "varactor", "band_bank", "band_array")
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 FIELDS = ("corner", "n", "f0_ac_ghz", "f_osc_ghz", "loop_gain", "r_p_ohm",
@@ -104,7 +104,8 @@ XBP   tp    bp    tank_wire   len=20
 XBN   tn    bn    tank_wire   len=20
 XCORE tp    tn    tail  vb    0     vco_core  n={n}
 XVAR  tp    tn    vtune vvar  0     varactor
-XBANK bp    bn    b0    b1    b2    b3    en    vcc   0     band_bank
+XBANK bp    bn    b0    b1    b2    b3    en    g0 g1 g2 g3 s0 s1 s2 s3 vcc   0     band_bank
+XARR  bp    bn    g0 g1 g2 g3 s0 s1 s2 s3 0     band_array
 
 * buffer and div_in loads, 15 fF and 5 kOhm per side each
 RBUP  tp    vcc   5k

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# layout/draw_core.py   Core, varactor and band array layouts
+# -----------------------------------------------------------------------------
+import os
+import pathlib
+import sys
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db          # noqa: E402
+import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "gds"
+
+# ---- Device sizes, as in circuits/*.sp (um)
+BANK_CAP      = 3.5           # band_unit XCUP, XCUN
+BANK_SWITCH   = (10.0, 0.13, 10)  # band_unit XMSW  w, l, ng
+BANK_BIAS_R   = (0.5, 9.36, 7)  # band_unit XRSP, XRSN  w, l, b
+
+# ---- Band array plan: bit of each unit, row 0 at the bottom
+BANK_PLAN = [
+    "33233",
+    "21012",
+    "33233",
+]
+
+# ---- Layers
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25),
+        "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+pcells = {}
+
+
+# ---- Drawing helpers
+def layer(name):
+    return layout.layer(*LAYER[name])
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        kit_params = {k: (f"{v}u" if isinstance(v, float) else v) for k, v in params.items()}
+        pcells[key] = layout.create_cell(name, "SG13_dev", kit_params)
+    return pcells[key]
+
+
+def place(parent, child, x, y, mirror=False):
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)
+    parent.insert(db.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, bottom, top, x, y, columns=2, rows=2):
+    stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
+                  vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+    place(cell, stack, x, y)
+
+
+def cut(cell, name, x, y, size):
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, x, y))
+
+
+def extent(cell, name, trans=db.DTrans()):
+    """Boxes of one layer in a placed child, in the parent's um."""
+    region = db.Region(cell.begin_shapes_rec(layer(name))).merged()
+    return sorted((trans * box.to_dtype(layout.dbu) for box in (p.bbox() for p in region.each())),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def drawn_width(cell, ng):
+    """Channel width that the PCell drew: it falls back to the minimum without an error."""
+    active = extent(cell, "Activ")
+    return round(active[0].height() * ng, 3)
+
+
+def mos(name, w, l, ng):
+    cell = pcell(name, w=w, l=l, ng=str(ng))
+    if abs(drawn_width(cell, ng) - w) > 1e-3:
+        raise SystemExit(f"{name} w={w} ng={ng}: the PCell drew w={drawn_width(cell, ng)}")
+    return cell
+
+
+def substrate_ring(cell, x1, y1, x2, y2, width=1.0):
+    """ptap ring labelled VSS, its sides as four PCells that do not overlap."""
+    gap = 0.4
+    horizontal = pcell("ptap1", w=x2 - x1, l=width)
+    vertical = pcell("ptap1", w=width, l=y2 - y1 - 2 * width - 2 * gap)
+    place(cell, horizontal, x1, y1)
+    place(cell, horizontal, x1, y2 - width)
+    place(cell, vertical, x1, y1 + width + gap)
+    place(cell, vertical, x2 - width, y1 + width + gap)
+    for x in (x1, x2 - width):
+        rect(cell, "Metal1", x + 0.2, y1 + 0.5, x + width - 0.2, y2 - 0.5)
+    label(cell, "Metal1", "VSS", x1 + width / 2, y1 + width / 2)
+
+
+# -----------------------------------------------------------------------------
+# Band array
+# -----------------------------------------------------------------------------
+# A unit is symmetric about x = 0 but for its two stubs. From the bottom: the
+# row's signal channel, the two folded bias resistors, the switch, the MIM pair.
+UNIT_PITCH    = 16.0          # TopMetal2 columns on the unit boundaries, 2 um apart from the dummy bar
+TRACK_PITCH   = 0.5
+TRACK_WIDTH   = 0.24
+TRACKS        = ["G0", "G1", "G2", "G3", "S0", "S1", "S2", "S3", "VSS"]
+RES_Y         = 6.0
+SWITCH_Y      = 18.6
+CAP_Y         = 21.6
+UNIT_HEIGHT   = 26.2
+GATE_STUB_X   = -1.0
+BIAS_STUB_X   = 1.0
+TIE_X         = 4.0
+TIE_SIZE      = 1.0
+RUN_X         = 6.15          # SWP (left, Metal1) and SWN (right, Metal2) risers
+CAP_X         = 2.3           # inner MIM edge, TopMetal1 of the dummy's middle stack 1.64 um clear
+COLUMN_WIDTH  = 2.0
+
+
+def track_y(name):
+    return 0.4 + TRACK_PITCH * TRACKS.index(name)
+
+
+def draw_unit(dummy):
+    cell = layout.create_cell("band_dummy" if dummy else "band_unit")
+    switch_w, switch_l, fingers = BANK_SWITCH
+    bias_w, bias_l, bends = BANK_BIAS_R
+
+    # bias resistors, bias ends inside
+    resistor = pcell("rppd", w=bias_w, l=bias_l, b=str(bends))
+    left = place(cell, resistor, -5.7, RES_Y)
+    right = place(cell, resistor, 5.7, RES_Y, mirror=True)
+    pins = extent(resistor, "Metal1", left) + extent(resistor, "Metal1", right)
+    outer_left, inner_left = pins[0], pins[1]
+    inner_right, outer_right = sorted(extent(resistor, "Metal1", right), key=lambda b: b.left)
+    rect(cell, "Metal1", inner_left.left, RES_Y - 0.43, inner_right.right, RES_Y - 0.17)
+    via(cell, "Metal1", "Metal3", BIAS_STUB_X, RES_Y - 0.3)
+    rect(cell, "Metal3", BIAS_STUB_X - 0.15, 0.1, BIAS_STUB_X + 0.15, RES_Y - 0.3)
+
+    # switch: even strips SWP on a Metal1 bar below, odd strips SWN on Metal2
+    switch = mos("nmos", switch_w, switch_l, fingers)
+    half = extent(switch, "Activ")[0].width() / 2
+    trans = place(cell, switch, -half, SWITCH_Y)
+    strips = [box for box in extent(switch, "Metal1", trans)]
+    for index, strip in enumerate(strips):
+        if index % 2 == 0:
+            rect(cell, "Metal1", strip.left, SWITCH_Y - 0.56, strip.right, strip.bottom)
+        else:
+            rect(cell, "Metal1", strip.center().x - 0.105, SWITCH_Y + 0.355, strip.center().x + 0.105, SWITCH_Y + 0.645)
+            cut(cell, "Via1", strip.center().x, SWITCH_Y + 0.5, 0.19)
+    rect(cell, "Metal1", -RUN_X - 0.15, SWITCH_Y - 0.56, strips[-1].right, SWITCH_Y - 0.30)
+    rect(cell, "Metal2", strips[1].center().x - 0.15, SWITCH_Y + 0.35, RUN_X + 0.15, SWITCH_Y + 0.65)
+
+    # substrate tie beside the switch, below the SWN bar to the VSS track
+    tie = pcell("ptap1", w=TIE_SIZE, l=TIE_SIZE)
+    place(cell, tie, TIE_X - TIE_SIZE / 2, SWITCH_Y)
+    rect(cell, "Metal1", TIE_X - 0.15, SWITCH_Y - 0.6, TIE_X + 0.15, SWITCH_Y + 0.5)
+    via(cell, "Metal1", "Metal3", TIE_X, SWITCH_Y - 0.6)
+    rect(cell, "Metal3", TIE_X - 0.15, 0.1, TIE_X + 0.15, SWITCH_Y - 0.6)
+
+    # gate: poly bar over the finger ends, contacted at the middle
+    gates = extent(switch, "GatPoly", trans)
+    poly_top = max(box.top for box in gates)
+    rect(cell, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
+    for x in (gates[2].center().x, 0.0, gates[-3].center().x):
+        via(cell, "GatPoly", "Metal1", x, poly_top + 0.15, columns=2, rows=1)
+    rect(cell, "Metal1", gates[1].left, poly_top + 0.02, gates[-2].right, poly_top + 0.28)
+    rect(cell, "Metal1", GATE_STUB_X - 0.15, poly_top + 0.02, GATE_STUB_X + 0.15, poly_top + 0.9)
+    via(cell, "Metal1", "Metal3", GATE_STUB_X, poly_top + 0.9)
+    rect(cell, "Metal3", GATE_STUB_X - 0.15, 0.1, GATE_STUB_X + 0.15, poly_top + 0.9)
+
+    # risers from the resistors' outer ends to the MIM bottom plates
+    cap_mid = CAP_Y + BANK_CAP / 2
+    rect(cell, "Metal1", -RUN_X - 0.15, outer_left.bottom, outer_left.right, outer_left.top)
+    rect(cell, "Metal1", -RUN_X - 0.15, outer_left.bottom, -RUN_X + 0.15, cap_mid)
+    via(cell, "Metal1", "Metal5", -RUN_X, cap_mid)
+    rect(cell, "Metal1", outer_right.left, outer_right.bottom, RUN_X + 0.35, outer_right.top)
+    via(cell, "Metal1", "Metal2", RUN_X, outer_right.center().y)
+    rect(cell, "Metal2", RUN_X - 0.15, outer_right.center().y, RUN_X + 0.15, cap_mid)
+    via(cell, "Metal2", "Metal5", RUN_X, cap_mid)
+
+    # MIM pair, top plates up to TopMetal2
+    cap = pcell("cmim", w=BANK_CAP, l=BANK_CAP)
+    place(cell, cap, -CAP_X - BANK_CAP, CAP_Y)
+    place(cell, cap, CAP_X, CAP_Y)
+    plate = CAP_X + BANK_CAP / 2
+    for x in (-plate, plate):
+        cut(cell, "TopVia2", x, cap_mid, 0.9)
+    if dummy:
+        # plates, switch and resistors all on VSS through the gate stub
+        rect(cell, "TopMetal2", -plate - 0.95, cap_mid - 1.0, plate + 0.95, cap_mid + 1.0)
+        via(cell, "Metal1", "TopMetal2", 0.0, cap_mid)
+        rect(cell, "Metal1", -0.15, poly_top + 0.02, 0.15, cap_mid)
+    else:
+        edge = UNIT_PITCH / 2
+        rect(cell, "TopMetal2", -edge, cap_mid - 1.0, -plate + 0.95, cap_mid + 1.0)
+        rect(cell, "TopMetal2", plate - 0.95, cap_mid - 1.0, edge, cap_mid + 1.0)
+    return cell
+
+
+def draw_band_array():
+    top = layout.create_cell("band_array")
+    unit, dummy = draw_unit(False), draw_unit(True)
+    rows, columns = len(BANK_PLAN) + 2, len(BANK_PLAN[0]) + 2
+    width, height = columns * UNIT_PITCH, rows * UNIT_HEIGHT
+
+    # units, every other column mirrored so that neighbours share a column bus
+    for row in range(rows):
+        y = row * UNIT_HEIGHT
+        for column in range(columns):
+            x = (column + 0.5) * UNIT_PITCH
+            inside = 0 < row < rows - 1 and 0 < column < columns - 1
+            bit = BANK_PLAN[row - 1][column - 1] if inside else None
+            place(top, unit if inside else dummy, x, y, mirror=column % 2 == 0)
+            side = -1 if column % 2 == 0 else 1
+            stub_x = [x + side * GATE_STUB_X, x + side * BIAS_STUB_X, x + side * TIE_X]
+            tracks = (f"G{bit}", f"S{bit}", "VSS") if inside else ("VSS", "VSS", "VSS")
+            for stub, track in zip(stub_x, tracks):
+                cut(top, "Via2", stub, y + track_y(track), 0.19)
+
+        # signal channel, spines on the left
+        for index, track in enumerate(TRACKS):
+            if track != "VSS" and not 0 < row < rows - 1:
+                continue
+            spine = -1.0 - 0.6 * index
+            ty = y + track_y(track)
+            rect(top, "Metal2", spine - 0.15, ty - TRACK_WIDTH / 2, width, ty + TRACK_WIDTH / 2)
+            cut(top, "Via2", spine, ty, 0.19)
+    for index, track in enumerate(TRACKS):
+        spine = -1.0 - 0.6 * index
+        rect(top, "Metal3", spine - 0.15, -2.0, spine + 0.15, (rows - 1) * UNIT_HEIGHT + track_y("VSS") + 0.2)
+        if track == "VSS":
+            via(top, "Metal1", "Metal3", spine, -4.3)
+            rect(top, "Metal3", spine - 0.15, -4.3, spine + 0.15, -2.0)
+        else:
+            label(top, "Metal3", track, spine, -1.5)
+
+    # TopMetal2 column buses on the boundaries of the real units, TP and TN
+    # alternating; TN drops to TopMetal1 under the TP bar
+    top_y = rows * UNIT_HEIGHT
+    tp_bar, tn_bar = top_y + 3.0, top_y + 7.0
+    bottom_y = UNIT_HEIGHT + CAP_Y
+    tp_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 1]
+    tn_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 0]
+    half = COLUMN_WIDTH / 2
+    for x in tp_columns:
+        rect(top, "TopMetal2", x - half, bottom_y, x + half, tp_bar + 2.0)
+    for x in tn_columns:
+        rect(top, "TopMetal2", x - half, bottom_y, x + half, top_y + 1.0)
+        rect(top, "TopMetal1", x - half, top_y - 1.0, x + half, tn_bar + 2.0)
+        rect(top, "TopMetal2", x - half, tn_bar, x + half, tn_bar + 2.0)
+        cut(top, "TopVia2", x, top_y, 0.9)
+        cut(top, "TopVia2", x, tn_bar + 1.0, 0.9)
+    rect(top, "TopMetal2", tp_columns[0] - half, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
+    rect(top, "TopMetal2", tn_columns[0] - half, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
+    label(top, "TopMetal2", "TP", tp_columns[0], tp_bar + 1.0)
+    label(top, "TopMetal2", "TN", tn_columns[-1], tn_bar + 1.0)
+
+    substrate_ring(top, -9.0, -5.0, width + 2.0, tn_bar + 4.0)
+    return top
+
+
+# -----------------------------------------------------------------------------
+# Write
+# -----------------------------------------------------------------------------
+def write(cell):
+    OUT.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_cell(cell.cell_index())
+    layout.write(str(OUT / f"{cell.name}.gds"), options)
+
+
+if __name__ == "__main__":
+    write(draw_band_array())
