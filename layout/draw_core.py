@@ -222,7 +222,10 @@ def draw_band_array():
     rows, columns = len(BANK_PLAN) + 2, len(BANK_PLAN[0]) + 2
     width, height = columns * UNIT_PITCH, rows * UNIT_HEIGHT
 
-    # units, every other column mirrored so that neighbours share a column bus
+    # units, every other column mirrored so that neighbours share a column bus.
+    # Inner nets are labelled with their schematic names, so that benches can
+    # probe them on the extracted netlist, where like units are interchangeable.
+    counts = {}
     for row in range(rows):
         y = row * UNIT_HEIGHT
         for column in range(columns):
@@ -235,6 +238,11 @@ def draw_band_array():
             tracks = (f"G{bit}", f"S{bit}", "VSS") if inside else ("VSS", "VSS", "VSS")
             for stub, track in zip(stub_x, tracks):
                 cut(top, "Via2", stub, y + track_y(track), 0.19)
+            group = f"U{bit}" if inside else "DM"
+            counts[group] = counts.get(group, 0) + 1
+            name = f"X{group}{chr(64 + counts[group])}" if inside else f"XDM{counts[group]:02d}"
+            label(top, "Metal1", f"{name}/SWP", x - side * RUN_X, y + RES_Y + 3.0)
+            label(top, "Metal2", f"{name}/SWN", x + side * RUN_X, y + RES_Y + 3.0)
 
         # signal channel, spines on the left
         for index, track in enumerate(TRACKS):
