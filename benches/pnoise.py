@@ -25,7 +25,7 @@ OFFSET = 1e6
 # block are active; every other noise source is a tank loss.
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
 TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
-GATE = "xdut.xvar.gp"
+GATE = "xdut.xvar.sp"
 LARGE_SIGNAL_RATIO = 1.033  # transient frequency over AC resonance, tune bench at tt
 LARGE_SIGNAL_SLOPE = 0.4    # transient Kvco over AC Kvco, tune bench at tt
 LEAST_STEP_V = 0.03

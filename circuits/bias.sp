@@ -129,37 +129,24 @@ xmvshold  vvar_sink     enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     
 xmvd      vvar_gate     vvar_gate     VCC           VCC  sg13_lv_pmos  w=100u   l=1u    ng=10
 xmvdoff   vvar_gate     enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
-* replica of one varactor finger
-xmvv      replica_gate  vvar_gate     VCC           VCC  sg13_lv_pmos  w=20u    l=1u    ng=2   $ 20 uA
-xmrep     replica_gate  replica_gate  replica_source VSS sg13_lv_nmos  w=5u     l=0.2u  ng=2   $ 4 uA/um, centre of the C-V step
-xrrep     replica_source VSS          VSS  rppd  w=0.5u   l=75.6u              $ 39 kOhm, source at 0.75 V
-xmvvoff   replica_gate  enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+* replica of one varactor half, its gate held at the 0.75 V tuning centre
+xmvv      replica_source vvar_gate    VCC           VCC  sg13_lv_pmos  w=20u    l=1u    ng=2   $ 20 uA
+xmrep     replica_gate  replica_gate  replica_source VCC sg13_lv_pmos  w=48u    l=0.2u  ng=48  $ varactor half, 0.4 uA per finger at its C-V centre
 
-* low-pass against 1 MHz noise on the varactor gates
-xrvvf     replica_gate  VVAR          VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
+* The gate reference is a VCC ratio, so no rppd sheet spread enters the C-V
+* centre. Its Thevenin resistance adds the replica current on top.
+xmrefsw   reference_top enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
+xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=42.5u              $ 11.2 kOhm
+xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=33.4u              $ 8.8 kOhm, 0.66 V plus 0.1 V from the replica
+xmrepoff  replica_source enable_int   VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+
+* Low-pass against 1 MHz noise on the varactor source and drain. Nothing
+* speeds it up, so VVAR settles in tens of microseconds after EN, a stated
+* wait. It is held at VCC while EN is low, because a varactor at VVAR = 0 V
+* would see VCC plus the tank swing from its diffusion to the NWell.
+xrvvf     replica_source VVAR         VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
 xcvvf     VVAR          VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 6.4 us
-xmvvdis   VVAR          enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-
-* The filter would take microseconds to charge from the replica, so for about
-* 30 ns after EN rises a 100x replica drives VVAR directly.
-xrpd      enable_int    delay_node    VSS  rppd  w=0.5u   l=389u               $ 200 kOhm
-xcpd      delay_node    VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF, 40 ns
-xmpd1p    delay_bar     delay_node    VCC           VCC  sg13_lv_pmos  w=1u     l=0.5u
-xmpd1n    delay_bar     delay_node    VSS           VSS  sg13_lv_nmos  w=0.5u   l=0.5u
-xmpd2p    pulse_bar     enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd3p    pulse_bar     delay_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd2n    pulse_bar     enable_int    pulse_mid     VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmpd3n    pulse_mid     delay_bar     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmpd4p    pulse         pulse_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd4n    pulse         pulse_bar     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-
-xmfgn     master_gate   pulse         gate_fast     VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmfgp     master_gate   pulse_bar     gate_fast     VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmfgoff   gate_fast     pulse         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmvf      fast_gate     gate_fast     VCC           VCC  sg13_lv_pmos  w=200u   l=0.5u  ng=20  $ 2 mA during the pulse
-xmrf      fast_gate     fast_gate     fast_source   VSS  sg13_lv_nmos  w=500u   l=0.2u  ng=200 $ 100x the replica
-xrrf      fast_source   VSS           VSS  rppd  w=20u    l=30.7u              $ 400 Ohm, matched to the replica at tt
-xmfsw     fast_gate     pulse_bar     VVAR          VCC  sg13_lv_pmos  w=40u    l=0.13u ng=4
+xmvvpre   VVAR          enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
 * ------------------------------------------------------------------------------
 * Rails for the buffer and the divider

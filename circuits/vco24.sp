@@ -10,7 +10,7 @@ XIND    COILP   COILN   VCC                       ind_tank
 XWCP    COILP   TP                                tank_wire  len=15
 XWCN    COILN   TN                                tank_wire  len=15
 XCORE   TP      TN      TAIL    VB      VSS       vco_core
-XVAR    TP      TN      VTUNE   VVAR    VSS       varactor
+XVAR    TP      TN      VTUNE   VVAR    VCC     VSS       varactor
 XWBP    TP      BANKP                             tank_wire  len=20
 XWBN    TN      BANKN                             tank_wire  len=20
 XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN VCC VSS  band_bank
