@@ -5,9 +5,11 @@
 * n = 1 + C2/C1 is set with the series value of C1 and C2 held at cser, so the
 * tank load barely moves with n. The HBT input capacitance adds to C2, which
 * makes the effective ratio at 24 GHz higher than n.
-.subckt vco_core TP TN TAIL VB VSS
-.param n      = 2
-.param cser   = 130f
+*
+* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 2, cser = 130 fF (C1 = C2 =
+* 260 fF), base rppd w = 1 um, l = 11 um. n and cser are parameters with these
+* defaults only so that sweeps/sweep_n.py can vary n; vco24 uses the defaults.
+.subckt vco_core TP TN TAIL VB VSS n=2 cser=130f
 .param cone   = 'cser*n/(n-1)'
 .param ctwo   = 'cser*n'
 .param sone   = 'sqrt(cone/1.5e-15)*1e-6'
