@@ -35,13 +35,15 @@ def stress(plot, devices):
 
     worst = {"vce_peak": (-np.inf, ""), "vce_min": (np.inf, ""), "vbc_peak": (-np.inf, ""), "mos_stress": (-np.inf, ""),
              "ic_peak": (-np.inf, "")}
+    alone = probes.probed_alone(devices)
     for path, model, nets in devices:
         if model == "npn13g2":
             vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
             vce, vbc = vc - ve, vb - vc
             conducting = vb - ve >= CONDUCTING_VBE
-            per_emitter = rawfile.vector(plot, probes.collector_vector(path)) / nets["nx"]
-            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": per_emitter.max()}
+            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max()}
+            if path in alone:
+                candidates["ic_peak"] = (rawfile.vector(plot, probes.collector_vector(path)) / nets["nx"]).max()
             if np.any(conducting):
                 candidates["vce_min"] = vce[conducting].min()
             for name, value in candidates.items():

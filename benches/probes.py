@@ -10,6 +10,7 @@ probes` writes it again after any circuit change.
 """
 
 import argparse
+from collections import Counter
 import math
 import pathlib
 import re
@@ -162,10 +163,24 @@ def collector_vector(path):
     return f"i({collector_current(path)})"
 
 
+def probed_alone(devices):
+    """Paths of the npn13G2s that share their collector, base and emitter nets with no other.
+
+    An extracted netlist keeps the name of such a device only, so the parallel halves
+    of a common-centroid pair have no current that a bench can probe."""
+    def nets(terminals):
+        return terminals["c"], terminals["b"], terminals["e"]
+
+    count = Counter(nets(terminals) for _, model, terminals in devices if model == "npn13g2")
+    return {path for path, model, terminals in devices if model == "npn13g2" and count[nets(terminals)] == 1}
+
+
 def save_commands(devices):
-    """Control-section save commands, ten vectors a line: every terminal net and npn13G2 collector current."""
+    """Control-section save commands, ten vectors a line: every terminal net and the collector
+    current of each npn13G2 alone on its nets."""
     nets = sorted({net for _, _, terminals in devices for key, net in terminals.items() if key != "nx" and net not in GROUND})
-    vectors = [f"v({net})" for net in nets] + [collector_current(path) for path, model, _ in devices if model == "npn13g2"]
+    alone = probed_alone(devices)
+    vectors = [f"v({net})" for net in nets] + [collector_current(path) for path, _, _ in devices if path in alone]
     return ["save " + " ".join(vectors[start:start + 10]) for start in range(0, len(vectors), 10)]
 
 

@@ -15,9 +15,11 @@
 .param sone   = 'sqrt(cone/1.5e-15)*1e-6'
 .param stwo   = 'sqrt(ctwo/1.5e-15)*1e-6'
 
-* switching pair
-XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ 0.92 mA per emitter at the 8 mA peak
-XQ2   TN      B2      TAIL    VSS     npn13G2   Nx=10               $ matches XQ1
+* switching pair, each side in two halves placed Q1A Q2A Q2B Q1B for a common centroid
+XQ1A  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ with XQ1B 10 emitters, 0.92 mA each at the 8 mA peak
+XQ1B  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
+XQ2A  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
+XQ2B  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
 
 * base dividers
 XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 260 fF at n = 2
@@ -29,10 +31,4 @@ XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
 XRB1  VB      B1      VSS     rppd    w=1u      l=11u         $ 2.9 kOhm, far above the base-node reactance
 XRB2  VB      B2      VSS     rppd    w=1u      l=11u         $ matches XRB1
 
-* wire loads, estimates
-XWTP  TP      VSS     cparasitic      c=3f
-XWTN  TN      VSS     cparasitic      c=3f
-XWB1  B1      VSS     cparasitic      c=2f
-XWB2  B2      VSS     cparasitic      c=2f
-XWTL  TAIL    VSS     cparasitic      c=4f
 .ends vco_core

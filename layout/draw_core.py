@@ -16,6 +16,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gds"
 
 # ---- Device sizes, as in circuits/*.sp (um)
+CORE_EMITTERS = 5             # vco_core XQ1A, XQ1B, XQ2A, XQ2B  Nx
+CORE_CAP      = 13.17         # vco_core XC1P, XC1N, XC2P, XC2N  260 fF
+CORE_BASE_R   = (1.0, 11.0)   # vco_core XRB1, XRB2  w, l
 BANK_CAP      = 3.5           # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 10)  # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)  # band_unit XRSP, XRSN  w, l, b
@@ -29,7 +32,7 @@ BANK_PLAN = [
 
 # ---- Layers
 LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "EmWind": (33, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -287,6 +290,113 @@ def draw_band_array():
 
 
 # -----------------------------------------------------------------------------
+# Core
+# -----------------------------------------------------------------------------
+# Q1A, Q2A, Q2B, Q1B from the top in one column on the pair's axis. Each half
+# takes its collector out to one side and its base to the other, so TP, B2 and
+# the caps of the P side sit left, their mirror images right.
+CORE_ROWS     = [("Q1A", "TP", "B1"), ("Q2A", "TN", "B2"), ("Q2B", "TN", "B2"), ("Q1B", "TP", "B1")]
+ROW_PITCH     = 7.6
+TIE_GAP       = 2.0           # substrate strip between the middle rows
+BASE_BUS_X    = 8.6
+COLLECTOR_X   = 11.75         # TopMetal2 collector buses, 2.5 um wide
+CAP_INNER     = 14.6          # MIM edge nearest the axis
+CAP_GAP       = 4.9           # junction stack's TopMetal1 1.64 um from both plates
+TAIL_HALF     = 3.0
+RING          = (31.0, -30.5, 18.5)
+
+
+def draw_vco_core():
+    top = layout.create_cell("vco_core")
+    npn = pcell("npn13G2", Nx=CORE_EMITTERS)
+    centre = extent(npn, "EmWind")
+    centre_x = (centre[0].left + centre[-1].right) / 2
+
+    # transistors, collectors and bases out to their sides
+    row_y = [(1.5 - row) * ROW_PITCH + (TIE_GAP / 2 if row < 2 else -TIE_GAP / 2) for row in range(4)]
+    for (name, collector, base), y in zip(CORE_ROWS, row_y):
+        trans = place(top, npn, -centre_x, y)
+        bars = extent(npn, "Metal1", trans)
+        base_bar, collector_bar = min(bars, key=lambda box: box.bottom), max(bars, key=lambda box: box.top)
+        out = -1 if collector == "TP" else 1
+        rect(top, "Metal1", out * (COLLECTOR_X + 0.35), collector_bar.bottom, -out * collector_bar.right, collector_bar.bottom + 0.98)
+        via(top, "Metal1", "TopMetal2", out * COLLECTOR_X, collector_bar.bottom + 0.49, columns=3)
+        rect(top, "Metal1", -out * (BASE_BUS_X + 0.35), base_bar.top - 0.78, out * base_bar.right, base_bar.top)
+        via(top, "Metal1", "Metal3", -out * BASE_BUS_X, base_bar.top - 0.39)
+        for x in (-2.4, 0.0, 2.4):
+            via(top, "Metal2", "Metal4", x, y)
+
+    # tail down the axis on Metal3 and Metal4
+    for metal in ("Metal3", "Metal4"):
+        rect(top, metal, -TAIL_HALF, RING[1] - 1.0, TAIL_HALF, row_y[0] + 0.4)
+    label(top, "Metal3", "TAIL", 0.0, RING[1] - 0.5)
+
+    # substrate strip between the middle rows, tied out to the ring on Metal2
+    strip = pcell("ptap1", w=11.0, l=0.8)
+    place(top, strip, -5.5, -0.4)
+    for side in (-1, 1):
+        via(top, "Metal1", "Metal2", side * 5.0, 0.0)
+        via(top, "Metal1", "Metal2", side * (RING[0] - 0.5), 0.0)
+        rect(top, "Metal2", side * 5.0, -0.2, side * (RING[0] - 0.5), 0.2)
+
+    # base resistors below the column, VB bar between their lower ends
+    base_w, base_l = CORE_BASE_R
+    resistor = pcell("rppd", w=base_w, l=base_l, b="0")
+    res_y = row_y[3] - 15.3
+    for side in (-1, 1):
+        trans = place(top, resistor, side * 6.0 - base_w / 2, res_y)
+        low, high = extent(resistor, "Metal1", trans)
+        rect(top, "Metal1", side * (BASE_BUS_X + 0.35), high.bottom, side * (6.0 - base_w / 2), high.top)
+        via(top, "Metal1", "Metal3", side * BASE_BUS_X, high.center().y)
+        rect(top, "Metal3", side * BASE_BUS_X - 0.3, high.center().y, side * BASE_BUS_X + 0.3, row_y[0] - 1.0)
+        label(top, "Metal3", "B2" if side < 0 else "B1", side * BASE_BUS_X, high.center().y + 1.0)
+    rect(top, "Metal1", -6.0 - base_w / 2, low.bottom, 6.0 + base_w / 2, low.top)
+    via(top, "Metal1", "Metal2", 4.5, low.center().y)
+    rect(top, "Metal2", 4.35, RING[1] - 1.0, 4.65, low.center().y)
+    label(top, "Metal2", "VB", 4.5, RING[1] - 0.5)
+
+    # collector buses, up past the ring to the tank
+    for side, name in ((-1, "TP"), (1, "TN")):
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), row_y[3], side * (COLLECTOR_X + 1.25), RING[2] + 1.5)
+        label(top, "TopMetal2", name, side * COLLECTOR_X, RING[2] + 1.0)
+
+    # base dividers: C1 above (collector on the top plate), C2 below (VSS on the bottom plate)
+    cap = pcell("cmim", w=CORE_CAP, l=CORE_CAP)
+    for side in (-1, 1):
+        outer = side * (CAP_INNER + CORE_CAP)
+        near, far = sorted((side * CAP_INNER, outer), key=abs)
+        left = min(near, far)
+        upper_y, lower_y = CAP_GAP / 2, -CAP_GAP / 2 - CORE_CAP
+        place(top, cap, left, upper_y)
+        place(top, cap, left, lower_y)
+        middle = left + CORE_CAP / 2
+        columns = [middle + 2.0 * k - 5.0 for k in range(6)]
+        for x in columns:
+            for k in range(6):
+                cut(top, "TopVia2", x, upper_y + 1.55 + 2.0 * k, 0.9)
+            for k in range(5):
+                cut(top, "TopVia2", x, lower_y + CORE_CAP - 1.55 - 2.0 * k, 0.9)
+        reach = side * (abs(middle) + 5.95)
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), upper_y + 0.6, reach, upper_y + CORE_CAP - 0.6)
+        rect(top, "TopMetal2", side * (COLLECTOR_X + 3.25), lower_y + 0.6, reach, 1.05)
+
+        # junction of C1's bottom plate and C2's top plate, out to the base bus
+        junction = middle
+        via(top, "Metal5", "TopMetal2", junction, 0.0, columns=1, rows=1)
+        rect(top, "Metal5", junction - 0.35, 0.0, junction + 0.35, upper_y - 0.55)
+        rect(top, "Metal5", junction, -0.35, side * BASE_BUS_X, 0.35)
+        via(top, "Metal3", "Metal5", side * BASE_BUS_X, 0.0)
+
+        # C2 bottom plates to the ring
+        tab = side * (CAP_INNER + CORE_CAP + 0.6 + 0.35)
+        via(top, "Metal1", "Metal5", tab, lower_y + CORE_CAP / 2)
+        rect(top, "Metal1", tab, lower_y + CORE_CAP / 2 - 0.3, side * (RING[0] - 0.5), lower_y + CORE_CAP / 2 + 0.3)
+
+    substrate_ring(top, -RING[0], RING[1], RING[0], RING[2])
+    return top
+
+
+# -----------------------------------------------------------------------------
 # Write
 # -----------------------------------------------------------------------------
 def write(cell):
@@ -299,3 +409,4 @@ def write(cell):
 
 if __name__ == "__main__":
     write(draw_band_array())
+    write(draw_vco_core())

@@ -165,14 +165,14 @@ def tran_deck(corner, n, kit, data):
 {tank(corner, n)}
 .ic v(tp)={vdd + 0.03} v(tn)={vdd - 0.03}
 .save v(tp) v(tn) v(tail) v(xcore.b1) v(xcore.b2)
-+ @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic]
++ @q.xcore.xq1a.qnpn13g2[ic] @q.xcore.xq1b.qnpn13g2[ic] @q.xcore.xq2a.qnpn13g2[ic] @q.xcore.xq2b.qnpn13g2[ic]
 .tran {TRAN_STEP} {TRAN_STOP} {TRAN_KEEP} {TRAN_STEP}
 
 .control
 run
 linearize
-let ic1 = @q.xcore.xq1.qnpn13g2[ic]
-let ic2 = @q.xcore.xq2.qnpn13g2[ic]
+let ic1 = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic]
+let ic2 = @q.xcore.xq2a.qnpn13g2[ic] + @q.xcore.xq2b.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(tp) v(tn) v(tail) v(xcore.b1) v(xcore.b2) ic1 ic2

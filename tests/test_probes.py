@@ -69,3 +69,13 @@ def test_stress_missing_net_fails():
     a = ("x.a", "npn13g2", {"c": "ca", "b": "absent", "e": "0", "nx": 1})
     with pytest.raises(Exception):
         osc_post.stress(plot_of({"ca": [1, 1, 1, 1, 1]}), [a])
+
+
+def test_parallel_halves_get_no_current_probe():
+    half = {"c": "tp", "b": "b1", "e": "tail", "nx": 5}
+    found = [("x.q1a", "npn13g2", half), ("x.q1b", "npn13g2", dict(half)),
+             ("x.q2a", "npn13g2", {"c": "tn", "b": "b2", "e": "tail", "nx": 5}),
+             ("x.m", "sg13_lv_nmos", {"d": "tp", "g": "b1", "s": "0", "b": "0"})]
+    assert probes.probed_alone(found) == {"x.q2a"}
+    text = " ".join(probes.save_commands(found))
+    assert "@q.x.q2a.qnpn13g2[ic]" in text and "x.q1a.qnpn13g2" not in text and "x.q1b.qnpn13g2" not in text
