@@ -6,7 +6,7 @@
 
 .param vdd=1.5 vddo=2.5
 .param band=8 itrim=4 vtune=0.75
-.param en_start=1 en_time=1n diven_stop=1
+.param en_start=1 en_time=1n diven_on=1 diven_stop=1
 
 * supplies and reference
 VCC      vcc      0  {vdd}
@@ -16,7 +16,7 @@ IREF     0        iref  100u
 
 * control inputs through standard-cell buffers
 VENIN    en_in    0  pwl(0 {vdd*en_start} {en_time} {vdd*en_start} {en_time+0.1n} {vdd})
-VDIVIN   diven_in 0  pwl(0 {vdd} {diven_stop} {vdd} {diven_stop+0.1n} 0)
+VDIVIN   diven_in 0  pwl(0 {vdd*diven_on} {diven_stop} {vdd*diven_on} {diven_stop+0.1n} 0)
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
 XBDIV    diven    diven_in  vdrive 0  sg13g2_buf_1
 VB0      band0_in 0  {vdd*(band-2*floor(band/2))}

@@ -54,9 +54,13 @@ def resonances(points, name, extra=(), temperature=None):
     return found
 
 
-def transient(band, vtune, name, temperature=None):
-    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance."""
-    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset",
+def transient(band, vtune, name, temperature=None, parameters=()):
+    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance.
+
+    parameters are more (name, value) pairs of the fixture, such as DIVEN's level.
+    """
+    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
+               *(f"alterparam {key}={value}" for key, value in parameters), "reset",
                f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
     body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", ".save v(xdut.tp) v(xdut.tn)", *at_temperature(temperature)]
     ngspice.run(name, body, control)

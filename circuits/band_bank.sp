@@ -22,13 +22,13 @@ XWSN  SWN     VSS     cparasitic      c=1f
 * ------------------------------------------------------------------------------
 * Bit driver
 * ------------------------------------------------------------------------------
-* GATE follows BIT at VCC level. BIAS is its complement between HOLD and VSS.
-.subckt band_driver BIT GATE BIAS HOLD VCC VSS
+* GATE follows BIT at VCC level. BIAS is its complement between HOLD and LOW.
+.subckt band_driver BIT GATE BIAS HOLD LOW VCC VSS
 XMN1  BITB    BIT     VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
 XMP1  BITB    BIT     VCC     VCC     sg13_lv_pmos  w=1u    l=0.13u
 XMN2  GATE    BITB    VSS     VSS     sg13_lv_nmos  w=1u    l=0.13u
 XMP2  GATE    BITB    VCC     VCC     sg13_lv_pmos  w=2u    l=0.13u
-XMN3  BIAS    GATE    VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
+XMN3  BIAS    GATE    LOW     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
 XMP3  BIAS    GATE    HOLD    HOLD    sg13_lv_pmos  w=1u    l=0.13u
 .ends band_driver
 
@@ -39,21 +39,30 @@ XMP3  BIAS    GATE    HOLD    HOLD    sg13_lv_pmos  w=1u    l=0.13u
 .param sfix   = 4.85u
 
 * hold divider, open and discharged while EN is low
-XMEN  ENB     EN      VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
-XMEP  ENB     EN      VCC     VCC     sg13_lv_pmos  w=1u    l=0.13u
+XREN  EN      ENS     VSS     rppd    w=0.5u    l=38.6u       $ 20 kOhm, slows the EN edge to 1 ns
+XCEN  ENS     VSS     cap_cmim        w=6u      l=6u          $ 54 fF, keeps the kick on ENB within the rails
+XMEN  ENB     ENS     VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
+XMEP  ENB     ENS     VCC     VCC     sg13_lv_pmos  w=1u    l=0.13u
+XCENB ENB     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
 XMHS  HTOP    ENB     VCC     VCC     sg13_lv_pmos  w=2u    l=0.13u   $ drop small beside the divider
+XCHT  HTOP    VSS     cap_cmim        w=6u      l=6u          $ 54 fF, absorbs the switch gate kick
 XRHT  HTOP    HOLD    VSS     rppd    w=0.5u    l=80u         $ with XRHB, HOLD at 0.46 VCC and 20 uA
-XRHB  HOLD    VSS     VSS     rppd    w=0.5u    l=70u         $ with XRHT
+XRHB  HOLD    LOW     VSS     rppd    w=0.5u    l=58u         $ with XRHT
+XRHL  LOW     VSS     VSS     rppd    w=0.5u    l=12u         $ 6 kOhm, LOW at 0.12 V
+
+* An on switch sits at LOW, not VSS, so the tank's common-mode ripple on its
+* source and drain never takes the gate-to-drain voltage above VCC.
+XCLOW LOW     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
 
 * centring capacitors, an antiparallel pair for symmetry
 XCFP  TP      TN      cap_cmim        w='sfix'  l='sfix'       $ 36 fF, centres codes 7 and 8 on 24.125 GHz
 XCFN  TN      TP      cap_cmim        w='sfix'  l='sfix'       $ matches XCFP
 
 * bit drivers
-XD0   BAND0   G0      S0      HOLD    VCC     VSS     band_driver
-XD1   BAND1   G1      S1      HOLD    VCC     VSS     band_driver
-XD2   BAND2   G2      S2      HOLD    VCC     VSS     band_driver
-XD3   BAND3   G3      S3      HOLD    VCC     VSS     band_driver
+XD0   BAND0   G0      S0      HOLD    LOW     VCC     VSS     band_driver
+XD1   BAND1   G1      S1      HOLD    LOW     VCC     VSS     band_driver
+XD2   BAND2   G2      S2      HOLD    LOW     VCC     VSS     band_driver
+XD3   BAND3   G3      S3      HOLD    LOW     VCC     VSS     band_driver
 
 * bit 0, 1 unit
 XU0A  TP      TN      G0      S0      VSS     band_unit

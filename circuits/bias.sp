@@ -9,19 +9,33 @@
 * Control logic
 * ------------------------------------------------------------------------------
 
+* Input edges are slowed to about 1 ns. A standard-cell edge on the bare
+* gates kicks the inverter outputs up to 80 mV beyond the rails.
+xrenin    EN            en_slow       VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xcenin    en_slow       VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
+xrdvin    DIVEN         diven_slow    VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xcdvin    diven_slow    VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
+
 * enable inverters
-xmen1p    enable_bar    EN            VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmen1n    enable_bar    EN            VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmen1p    enable_bar    en_slow       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmen1n    enable_bar    en_slow       VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 xmen2p    enable_int    enable_bar    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmen2n    enable_int    enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 
 * divider enable from EN and DIVEN
 xmdv1p    divider_off   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmdv2p    divider_off   DIVEN         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmdv2p    divider_off   diven_slow    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmdv1n    divider_off   enable_int    divider_mid   VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmdv2n    divider_mid   DIVEN         VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmdv2n    divider_mid   diven_slow    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 xmdv3p    divider_on    divider_off   VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmdv3n    divider_on    divider_off   VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* The control nets fan out to many gates whose drains swing. These caps hold
+* each net within a few millivolts of its rail while a neighbour switches.
+xcenb     enable_bar    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xceni     enable_int    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcdvoff   divider_off   VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcdvon    divider_on    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 
 * trim inverters
 xmt0ap    trim_bar0     ITRIM0        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
@@ -167,6 +181,7 @@ xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
 xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
 xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xcnbuf    NBUF          VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF, holds off the master gate kick after the clamp lets go
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
 * below VCC even with every current off.
@@ -178,6 +193,7 @@ xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    
 xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
 xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
 xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xcndivin  NDIVIN        VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF
 
 * NDIV, 2 units, gated by DIVEN
 xmndiv    NDIV          gate_div      VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -189,5 +205,6 @@ xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
 xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
 xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xcndiv    NDIV          VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF
 
 .ends bias

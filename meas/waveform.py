@@ -106,3 +106,23 @@ def edge_time(time, values, level, edge="rise", start=None, stop=None):
     if len(found) == 0:
         raise MeasureError(f"no {edge} crossing of {level} in the window")
     return float(found[0])
+
+
+def settle_into(time, values, start, final, tolerance):
+    """Time from start until values enter final +- tolerance for good.
+
+    The run must end inside the band, or the value has not settled.
+    """
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    time, values, start, _ = _window(time, values, start, None)
+    outside = np.abs(values - final) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"still {values[-1] - final:+.3g} from the final value at the end of the run")
+    late = np.nonzero(outside & (time >= start))[0]
+    if len(late) == 0:
+        return 0.0
+    index = late[-1]
+    before, after = abs(values[index] - final) - tolerance, abs(values[index + 1] - final) - tolerance
+    crossing = time[index] + before / (before - after) * (time[index + 1] - time[index])
+    return max(crossing - start, 0.0)

@@ -94,3 +94,46 @@ def test_mean_in_known():
     time = np.linspace(0, 1e-9, 1001)
     values = np.where(time < 0.25e-9, 4.0, 0.0)
     assert waveform.mean_in(time, values, 0, 1e-9) == pytest.approx(1.0, rel=0.01)
+
+
+def decay(tau, stop, step, start=1e-6, initial=1.5, final=1.15):
+    time = np.arange(0, stop, step)
+    values = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+def test_settle_into_known():
+    time, values = decay(6.4e-6, 100e-6, 10e-9)
+    expected = 6.4e-6 * np.log(0.35 / 1e-3)
+    assert waveform.settle_into(time, values, 1e-6, 1.15, 1e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_into_rising_and_falling_alike():
+    time, falling = decay(2e-6, 40e-6, 10e-9, initial=1.5, final=1.15)
+    _, rising = decay(2e-6, 40e-6, 10e-9, initial=0.8, final=1.15)
+    assert waveform.settle_into(time, falling, 1e-6, 1.15, 1e-3) == pytest.approx(2e-6 * np.log(350), rel=1e-3)
+    assert waveform.settle_into(time, rising, 1e-6, 1.15, 1e-3) == pytest.approx(2e-6 * np.log(350), rel=1e-3)
+
+
+def test_settle_into_tolerance_scales():
+    time, values = decay(6.4e-6, 100e-6, 10e-9)
+    tight = waveform.settle_into(time, values, 1e-6, 1.15, 0.5e-3)
+    loose = waveform.settle_into(time, values, 1e-6, 1.15, 1e-3)
+    assert tight - loose == pytest.approx(6.4e-6 * np.log(2), rel=1e-2)
+
+
+def test_settle_into_not_settled():
+    time, values = decay(6.4e-6, 10e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        waveform.settle_into(time, values, 1e-6, 1.15, 1e-3)
+
+
+def test_settle_into_garbled():
+    time, values = decay(6.4e-6, 100e-6, 10e-9)
+    values[100] = np.nan
+    with pytest.raises(MeasureError):
+        waveform.settle_into(time, values, 1e-6, 1.15, 1e-3)
+    with pytest.raises(MeasureError):
+        waveform.settle_into(time, values[:-1], 1e-6, 1.15, 1e-3)
+    with pytest.raises(MeasureError):
+        waveform.settle_into(time, np.nan_to_num(values), 1e-6, 1.15, 0.0)

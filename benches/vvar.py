@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# benches/vvar.py   VVAR settling and the DIVEN pull
+# -----------------------------------------------------------------------------
+"""VVAR settling time after EN, and the tank pull of DIVEN at the settled point.
+
+The settling run is the bias block with its varactor and core loads over
+microseconds. Its band is 1 MHz of tank frequency, converted to volts with the
+AC tuning slope, which is steeper than the large-signal one and so gives the
+longer time. The pull comes from two transients of the whole circuit that
+start from the operating point, where VVAR has settled.
+"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches import ngspice, tank  # noqa: E402
+from benches.tank import CENTRE_V  # noqa: E402
+from meas import rawfile, report, waveform  # noqa: E402
+
+BAND_HZ = 1e6
+CODE = 8
+SLOPE_STEP_V = 0.05
+ENABLE_US = 1.0
+STOP_US = 120.0
+STEP_NS = 20.0
+
+# bias block, varactor and core, with TP and TN held at VCC
+SETTLING = """
+.param en_level=0
+VCC      vcc      0  {vdd}
+VDDO     vddo     0  {vddo}
+VDRIVE   vdrive   0  {vdd}
+IREF     0        iref  100u
+VENIN    en_in    0  pwl(0 {vdd*en_level} %(enable)gu {vdd*en_level} %(edge)gu {vdd})
+XBEN     en       en_in     vdrive 0  sg13g2_buf_1
+XBDIV    diven    vdrive    vdrive 0  sg13g2_buf_1
+XBT0     itrim0   0         vdrive 0  sg13g2_buf_1
+XBT1     itrim1   0         vdrive 0  sg13g2_buf_1
+XBT2     itrim2   vdrive    vdrive 0  sg13g2_buf_1
+VTUNE    vtune_src 0  0.75
+RLOOP    vtune_src vtune  1k
+XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar nbuf ncas ndivin ndiv vcc vddo 0  bias
+XCORE    vcc vcc tail vb 0  vco_core
+XVAR     vcc vcc vtune vvar vcc 0  varactor
+""" % {"enable": ENABLE_US, "edge": ENABLE_US + 1e-4}
+
+
+def slope():
+    """AC tuning slope at the centre code and 0.75 V, in Hz/V."""
+    points = [(CODE, CENTRE_V - SLOPE_STEP_V / 2), (CODE, CENTRE_V + SLOPE_STEP_V / 2)]
+    (low, *_), (high, *_) = tank.resonances(points, "slope")
+    if not high > low:
+        raise waveform.MeasureError("the resonance does not rise with VTUNE")
+    return (high - low) / SLOPE_STEP_V
+
+
+def settling(tolerance_v):
+    """(settle time in s, settled VVAR) from EN's rising edge."""
+    name = "settle"
+    control = ["set num_threads=1", "alterparam en_level=1", "reset", "op", "let vvar_final = v(vvar)",
+               "echo vvar_final = $&vvar_final", "alterparam en_level=0", "reset",
+               f"tran {STEP_NS}n {STOP_US}u 0 {STEP_NS}n", "set filetype=binary", f"write {name}.raw v(vvar) v(en)"]
+    output = ngspice.run(name, [SETTLING], control, fixture=False)
+    final = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("vvar_final =")]
+    if len(final) != 1:
+        raise waveform.MeasureError("the settled VVAR was not printed")
+    plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
+    time = rawfile.vector(plot, "time")
+    enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), float(ngspice.corner_parameters()[0].split("=")[1]) / 2)
+    return waveform.settle_into(time, rawfile.vector(plot, "v(vvar)"), enable, final[0], tolerance_v), final[0]
+
+
+def figures():
+    kvco = slope()
+    tolerance = BAND_HZ / kvco
+    settle, vvar = settling(tolerance)
+    (high, *_), (low, *_) = tank.resonances([(CODE - 1, CENTRE_V), (CODE + 1, CENTRE_V)], "step")
+    step = (high - low) / 2
+    on, _ = tank.transient(CODE, CENTRE_V, "divider_on", parameters=[("diven_on", 1)])
+    off, _ = tank.transient(CODE, CENTRE_V, "divider_off", parameters=[("diven_on", 0)])
+    return {"settle_us": settle * 1e6, "vvar_v": vvar, "kvco_ac_mhz_v": kvco / 1e6, "tolerance_mv": tolerance * 1e3,
+            "pull_mhz": (off - on) / 1e6, "pull_steps": abs(off - on) / step, "step_mhz": step / 1e6,
+            "f_divider_on_ghz": on / 1e9, "f_divider_off_ghz": off / 1e9}
+
+
+if __name__ == "__main__":
+    report.emit("vvar", figures)
