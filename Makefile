@@ -12,7 +12,7 @@ all: probes
 # ---- Generated probe lists
 probes: build/probes/osc_save.inc
 
-build/probes/osc_save.inc: benches/fixture.inc benches/probes.py $(wildcard circuits/*.sp)
+build/probes/osc_save.inc: benches/fixture.inc benches/probes.py signoff/vco24.toml $(wildcard circuits/*.sp)
 	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save $@
 
 # ---- Measurement code

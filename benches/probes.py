@@ -14,6 +14,7 @@ import math
 import pathlib
 import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TERMINALS = {"npn13g2": ("c", "b", "e"), "sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b")}
@@ -73,13 +74,15 @@ def evaluate(expression, scope):
 SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
 
 
-def flatten(subcircuits, top, instance, outer_nets):
+def flatten(subcircuits, top, instance, outer_nets, drawn=()):
     """Every kit transistor under instance of top: [(path, model, {terminal: net})].
 
     outer_nets are the bench's nets on the ports of top, in port order. An
-    npn13G2 also carries its emitter count under the key nx.
+    npn13G2 also carries its emitter count under the key nx. Below a cell named
+    in drawn, the extracted netlist is flat: a net n of its instance x1 is x1_n.
     """
     devices = []
+    drawn = {name.lower() for name in drawn}
 
     def scope_of(name, given, parent):
         """Parameters of a subcircuit instance; one that can't be evaluated is left out, and fails only where used."""
@@ -91,12 +94,14 @@ def flatten(subcircuits, top, instance, outer_nets):
                 continue
         return scope
 
-    def walk(name, path, mapping, scope):
+    def walk(name, path, mapping, scope, flat=None):
+        """flat is (path of the drawn cell, prefix of flat names) below a drawn cell."""
         if name not in subcircuits:
             raise ProbeError(f"subcircuit {name} is not defined")
         for child, nets, model, given in subcircuits[name][1]:
             here = f"{path}.{child}"
-            named = [mapping.get(net, net if net in GROUND else f"{path}.{net}") for net in nets]
+            local = f"{path}.{{}}" if flat is None else f"{flat[0]}.{flat[1]}{{}}"
+            named = [mapping.get(net, net if net in GROUND else local.format(net)) for net in nets]
             if model in TERMINALS:
                 terminals = TERMINALS[model]
                 if len(named) < len(terminals):
@@ -109,7 +114,13 @@ def flatten(subcircuits, top, instance, outer_nets):
                 child_ports = subcircuits[model][0]
                 if len(child_ports) != len(named):
                     raise ProbeError(f"{here}: {len(named)} nets for the {len(child_ports)} ports of {model}")
-                walk(model, here, dict(zip(child_ports, named)), scope_of(model, given, scope))
+                if flat is not None:
+                    inner = (flat[0], f"{flat[1]}{child}_")
+                elif model in drawn:
+                    inner = (here, "")
+                else:
+                    inner = None
+                walk(model, here, dict(zip(child_ports, named)), scope_of(model, given, scope), inner)
 
     top = top.lower()
     if top not in subcircuits:
@@ -117,8 +128,16 @@ def flatten(subcircuits, top, instance, outer_nets):
     ports = subcircuits[top][0]
     if len(outer_nets) != len(ports):
         raise ProbeError(f"{len(outer_nets)} bench nets for the {len(ports)} ports of {top}")
-    walk(top, instance.lower(), dict(zip(ports, [net.lower() for net in outer_nets])), scope_of(top, {}, {}))
+    walk(top, instance.lower(), dict(zip(ports, [net.lower() for net in outer_nets])), scope_of(top, {}, {}),
+         (instance.lower(), "") if top in drawn else None)
     return devices
+
+
+def drawn_cells(config=ROOT / "signoff" / "vco24.toml"):
+    """Names of the cells that the sign-off configuration simulates from their layout."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    return [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
 
 
 def bench_instance(deck, instance):
@@ -144,12 +163,15 @@ def joined_lines(text):
     return lines
 
 
-def circuit_devices(deck, instance="xdut", folder=None):
-    """Kit transistors under one instance of a bench deck, with the deck's nets."""
+def circuit_devices(deck, instance="xdut", folder=None, drawn=None):
+    """Kit transistors under one instance of a bench deck, with the deck's nets.
+
+    drawn defaults to the cells that signoff/vco24.toml takes from a layout.
+    """
     folder = pathlib.Path(folder or ROOT / "circuits")
     subcircuits = read_subcircuits(sorted(folder.glob("*.sp")))
     nets, model = bench_instance(deck, instance)
-    return flatten(subcircuits, model, instance, nets)
+    return flatten(subcircuits, model, instance, nets, drawn_cells() if drawn is None else drawn)
 
 
 def collector_current(path):

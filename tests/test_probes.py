@@ -12,7 +12,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "probes"
 
 
 def devices():
-    return probes.circuit_devices(CASES / "bench.sp", folder=CASES)
+    return probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=())
 
 
 def test_flatten_known():
@@ -69,3 +69,23 @@ def test_stress_missing_net_fails():
     a = ("x.a", "npn13g2", {"c": "ca", "b": "absent", "e": "0", "nx": 1})
     with pytest.raises(Exception):
         osc_post.stress(plot_of({"ca": [1, 1, 1, 1, 1]}), [a])
+
+
+def test_drawn_cell_nets_are_flat():
+    found = {path: nets for path, _, nets in probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["top"])}
+    assert found["xdut.xp1.xqa"]["e"] == "xdut.xp1_tail"
+    assert found["xdut.xp2.xms"]["d"] == "xdut.xp2_tail"
+    assert found["xdut.xp1.xqa"]["c"] == "n1"
+    one = {path: nets for path, _, nets in probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["pair"])}
+    assert one["xdut.xp1.xqa"]["e"] == "xdut.xp1.tail"
+    assert one == {path: nets for path, _, nets in devices()}
+
+
+def test_drawn_cells_from_configuration(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "vco_core"\nlayout = "build/gds/vco_core.gds"\n'
+                      '[[cell]]\nname = "bias"\nschematic = "circuits/bias.sp"\n')
+    assert probes.drawn_cells(config) == ["vco_core"]
+    config.write_text("[[cell]\nname = ")
+    with pytest.raises(Exception):
+        probes.drawn_cells(config)
