@@ -14,7 +14,7 @@ all: probes layout
 # ---- Generated probe lists
 probes: build/probes/osc_save.inc
 
-build/probes/osc_save.inc: benches/fixture.inc benches/probes.py $(wildcard circuits/*.sp)
+build/probes/osc_save.inc: benches/fixture.inc benches/probes.py signoff/vco24.toml $(wildcard circuits/*.sp)
 	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save $@
 
 # ---- Drawn cells; the kit's PCells compile into build/, never into the kit

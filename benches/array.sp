@@ -10,8 +10,9 @@ VCM      cm    0     {vdd}
 VTP      tp    cm    dc 0 ac 0.5
 VTN      tn    cm    dc 0 ac 0.5 180
 
-* bit lines through a driver's output resistance, bias off at the hold level
+* bit lines through a driver's output resistance; bias at HOLD when off, at LOW when on
 .param hold = '0.46*vdd'
+.param low  = 0.12
 .param bit0 = 'band-2*floor(band/2)'
 .param bit1 = 'floor(band/2)-2*floor(band/4)'
 .param bit2 = 'floor(band/4)-2*floor(band/8)'
@@ -20,10 +21,10 @@ VG0      g0_in 0     {vdd*bit0}
 VG1      g1_in 0     {vdd*bit1}
 VG2      g2_in 0     {vdd*bit2}
 VG3      g3_in 0     {vdd*bit3}
-VS0      s0_in 0     {hold*(1-bit0)}
-VS1      s1_in 0     {hold*(1-bit1)}
-VS2      s2_in 0     {hold*(1-bit2)}
-VS3      s3_in 0     {hold*(1-bit3)}
+VS0      s0_in 0     {hold*(1-bit0)+low*bit0}
+VS1      s1_in 0     {hold*(1-bit1)+low*bit1}
+VS2      s2_in 0     {hold*(1-bit2)+low*bit2}
+VS3      s3_in 0     {hold*(1-bit3)+low*bit3}
 RG0      g0_in g0    1k
 RG1      g1_in g1    1k
 RG2      g2_in g2    1k
