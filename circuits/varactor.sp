@@ -13,15 +13,14 @@
 XCCP  TP      SP      cap_cmim        w='scoup' l='scoup'      $ 218 fF, about 1.5 times the varactor Cmax
 XCCN  TN      SN      cap_cmim        w='scoup' l='scoup'      $ matches XCCP
 
-* varactors, gates on VTUNE, NWell on VCC
-XMVP  SP      VTUNE   SP      VCC     sg13_lv_pmos  w='wvar'  l=0.2u  ng='fingers'  $ 58 to 141 fF, C-V centre at VTUNE = VVAR - 0.4 V
-XMVN  SN      VTUNE   SN      VCC     sg13_lv_pmos  w='wvar'  l=0.2u  ng='fingers'  $ matches XMVP
+* varactors, gates on VTUNE, NWell on VCC; each side in two halves placed P N N P
+XMVPA SP      VTUNE   SP      VCC     sg13_lv_pmos  w='wvar/2'  l=0.2u  ng='fingers/2'  $ with XMVPB 58 to 141 fF, C-V centre at VTUNE = VVAR - 0.4 V
+XMVPB SP      VTUNE   SP      VCC     sg13_lv_pmos  w='wvar/2'  l=0.2u  ng='fingers/2'  $ matches XMVPA
+XMVNA SN      VTUNE   SN      VCC     sg13_lv_pmos  w='wvar/2'  l=0.2u  ng='fingers/2'  $ matches XMVPA
+XMVNB SN      VTUNE   SN      VCC     sg13_lv_pmos  w='wvar/2'  l=0.2u  ng='fingers/2'  $ matches XMVPA
 
 * diffusion bias
 XRGP  VVAR    SP      VSS     rppd    w=0.5u    l=6u          $ 3.2 kOhm, light tank load, low FM noise
 XRGN  VVAR    SN      VSS     rppd    w=0.5u    l=6u          $ matches XRGP
 
-* wire loads, estimates
-XWGP  SP      VSS     cparasitic      c=2f
-XWGN  SN      VSS     cparasitic      c=2f
 .ends varactor

@@ -22,6 +22,9 @@ CORE_BASE_R   = (1.0, 11.0)   # vco_core XRB1, XRB2  w, l
 BANK_CAP      = 3.5           # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 10)  # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)  # band_unit XRSP, XRSN  w, l, b
+VAR_HALF      = (24.0, 0.2, 24)  # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
+VAR_CAP       = 12.0          # varactor XCCP, XCCN
+VAR_BIAS_R    = (0.5, 6.0)    # varactor XRGP, XRGN  w, l
 
 # ---- Band array plan: bit of each unit, row 0 at the bottom
 BANK_PLAN = [
@@ -397,6 +400,92 @@ def draw_vco_core():
 
 
 # -----------------------------------------------------------------------------
+# Varactor
+# -----------------------------------------------------------------------------
+# Halves P, N, N, P from the top in one NWell, diffusions out to their own
+# side, gates to VTUNE on the axis. Coupling caps and bias resistors outside.
+VAR_ROWS      = ["SP", "SN", "SN", "SP"]
+VAR_PITCH     = 3.6
+VAR_BUS_X     = 8.65          # Metal5 diffusion buses, one each side
+VAR_RING      = (25.0, -19.0, 13.0)
+
+
+def draw_varactor():
+    top = layout.create_cell("varactor")
+    width, length, fingers = VAR_HALF
+    device = mos("pmos", width, length, fingers)
+    half = extent(device, "Activ")[0].width() / 2
+
+    # halves: diffusion strips joined below, gate fingers joined above
+    row_y = [(1.5 - row) * VAR_PITCH - 0.5 for row in range(4)]
+    for net, y in zip(VAR_ROWS, row_y):
+        trans = place(top, device, -half, y)
+        strips = extent(device, "Metal1", trans)
+        for strip in strips:
+            rect(top, "Metal1", strip.left, y - 0.56, strip.right, strip.bottom)
+        side = -1 if net == "SP" else 1
+        rect(top, "Metal1", side * (VAR_BUS_X + 0.35), y - 0.76, -side * strips[-1].right, y - 0.50)
+        via(top, "Metal1", "Metal5", side * VAR_BUS_X, y - 0.63)
+        gates = extent(device, "GatPoly", trans)
+        poly_top = max(box.top for box in gates)
+        rect(top, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
+        for gate in gates[2::4]:
+            via(top, "GatPoly", "Metal1", gate.center().x, poly_top + 0.15, columns=2, rows=1)
+        rect(top, "Metal1", gates[0].left, poly_top + 0.02, gates[-1].right, poly_top + 0.28)
+        rect(top, "Metal1", -0.35, poly_top + 0.02, 0.35, poly_top + 0.7)
+        via(top, "Metal1", "Metal3", 0.0, poly_top + 0.7)
+
+    # VTUNE down the axis
+    rect(top, "Metal3", -0.3, VAR_RING[1] - 1.0, 0.3, row_y[0] + 2.0)
+    label(top, "Metal3", "VTUNE", 0.0, VAR_RING[1] - 0.5)
+
+    # NWell with a tie above and below, joined on Metal2 at both sides
+    well_x = half + 1.2
+    well_top, well_bottom = row_y[0] + 4.2, row_y[3] - 3.0
+    rect(top, "NWell", -well_x, well_bottom, well_x, well_top)
+    tie = pcell("ntap1", w=2 * half + 1.2, l=1.0)
+    for y in (well_top - 1.6, well_bottom + 0.6):
+        place(top, tie, -half - 0.6, y)
+        for side in (-1, 1):
+            via(top, "Metal1", "Metal2", side * (half + 0.3), y + 0.5, rows=1)
+    for side in (-1, 1):
+        rect(top, "Metal2", side * (half + 0.15), well_bottom + 1.1, side * (half + 0.45), well_top - 1.1)
+    label(top, "Metal1", "VCC", 0.0, well_top - 1.1)
+
+    # bias resistors under the diffusion buses, VVAR bar between their far ends
+    bias_w, bias_l = VAR_BIAS_R
+    resistor = pcell("rppd", w=bias_w, l=bias_l, b="0")
+    res_y = well_bottom - 1.0 - bias_l
+    for side in (-1, 1):
+        trans = place(top, resistor, side * VAR_BUS_X - bias_w / 2, res_y)
+        low, high = extent(resistor, "Metal1", trans)
+        via(top, "Metal1", "Metal5", side * VAR_BUS_X, high.center().y)
+        rect(top, "Metal5", side * VAR_BUS_X - 0.35, high.center().y, side * VAR_BUS_X + 0.35, row_y[0] - 0.3)
+        label(top, "Metal5", "SP" if side < 0 else "SN", side * VAR_BUS_X, high.center().y + 1.0)
+    rect(top, "Metal1", -VAR_BUS_X - 0.3, low.bottom, VAR_BUS_X + 0.3, low.top)
+    via(top, "Metal1", "Metal2", 2.0, low.center().y, rows=1)
+    rect(top, "Metal2", 1.85, VAR_RING[1] - 1.0, 2.15, low.center().y)
+    label(top, "Metal2", "VVAR", 2.0, VAR_RING[1] - 0.5)
+
+    # coupling caps: bottom plate on the diffusion bus, top plate up to TP and TN
+    cap = pcell("cmim", w=VAR_CAP, l=VAR_CAP)
+    for side, name in ((-1, "TP"), (1, "TN")):
+        inner = VAR_BUS_X + 0.35 + 0.6
+        left = -inner - VAR_CAP if side < 0 else inner
+        bottom = -VAR_CAP / 2
+        place(top, cap, left, bottom)
+        middle = left + VAR_CAP / 2
+        for dx in (-4.0, -2.0, 0.0, 2.0, 4.0):
+            for dy in (-4.0, -2.0, 0.0, 2.0, 4.0):
+                cut(top, "TopVia2", middle + dx, dy, 0.9)
+        rect(top, "TopMetal2", middle - 4.95, -4.95, middle + 4.95, VAR_RING[2] + 1.5)
+        label(top, "TopMetal2", name, middle, VAR_RING[2] + 1.0)
+
+    substrate_ring(top, -VAR_RING[0], VAR_RING[1], VAR_RING[0], VAR_RING[2])
+    return top
+
+
+# -----------------------------------------------------------------------------
 # Write
 # -----------------------------------------------------------------------------
 def write(cell):
@@ -410,3 +499,4 @@ def write(cell):
 if __name__ == "__main__":
     write(draw_band_array())
     write(draw_vco_core())
+    write(draw_varactor())
