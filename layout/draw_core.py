@@ -139,6 +139,8 @@ TIE_SIZE      = 1.0
 RUN_X         = 6.15          # SWP (left, Metal1) and SWN (right, Metal2) risers
 CAP_X         = 2.3           # inner MIM edge, TopMetal1 of the dummy's middle stack 1.64 um clear
 COLUMN_WIDTH  = 2.0
+BAR_Y         = 8.0           # TP and TN bars over the middle row's resistors, clear of its MIMs
+PORT_X        = -10.5
 
 
 def track_y(name):
@@ -268,27 +270,32 @@ def draw_band_array():
             label(top, "Metal3", track, spine, -1.5)
 
     # TopMetal2 column buses on the boundaries of the real units, TP and TN
-    # alternating; TN drops to TopMetal1 under the TP bar
-    top_y = rows * UNIT_HEIGHT
-    tp_bar, tn_bar = top_y + 3.0, top_y + 7.0
-    bottom_y = UNIT_HEIGHT + CAP_Y
+    # alternating, fed by a bar pair across the middle row that leaves on the
+    # left. The TN bar runs on TopMetal1 under the TP columns, and each TN
+    # column drops to TopMetal1 where it crosses the TP bar.
+    tp_bar = (rows // 2) * UNIT_HEIGHT + BAR_Y
+    tn_bar = tp_bar + 4.0
+    spur = CAP_Y + BANK_CAP / 2
+    low, high = UNIT_HEIGHT + spur - 1.0, (rows - 2) * UNIT_HEIGHT + spur + 1.0
     tp_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 1]
     tn_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 0]
     half = COLUMN_WIDTH / 2
     for x in tp_columns:
-        rect(top, "TopMetal2", x - half, bottom_y, x + half, tp_bar + 2.0)
+        rect(top, "TopMetal2", x - half, low, x + half, high)
     for x in tn_columns:
-        rect(top, "TopMetal2", x - half, bottom_y, x + half, top_y + 1.0)
-        rect(top, "TopMetal1", x - half, top_y - 1.0, x + half, tn_bar + 2.0)
-        rect(top, "TopMetal2", x - half, tn_bar, x + half, tn_bar + 2.0)
-        cut(top, "TopVia2", x, top_y, 0.9)
+        rect(top, "TopMetal2", x - half, low, x + half, tp_bar - 2.0)
+        rect(top, "TopMetal2", x - half, tn_bar, x + half, high)
+        rect(top, "TopMetal1", x - half, tp_bar - 3.9, x + half, tn_bar + 2.0)
+        cut(top, "TopVia2", x, tp_bar - 2.95, 0.9)
         cut(top, "TopVia2", x, tn_bar + 1.0, 0.9)
-    rect(top, "TopMetal2", tp_columns[0] - half, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
-    rect(top, "TopMetal2", tn_columns[0] - half, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
-    label(top, "TopMetal2", "TP", tp_columns[0], tp_bar + 1.0)
-    label(top, "TopMetal2", "TN", tn_columns[-1], tn_bar + 1.0)
+    rect(top, "TopMetal2", PORT_X, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
+    rect(top, "TopMetal1", tp_columns[0] - 5.0, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
+    cut(top, "TopVia2", tp_columns[0] - 4.0, tn_bar + 1.0, 0.9)
+    rect(top, "TopMetal2", PORT_X, tn_bar, tp_columns[0] - 3.05, tn_bar + 2.0)
+    label(top, "TopMetal2", "TP", PORT_X + 0.5, tp_bar + 1.0)
+    label(top, "TopMetal2", "TN", PORT_X + 0.5, tn_bar + 1.0)
 
-    substrate_ring(top, -9.0, -5.0, width + 2.0, tn_bar + 4.0)
+    substrate_ring(top, -9.0, -5.0, width + 2.0, rows * UNIT_HEIGHT + 1.5)
     return top
 
 

@@ -26,4 +26,5 @@ for name in sys.argv[1:]:
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.save_image(str(ROOT / "doc" / f"layout_{name}.png"), 900, 900)
