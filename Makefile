@@ -2,7 +2,7 @@
 # Makefile   Build, simulate and check the vco24 macro
 # -----------------------------------------------------------------------------
 PYTHON  ?= python3
-KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
 DRAWN   := vco_core varactor band_array
