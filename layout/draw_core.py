@@ -16,15 +16,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gds"
 
 # ---- Device sizes, as in circuits/*.sp (um)
-CORE_EMITTERS = 5             # vco_core XQ1A, XQ1B, XQ2A, XQ2B  Nx
-CORE_CAP      = 13.17         # vco_core XC1P, XC1N, XC2P, XC2N  260 fF
-CORE_BASE_R   = (1.0, 11.0)   # vco_core XRB1, XRB2  w, l
-BANK_CAP      = 3.5           # band_unit XCUP, XCUN
-BANK_SWITCH   = (10.0, 0.13, 10)  # band_unit XMSW  w, l, ng
-BANK_BIAS_R   = (0.5, 9.36, 7)  # band_unit XRSP, XRSN  w, l, b
-VAR_HALF      = (24.0, 0.2, 24)  # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
-VAR_CAP       = 12.0          # varactor XCCP, XCCN
-VAR_BIAS_R    = (0.5, 6.0)    # varactor XRGP, XRGN  w, l
+CORE_EMITTERS = 5                  # vco_core XQ1A, XQ1B, XQ2A, XQ2B  Nx
+CORE_CAP      = 13.17              # vco_core XC1P, XC1N, XC2P, XC2N  260 fF
+CORE_BASE_R   = (1.0, 11.0)        # vco_core XRB1, XRB2  w, l
+BANK_CAP      = 3.5                # band_unit XCUP, XCUN
+BANK_SWITCH   = (10.0, 0.13, 10)   # band_unit XMSW  w, l, ng
+BANK_BIAS_R   = (0.5, 9.36, 7)     # band_unit XRSP, XRSN  w, l, b
+VAR_HALF      = (24.0, 0.2, 24)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
+VAR_CAP       = 12.0               # varactor XCCP, XCCN
+VAR_BIAS_R    = (0.5, 6.0)         # varactor XRGP, XRGN  w, l
 
 # ---- Band array plan: bit of each unit, row 0 at the bottom
 BANK_PLAN = [
@@ -122,8 +122,8 @@ def substrate_ring(cell, x1, y1, x2, y2, width=1.0):
 # -----------------------------------------------------------------------------
 # Band array
 # -----------------------------------------------------------------------------
-# A unit is symmetric about x = 0 but for its two stubs. From the bottom: the
-# row's signal channel, the two folded bias resistors, the switch, the MIM pair.
+# A unit is symmetric about x = 0 but for its stubs and tie. From the bottom:
+# the row's signal channel, the two folded bias resistors, the switch, the MIM pair.
 UNIT_PITCH    = 16.0          # TopMetal2 columns on the unit boundaries, 2 um apart from the dummy bar
 TRACK_PITCH   = 0.5
 TRACK_WIDTH   = 0.24
@@ -156,9 +156,8 @@ def draw_unit(dummy):
     resistor = pcell("rppd", w=bias_w, l=bias_l, b=str(bends))
     left = place(cell, resistor, -5.7, RES_Y)
     right = place(cell, resistor, 5.7, RES_Y, mirror=True)
-    pins = extent(resistor, "Metal1", left) + extent(resistor, "Metal1", right)
-    outer_left, inner_left = pins[0], pins[1]
-    inner_right, outer_right = sorted(extent(resistor, "Metal1", right), key=lambda b: b.left)
+    outer_left, inner_left = extent(resistor, "Metal1", left)
+    inner_right, outer_right = extent(resistor, "Metal1", right)
     rect(cell, "Metal1", inner_left.left, RES_Y - 0.43, inner_right.right, RES_Y - 0.17)
     via(cell, "Metal1", "Metal3", BIAS_STUB_X, RES_Y - 0.3)
     rect(cell, "Metal3", BIAS_STUB_X - 0.15, 0.1, BIAS_STUB_X + 0.15, RES_Y - 0.3)
@@ -167,7 +166,7 @@ def draw_unit(dummy):
     switch = mos("nmos", switch_w, switch_l, fingers)
     half = extent(switch, "Activ")[0].width() / 2
     trans = place(cell, switch, -half, SWITCH_Y)
-    strips = [box for box in extent(switch, "Metal1", trans)]
+    strips = extent(switch, "Metal1", trans)
     for index, strip in enumerate(strips):
         if index % 2 == 0:
             rect(cell, "Metal1", strip.left, SWITCH_Y - 0.56, strip.right, strip.bottom)
@@ -213,7 +212,7 @@ def draw_unit(dummy):
     for x in (-plate, plate):
         cut(cell, "TopVia2", x, cap_mid, 0.9)
     if dummy:
-        # plates, switch and resistors all on VSS through the gate stub
+        # top plates tied to the gate, which the array puts on VSS
         rect(cell, "TopMetal2", -plate - 0.95, cap_mid - 1.0, plate + 0.95, cap_mid + 1.0)
         via(cell, "Metal1", "TopMetal2", 0.0, cap_mid)
         rect(cell, "Metal1", -0.15, poly_top + 0.02, 0.15, cap_mid)
@@ -228,7 +227,7 @@ def draw_band_array():
     top = layout.create_cell("band_array")
     unit, dummy = draw_unit(False), draw_unit(True)
     rows, columns = len(BANK_PLAN) + 2, len(BANK_PLAN[0]) + 2
-    width, height = columns * UNIT_PITCH, rows * UNIT_HEIGHT
+    width = columns * UNIT_PITCH
 
     # units, every other column mirrored so that neighbours share a column bus.
     # Inner nets are labelled with their schematic names, so that benches can
@@ -324,7 +323,7 @@ def draw_vco_core():
 
     # transistors, collectors and bases out to their sides
     row_y = [(1.5 - row) * ROW_PITCH + (TIE_GAP / 2 if row < 2 else -TIE_GAP / 2) for row in range(4)]
-    for (name, collector, base), y in zip(CORE_ROWS, row_y):
+    for (_, collector, _), y in zip(CORE_ROWS, row_y):
         trans = place(top, npn, -centre_x, y)
         bars = extent(npn, "Metal1", trans)
         base_bar, collector_bar = min(bars, key=lambda box: box.bottom), max(bars, key=lambda box: box.top)
@@ -373,9 +372,7 @@ def draw_vco_core():
     # base dividers: C1 above (collector on the top plate), C2 below (VSS on the bottom plate)
     cap = pcell("cmim", w=CORE_CAP, l=CORE_CAP)
     for side in (-1, 1):
-        outer = side * (CAP_INNER + CORE_CAP)
-        near, far = sorted((side * CAP_INNER, outer), key=abs)
-        left = min(near, far)
+        left = min(side * CAP_INNER, side * (CAP_INNER + CORE_CAP))
         upper_y, lower_y = CAP_GAP / 2, -CAP_GAP / 2 - CORE_CAP
         place(top, cap, left, upper_y)
         place(top, cap, left, lower_y)
@@ -391,10 +388,9 @@ def draw_vco_core():
         rect(top, "TopMetal2", side * (COLLECTOR_X + 3.25), lower_y + 0.6, reach, 1.05)
 
         # junction of C1's bottom plate and C2's top plate, out to the base bus
-        junction = middle
-        via(top, "Metal5", "TopMetal2", junction, 0.0, columns=1, rows=1)
-        rect(top, "Metal5", junction - 0.35, 0.0, junction + 0.35, upper_y - 0.55)
-        rect(top, "Metal5", junction, -0.35, side * BASE_BUS_X, 0.35)
+        via(top, "Metal5", "TopMetal2", middle, 0.0, columns=1, rows=1)
+        rect(top, "Metal5", middle - 0.35, 0.0, middle + 0.35, upper_y - 0.55)
+        rect(top, "Metal5", middle, -0.35, side * BASE_BUS_X, 0.35)
         via(top, "Metal3", "Metal5", side * BASE_BUS_X, 0.0)
 
         # C2 bottom plates to the ring
