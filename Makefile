@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
 
-.PHONY: all probes test sim check sweep-n clean
+.PHONY: all probes test sim check sweep-n mismatch crossings clean
 
 all: probes
 
@@ -35,3 +35,10 @@ sweep-n:
 
 clean:
 	rm -rf build
+
+# ---- Recorded runs outside CI
+mismatch: all
+	$(PYTHON) sweeps/record.py mismatch --out doc/mismatch.rst
+
+crossings: all
+	$(PYTHON) sweeps/record.py crossings --out doc/crossings.rst

@@ -73,7 +73,6 @@ def figures(folder, deck):
     t90, amplitude = waveform.settle_time(time, tank, enable, *FINAL)
     f_tank = waveform.frequency(time, tank, *DIVIDER_ON)
     f_divided = waveform.frequency(time, divided, *DIVIDER_ON)
-    f_off = waveform.frequency(time, tank, *DIVIDER_OFF)
     middle = sum(DIVIDER_ON) / 2
     drift = waveform.frequency(time, tank, middle, DIVIDER_ON[1]) - waveform.frequency(time, tank, DIVIDER_ON[0], middle)
     power = vdd * waveform.mean_in(time, supply, *DIVIDER_ON) + vddo * waveform.mean_in(time, supply_out, *DIVIDER_ON)
@@ -88,9 +87,9 @@ def figures(folder, deck):
         "mos_stress_v": worst["mos_stress"][0],
         "ic_peak_ma": worst["ic_peak"][0] * 1e3,
         "power_mw": power * 1e3,
-        "pull_mhz": (f_off - f_tank) / 1e6,
         "drift_mhz": drift / 1e6,
         "freq_ghz": f_tank / 1e9,
+        "freq_off_ghz": waveform.frequency(time, tank, *DIVIDER_OFF) / 1e9,
         "amp_v": amplitude,
         "tail_v": waveform.mean_in(time, rawfile.vector(plot, "v(xdut.tail)"), *DIVIDER_ON),
         "icc_off_ua": waveform.mean_in(time, supply, *EN_LOW) * 1e6,

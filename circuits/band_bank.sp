@@ -30,6 +30,10 @@ XMN2  GATE    BITB    VSS     VSS     sg13_lv_nmos  w=1u    l=0.13u
 XMP2  GATE    BITB    VCC     VCC     sg13_lv_pmos  w=2u    l=0.13u
 XMN3  BIAS    GATE    LOW     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
 XMP3  BIAS    GATE    HOLD    HOLD    sg13_lv_pmos  w=1u    l=0.13u
+
+* The switch gates pick up the tank's common-mode ripple at 2 f0, which the
+* small driver can't hold. The cap keeps GATE within the rails.
+XCG   GATE    VSS     cap_cmim        w=12u     l=12u         $ 0.2 pF
 .ends band_driver
 
 * ------------------------------------------------------------------------------

@@ -152,12 +152,12 @@ xmrep     replica_gate  replica_gate  replica_source VCC sg13_lv_pmos  w=48u    
 xmrefsw   reference_top enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
 xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=42.5u              $ 11.2 kOhm
 xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=33.4u              $ 8.8 kOhm, 0.66 V plus 0.1 V from the replica
-xmrepoff  replica_source enable_int   VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
 * Low-pass against 1 MHz noise on the varactor source and drain. Nothing
 * speeds it up, so VVAR settles in tens of microseconds after EN, a stated
 * wait. It is held at VCC while EN is low, because a varactor at VVAR = 0 V
-* would see VCC plus the tank swing from its diffusion to the NWell.
+* would see VCC plus the tank swing from its diffusion to the NWell. The
+* replica then draws about 1.5 uA through the filter resistor.
 xrvvf     replica_source VVAR         VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
 xcvvf     VVAR          VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 6.4 us
 xmvvpre   VVAR          enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
@@ -166,13 +166,13 @@ xmvvpre   VVAR          enable_int    VCC           VCC  sg13_lv_pmos  w=1u     
 * Rails for the buffer and the divider
 * ------------------------------------------------------------------------------
 
-* The rail clamps let go about 1 ns after EN rises. Released at once, the
+* The rail clamps let go about 2 ns after EN rises. Released at once, the
 * rails float while the master gate falls, and its coupling through the
 * large mirror PMOS pulls them below VSS.
 xrhold    enable_bar    rail_hold     VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
-xchold    rail_hold     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF, 1 ns with xrhold
+xchold    rail_hold     VSS           cap_cmim  w=8.5u  l=8.5u                 $ 0.11 pF, 2 ns with xrhold
 xrdhold   divider_off   divider_hold  VSS  rppd  w=0.5u   l=38.6u
-xcdhold   divider_hold  VSS           cap_cmim  w=6u    l=6u
+xcdhold   divider_hold  VSS           cap_cmim  w=8.5u  l=8.5u
 
 * NBUF, 2 units
 xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -180,8 +180,8 @@ xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
 xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
 xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
-xcnbuf    NBUF          VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF, holds off the master gate kick after the clamp lets go
+xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcnbuf    NBUF          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF, holds off the master gate kick after the clamp lets go
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
 * below VCC even with every current off.
@@ -192,8 +192,8 @@ xcncas    NCAS          VSS           cap_cmim  w=26u   l=26u                  $
 xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, up to 8 units
 xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
 xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
-xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
-xcndivin  NDIVIN        VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF
+xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcndivin  NDIVIN        VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 * NDIV, 2 units, gated by DIVEN
 xmndiv    NDIV          gate_div      VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -204,7 +204,7 @@ xqndiv1   NDIV          NDIV          ndiv_e1       VSS  npn13G2  Nx=1
 xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
 xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
-xcndiv    NDIV          VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF
+xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcndiv    NDIV          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 .ends bias
