@@ -32,8 +32,8 @@ xmdv3n    divider_on    divider_off   VSS           VSS  sg13_lv_nmos  w=1u     
 
 * The control nets fan out to many gates whose drains swing. These caps hold
 * each net within a few millivolts of its rail while a neighbour switches.
-xcenb     enable_bar    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
-xceni     enable_int    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcenb     enable_bar    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
+xceni     enable_int    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
 xcdvoff   divider_off   VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 xcdvon    divider_on    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 
@@ -151,6 +151,7 @@ xmrep     replica_gate  replica_gate  replica_source VCC sg13_lv_pmos  w=48u    
 * centre. Its Thevenin resistance adds the replica current on top.
 xmrefsw   reference_top enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
 xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=42.5u              $ 11.2 kOhm
+xcreft    reference_top VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick
 xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=33.4u              $ 8.8 kOhm, 0.66 V plus 0.1 V from the replica
 
 * Low-pass against 1 MHz noise on the varactor source and drain. Nothing
