@@ -7,7 +7,7 @@ CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
 DRAWN   := vco_core varactor band_array
 
-.PHONY: all probes layout layout-png test sim check sweep-n clean
+.PHONY: all probes layout layout-png test sim check sweep-n mismatch crossings clean
 
 all: probes layout
 
@@ -44,3 +44,10 @@ sweep-n:
 
 clean:
 	rm -rf build
+
+# ---- Recorded runs outside CI
+mismatch: all
+	$(PYTHON) sweeps/record.py mismatch --out doc/mismatch.rst
+
+crossings: all
+	$(PYTHON) sweeps/record.py crossings --jobs 7 --out doc/crossings.rst
