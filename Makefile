@@ -9,13 +9,12 @@ DRAWN   := vco_core varactor band_array
 
 .PHONY: all probes layout layout-png test sim check sweep-n mismatch crossings clean
 
-all: probes layout
+all: layout probes
 
-# ---- Generated probe lists
-probes: build/probes/osc_save.inc
-
-build/probes/osc_save.inc: benches/fixture.inc benches/probes.py signoff/vco24.toml $(wildcard circuits/*.sp)
-	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save $@
+# ---- Generated probe lists, from the schematics and the extracted drawn cells
+probes: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save build/probes/osc_save.inc
 
 # ---- Drawn cells; the kit's PCells compile into build/, never into the kit
 layout:

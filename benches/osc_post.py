@@ -27,7 +27,7 @@ def differential(plot, positive, negative):
     return rawfile.vector(plot, f"v({positive})") - rawfile.vector(plot, f"v({negative})")
 
 
-def stress(plot, devices):
+def stress(plot, devices, extracted=probes.EXTRACTED):
     """Largest Vce, smallest Vce while conducting, largest Vbc, largest collector current per
     emitter and largest MOS terminal pair voltage."""
     def volts(net):
@@ -35,15 +35,14 @@ def stress(plot, devices):
 
     worst = {"vce_peak": (-np.inf, ""), "vce_min": (np.inf, ""), "vbc_peak": (-np.inf, ""), "mos_stress": (-np.inf, ""),
              "ic_peak": (-np.inf, "")}
-    alone = probes.probed_alone(devices)
     for path, model, nets in devices:
         if model == "npn13g2":
             vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
             vce, vbc = vc - ve, vb - vc
             conducting = vb - ve >= CONDUCTING_VBE
-            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max()}
-            if path in alone:
-                candidates["ic_peak"] = (rawfile.vector(plot, probes.collector_vector(path)) / nets["nx"]).max()
+            vectors, emitters = probes.collector_vectors(path, nets, extracted)
+            collector = sum(rawfile.vector(plot, vector) for vector in vectors)
+            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": (collector / emitters).max()}
             if np.any(conducting):
                 candidates["vce_min"] = vce[conducting].min()
             for name, value in candidates.items():

@@ -6,11 +6,12 @@
 
 With --save FILE it writes control-section save commands for those nets, which
 the osc bench includes after its .noise run. The file is generated: `make
-probes` writes it again after any circuit change.
+probes` writes it again after any circuit change. A drawn cell's npn13G2s are
+taken by name from its extracted netlist (signoff extract), because extraction
+renames devices that share their nets.
 """
 
 import argparse
-from collections import Counter
 import math
 import pathlib
 import re
@@ -18,6 +19,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
 TERMINALS = {"npn13g2": ("c", "b", "e"), "sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b")}
 GROUND = {"0", "gnd"}
 
@@ -96,7 +98,7 @@ def flatten(subcircuits, top, instance, outer_nets, drawn=()):
         return scope
 
     def walk(name, path, mapping, scope, flat=None):
-        """flat is (path of the drawn cell, prefix of flat names) below a drawn cell."""
+        """flat is (path of the drawn cell, prefix of flat names, cell name) below a drawn cell."""
         if name not in subcircuits:
             raise ProbeError(f"subcircuit {name} is not defined")
         for child, nets, model, given in subcircuits[name][1]:
@@ -110,15 +112,17 @@ def flatten(subcircuits, top, instance, outer_nets, drawn=()):
                 found = dict(zip(terminals, named))
                 if model == "npn13g2":
                     found["nx"] = int(round(evaluate(given.get("nx", "1"), scope)))
+                    if flat is not None:
+                        found["drawn"] = (flat[2], None if flat[1] else flat[0], tuple(nets[:3]))
                 devices.append((here, model, found))
             elif model in subcircuits:
                 child_ports = subcircuits[model][0]
                 if len(child_ports) != len(named):
                     raise ProbeError(f"{here}: {len(named)} nets for the {len(child_ports)} ports of {model}")
                 if flat is not None:
-                    inner = (flat[0], f"{flat[1]}{child}_")
+                    inner = (flat[0], f"{flat[1]}{child}_", flat[2])
                 elif model in drawn:
-                    inner = (here, "")
+                    inner = (here, "", model)
                 else:
                     inner = None
                 walk(model, here, dict(zip(child_ports, named)), scope_of(model, given, scope), inner)
@@ -130,7 +134,7 @@ def flatten(subcircuits, top, instance, outer_nets, drawn=()):
     if len(outer_nets) != len(ports):
         raise ProbeError(f"{len(outer_nets)} bench nets for the {len(ports)} ports of {top}")
     walk(top, instance.lower(), dict(zip(ports, [net.lower() for net in outer_nets])), scope_of(top, {}, {}),
-         (instance.lower(), "") if top in drawn else None)
+         (instance.lower(), "", top) if top in drawn else None)
     return devices
 
 
@@ -185,24 +189,50 @@ def collector_vector(path):
     return f"i({collector_current(path)})"
 
 
-def probed_alone(devices):
-    """Paths of the npn13G2s that share their collector, base and emitter nets with no other.
+def extracted_npn(cell, folder=EXTRACTED):
+    """[(name, (c, b, e), nx)] of the npn13G2s in a drawn cell's extracted netlist."""
+    path = pathlib.Path(folder) / f"{cell}.spice"
+    if not path.exists():
+        raise ProbeError(f"{path} is missing; run signoff extract on {cell} first")
+    found = []
+    for line in joined_lines(path.read_text()):
+        words = line.split()
+        plain = [word for word in words if "=" not in word]
+        if words[0].lower().startswith("x") and plain[-1].lower() == "npn13g2":
+            nx = assignments(line).get("nx", "1")
+            found.append((words[0].lower(), tuple(net.lower() for net in plain[1:4]), int(float(nx))))
+    return found
 
-    An extracted netlist keeps the name of such a device only, so the parallel halves
-    of a common-centroid pair have no current that a bench can probe."""
-    def nets(terminals):
-        return terminals["c"], terminals["b"], terminals["e"]
 
-    count = Counter(nets(terminals) for _, model, terminals in devices if model == "npn13g2")
-    return {path for path, model, terminals in devices if model == "npn13g2" and count[nets(terminals)] == 1}
+def collector_vectors(path, terminals, folder=EXTRACTED):
+    """(raw-file current vectors whose sum is the device's collector current, their emitter count).
+
+    A drawn device has no name of its own: every extracted npn13G2 on its nets is summed, and
+    so are its parallel schematic twins, over their emitters together."""
+    if "drawn" not in terminals:
+        return [collector_vector(path)], terminals["nx"]
+    cell, cell_path, nets = terminals["drawn"]
+    if cell_path is None:
+        raise ProbeError(f"{path}: an npn13G2 below a subcircuit of drawn cell {cell} has no known name")
+    group = [(name, nx) for name, found, nx in extracted_npn(cell, folder) if found == tuple(net.lower() for net in nets)]
+    if not group:
+        raise ProbeError(f"{path}: no npn13G2 on {'/'.join(nets)} in the extracted {cell}")
+    return [f"i(@q.{cell_path}.{name}.qnpn13g2[ic])" for name, _ in group], sum(nx for _, nx in group)
 
 
-def save_commands(devices):
-    """Control-section save commands, ten vectors a line: every terminal net and the collector
-    current of each npn13G2 alone on its nets."""
-    nets = sorted({net for _, _, terminals in devices for key, net in terminals.items() if key != "nx" and net not in GROUND})
-    alone = probed_alone(devices)
-    vectors = [f"v({net})" for net in nets] + [collector_current(path) for path, _, _ in devices if path in alone]
+def save_commands(devices, folder=EXTRACTED):
+    """Control-section save commands, ten vectors a line: every terminal net and every
+    collector current of an npn13G2."""
+    nets = sorted({net for _, _, terminals in devices for key, net in terminals.items()
+                   if key in ("c", "b", "e", "d", "g", "s") and net not in GROUND})
+    currents = []
+    for path, model, terminals in devices:
+        if model == "npn13g2":
+            for vector in collector_vectors(path, terminals, folder)[0]:
+                name = vector[2:-1]
+                if name not in currents:
+                    currents.append(name)
+    vectors = [f"v({net})" for net in nets] + currents
     return ["save " + " ".join(vectors[start:start + 10]) for start in range(0, len(vectors), 10)]
 
 
@@ -215,7 +245,7 @@ def main():
     devices = circuit_devices(arguments.deck, arguments.instance)
     if not devices:
         raise ProbeError("no kit transistor found")
-    lines = ["* Generated by benches/probes.py from circuits/*.sp; do not edit.",
+    lines = ["* Generated by benches/probes.py from circuits/*.sp and build/extracted/; do not edit.",
              f"* {len(devices)} transistors under {arguments.instance} of {arguments.deck}"] + save_commands(devices)
     out = pathlib.Path(arguments.save)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -71,24 +71,49 @@ def test_stress_missing_net_fails():
         osc_post.stress(plot_of({"ca": [1, 1, 1, 1, 1]}), [a])
 
 
-def test_parallel_halves_get_no_current_probe():
-    half = {"c": "tp", "b": "b1", "e": "tail", "nx": 5}
-    found = [("x.q1a", "npn13g2", half), ("x.q1b", "npn13g2", dict(half)),
-             ("x.q2a", "npn13g2", {"c": "tn", "b": "b2", "e": "tail", "nx": 5}),
-             ("x.m", "sg13_lv_nmos", {"d": "tp", "g": "b1", "s": "0", "b": "0"})]
-    assert probes.probed_alone(found) == {"x.q2a"}
-    text = " ".join(probes.save_commands(found))
-    assert "@q.x.q2a.qnpn13g2[ic]" in text and "x.q1a.qnpn13g2" not in text and "x.q1b.qnpn13g2" not in text
+def test_drawn_device_sums_its_extracted_twins():
+    devices = probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["pair"])
+    found = {path: nets for path, _, nets in devices}
+    vectors, emitters = probes.collector_vectors("xdut.xp1.xqa", found["xdut.xp1.xqa"], CASES / "extracted")
+    assert vectors == ["i(@q.xdut.xp1.x3.qnpn13g2[ic])", "i(@q.xdut.xp1.x4.qnpn13g2[ic])"]
+    assert emitters == 6
+    assert probes.collector_vectors("xdut.xp2.xqb", found["xdut.xp2.xqb"], CASES / "extracted") == (
+        ["i(@q.xdut.xp2.x5.qnpn13g2[ic])"], 1)
+    text = " ".join(probes.save_commands(devices, CASES / "extracted"))
+    assert text.count("@q.xdut.xp1.x3.qnpn13g2[ic]") == 1 and "xqa.qnpn13g2" not in text
+
+
+def test_drawn_current_per_emitter():
+    nets = {"c": "ca", "b": "ba", "e": "0", "nx": 6, "drawn": ("pair", "xdut.xp1", ("outp", "bias", "tail"))}
+    plot = {"time": np.linspace(0, 1e-9, 5), "v(ca)": np.full(5, 1.0), "v(ba)": np.full(5, 0.8),
+            "i(@q.xdut.xp1.x3.qnpn13g2[ic])": np.array([0, 2e-3, 1e-3, 0, 0]),
+            "i(@q.xdut.xp1.x4.qnpn13g2[ic])": np.array([0, 4e-3, 0, 0, 0])}
+    switch = ("xdut.xp1.xms", "sg13_lv_nmos", {"d": "ca", "g": "ba", "s": "0", "b": "0"})
+    worst = osc_post.stress(plot, [("xdut.xp1.xqa", "npn13g2", nets), switch], CASES / "extracted")
+    assert worst["ic_peak"] == (pytest.approx(1e-3), "xdut.xp1.xqa")
+
+
+def test_drawn_device_without_extraction_fails(tmp_path):
+    nets = {"c": "ca", "b": "ba", "e": "0", "nx": 6, "drawn": ("pair", "xdut.xp1", ("outp", "bias", "tail"))}
+    with pytest.raises(probes.ProbeError):
+        probes.collector_vectors("xdut.xp1.xqa", nets, tmp_path)
+    (tmp_path / "pair.spice").write_text(".subckt pair OUTP OUTN BIAS VSS\nX1 OUTN BIAS TAIL VSS npn13g2 nx=6\n.ends\n")
+    with pytest.raises(probes.ProbeError):
+        probes.collector_vectors("xdut.xp1.xqa", nets, tmp_path)
 
 
 def test_drawn_cell_nets_are_flat():
-    found = {path: nets for path, _, nets in probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["top"])}
+    nested = probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["top"])
+    found = {path: nets for path, _, nets in nested}
+    with pytest.raises(probes.ProbeError):
+        probes.collector_vectors("xdut.xp1.xqa", found["xdut.xp1.xqa"], CASES / "extracted")
     assert found["xdut.xp1.xqa"]["e"] == "xdut.xp1_tail"
     assert found["xdut.xp2.xms"]["d"] == "xdut.xp2_tail"
     assert found["xdut.xp1.xqa"]["c"] == "n1"
     one = {path: nets for path, _, nets in probes.circuit_devices(CASES / "bench.sp", folder=CASES, drawn=["pair"])}
     assert one["xdut.xp1.xqa"]["e"] == "xdut.xp1.tail"
-    assert one == {path: nets for path, _, nets in devices()}
+    plain = {path: nets for path, _, nets in devices()}
+    assert {path: {key: nets[key] for key in plain[path]} for path, nets in one.items()} == plain
 
 
 def test_drawn_cells_from_configuration(tmp_path):
