@@ -6,23 +6,26 @@
 * tank load barely moves with n. The HBT input capacitance adds to C2, which
 * makes the effective ratio at 24 GHz higher than n.
 *
-* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 2, cser = 130 fF (C1 = C2 =
-* 260 fF), base rppd w = 1 um, l = 11 um. n and cser are parameters with these
-* defaults only so that sweeps/sweep_n.py can vary n; vco24 uses the defaults.
-.subckt vco_core TP TN TAIL VB VSS n=2 cser=130f
+* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 1.5, cser = 130 fF (C1 =
+* 390 fF, C2 = 195 fF), base rppd w = 1 um, l = 11 um. n and cser are
+* parameters with these defaults only so that sweeps/sweep_n.py can vary n;
+* vco24 uses the defaults. n = 1.5 comes from the sweep on the macro's own bias
+* (doc/sweep_n.rst): at equal loop gain a smaller n needs less tail current and
+* so less amplitude, which clears the forward Vbc limit at ss_cold.
+.subckt vco_core TP TN TAIL VB VSS n=1.5 cser=130f
 .param cone   = 'cser*n/(n-1)'
 .param ctwo   = 'cser*n'
 .param sone   = 'sqrt(cone/1.5e-15)*1e-6'
 .param stwo   = 'sqrt(ctwo/1.5e-15)*1e-6'
 
 * switching pair
-XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ 0.92 mA per emitter at the 8 mA peak
+XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ about 0.8 mA per emitter at the current peak, 4.8 mA tail
 XQ2   TN      B2      TAIL    VSS     npn13G2   Nx=10               $ matches XQ1
 
 * base dividers
-XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 260 fF at n = 2
+XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 390 fF at n = 1.5
 XC1N  TN      B1      cap_cmim        w='sone'  l='sone'       $ matches XC1P
-XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 260 fF at n = 2, about twice the HBT input C
+XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 195 fF at n = 1.5, the HBT input C adds to it
 XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
 
 * base bias
