@@ -101,3 +101,42 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        circuit. Dynamic gmin stepping recovers from it in the present circuit at every
        corner and in the mismatch samples run.
      - No change. A bench whose operating point fails stops with an error.
+   * - The varactor gate reached 1.57 V to its bulk at tt (block run of the tank cells),
+       above the corner's VCC.
+     - The NMOS varactor had its gate on the tank side, biased at VVAR = 1.26 V, so the
+       tank swing added to a gate voltage near VCC.
+     - The varactor is a PMOS pair with the gates on VTUNE and the diffusions AC-coupled
+       to the tank and biased from VVAR, with the NWell on VCC. The frequency still rises
+       with VTUNE.
+   * - With the PMOS varactor, tune_high_steps fell to 0.56 at ff_cold and tune_low_steps
+       to 0.97 at ss_hot (cv, schematic).
+     - The replica's gate reference was 20 uA through an rppd, so the sheet spread of the
+       corner moved the C-V centre.
+     - The reference is a VCC ratio of two rppd, switched off with EN. Both sides are
+       0.81 or more at every corner (cv, schematic).
+   * - VCC drew 97 uA with EN low (osc at tt).
+     - The replica's source was pulled to VCC while EN was low, so the replica conducted
+       into the reference divider.
+     - The pull-up is gone. VVAR is held at VCC, and the replica draws about 1.3 uA
+       through the 800 kOhm filter resistor with EN low.
+   * - MOS terminal pairs reached up to 80 mV above VCC at the EN and DIVEN edges (a
+       4 ns transient of the whole circuit at tt and ff_cold).
+     - Standard-cell edges on bare gates, and switch gates swinging rail to rail, kicked
+       the inverter outputs and the switched nodes past the rails through Cgd.
+     - EN and DIVEN enter the bias block and the bank through 20 kOhm and 54 fF, the
+       control nets carry 0.1 to 0.5 pF, the rail clamps are stronger and release about
+       2 ns after EN, and NBUF, NDIVIN and NDIV carry 0.43 pF.
+   * - An on bank switch saw 1.54 V from gate to drain at tt (osc).
+     - Its source and drain sat at VSS, and the tank's common-mode ripple at 2 f0 took
+       them below it.
+     - An on switch is biased at LOW (about 0.12 V), a tap of the hold divider, and each
+       gate line carries 0.2 pF against the ripple it picks up from the switches.
+   * - The osc bench's post script stopped with "no vector v(xdut.xvar.sp)".
+     - The probe list was generated before a circuit change and named nets that the run
+       no longer had.
+     - ``make all`` writes the probe list after every change, and a missing vector is an
+       error of the post script.
+   * - The collector currents of the drawn core could not be probed.
+     - Extraction renames devices that share their nets (Q1A and Q1B become X6 and X7).
+     - The probe list reads the extracted netlist and sums the currents of every
+       extracted device on the nets of a drawn npn13G2.
