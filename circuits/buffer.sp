@@ -15,8 +15,8 @@ xrbp      VDDO          base_p        VSS  rppd  w=0.5u   l=19.2u              $
 xrbn      VDDO          base_n        VSS  rppd  w=0.5u   l=19.2u
 
 * followers
-xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=2         $ 1 mA per emitter
-xqfn      VDDO          base_n        follow_n      VSS  npn13G2  Nx=2
+xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=6         $ 1.15 mA per emitter at the ff_cold slew peak
+xqfn      VDDO          base_n        follow_n      VSS  npn13G2  Nx=6
 
 * Follower sinks are cascoded from NCAS, because the emitters sit up to 2.1 V
 * and rise towards VDDO when the current is off.
@@ -47,10 +47,10 @@ xrdn      NCAS          drive_n       VSS  rppd  w=1u     l=3.6u
 * Cascoded pair
 * ------------------------------------------------------------------------------
 
-xqpp      collect_n     drive_p       pair_tail     VSS  npn13G2  Nx=10        $ 1.2 mA per emitter when fully switched
-xqpn      collect_p     drive_n       pair_tail     VSS  npn13G2  Nx=10
-xqkp      OUTP          cascode_base  collect_p     VSS  npn13G2  Nx=10
-xqkn      OUTN          cascode_base  collect_n     VSS  npn13G2  Nx=10
+xqpp      collect_n     drive_p       pair_tail     VSS  npn13G2  Nx=14        $ 0.75 mA per emitter switched, 1.1 mA at the ff_cold peak
+xqpn      collect_p     drive_n       pair_tail     VSS  npn13G2  Nx=14
+xqkp      OUTP          cascode_base  collect_p     VSS  npn13G2  Nx=14        $ matches the pair
+xqkn      OUTN          cascode_base  collect_n     VSS  npn13G2  Nx=14
 
 * The base current drop lowers the cascode base most when hot, where the
 * cascode has the least Vce. No current flows here with NBUF off.

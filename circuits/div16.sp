@@ -2,17 +2,11 @@
 * div16.sp   Four CML toggle stages and a 100 Ohm output driver
 * ------------------------------------------------------------------------------
 
-* CKMID is the common mode of CKP/CKN, which div_in holds near VCC whether or
-* not NDIV is on. Stages 2 to 4 are AC-coupled and biased from it, and it sets
-* the driver cascode base, so every tail collector stays below 1.5 V while the
-* stages are off. A follower level shift between stages would float towards
-* VDDO with NDIV off and lose that hold.
-.subckt div16 CKP CKN DIVP DIVN NDIV VDDO VSS
-
-* clock common mode
-XRMP  CKP     CKMID   VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, light load on the clock
-XRMN  CKN     CKMID   VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, light load on the clock
-XCMD  CKMID   VSS     cap_cmim        w=11.5u   l=11.5u     ; 200 fF
+* Stages 2 to 4 are AC-coupled and biased from VCC, as is the driver cascode
+* base, so every tail collector stays below 1.5 V while the stages are off. A
+* follower level shift between stages would float towards VDDO with NDIV off
+* and lose that hold.
+.subckt div16 CKP CKN DIVP DIVN NDIV VCC VDDO VSS
 
 * ------------------------------------------------------------------------------
 * stage 1
@@ -25,8 +19,8 @@ X1S   M1P     M1N     CKN     CKP     S1P     S1N     NDIV    VDDO    VSS    cml
 * ------------------------------------------------------------------------------
 XC2P  S1P     C2P     cap_cmim        w=10u     l=10u       ; 150 fF, 1.5 ns with the bias resistor
 XC2N  S1N     C2N     cap_cmim        w=10u     l=10u       ; 150 fF, 1.5 ns with the bias resistor
-XR2P  CKMID   C2P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
-XR2N  CKMID   C2N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR2P  VCC     C2P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR2N  VCC     C2N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
 X2M   S2N     S2P     C2P     C2N     M2P     M2N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 X2S   M2P     M2N     C2N     C2P     S2P     S2N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 
@@ -35,8 +29,8 @@ X2S   M2P     M2N     C2N     C2P     S2P     S2N     NDIV    VDDO    VSS    cml
 * ------------------------------------------------------------------------------
 XC3P  S2P     C3P     cap_cmim        w=10u     l=10u       ; 150 fF
 XC3N  S2N     C3N     cap_cmim        w=10u     l=10u       ; 150 fF
-XR3P  CKMID   C3P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
-XR3N  CKMID   C3N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR3P  VCC     C3P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR3N  VCC     C3N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
 X3M   S3N     S3P     C3P     C3N     M3P     M3N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 X3S   M3P     M3N     C3N     C3P     S3P     S3N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 
@@ -45,8 +39,8 @@ X3S   M3P     M3N     C3N     C3P     S3P     S3N     NDIV    VDDO    VSS    cml
 * ------------------------------------------------------------------------------
 XC4P  S3P     C4P     cap_cmim        w=10u     l=10u       ; 150 fF
 XC4N  S3N     C4N     cap_cmim        w=10u     l=10u       ; 150 fF
-XR4P  CKMID   C4P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
-XR4N  CKMID   C4N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR4P  VCC     C4P     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
+XR4N  VCC     C4N     VSS     rppd      w=0.5u    l=19.5u     ; 10 kOhm
 X4M   S4N     S4P     C4P     C4N     M4P     M4N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 X4S   M4P     M4N     C4N     C4P     S4P     S4N     NDIV    VDDO    VSS    cml_latch units=1 nxclock=2
 
@@ -57,7 +51,7 @@ XRPP  VDDO    DIVP    VSS     rppd      w=2u      l=0.5u      ; 100 Ohm, 0.33 Vp
 XRPN  VDDO    DIVN    VSS     rppd      w=2u      l=0.5u      ; 100 Ohm, 0.33 Vpp differential into 100 Ohm
 XQDP  DIVN    S4P     DRIVE   VSS     npn13G2   Nx=5        ; 1.1 mA per emitter at the peak
 XQDN  DIVP    S4N     DRIVE   VSS     npn13G2   Nx=5        ; 1.1 mA per emitter at the peak
-XQDC  DRIVE   CKMID   DRIVEC  VSS     npn13G2   Nx=10
+XQDC  DRIVE   VCC     DRIVEC  VSS     npn13G2   Nx=10
 XQDM  DRIVEC  NDIV    DRIVES  VSS     npn13G2   Nx=10       ; ten mirror units, 5 mA
 XRDS  DRIVES  VSS     VSS     rppd      w=20u     l=0.5u      ; 10 Ohm
 

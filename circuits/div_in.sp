@@ -2,16 +2,10 @@
 * div_in.sp   AC-coupled tank followers driving the first divider stage
 * ------------------------------------------------------------------------------
 
-* MID is the tank common mode (VCC), taken through a resistor from each side.
-* It biases the cascode bases and the CKP/CKN common mode, so with EN low the
+* The cascode bases and the CKP/CKN common mode sit on VCC, so with EN low the
 * follower emitters can float up towards VDDO while every npn13G2 below them
-* stays under 1.5 V. The stages of div16 take their own bias from CKP/CKN.
-.subckt div_in TP TN CKP CKN NDIVIN VDDO VSS
-
-* tank common mode
-XRMP  TP      MID     VSS     rppd      w=0.5u    l=11.6u     ; 6 kOhm, tank load above 5 kOhm
-XRMN  TN      MID     VSS     rppd      w=0.5u    l=11.6u     ; 6 kOhm, tank load above 5 kOhm
-XCMD  MID     VSS     cap_cmim        w=11.5u   l=11.5u     ; 200 fF
+* stays under 1.5 V.
+.subckt div_in TP TN CKP CKN NDIVIN VCC VDDO VSS
 
 * input coupling
 XCIP  TP      BASEP   cap_cmim        w=3u      l=3u        ; 14 fF, 3 fF differential at the tank
@@ -24,8 +18,8 @@ XQFP  VDDO    BASEP   EMITP   VSS     npn13G2   Nx=3        ; 1 mA per emitter a
 XQFN  VDDO    BASEN   EMITN   VSS     npn13G2   Nx=3        ; 1 mA per emitter at the 31.5 GHz slew peak
 
 * cascoded sinks, three units each
-XQCP  EMITP   MID     CASCP   VSS     npn13G2   Nx=3
-XQCN  EMITN   MID     CASCN   VSS     npn13G2   Nx=3
+XQCP  EMITP   VCC     CASCP   VSS     npn13G2   Nx=3
+XQCN  EMITN   VCC     CASCN   VSS     npn13G2   Nx=3
 XQSP  CASCP   NDIVIN  SINKP   VSS     npn13G2   Nx=3        ; three mirror units, 1.5 mA
 XQSN  CASCN   NDIVIN  SINKN   VSS     npn13G2   Nx=3        ; three mirror units, 1.5 mA
 XRSP  SINKP   VSS     VSS     rppd      w=6u      l=0.5u      ; 100/3 Ohm
@@ -39,8 +33,8 @@ XCTN  EMITN   CASCN   cap_cmim        w=3.6u    l=3.6u      ; 20 fF
 * output coupling and clock bias
 XCOP  EMITP   CKP     cap_cmim        w=5.5u    l=5.5u      ; 46 fF, 0.25 V differential clock at tt
 XCON  EMITN   CKN     cap_cmim        w=5.5u    l=5.5u      ; 46 fF, 0.25 V differential clock at tt
-XRKP  MID     CKP     VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, carries the div16 base currents
-XRKN  MID     CKN     VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, carries the div16 base currents
+XRKP  VCC     CKP     VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, carries the div16 base currents
+XRKN  VCC     CKN     VSS     rppd      w=1u      l=3.6u      ; 1 kOhm, carries the div16 base currents
 
 * wire loads, estimates
 XWBP  BASEP   VSS     cparasitic      c=2f

@@ -20,8 +20,8 @@ XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV VC
 
 * output buffer and test divider
 XBUF    TP      TN      OUTP    OUTN    NBUF    NCAS    VDDO    VSS   buffer
-XDIVIN  TP      TN      CLOCKP  CLOCKN  NDIVIN  VDDO    VSS           div_in
-XDIV    CLOCKP  CLOCKN  DIVP    DIVN    NDIV    VDDO    VSS           div16
+XDIVIN  TP      TN      CLOCKP  CLOCKN  NDIVIN  VCC     VDDO    VSS   div_in
+XDIV    CLOCKP  CLOCKN  DIVP    DIVN    NDIV    VCC     VDDO    VSS   div16
 
 * wire loads between blocks, estimates
 XWTP    TP      VSS     cparasitic  c=6f
