@@ -29,12 +29,12 @@ def folder():
     return place
 
 
-def header_lines():
+def header_lines(fixture=FIXTURE):
     """The corner's models and parameters, and the cells, as sign-off hands them over."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this bench through signoff")
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{FIXTURE}"']
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{fixture}"']
 
 
 def corner_parameters():
@@ -48,11 +48,11 @@ def corner_parameters():
     return lines
 
 
-def run(name, body, control):
+def run(name, body, control, fixture=FIXTURE):
     """Write NAME.sp with the body and control lines, run it, and return its log text."""
     place = folder()
     deck = place / f"{name}.sp"
-    text = [f"vco24 {name}", *header_lines(), *corner_parameters(), *body, ".control", *control, ".endc", ".end"]
+    text = [f"vco24 {name}", *header_lines(fixture), *corner_parameters(), *body, ".control", *control, ".endc", ".end"]
     deck.write_text("\n".join(text) + "\n")
     log = place / f"{name}.log"
     with open(log, "w") as handle:
