@@ -9,10 +9,16 @@
 * ------------------------------------------------------------------------------
 
 * The follower bases sit at VDDO in every mode.
-xccp      TP            base_p        cap_cmim  w=4.5u  l=4.5u                 $ 30 fF, about 80% of the tank swing at the base
-xccn      TN            base_n        cap_cmim  w=4.5u  l=4.5u
+xccp      TP            input_p       cap_cmim  w=4.5u  l=4.5u                 $ 30 fF, about 80% of the tank swing at the base
+xccn      TN            input_n       cap_cmim  w=4.5u  l=4.5u
 xrbp      VDDO          base_p        VSS  rppd  w=0.5u   l=19.2u              $ 10 kOhm, carries base current only
 xrbn      VDDO          base_n        VSS  rppd  w=0.5u   l=19.2u
+
+* A follower driving a capacitive load shows a negative input resistance
+* (about -2.6 kOhm at the tank). The series base resistor cancels it, so the
+* tank sees 11.5 fF and about 20 kOhm per side at tt.
+xrsp      input_p       base_p        VSS  rppd  w=2u     l=0.9u               $ 150 Ohm
+xrsn      input_n       base_n        VSS  rppd  w=2u     l=0.9u
 
 * followers
 xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=6         $ 1.15 mA per emitter at the ff_cold slew peak
