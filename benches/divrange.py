@@ -56,12 +56,11 @@ def figures():
     plots = divider_runs([(frequency, amplitude) for frequency in points] + [(points[0], 0.0)])
     start, stop = (edge * 1e-9 for edge in WINDOW_NS)
     ratios = [divider.period_ratios(*output(plot), frequency, start, stop) for plot, frequency in zip(plots, points)]
+    smallest, largest = divider.extremes(ratios)
     free = divider.free_running_hz(*output(plots[-1]), start, stop)
 
-    values = {"span_low_ghz": points[0] / 1e9, "span_high_ghz": points[-1] / 1e9, "amp_v": amplitude,
-              "ratio_min": min(each.min() for each in ratios), "ratio_max": max(each.max() for each in ratios),
-              "self_ghz": free / 1e9}
-    return values
+    return {"span_low_ghz": points[0] / 1e9, "span_high_ghz": points[-1] / 1e9, "amp_v": amplitude,
+            "ratio_min": smallest, "ratio_max": largest, "self_ghz": free / 1e9}
 
 
 if __name__ == "__main__":

@@ -35,6 +35,16 @@ def period_ratios(time, values, input_hz, start, stop, least_periods=3):
     return np.diff(edges) * input_hz
 
 
+def extremes(runs):
+    """(smallest, largest) period ratio over every run of a sweep."""
+    if not runs or any(len(ratios) == 0 for ratios in runs):
+        raise MeasureError("a run of the sweep has no period ratios")
+    joined = np.concatenate([np.asarray(ratios, dtype=float) for ratios in runs])
+    if not np.all(np.isfinite(joined)):
+        raise MeasureError("period ratios that are not finite")
+    return float(joined.min()), float(joined.max())
+
+
 def free_running_hz(time, values, start, stop, least_periods=3):
     """MODULUS times the divided output's frequency with no input, 0 if it does not toggle."""
     edges = crossings(time, values, 0.0, "rise", start, stop)

@@ -67,6 +67,21 @@ def test_ratio_missing_output_fails():
         divider.period_ratios(time, values, 0.0, 2e-9, 6e-9)
 
 
+def test_extremes_in_both_orders():
+    low, high = np.array([16.0, 15.9]), np.array([16.0, 16.1])
+    assert divider.extremes([low, high]) == (15.9, 16.1)
+    assert divider.extremes([high, low]) == (15.9, 16.1)
+
+
+def test_extremes_missing_run_fails():
+    with pytest.raises(MeasureError):
+        divider.extremes([])
+    with pytest.raises(MeasureError):
+        divider.extremes([np.array([16.0]), np.array([])])
+    with pytest.raises(MeasureError):
+        divider.extremes([np.array([16.0, math.nan])])
+
+
 def test_free_running_known_and_silent():
     time, values = divided(28.8e9, 16)
     assert divider.free_running_hz(time, values, 2e-9, 6e-9) == pytest.approx(28.8e9, rel=1e-4)
