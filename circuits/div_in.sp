@@ -14,8 +14,8 @@ XRBP  VDDO    BASEP   VSS     rppd      w=0.5u    l=39u       ; 20 kOhm, small b
 XRBN  VDDO    BASEN   VSS     rppd      w=0.5u    l=39u       ; 20 kOhm, small base current drop
 
 * followers
-XQFP  VDDO    BASEP   EMITP   VSS     npn13G2   Nx=3        ; 1 mA per emitter at the 31.5 GHz slew peak
-XQFN  VDDO    BASEN   EMITN   VSS     npn13G2   Nx=3        ; 1 mA per emitter at the 31.5 GHz slew peak
+XQFP  VDDO    BASEP   EMITP   VSS     npn13G2   Nx=3        ; 1.1 mA per emitter at the ff_cold slew peak
+XQFN  VDDO    BASEN   EMITN   VSS     npn13G2   Nx=3        ; 1.1 mA per emitter at the ff_cold slew peak
 
 * cascoded sinks, three units each
 XQCP  EMITP   VCC     CASCP   VSS     npn13G2   Nx=3
