@@ -15,10 +15,11 @@ xrbp      VDDO          base_p        VSS  rppd  w=0.5u   l=19.2u              $
 xrbn      VDDO          base_n        VSS  rppd  w=0.5u   l=19.2u
 
 * A follower driving a capacitive load shows a negative input resistance
-* (about -2.6 kOhm at the tank). The series base resistor cancels it, so the
-* tank sees 11.5 fF and about 20 kOhm per side at tt.
-xrsp      input_p       base_p        VSS  rppd  w=2u     l=0.9u               $ 150 Ohm
-xrsn      input_n       base_n        VSS  rppd  w=2u     l=0.9u
+* (about -2.6 kOhm at the tank at tt). The series base resistor cancels most
+* of it, so the tank sees 9 to 14.5 fF and 10 kOhm or more, of either sign,
+* per side at every corner.
+xrsp      input_p       base_p        VSS  rppd  w=2u     l=0.62u              $ 115 Ohm
+xrsn      input_n       base_n        VSS  rppd  w=2u     l=0.62u
 
 * followers
 xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=6         $ 1.15 mA per emitter at the ff_cold slew peak
