@@ -29,12 +29,12 @@ def folder():
     return place
 
 
-def header_lines(fixture=True):
+def header_lines(fixture=FIXTURE):
     """The corner's models and parameters, and the cells, as sign-off hands them over."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this bench through signoff")
-    return [f'.include "{header}"', f'.include "{netlist}"'] + ([f'.include "{FIXTURE}"'] if fixture else [])
+    return [f'.include "{header}"', f'.include "{netlist}"'] + ([f'.include "{fixture}"'] if fixture else [])
 
 
 def corner_parameters():
@@ -48,10 +48,11 @@ def corner_parameters():
     return lines
 
 
-def run(name, body, control, fixture=True):
+def run(name, body, control, fixture=FIXTURE):
     """Write NAME.sp with the body and control lines, run it, and return its log text.
 
-    Without the fixture the body brings its own sources and blocks.
+    fixture is the deck of sources and loads around the cells; with none, the
+    body brings its own.
     """
     place = folder()
     deck = place / f"{name}.sp"

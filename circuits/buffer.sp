@@ -9,14 +9,21 @@
 * ------------------------------------------------------------------------------
 
 * The follower bases sit at VDDO in every mode.
-xccp      TP            base_p        cap_cmim  w=4.5u  l=4.5u                 $ 30 fF, about 80% of the tank swing at the base
-xccn      TN            base_n        cap_cmim  w=4.5u  l=4.5u
+xccp      TP            input_p       cap_cmim  w=4.5u  l=4.5u                 $ 30 fF, about 80% of the tank swing at the base
+xccn      TN            input_n       cap_cmim  w=4.5u  l=4.5u
 xrbp      VDDO          base_p        VSS  rppd  w=0.5u   l=19.2u              $ 10 kOhm, carries base current only
 xrbn      VDDO          base_n        VSS  rppd  w=0.5u   l=19.2u
 
+* A follower driving a capacitive load shows a negative input resistance
+* (about -2.6 kOhm at the tank at tt). The series base resistor cancels most
+* of it, so the tank sees 9 to 14.5 fF and 10 kOhm or more, of either sign,
+* per side at every corner.
+xrsp      input_p       base_p        VSS  rppd  w=2u     l=0.62u              $ 115 Ohm
+xrsn      input_n       base_n        VSS  rppd  w=2u     l=0.62u
+
 * followers
-xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=2         $ 1 mA per emitter
-xqfn      VDDO          base_n        follow_n      VSS  npn13G2  Nx=2
+xqfp      VDDO          base_p        follow_p      VSS  npn13G2  Nx=6         $ 1.15 mA per emitter at the ff_cold slew peak
+xqfn      VDDO          base_n        follow_n      VSS  npn13G2  Nx=6
 
 * Follower sinks are cascoded from NCAS, because the emitters sit up to 2.1 V
 * and rise towards VDDO when the current is off.
@@ -47,10 +54,10 @@ xrdn      NCAS          drive_n       VSS  rppd  w=1u     l=3.6u
 * Cascoded pair
 * ------------------------------------------------------------------------------
 
-xqpp      collect_n     drive_p       pair_tail     VSS  npn13G2  Nx=10        $ 1.2 mA per emitter when fully switched
-xqpn      collect_p     drive_n       pair_tail     VSS  npn13G2  Nx=10
-xqkp      OUTP          cascode_base  collect_p     VSS  npn13G2  Nx=10
-xqkn      OUTN          cascode_base  collect_n     VSS  npn13G2  Nx=10
+xqpp      collect_n     drive_p       pair_tail     VSS  npn13G2  Nx=14        $ 0.75 mA per emitter switched, 1.1 mA at the ff_cold peak
+xqpn      collect_p     drive_n       pair_tail     VSS  npn13G2  Nx=14
+xqkp      OUTP          cascode_base  collect_p     VSS  npn13G2  Nx=14        $ matches the pair
+xqkn      OUTN          cascode_base  collect_n     VSS  npn13G2  Nx=14
 
 * The base current drop lowers the cascode base most when hot, where the
 * cascode has the least Vce. No current flows here with NBUF off.
