@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import probes  # noqa: E402
-from meas import rawfile, report, waveform  # noqa: E402
+from benches import probes, tank  # noqa: E402
+from meas import core_stress, rawfile, report, waveform  # noqa: E402
 
 # Windows of the deck's timeline, in seconds
 EN_LOW = (0.5e-9, 1.0e-9)
@@ -59,6 +59,18 @@ def stress(plot, devices):
     return worst
 
 
+def core_figures(plot, start, stop):
+    """Headroom of the core pair and its tail at the bench's own code (meas.core_stress)."""
+    def volts(net):
+        return rawfile.vector(plot, f"v({net})")
+
+    found = core_stress.core_stress(rawfile.vector(plot, "time"), volts("xdut.tp"), volts("xdut.tn"),
+                                    *(volts(net) for net in tank.CORE_NODES), [volts(net) for net in tank.TAIL_EMITTERS],
+                                    start, stop)
+    return {name: found[name] for name in ("core_vbc_peak_v", "core_vce_min_v", "tail_vce_min_v", "core_vbc_margin_v",
+                                           "core_vbe_v")}
+
+
 def figures(folder, deck):
     plot = rawfile.last(pathlib.Path(folder) / "osc.raw", "transient")
     time = rawfile.vector(plot, "time")
@@ -96,6 +108,7 @@ def figures(folder, deck):
         "icc_off_ua": waveform.mean_in(time, supply, *EN_LOW) * 1e6,
         "iddo_off_ua": waveform.mean_in(time, supply_out, *EN_LOW) * 1e6,
     }
+    values |= core_figures(plot, *FINAL)
     places = {name: worst[name][1] for name in worst}
     return values, places
 

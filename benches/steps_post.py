@@ -2,32 +2,42 @@
 # -----------------------------------------------------------------------------
 # benches/steps_post.py   Band steps and loop gain from the AC sweeps
 # -----------------------------------------------------------------------------
-"""Reads steps.raw: one sweep of the tank port and of the core alone per band code."""
+"""Reads steps.raw: one sweep of the tank port per band code with the core on, then the
+centre code with the core off (VB shorted to VSS). The loop gain is taken on the macro's own
+core as 1 - Re(Y_on)/Re(Y_off) at the core-on resonance."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.tank import CODES, admittance as tank_admittance, core_admittance_of  # noqa: E402
+from benches.tank import CODES, admittance as tank_admittance  # noqa: E402
 from meas import rawfile, report, resonance, waveform  # noqa: E402
 
+CENTRE = CODES // 2
 
 
 def figures(folder):
     plots = [vectors for name, vectors in rawfile.read(pathlib.Path(folder) / "steps.raw") if name.lower().startswith("ac")]
-    if len(plots) != CODES:
-        raise waveform.MeasureError(f"steps.raw holds {len(plots)} sweeps; need {CODES}")
-    found = [resonance.resonance(plot["frequency"], tank_admittance(plot)) for plot in plots]
+    return figures_of(plots)
+
+
+def figures_of(plots):
+    """Figures from CODES sweeps with the core on, one per code, then the centre code with the core off."""
+    if len(plots) != CODES + 1:
+        raise waveform.MeasureError(f"steps.raw holds {len(plots)} sweeps; need {CODES + 1}")
+    found = [resonance.resonance(plot["frequency"], tank_admittance(plot)) for plot in plots[:CODES]]
     frequencies = [frequency for frequency, _ in found]
     ratio_min, ratio_max, mean_step = resonance.step_ratios(frequencies)
 
-    centre = CODES // 2
-    f0, total = found[centre]
-    core = resonance.value_at(plots[centre]["frequency"], core_admittance_of(plots[centre]), f0)
-    load = total.real - core.real
-    values = {"ratio_min": ratio_min, "ratio_max": ratio_max, "loop_gain": resonance.loop_gain(core, load),
-              "step_pct": 100 * mean_step / f0, "r_load_ohm": 1 / load}
+    f0, total = found[CENTRE]
+    off = plots[CODES]
+    if len(off["frequency"]) != len(plots[CENTRE]["frequency"]) or abs(off["frequency"] - plots[CENTRE]["frequency"]).max() > 1.0:
+        raise waveform.MeasureError("the core-on and core-off sweeps have different frequency grids")
+    passive = resonance.value_at(off["frequency"], tank_admittance(off), f0)
+    gain = resonance.loop_gain_on_off(total, passive)
+    values = {"ratio_min": ratio_min, "ratio_max": ratio_max, "loop_gain": gain,
+              "step_pct": 100 * mean_step / f0, "r_load_ohm": 1 / passive.real}
     values |= {f"f{code}_ghz": frequency / 1e9 for code, frequency in enumerate(frequencies)}
     return values
 

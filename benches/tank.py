@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import ngspice  # noqa: E402
-from meas import rawfile, resonance, spectrum, waveform  # noqa: E402
+from meas import core_stress, rawfile, resonance, spectrum, waveform  # noqa: E402
 
 TARGET = 24.125e9
 CENTRE_V = 0.75
@@ -20,6 +20,12 @@ SWEEP = "ac lin 1001 15e9 35e9"
 PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
 TRANSIENT_NS = 5.0
 WINDOW_NS = (3.0, 5.0)
+STRESS_WINDOW_NS = (4.0, 5.0)   # the last nanosecond, where the amplitude has settled
+# nodes of the core-stress figures: pair bases, tail node, emitters of the tail devices
+CORE_NODES = ("xdut.xcore.b1", "xdut.xcore.b2", "xdut.tail")
+# the VB diode, at the pair's density at rest: its Vbe is the pair's Vbe(T) at rest
+VB_DIODE = ("xdut.vb", "xdut.xbias.vbd_emitter")
+TAIL_EMITTERS = tuple(f"xdut.xbias.tail_e{index}" for index in range(1, 5))
 
 
 def admittance(plot):
@@ -54,11 +60,18 @@ def resonances(points, name, extra=(), temperature=None):
     return found
 
 
-def transient(band, vtune, name, temperature=None):
-    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance."""
+def transient(band, vtune, name, temperature=None, stress=None):
+    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance.
+
+    With a dict as stress, the run also saves the pair's bases, the tail node and the
+    tail emitters, and the dict is filled with the core-stress figures of the last
+    nanosecond (meas.core_stress).
+    """
+    nodes = ["xdut.tp", "xdut.tn"] + (list(CORE_NODES + TAIL_EMITTERS + VB_DIODE) if stress is not None else [])
+    vectors = " ".join(f"v({node})" for node in nodes)
     control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset",
-               f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
-    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", ".save v(xdut.tp) v(xdut.tn)", *at_temperature(temperature)]
+               f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
+    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", f".save {vectors}", *at_temperature(temperature)]
     ngspice.run(name, body, control)
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
@@ -67,6 +80,14 @@ def transient(band, vtune, name, temperature=None):
     fundamental, amplitudes = spectrum.harmonics(time, tank, 1, start, stop)
     if amplitudes[0] < 0.05:
         raise waveform.MeasureError(f"the tank does not oscillate at code {band}, {vtune:.3f} V ({amplitudes[0]:.3g} V)")
+    if stress is not None:
+        wave = {node: rawfile.vector(plot, f"v({node})") for node in nodes}
+        first, last = (edge * 1e-9 for edge in STRESS_WINDOW_NS)
+        stress.update(core_stress.core_stress(time, wave["xdut.tp"], wave["xdut.tn"], *(wave[node] for node in CORE_NODES),
+                                              [wave[node] for node in TAIL_EMITTERS], first, last))
+        inside = (time >= first) & (time <= last)
+        rest = float((wave[VB_DIODE[0]] - wave[VB_DIODE[1]])[inside].mean())
+        stress |= {"core_vbe_rest_v": rest, "core_vbc_margin_rest_v": rest - core_stress.VBC_MARGIN - stress["core_vbc_peak_v"]}
     return fundamental, amplitudes[0]
 
 

@@ -12,6 +12,11 @@ transient. The tuning voltage is then found by transient frequency.
 A part is trimmed once, at 27 C. The code found at 27 C is then held at -40 C
 and 125 C, where the tuning range from 0.3 to 1.2 V must still span 24.00 to
 24.25 GHz. Those ends are transient frequencies with the divider on.
+
+The final transient, the one at the tuning voltage found, also gives the core's
+headroom at the corner's own code: peak forward Vbc of the pair and its margin to
+Vbe(T) - 0.45 V (Vbe(T) the pair's mean Vbe in the window), the smallest Vce of the
+pair while it conducts and the smallest Vce of the tail devices (meas.core_stress).
 """
 
 import os
@@ -30,11 +35,14 @@ TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-40, 125)
 HOLD_RANGE_V = (0.3, 1.2)
 BAND_EDGES = (24.00e9, 24.25e9)
+STRESS_FIGURES = ("core_vbc_peak_v", "core_vce_min_v", "tail_vce_min_v", "core_vbc_margin_v", "core_vbe_v", "tail_v",
+                  "core_vbc_margin_rest_v")
 
 
-def trim(temperature, transients):
+def trim(temperature, transients, stresses=None):
     """(code, AC-to-transient ratio, transient function) of the tester's search at one
-    temperature, None being the corner's."""
+    temperature, None being the corner's. With a dict as stresses, every transient also
+    records its core-stress figures there under (code, vtune)."""
     found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], f"codes{suffix(temperature)}", temperature=temperature)
     ac = {code: found[code][0] for code in range(CODES)}
 
@@ -42,7 +50,8 @@ def trim(temperature, transients):
         transients.append((code, vtune))
         if len(transients) > TRANSIENTS:
             raise search.MeasureError(f"more than {TRANSIENTS} transients")
-        return tank.transient(code, vtune, f"tran{len(transients)}", temperature)[0]
+        stress = None if stresses is None else stresses.setdefault((code, vtune), {})
+        return tank.transient(code, vtune, f"tran{len(transients)}", temperature, stress)[0]
 
     first, _ = search.band_code(lambda code: ac[code], TARGET, CODES)
     scale = tran(first, CENTRE_V) / ac[first]
@@ -55,8 +64,8 @@ def suffix(temperature):
 
 
 def figures():
-    transients = []
-    code, scale, tran = trim(None, transients)
+    transients, stresses = [], {}
+    code, scale, tran = trim(None, transients, stresses)
     tuning = tank.resonances([(code, voltage) for voltage in GRID], "tuning")
     curve = [scale * f0 for f0, *_ in tuning]
     guess = search.interpolate_inverse(GRID, curve, TARGET)
@@ -64,6 +73,8 @@ def figures():
                                                    lambda voltage: search.slope_at(GRID, curve, voltage),
                                                    TARGET, guess, TOLERANCE, 5, *RANGE_V)
     values = {"vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
+    final = stresses[(code, vtune)]
+    values |= {name: final[name] for name in STRESS_FIGURES}
 
     # one trim at 27 C, held over temperature
     corner_temperature = float(os.environ["SIGNOFF_TEMP"])

@@ -64,11 +64,23 @@ xmpmoff   master_gate   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     
 * Core tail
 * ------------------------------------------------------------------------------
 
+* The tail is 4.8 mA at ITRIM code 4 (tt), set by the loop-gain window of the
+* steps bench at code 8: 2.12 at ss_hot and 4.95 at ff_cold with n = 1.5. That is
+* 40% below the first cut's 8 mA; the amplitude it gives (0.55 to 0.63 V at the
+* trimmed codes) keeps forward Vbc of the pair below Vbe(T) - 0.45 V at ss_cold.
+*
+* ITRIM[2:0] adds binary slices to the fixed part of the tail reference: each
+* code adds about 8% of the code-4 current (the itrim bench reads 7.4% to 8.3% a
+* step at the corners, and its rows hold every step between 6% and 10%), code 0
+* gives 68% and code 7 gives 124% of code 4. Code 4 is the nominal that every
+* other bench runs; the other codes let the tester or the application move the
+* amplitude and loop gain by about 8% a step.
+*
 * reference current, fixed part and binary slices
-xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=27.9u  l=0.5u  ng=4   $ 279 uA, 5.6 mA at code 0
-xmtb0     tail_base     gate_trim0    VCC           VCC  sg13_lv_pmos  w=3.28u  l=0.5u  ng=1   $ 8% of 8 mA per code
-xmtb1     tail_base     gate_trim1    VCC           VCC  sg13_lv_pmos  w=6.57u  l=0.5u  ng=1
-xmtb2     tail_base     gate_trim2    VCC           VCC  sg13_lv_pmos  w=13.1u  l=0.5u  ng=2
+xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=16.74u l=0.5u  ng=4   $ 167 uA, 3.3 mA at code 0
+xmtb0     tail_base     gate_trim0    VCC           VCC  sg13_lv_pmos  w=1.97u  l=0.5u  ng=1   $ 8% of the code-4 tail per code
+xmtb1     tail_base     gate_trim1    VCC           VCC  sg13_lv_pmos  w=3.94u  l=0.5u  ng=1
+xmtb2     tail_base     gate_trim2    VCC           VCC  sg13_lv_pmos  w=7.86u  l=0.5u  ng=2
 
 * slice gate switches
 xmg0n     master_gate   trim_int0     gate_trim0    VSS  sg13_lv_nmos  w=1u     l=0.13u
@@ -83,38 +95,37 @@ xmg2off   gate_trim2    trim_int2     VCC           VCC  sg13_lv_pmos  w=1u     
 
 * reference diode and 20x tail
 xqtref    tail_base     tail_base     tref_emitter  VSS  npn13G2  Nx=1
-xrtref    tref_emitter  VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm, 40 mV at 0.4 mA
-xqtail1   TAIL          tail_base     tail_e1       VSS  npn13G2  Nx=5         $ 0.4 mA per emitter at code 4
+xrtref    tref_emitter  VSS           VSS  rppd  w=8u     l=1.27u              $ 50 Ohm, 5x the tail degeneration
+xqtail1   TAIL          tail_base     tail_e1       VSS  npn13G2  Nx=5         $ 0.24 mA per emitter at code 4, 20x the reference
 xqtail2   TAIL          tail_base     tail_e2       VSS  npn13G2  Nx=5
 xqtail3   TAIL          tail_base     tail_e3       VSS  npn13G2  Nx=5
 xqtail4   TAIL          tail_base     tail_e4       VSS  npn13G2  Nx=5
-xrtail1   tail_e1       VSS           VSS  rppd  w=10u    l=0.5u               $ 20 Ohm, 40 mV at 2 mA
-xrtail2   tail_e2       VSS           VSS  rppd  w=10u    l=0.5u
-xrtail3   tail_e3       VSS           VSS  rppd  w=10u    l=0.5u
-xrtail4   tail_e4       VSS           VSS  rppd  w=10u    l=0.5u
-xctail    tail_base     VSS           cap_cmim  w=26u   l=26u                  $ 1 pF, shunts reference noise at 2 f0
+xrtail1   tail_e1       VSS           VSS  rppd  w=20u    l=0.5u               $ 10 Ohm, 12 mV at 1.2 mA, so the tail keeps Vce 0.33 V or more
+xrtail2   tail_e2       VSS           VSS  rppd  w=20u    l=0.5u
+xrtail3   tail_e3       VSS           VSS  rppd  w=20u    l=0.5u
+xrtail4   tail_e4       VSS           VSS  rppd  w=20u    l=0.5u
+xctail    tail_base     VSS           cap_cmim  w=26u   l=26u                  $ 1 pF, shunts reference noise at 2 f0; 0.2 ns with the 0.16 kOhm leg
 xmtoff    tail_base     enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 
 * ------------------------------------------------------------------------------
 * VB
 * ------------------------------------------------------------------------------
 
-* VCC - VB is set to 0.63 VCC less the Vbe of a diode, so the core tail node
-* follows a fixed share of VCC and no rppd sheet spread enters it.
-xmvbsw    vb_top        enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
-xrvbtop   vb_top        vbe_node      VSS  rppd  w=1u     l=18.7u              $ 4.9 kOhm
-xcvbtop   vb_top        VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick
-xrvbbot   vbe_node      VSS           VSS  rppd  w=1u     l=32.2u              $ 8.4 kOhm, tap at 0.63 VCC
-xqvbd     vbe_node      vbe_node      vbd_emitter   VSS  npn13G2  Nx=1
-xrvbd     vbd_emitter   VSS           VSS  rppd  w=1u     l=1.27u              $ 400 Ohm
-
-* 4x copy draws the drop through R_top || R_bot / 4
-xqvbm     vb_sink       vbe_node      vbm_emitter   VSS  npn13G2  Nx=4
-xrvbm     vbm_emitter   VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm, 4x the diode leg
-xmvbsw2   VB            enable_int    vb_sink       VSS  sg13_lv_nmos  w=4u     l=0.13u
-xmvbhold  vb_sink       enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-xrvb      VCC           VB            VSS  rppd  w=4u     l=11.8u              $ 780 Ohm, equals 3.1 kOhm / 4
-xcvb      VB            VCC           cap_cmim  w=26u   l=26u                  $ 1 pF, 0.8 ns with R_vb
+* VB is referred to VSS (R3-1): VB = Vbe + I*R from a diode-connected
+* npn13G2 on an rppd, so the core tail node sits near I*R = 0.40 V above VSS at
+* rest, whatever the supply, and 0.41 to 0.44 V while the core oscillates. The
+* first cut referred VB to VCC, which lifted the tail node to 0.6 to 0.7 V and
+* saturated the pair. No amplifier and no loop. The leg takes 0.8 mA from the
+* master gate (1/6 of the tail; the diode runs at 0.4 mA per emitter and the
+* pair at 0.24 mA per emitter at rest, so the pair's Vbe is about 13 mV below
+* the diode's) and turns off with the master when EN is low, which lets VB fall
+* to VSS. 0.8 mA rather than 0.4 mA, and 0.2 pF rather than 1 pF, bring VB up
+* within about 4 ns of EN; the core's own base network (2.9 kOhm into about
+* 0.75 pF, 2.1 ns) then sets how fast the tail node settles.
+xmvb      VB            master_gate   VCC           VCC  sg13_lv_pmos  w=77.6u  l=0.5u  ng=8   $ 800 uA, equal to the master
+xqvbd     VB            VB            vbd_emitter   VSS  npn13G2  Nx=2
+xrvbd     vbd_emitter   VSS           VSS  rppd  w=4u     l=7.4u               $ 0.5 kOhm, 0.40 V at 0.8 mA
+xcvb      VB            VSS           cap_cmim  w=11.5u l=11.5u                $ 0.2 pF, 0.1 ns with the leg's 0.53 kOhm
 
 * ------------------------------------------------------------------------------
 * VVAR

@@ -49,6 +49,16 @@ def loop_gain(core_admittance, load_conductance):
     return -complex(core_admittance).real / load_conductance
 
 
+def loop_gain_on_off(with_core, without_core):
+    """-Re(Y_core)/G_L from the tank admittance with the core on and with it off, at one frequency.
+
+    Y_core is the difference of the two, so the core is the one in the tank and no
+    separate copy of it (with mismatch draws of its own) enters.
+    """
+    load = complex(without_core).real
+    return loop_gain(complex(with_core) - complex(without_core), load)
+
+
 def loaded_q(frequency, admittance, at):
     """Q_L = w0 (dB/dw) / (2 G_L) at frequency at, from a sweep of the passive tank."""
     frequency = np.asarray(frequency, dtype=float)
