@@ -6,16 +6,18 @@
 * tank load barely moves with n. The HBT input capacitance adds to C2, which
 * makes the effective ratio at 24 GHz higher than n.
 *
-* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 1.5, cser = 108 fF (C1 =
-* 324 fF, C2 = 162 fF), base rppd w = 1 um, l = 11 um. n and cser are
+* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 1.5, cser = 130 fF (C1 =
+* 390 fF, C2 = 195 fF), base rppd w = 1 um, l = 11 um. n and cser are
 * parameters with these defaults only so that sweeps/sweep_n.py can vary n;
 * vco24 uses the defaults. n = 1.5 comes from the sweep on the macro's own bias
 * (doc/sweep_n.rst): at equal loop gain a smaller n needs less tail current and
-* so less amplitude, which clears the forward Vbc limit at ss_cold. cser falls
-* from 130 fF to 108 fF with it, because at n = 1.5 the pair's input capacitance
-* loads the tank through a larger C1: 108 fF puts every band code back within
-* 20 MHz of its AC frequency at n = 2 and 130 fF, so the frequency plan holds.
-.subckt vco_core TP TN TAIL VB VSS n=1.5 cser=108f
+* so less amplitude, which clears the forward Vbc limit at ss_cold. cser stays
+* at 130 fF: at n = 1.5 the AC resonance falls by 1.9%, but the smaller
+* amplitude raises the transient frequency by about as much, and the tune
+* bench trims tt to code 9 and ss_cold to code 5 as it did at n = 2. A smaller
+* cser (108 fF, 95 fF) moved every corner one or two codes up and left
+* ff_cold no code to spare.
+.subckt vco_core TP TN TAIL VB VSS n=1.5 cser=130f
 .param cone   = 'cser*n/(n-1)'
 .param ctwo   = 'cser*n'
 .param sone   = 'sqrt(cone/1.5e-15)*1e-6'
@@ -26,9 +28,9 @@ XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ about 0.8 
 XQ2   TN      B2      TAIL    VSS     npn13G2   Nx=10               $ matches XQ1
 
 * base dividers
-XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 324 fF at n = 1.5
+XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 390 fF at n = 1.5
 XC1N  TN      B1      cap_cmim        w='sone'  l='sone'       $ matches XC1P
-XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 162 fF at n = 1.5, the HBT input C adds to it
+XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 195 fF at n = 1.5, the HBT input C adds to it
 XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
 
 * base bias

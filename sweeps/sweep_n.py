@@ -34,7 +34,7 @@ sys.path.insert(0, str(ROOT))
 # tune bench's search finds for 24.125 GHz at n = 2 (VTUNE near 0.75 V)
 CORNERS = {
     "tt":      dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.5,   vddo=2.5,   temp=27,  code=9),
-    "ss_hot":  dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.425, vddo=2.375, temp=125, code=5),
+    "ss_hot":  dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.425, vddo=2.375, temp=125, code=4),
     "ss_cold": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.425, vddo=2.375, temp=-40, code=5),
     "ff_cold": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.575, vddo=2.625, temp=-40, code=14),
 }
