@@ -31,7 +31,7 @@ def test_known_figures():
     found = core_stress.core_stress(time, tp, tn, b1, b2, tail, emitters, 0.0, time[-1])
     # Q1 peaks when sin = -1: base 1.2 + 0.225, collector 1.5 - 0.45
     assert found["core_vbc_peak_v"] == pytest.approx(1.425 - 1.05, abs=1e-4)
-    assert found["tail_vce_min_v"] == pytest.approx(found["tail_v"] * 0 + tail.min() - 0.041, abs=1e-9)
+    assert found["tail_vce_min_v"] == pytest.approx(tail.min() - 0.041, abs=1e-9)
     expected_vbe = np.mean(np.concatenate([b1 - tail, b2 - tail]))
     assert found["core_vbe_v"] == pytest.approx(expected_vbe, abs=2e-3)
     assert found["core_vbc_margin_v"] == pytest.approx(found["core_vbe_v"] - 0.45 - found["core_vbc_peak_v"])
