@@ -2,18 +2,26 @@
 # Makefile   Build, simulate and check the vco24 macro
 # -----------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
+DRAWN   := vco_core varactor band_array
 
-.PHONY: all probes test sim check sweep-n clean
+.PHONY: all probes layout layout-png test sim check sweep-n mismatch crossings clean
 
-all: probes
+all: layout probes
 
-# ---- Generated probe lists
-probes: build/probes/osc_save.inc
+# ---- Generated probe lists, from the schematics and the extracted drawn cells
+probes: layout
+	signoff extract $(CONFIG) $(DRAWN)
+	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save build/probes/osc_save.inc
 
-build/probes/osc_save.inc: benches/fixture.inc benches/probes.py $(wildcard circuits/*.sp)
-	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save $@
+# ---- Drawn cells; the kit's PCells compile into build/, never into the kit
+layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/draw_core.py
+
+layout-png: layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/plot_layout.py $(DRAWN)
 
 # ---- Measurement code
 test:
@@ -35,3 +43,10 @@ sweep-n:
 
 clean:
 	rm -rf build
+
+# ---- Recorded runs outside CI
+mismatch: all
+	$(PYTHON) sweeps/record.py mismatch --out doc/mismatch.rst
+
+crossings: all
+	$(PYTHON) sweeps/record.py crossings --jobs 7 --out doc/crossings.rst

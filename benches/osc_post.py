@@ -27,7 +27,7 @@ def differential(plot, positive, negative):
     return rawfile.vector(plot, f"v({positive})") - rawfile.vector(plot, f"v({negative})")
 
 
-def stress(plot, devices):
+def stress(plot, devices, extracted=probes.EXTRACTED):
     """Largest Vce, smallest Vce while conducting, largest Vbc, largest collector current per
     emitter and largest MOS terminal pair voltage."""
     def volts(net):
@@ -40,8 +40,9 @@ def stress(plot, devices):
             vc, vb, ve = volts(nets["c"]), volts(nets["b"]), volts(nets["e"])
             vce, vbc = vc - ve, vb - vc
             conducting = vb - ve >= CONDUCTING_VBE
-            per_emitter = rawfile.vector(plot, probes.collector_vector(path)) / nets["nx"]
-            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": per_emitter.max()}
+            vectors, emitters = probes.collector_vectors(path, nets, extracted)
+            collector = sum(rawfile.vector(plot, vector) for vector in vectors)
+            candidates = {"vce_peak": vce.max(), "vbc_peak": vbc.max(), "ic_peak": (collector / emitters).max()}
             if np.any(conducting):
                 candidates["vce_min"] = vce[conducting].min()
             for name, value in candidates.items():
@@ -85,7 +86,6 @@ def figures(folder, deck):
     t90, amplitude = waveform.settle_time(time, tank, enable, *FINAL)
     f_tank = waveform.frequency(time, tank, *DIVIDER_ON)
     f_divided = waveform.frequency(time, divided, *DIVIDER_ON)
-    f_off = waveform.frequency(time, tank, *DIVIDER_OFF)
     middle = sum(DIVIDER_ON) / 2
     drift = waveform.frequency(time, tank, middle, DIVIDER_ON[1]) - waveform.frequency(time, tank, DIVIDER_ON[0], middle)
     power = vdd * waveform.mean_in(time, supply, *DIVIDER_ON) + vddo * waveform.mean_in(time, supply_out, *DIVIDER_ON)
@@ -100,9 +100,9 @@ def figures(folder, deck):
         "mos_stress_v": worst["mos_stress"][0],
         "ic_peak_ma": worst["ic_peak"][0] * 1e3,
         "power_mw": power * 1e3,
-        "pull_mhz": (f_off - f_tank) / 1e6,
         "drift_mhz": drift / 1e6,
         "freq_ghz": f_tank / 1e9,
+        "freq_off_ghz": waveform.frequency(time, tank, *DIVIDER_OFF) / 1e9,
         "amp_v": amplitude,
         "tail_v": waveform.mean_in(time, rawfile.vector(plot, "v(xdut.tail)"), *DIVIDER_ON),
         "icc_off_ua": waveform.mean_in(time, supply, *EN_LOW) * 1e6,

@@ -60,16 +60,18 @@ def resonances(points, name, extra=(), temperature=None):
     return found
 
 
-def transient(band, vtune, name, temperature=None, stress=None):
+def transient(band, vtune, name, temperature=None, parameters=(), stress=None):
     """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance.
 
+    parameters are more (name, value) pairs of the fixture, such as DIVEN's level.
     With a dict as stress, the run also saves the pair's bases, the tail node and the
     tail emitters, and the dict is filled with the core-stress figures of the last
     nanosecond (meas.core_stress).
     """
     nodes = ["xdut.tp", "xdut.tn"] + (list(CORE_NODES + TAIL_EMITTERS + VB_DIODE) if stress is not None else [])
     vectors = " ".join(f"v({node})" for node in nodes)
-    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset",
+    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
+               *(f"alterparam {key}={value}" for key, value in parameters), "reset",
                f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
     body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", f".save {vectors}", *at_temperature(temperature)]
     ngspice.run(name, body, control)

@@ -51,7 +51,7 @@ def trim(temperature, transients, stresses=None):
         if len(transients) > TRANSIENTS:
             raise search.MeasureError(f"more than {TRANSIENTS} transients")
         stress = None if stresses is None else stresses.setdefault((code, vtune), {})
-        return tank.transient(code, vtune, f"tran{len(transients)}", temperature, stress)[0]
+        return tank.transient(code, vtune, f"tran{len(transients)}", temperature, stress=stress)[0]
 
     first, _ = search.band_code(lambda code: ac[code], TARGET, CODES)
     scale = tran(first, CENTRE_V) / ac[first]

@@ -9,19 +9,33 @@
 * Control logic
 * ------------------------------------------------------------------------------
 
+* Input edges are slowed to about 1 ns. A standard-cell edge on the bare
+* gates kicks the inverter outputs up to 80 mV beyond the rails.
+xrenin    EN            en_slow       VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xcenin    en_slow       VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
+xrdvin    DIVEN         diven_slow    VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xcdvin    diven_slow    VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
+
 * enable inverters
-xmen1p    enable_bar    EN            VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmen1n    enable_bar    EN            VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmen1p    enable_bar    en_slow       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmen1n    enable_bar    en_slow       VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 xmen2p    enable_int    enable_bar    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmen2n    enable_int    enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 
 * divider enable from EN and DIVEN
 xmdv1p    divider_off   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmdv2p    divider_off   DIVEN         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmdv2p    divider_off   diven_slow    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmdv1n    divider_off   enable_int    divider_mid   VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmdv2n    divider_mid   DIVEN         VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmdv2n    divider_mid   diven_slow    VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
 xmdv3p    divider_on    divider_off   VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmdv3n    divider_on    divider_off   VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* The control nets fan out to many gates whose drains swing. These caps hold
+* each net within a few millivolts of its rail while a neighbour switches.
+xcenb     enable_bar    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
+xceni     enable_int    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
+xcdvoff   divider_off   VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcdvon    divider_on    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 
 * trim inverters
 xmt0ap    trim_bar0     ITRIM0        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
@@ -140,49 +154,37 @@ xmvshold  vvar_sink     enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     
 xmvd      vvar_gate     vvar_gate     VCC           VCC  sg13_lv_pmos  w=100u   l=1u    ng=10
 xmvdoff   vvar_gate     enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
-* replica of one varactor finger
-xmvv      replica_gate  vvar_gate     VCC           VCC  sg13_lv_pmos  w=20u    l=1u    ng=2   $ 20 uA
-xmrep     replica_gate  replica_gate  replica_source VSS sg13_lv_nmos  w=5u     l=0.2u  ng=2   $ 4 uA/um, centre of the C-V step
-xrrep     replica_source VSS          VSS  rppd  w=0.5u   l=75.6u              $ 39 kOhm, source at 0.75 V
-xmvvoff   replica_gate  enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+* replica of one varactor half, its gate held at the 0.75 V tuning centre
+xmvv      replica_source vvar_gate    VCC           VCC  sg13_lv_pmos  w=20u    l=1u    ng=2   $ 20 uA
+xmrep     replica_gate  replica_gate  replica_source VCC sg13_lv_pmos  w=48u    l=0.2u  ng=48  $ varactor half, 0.4 uA per finger at its C-V centre
 
-* low-pass against 1 MHz noise on the varactor gates
-xrvvf     replica_gate  VVAR          VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
+* The gate reference is a VCC ratio, so no rppd sheet spread enters the C-V
+* centre. Its Thevenin resistance adds the replica current on top.
+xmrefsw   reference_top enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
+xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=42.5u              $ 11.2 kOhm
+xcreft    reference_top VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick
+xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=33.4u              $ 8.8 kOhm, 0.66 V plus 0.1 V from the replica
+
+* Low-pass against 1 MHz noise on the varactor source and drain. Nothing
+* speeds it up, so VVAR settles in tens of microseconds after EN, a stated
+* wait. It is held at VCC while EN is low, because a varactor at VVAR = 0 V
+* would see VCC plus the tank swing from its diffusion to the NWell. The
+* replica then draws about 1.5 uA through the filter resistor.
+xrvvf     replica_source VVAR         VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
 xcvvf     VVAR          VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 6.4 us
-xmvvdis   VVAR          enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-
-* The filter would take microseconds to charge from the replica, so for about
-* 30 ns after EN rises a 100x replica drives VVAR directly.
-xrpd      enable_int    delay_node    VSS  rppd  w=0.5u   l=389u               $ 200 kOhm
-xcpd      delay_node    VSS           cap_cmim  w=12u   l=12u                  $ 0.2 pF, 40 ns
-xmpd1p    delay_bar     delay_node    VCC           VCC  sg13_lv_pmos  w=1u     l=0.5u
-xmpd1n    delay_bar     delay_node    VSS           VSS  sg13_lv_nmos  w=0.5u   l=0.5u
-xmpd2p    pulse_bar     enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd3p    pulse_bar     delay_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd2n    pulse_bar     enable_int    pulse_mid     VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmpd3n    pulse_mid     delay_bar     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmpd4p    pulse         pulse_bar     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpd4n    pulse         pulse_bar     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-
-xmfgn     master_gate   pulse         gate_fast     VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmfgp     master_gate   pulse_bar     gate_fast     VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmfgoff   gate_fast     pulse         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmvf      fast_gate     gate_fast     VCC           VCC  sg13_lv_pmos  w=200u   l=0.5u  ng=20  $ 2 mA during the pulse
-xmrf      fast_gate     fast_gate     fast_source   VSS  sg13_lv_nmos  w=500u   l=0.2u  ng=200 $ 100x the replica
-xrrf      fast_source   VSS           VSS  rppd  w=20u    l=30.7u              $ 400 Ohm, matched to the replica at tt
-xmfsw     fast_gate     pulse_bar     VVAR          VCC  sg13_lv_pmos  w=40u    l=0.13u ng=4
+xmvvpre   VVAR          enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
 * ------------------------------------------------------------------------------
 * Rails for the buffer and the divider
 * ------------------------------------------------------------------------------
 
-* The rail clamps let go about 1 ns after EN rises. Released at once, the
+* The rail clamps let go about 2 ns after EN rises. Released at once, the
 * rails float while the master gate falls, and its coupling through the
 * large mirror PMOS pulls them below VSS.
 xrhold    enable_bar    rail_hold     VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
-xchold    rail_hold     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF, 1 ns with xrhold
+xchold    rail_hold     VSS           cap_cmim  w=8.5u  l=8.5u                 $ 0.11 pF, 2 ns with xrhold
 xrdhold   divider_off   divider_hold  VSS  rppd  w=0.5u   l=38.6u
-xcdhold   divider_hold  VSS           cap_cmim  w=6u    l=6u
+xcdhold   divider_hold  VSS           cap_cmim  w=8.5u  l=8.5u
 
 * NBUF, 2 units
 xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -190,7 +192,8 @@ xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
 xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
 xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcnbuf    NBUF          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF, holds off the master gate kick after the clamp lets go
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
 * below VCC even with every current off.
@@ -201,7 +204,8 @@ xcncas    NCAS          VSS           cap_cmim  w=26u   l=26u                  $
 xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, up to 8 units
 xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
 xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
-xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcndivin  NDIVIN        VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 * NDIV, 2 units, gated by DIVEN
 xmndiv    NDIV          gate_div      VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -212,6 +216,7 @@ xqndiv1   NDIV          NDIV          ndiv_e1       VSS  npn13G2  Nx=1
 xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
 xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xcndiv    NDIV          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 .ends bias

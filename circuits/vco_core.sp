@@ -6,7 +6,7 @@
 * tank load barely moves with n. The HBT input capacitance adds to C2, which
 * makes the effective ratio at 24 GHz higher than n.
 *
-* Sizes settled for layout: Q1 and Q2 Nx = 10, n = 1.5, cser = 130 fF (C1 =
+* Sizes settled for layout: Q1 and Q2 Nx = 10 (two halves each), n = 1.5, cser = 130 fF (C1 =
 * 390 fF, C2 = 195 fF), base rppd w = 1 um, l = 11 um. n and cser are
 * parameters with these defaults only so that sweeps/sweep_n.py can vary n;
 * vco24 uses the defaults. n = 1.5 comes from the sweep on the macro's own bias
@@ -23,9 +23,11 @@
 .param sone   = 'sqrt(cone/1.5e-15)*1e-6'
 .param stwo   = 'sqrt(ctwo/1.5e-15)*1e-6'
 
-* switching pair
-XQ1   TP      B1      TAIL    VSS     npn13G2   Nx=10               $ about 0.8 mA per emitter at the current peak, 4.8 mA tail
-XQ2   TN      B2      TAIL    VSS     npn13G2   Nx=10               $ matches XQ1
+* switching pair, each side in two halves placed Q1A Q2A Q2B Q1B for a common centroid
+XQ1A  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ with XQ1B 10 emitters, about 0.8 mA each at the current peak, 4.8 mA tail
+XQ1B  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
+XQ2A  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
+XQ2B  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
 
 * base dividers
 XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 390 fF at n = 1.5
@@ -37,10 +39,4 @@ XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
 XRB1  VB      B1      VSS     rppd    w=1u      l=11u         $ 2.9 kOhm, far above the base-node reactance
 XRB2  VB      B2      VSS     rppd    w=1u      l=11u         $ matches XRB1
 
-* wire loads, estimates
-XWTP  TP      VSS     cparasitic      c=3f
-XWTN  TN      VSS     cparasitic      c=3f
-XWB1  B1      VSS     cparasitic      c=2f
-XWB2  B2      VSS     cparasitic      c=2f
-XWTL  TAIL    VSS     cparasitic      c=4f
 .ends vco_core

@@ -44,7 +44,7 @@ POINTS = ((1.5, 4), (1.75, 4), (2.0, 4), (2.5, 4), (1.5, 7), (1.75, 7), (2.0, 7)
 VTUNE = 0.75
 OFFSET = 1e6
 EMITTERS = 10
-CELLS = ("ind_tank", "tank_wire", "vco_core", "varactor", "band_bank", "bias", "buffer", "div_in", "cml_latch")
+CELLS = ("ind_tank", "tank_wire", "vco_core", "varactor", "band_bank", "band_array", "bias", "buffer", "div_in", "cml_latch")
 
 FIELDS = ("corner", "n", "itrim", "code", "f0_ac_ghz", "f_osc_ghz", "loop_gain", "r_p_ohm", "q_loaded",
           "noise_factor_db", "amp_diff_v", "conduction_deg", "vbc_peak_v", "vbc_limit_v", "vbc_margin_v",
@@ -134,7 +134,9 @@ def measure(corner_name, n, itrim):
 
     # transient with the core nodes and collector currents
     nodes = ["xdut.tp", "xdut.tn", *tank.CORE_NODES, *tank.TAIL_EMITTERS, *tank.VB_DIODE]
-    currents = [f"@q.xdut.xcore.{device}.qnpn13g2[ic]" for device in ("xq1", "xq2")]
+    # each side of the pair is two halves (XQ1A and XQ1B, XQ2A and XQ2B)
+    halves = {"q1": ("xq1a", "xq1b"), "q2": ("xq2a", "xq2b")}
+    currents = [f"@q.xdut.xcore.{device}.qnpn13g2[ic]" for pair in halves.values() for device in pair]
     vectors = " ".join([f"v({node})" for node in nodes] + currents)
     control = [f"alterparam band={code}", f"alterparam vtune={VTUNE}", f"alterparam itrim={itrim}", "reset",
                f"tran 0.5p {tank.TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write tran.raw {vectors}"]
@@ -149,8 +151,8 @@ def measure(corner_name, n, itrim):
     inside = (time >= start) & (time <= stop)
     rest = float((wave[tank.VB_DIODE[0]] - wave[tank.VB_DIODE[1]])[inside].mean())
     angles, peaks = [], []
-    for current in currents:
-        values = rawfile.vector(plot, f"i({current})")[inside]
+    for pair in halves.values():
+        values = sum(rawfile.vector(plot, f"i(@q.xdut.xcore.{device}.qnpn13g2[ic])") for device in pair)[inside]
         peak = float(values.max())
         angles.append(360 * float((values > 0.1 * peak).mean()))
         peaks.append(peak)
