@@ -11,7 +11,12 @@
 * parameters with these defaults only so that sweeps/sweep_n.py can vary n;
 * vco24 uses the defaults. n = 1.5 comes from the sweep on the macro's own bias
 * (doc/sweep_n.rst): at equal loop gain a smaller n needs less tail current and
-* so less amplitude, which clears the forward Vbc limit at ss_cold.
+* so less amplitude, which clears the forward Vbc limit at ss_cold. cser stays
+* at 130 fF: at n = 1.5 the AC resonance falls by 1.9%, but the smaller
+* amplitude raises the transient frequency by about as much, and the tune
+* bench trims tt to code 9 and ss_cold to code 5 as it did at n = 2. A smaller
+* cser (108 fF, 95 fF) moved every corner one or two codes up and left
+* ff_cold no code to spare.
 .subckt vco_core TP TN TAIL VB VSS n=1.5 cser=130f
 .param cone   = 'cser*n/(n-1)'
 .param ctwo   = 'cser*n'
