@@ -72,13 +72,20 @@ def core_figures(plot, start, stop):
                                            "core_vbe_v")}
 
 
+def supply_volts(name):
+    """A corner's supply from sign-off's environment; a run without it can't be judged."""
+    value = os.environ.get(name)
+    if value is None:
+        raise waveform.MeasureError(f"{name} is not set; run this bench through signoff")
+    return float(value)
+
+
 def figures(folder, deck):
     plot = rawfile.last(pathlib.Path(folder) / "osc.raw", "transient")
     time = rawfile.vector(plot, "time")
     tank = differential(plot, "xdut.tp", "xdut.tn")
     divided = differential(plot, "divp", "divn")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.5"))
-    vddo = float(os.environ.get("SIGNOFF_VDDO", "2.5"))
+    vdd, vddo = supply_volts("SIGNOFF_VDD"), supply_volts("SIGNOFF_VDDO")
     supply = -rawfile.vector(plot, "i(vcc)")
     supply_out = -rawfile.vector(plot, "i(vddo)")
 
@@ -98,6 +105,7 @@ def figures(folder, deck):
         "vce_min_v": worst["vce_min"][0],
         "vbc_peak_v": worst["vbc_peak"][0],
         "mos_stress_v": worst["mos_stress"][0],
+        "mos_stress_margin_v": vdd - worst["mos_stress"][0],
         "ic_peak_ma": worst["ic_peak"][0] * 1e3,
         "power_mw": power * 1e3,
         "drift_mhz": drift / 1e6,
