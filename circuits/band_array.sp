@@ -8,8 +8,8 @@
 * Off-state switch nodes are held at HOLD (about 0.7 V), so that the tank swing
 * on top of them keeps every terminal pair of the switch below VCC.
 .subckt band_unit TP TN GATE BIAS VSS
-XCUP  TP      SWP     cap_cmim        w=3.5u    l=3.5u        $ 19 fF, 1.0% of f per unit
-XCUN  TN      SWN     cap_cmim        w=3.5u    l=3.5u        $ matches XCUP
+XCUP  TP      SWP     cap_cmim        w=3.3u    l=3.3u        $ 17 fF, 1.0% of f per unit on the extracted tank
+XCUN  TN      SWN     cap_cmim        w=3.3u    l=3.3u        $ matches XCUP
 XMSW  SWP     GATE    SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=10      $ on-state Q of 13, off C of 3.4 fF
 XRSP  SWP     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ 41 kOhm, light tank load, 80 um in 8 legs
 XRSN  SWN     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ matches XRSP
@@ -20,8 +20,8 @@ XRSN  SWN     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ matches XRSP
 * ------------------------------------------------------------------------------
 * Same devices as band_unit with every outer terminal on VSS.
 .subckt band_dummy VSS
-XCUP  VSS     SWP     cap_cmim        w=3.5u    l=3.5u
-XCUN  VSS     SWN     cap_cmim        w=3.5u    l=3.5u
+XCUP  VSS     SWP     cap_cmim        w=3.3u    l=3.3u
+XCUN  VSS     SWN     cap_cmim        w=3.3u    l=3.3u
 XMSW  SWP     VSS     SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=10
 XRSP  SWP     VSS     VSS     rppd    w=0.5u    l=9.36u  b=7
 XRSN  SWN     VSS     VSS     rppd    w=0.5u    l=9.36u  b=7

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* band_bank.sp   Bit drivers, hold divider and centring capacitors
+* band_bank.sp   Bit drivers and hold divider of the band bank
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -23,8 +23,6 @@ XCG   GATE    VSS     cap_cmim        w=12u     l=12u         $ 0.2 pF
 * Bank
 * ------------------------------------------------------------------------------
 .subckt band_bank TP TN BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC VSS
-.param sfix   = 4.85u
-
 * hold divider, open and discharged while EN is low
 XREN  EN      ENS     VSS     rppd    w=0.5u    l=38.6u       $ 20 kOhm, slows the EN edge to 1 ns
 XCEN  ENS     VSS     cap_cmim        w=6u      l=6u          $ 54 fF, keeps the kick on ENB within the rails
@@ -40,10 +38,6 @@ XRHL  LOW     VSS     VSS     rppd    w=0.5u    l=12u         $ 6 kOhm, LOW at 0
 * An on switch sits at LOW, not VSS, so the tank's common-mode ripple on its
 * source and drain never takes the gate-to-drain voltage above VCC.
 XCLOW LOW     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
-
-* centring capacitors, an antiparallel pair for symmetry
-XCFP  TP      TN      cap_cmim        w='sfix'  l='sfix'       $ 36 fF, centres codes 7 and 8 on 24.125 GHz
-XCFN  TN      TP      cap_cmim        w='sfix'  l='sfix'       $ matches XCFP
 
 * bit drivers
 XD0   BAND0   G0      S0      HOLD    LOW     VCC     VSS     band_driver

@@ -7,10 +7,10 @@
 .subckt varactor TP TN VTUNE VVAR VCC VSS
 .param wvar   = 48u
 .param fingers= 48
-.param scoup  = 12u
+.param scoup  = 15u
 
 * coupling capacitors
-XCCP  TP      SP      cap_cmim        w='scoup' l='scoup'      $ 218 fF, about 1.5 times the varactor Cmax
+XCCP  TP      SP      cap_cmim        w='scoup' l='scoup'      $ 340 fF, about 2.4 times the varactor Cmax, for range
 XCCN  TN      SN      cap_cmim        w='scoup' l='scoup'      $ matches XCCP
 
 * varactors, gates on VTUNE, NWell on VCC; each side in two halves placed P N N P

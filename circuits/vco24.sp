@@ -5,14 +5,17 @@
 .subckt vco24 VCC VDDO VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 ITRIM0 ITRIM1 ITRIM2
 + DIVEN OUTP OUTN DIVP DIVN
 
-* tank and core
+* tank and core, stacked: inductor, core, varactor, band array. Each wire is
+* the run that the capacitance-only extraction leaves without inductance.
 XIND    COILP   COILN   VCC                       ind_tank
-XWCP    COILP   TP                                tank_wire  len=15
-XWCN    COILN   TN                                tank_wire  len=15
+XWCP    COILP   TP                                tank_wire  len=25   $ 5 um lead, core top edge to the pair's centre 20 um
+XWCN    COILN   TN                                tank_wire  len=25   $ as XWCP
 XCORE   TP      TN      TAIL    VB      VSS       vco_core
-XVAR    TP      TN      VTUNE   VVAR    VCC     VSS       varactor
-XWBP    TP      BANKP                             tank_wire  len=20
-XWBN    TN      BANKN                             tank_wire  len=20
+XWVP    TP      VARP                              tank_wire  len=46   $ core centre to bottom edge 31.5 um, varactor top edge to its caps 14.5 um
+XWVN    TN      VARN                              tank_wire  len=46   $ as XWVP
+XVAR    VARP    VARN    VTUNE   VVAR    VCC     VSS       varactor
+XWBP    VARP    BANKP                             tank_wire  len=59   $ varactor caps to bottom edge 20, pad 4, feed 19.7, bar 6.4, columns 9.1 um
+XWBN    VARN    BANKN                             tank_wire  len=57   $ as XWBP with feed 15.7 and columns 10.6 um
 XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC VSS  band_bank
 XARRAY  BANKP   BANKN   G0 G1 G2 G3 S0 S1 S2 S3 VSS     band_array
 

@@ -19,11 +19,11 @@ OUT = ROOT / "build" / "gds"
 CORE_EMITTERS = 5                  # vco_core XQ1A, XQ1B, XQ2A, XQ2B  Nx
 CORE_CAP      = 13.17              # vco_core XC1P, XC1N, XC2P, XC2N  260 fF
 CORE_BASE_R   = (1.0, 11.0)        # vco_core XRB1, XRB2  w, l
-BANK_CAP      = 3.5                # band_unit XCUP, XCUN
+BANK_CAP      = 3.3                # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 10)   # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)     # band_unit XRSP, XRSN  w, l, b
 VAR_HALF      = (24.0, 0.2, 24)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
-VAR_CAP       = 12.0               # varactor XCCP, XCCN
+VAR_CAP       = 15.0               # varactor XCCP, XCCN
 VAR_BIAS_R    = (0.5, 6.0)         # varactor XRGP, XRGN  w, l
 
 # ---- Band array plan: bit of each unit, row 0 at the bottom
@@ -137,10 +137,11 @@ BIAS_STUB_X   = 1.0
 TIE_X         = 4.0
 TIE_SIZE      = 1.0
 RUN_X         = 6.15          # SWP (left, Metal1) and SWN (right, Metal2) risers
-CAP_X         = 2.3           # inner MIM edge, TopMetal1 of the dummy's middle stack 1.64 um clear
+CAP_X         = 2.4           # inner MIM edge, TopMetal1 of the dummy's middle stack 1.64 um clear
 COLUMN_WIDTH  = 2.0
-BAR_Y         = 8.0           # TP and TN bars over the middle row's resistors, clear of its MIMs
-PORT_X        = -10.5
+BAR_Y         = 8.0           # TP and TN bars over the top dummy row's resistors, clear of its MIMs
+FEED          = 3             # boundary of the TP feed, TN on the next one
+FEED_PAD_X    = 13.0          # pads at the top edge reach the varactor's through-bars
 
 
 def track_y(name):
@@ -269,30 +270,36 @@ def draw_band_array():
             label(top, "Metal3", track, spine, -1.5)
 
     # TopMetal2 column buses on the boundaries of the real units, TP and TN
-    # alternating, fed by a bar pair across the middle row that leaves on the
-    # left. The TN bar runs on TopMetal1 under the TP columns, and each TN
-    # column drops to TopMetal1 where it crosses the TP bar.
-    tp_bar = (rows // 2) * UNIT_HEIGHT + BAR_Y
+    # alternating, joined by a bar pair in the top dummy row. The TN bar runs on
+    # TopMetal1, and each TN column drops to TopMetal1 where it crosses the TP
+    # bar. The feed leaves the bars' middle for the top edge, where the
+    # varactor's through-bars abut.
+    tp_bar = (rows - 1) * UNIT_HEIGHT + BAR_Y
     tn_bar = tp_bar + 4.0
+    pad = rows * UNIT_HEIGHT + 1.5
     spur = CAP_Y + BANK_CAP / 2
-    low, high = UNIT_HEIGHT + spur - 1.0, (rows - 2) * UNIT_HEIGHT + spur + 1.0
+    low = UNIT_HEIGHT + spur - 1.0
     tp_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 1]
     tn_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 0]
     half = COLUMN_WIDTH / 2
     for x in tp_columns:
-        rect(top, "TopMetal2", x - half, low, x + half, high)
+        rect(top, "TopMetal2", x - half, low, x + half, tp_bar + 2.0)
     for x in tn_columns:
         rect(top, "TopMetal2", x - half, low, x + half, tp_bar - 2.0)
-        rect(top, "TopMetal2", x - half, tn_bar, x + half, high)
         rect(top, "TopMetal1", x - half, tp_bar - 3.9, x + half, tn_bar + 2.0)
         cut(top, "TopVia2", x, tp_bar - 2.95, 0.9)
         cut(top, "TopVia2", x, tn_bar + 1.0, 0.9)
-    rect(top, "TopMetal2", PORT_X, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
-    rect(top, "TopMetal1", tp_columns[0] - 5.0, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
-    cut(top, "TopVia2", tp_columns[0] - 4.0, tn_bar + 1.0, 0.9)
-    rect(top, "TopMetal2", PORT_X, tn_bar, tp_columns[0] - 3.05, tn_bar + 2.0)
-    label(top, "TopMetal2", "TP", PORT_X + 0.5, tp_bar + 1.0)
-    label(top, "TopMetal2", "TN", PORT_X + 0.5, tn_bar + 1.0)
+    rect(top, "TopMetal2", tp_columns[0] - half, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
+    rect(top, "TopMetal1", tn_columns[0] - half, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
+
+    tp_feed, tn_feed = FEED * UNIT_PITCH, (FEED + 1) * UNIT_PITCH
+    axis = (tp_feed + tn_feed) / 2
+    rect(top, "TopMetal2", tp_feed - half, tp_bar, tp_feed + half, pad + 2.0)
+    rect(top, "TopMetal2", tn_feed - half, tn_bar, tn_feed + half, pad + 2.0)
+    rect(top, "TopMetal2", axis - FEED_PAD_X, pad, tp_feed + half, pad + 2.0)
+    rect(top, "TopMetal2", tn_feed - half, pad, axis + FEED_PAD_X, pad + 2.0)
+    label(top, "TopMetal2", "TP", tp_feed, pad + 1.0)
+    label(top, "TopMetal2", "TN", tn_feed, pad + 1.0)
 
     substrate_ring(top, -9.0, -5.0, width + 2.0, rows * UNIT_HEIGHT + 1.5)
     return top
@@ -364,9 +371,10 @@ def draw_vco_core():
     rect(top, "Metal2", 4.35, RING[1] - 1.0, 4.65, low.center().y)
     label(top, "Metal2", "VB", 4.5, RING[1] - 0.5)
 
-    # collector buses, up past the ring to the tank
+    # collector buses through the cell: the inductor lands on the top edge and
+    # the varactor abuts the bottom edge
     for side, name in ((-1, "TP"), (1, "TN")):
-        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), row_y[3], side * (COLLECTOR_X + 1.25), RING[2] + 1.5)
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), RING[1] - 1.0, side * (COLLECTOR_X + 1.25), RING[2] + 1.5)
         label(top, "TopMetal2", name, side * COLLECTOR_X, RING[2] + 1.0)
 
     # base dividers: C1 above (collector on the top plate), C2 below (VSS on the bottom plate)
@@ -410,7 +418,7 @@ def draw_vco_core():
 VAR_ROWS      = ["SP", "SN", "SN", "SP"]
 VAR_PITCH     = 3.6
 VAR_BUS_X     = 8.65          # Metal5 diffusion buses, one each side
-VAR_RING      = (25.0, -19.0, 13.0)
+VAR_RING      = (27.0, -19.0, 13.0)
 
 
 def draw_varactor():
@@ -483,6 +491,9 @@ def draw_varactor():
                 cut(top, "TopVia2", middle + dx, dy, 0.9)
         rect(top, "TopMetal2", middle - 4.95, -4.95, middle + 4.95, VAR_RING[2] + 1.5)
         label(top, "TopMetal2", name, middle, VAR_RING[2] + 1.0)
+
+        # through-bar in line with the core's collector bus, which abuts from above
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), VAR_RING[1] - 1.0, side * (COLLECTOR_X + 1.25), VAR_RING[2] + 1.5)
 
     substrate_ring(top, -VAR_RING[0], VAR_RING[1], VAR_RING[0], VAR_RING[2])
     return top
