@@ -7,10 +7,10 @@
 .subckt varactor TP TN VTUNE VVAR VCC VSS
 .param wvar   = 48u
 .param fingers= 48
-.param scoup  = 15u
+.param scoup  = 17u
 
 * coupling capacitors
-XCCP  TP      SP      cap_cmim        w='scoup' l='scoup'      $ 340 fF, about 2.4 times the varactor Cmax, for range
+XCCP  TP      SP      cap_cmim        w='scoup' l='scoup'      $ 436 fF, about 3 times the varactor Cmax, for range
 XCCN  TN      SN      cap_cmim        w='scoup' l='scoup'      $ matches XCCP
 
 * varactors, gates on VTUNE, NWell on VCC; each side in two halves placed P N N P

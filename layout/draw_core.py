@@ -23,7 +23,7 @@ BANK_CAP      = 3.3                # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 10)   # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)     # band_unit XRSP, XRSN  w, l, b
 VAR_HALF      = (24.0, 0.2, 24)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
-VAR_CAP       = 15.0               # varactor XCCP, XCCN
+VAR_CAP       = 17.0               # varactor XCCP, XCCN
 VAR_BIAS_R    = (0.5, 6.0)         # varactor XRGP, XRGN  w, l
 
 # ---- Band array plan: bit of each unit, row 0 at the bottom
@@ -418,7 +418,7 @@ def draw_vco_core():
 VAR_ROWS      = ["SP", "SN", "SN", "SP"]
 VAR_PITCH     = 3.6
 VAR_BUS_X     = 8.65          # Metal5 diffusion buses, one each side
-VAR_RING      = (27.0, -19.0, 13.0)
+VAR_RING      = (29.0, -19.0, 13.0)
 
 
 def draw_varactor():
@@ -493,7 +493,7 @@ def draw_varactor():
         label(top, "TopMetal2", name, middle, VAR_RING[2] + 1.0)
 
         # through-bar in line with the core's collector bus, which abuts from above
-        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), VAR_RING[1] - 1.0, side * (COLLECTOR_X + 1.25), VAR_RING[2] + 1.5)
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), VAR_RING[1] - 1.0, side * max(COLLECTOR_X + 1.25, abs(middle) - 3.0), VAR_RING[2] + 1.5)
 
     substrate_ring(top, -VAR_RING[0], VAR_RING[1], VAR_RING[0], VAR_RING[2])
     return top
