@@ -12,12 +12,14 @@ tester counts to set the band.
 ## 1 Block diagram
 
 ```
- VCC 1.5 V --+-- ind_tank (120 pH, Q 12, centre tap on VCC)
-             |      |tank_wire 15 um         tank_wire 15 um|
+ VCC 1.5 V --+-- ind_tank (112.5 pH, Q 12, centre tap on VCC)
+             |      |tank_wire 20 um         tank_wire 20 um|
              |     TP o------------------------------------o TN            VDDO 2.5 V
              |   vco_core   Q1, Q2 npn13G2, C1 TP->B2, TN->B1, C2 to VSS       |
+             |      |tank_wire 46 um         tank_wire 46 um|                  |
              |   varactor   TP, TN -Cc- gates (rppd from VVAR), S/D on VTUNE   |
-             |   band_bank  (tank_wire 20 um) 15 units, BAND[3:0]              |
+             |      |tank_wire 59 um         tank_wire 57 um|                  |
+             |   band_bank  15 units, BAND[3:0]                                |
              |   buffer     TP, TN -Cc-> followers -> cascoded pair -> OUTP/OUTN --+
              |   div_in     TP, TN -Cc-> followers -> div16 (4 CML T flip-flops) --+-> DIVP/DIVN
  IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN) -> TAIL, VB, VVAR, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
