@@ -12,7 +12,7 @@ tester counts to set the band.
 ## 1 Block diagram
 
 ```
- VCC 1.5 V --+-- ind_tank (112.5 pH, Q 12, centre tap on VCC)
+ VCC 1.5 V --+-- ind_tank (108 pH, Q 12, centre tap on VCC)
              |      |tank_wire 20 um         tank_wire 20 um|
              |     TP o------------------------------------o TN            VDDO 2.5 V
              |   vco_core   Q1, Q2 npn13G2, C1 TP->B2, TN->B1, C2 to VSS       |
