@@ -8,8 +8,8 @@
 * tank and core, stacked: inductor, core, varactor, band array. Each wire is
 * the run that the capacitance-only extraction leaves without inductance.
 XIND    COILP   COILN   VCC                       ind_tank
-XWCP    COILP   TP                                tank_wire  len=20   $ core top edge to the pair's centre
-XWCN    COILN   TN                                tank_wire  len=20   $ as XWCP
+XWCP    COILP   TP                                tank_wire  len=24   $ core top edge to the pair's centre
+XWCN    COILN   TN                                tank_wire  len=24   $ as XWCP
 XCORE   TP      TN      TAIL    VB      VSS       vco_core
 XWVP    TP      VARP                              tank_wire  len=46   $ core centre to bottom edge 31.5 um, varactor top edge to its caps 14.5 um
 XWVN    TN      VARN                              tank_wire  len=46   $ as XWVP

@@ -20,8 +20,9 @@
 .subckt vco_core TP TN TAIL VB VSS n=1.5 cser=130f
 .param cone   = 'cser*n/(n-1)'
 .param ctwo   = 'cser*n'
-.param sone   = 'sqrt(cone/1.5e-15)*1e-6'
-.param stwo   = 'sqrt(ctwo/1.5e-15)*1e-6'
+.param width  = 13.17u
+.param lone   = 'cone/1.5e-3/width'
+.param ltwo   = 'ctwo/1.5e-3/width'
 
 * switching pair, each side in two halves placed Q1A Q2A Q2B Q1B for a common centroid
 XQ1A  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ with XQ1B 10 emitters, about 0.8 mA each at the current peak, 4.8 mA tail
@@ -30,10 +31,10 @@ XQ2A  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ
 XQ2B  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
 
 * base dividers
-XC1P  TP      B2      cap_cmim        w='sone'  l='sone'       $ 390 fF at n = 1.5
-XC1N  TN      B1      cap_cmim        w='sone'  l='sone'       $ matches XC1P
-XC2P  B1      VSS     cap_cmim        w='stwo'  l='stwo'       $ 195 fF at n = 1.5, the HBT input C adds to it
-XC2N  B2      VSS     cap_cmim        w='stwo'  l='stwo'       $ matches XC2P
+XC1P  TP      B2      cap_cmim        w='width' l='lone'       $ 390 fF at n = 1.5
+XC1N  TN      B1      cap_cmim        w='width' l='lone'       $ matches XC1P
+XC2P  B1      VSS     cap_cmim        w='width' l='ltwo'       $ 195 fF at n = 1.5, the HBT input C adds to it
+XC2N  B2      VSS     cap_cmim        w='width' l='ltwo'       $ matches XC2P
 
 * base bias
 XRB1  VB      B1      VSS     rppd    w=1u      l=11u         $ 2.9 kOhm, far above the base-node reactance

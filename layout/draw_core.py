@@ -17,7 +17,9 @@ OUT = ROOT / "build" / "gds"
 
 # ---- Device sizes, as in circuits/*.sp (um)
 CORE_EMITTERS = 5                  # vco_core XQ1A, XQ1B, XQ2A, XQ2B  Nx
-CORE_CAP      = 13.17              # vco_core XC1P, XC1N, XC2P, XC2N  260 fF
+CORE_CAP      = 13.17              # vco_core XC1P, XC1N, XC2P, XC2N  w
+CORE_C1_L     = 19.74              # vco_core XC1P, XC1N  l, 390 fF
+CORE_C2_L     = 9.87               # vco_core XC2P, XC2N  l, 195 fF
 CORE_BASE_R   = (1.0, 11.0)        # vco_core XRB1, XRB2  w, l
 BANK_CAP      = 3.3                # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 10)   # band_unit XMSW  w, l, ng
@@ -319,7 +321,7 @@ COLLECTOR_X   = 11.75         # TopMetal2 collector buses, 2.5 um wide
 CAP_INNER     = 14.6          # MIM edge nearest the axis
 CAP_GAP       = 4.9           # junction stack's TopMetal1 1.64 um from both plates
 TAIL_HALF     = 3.0
-RING          = (31.0, -30.5, 18.5)
+RING          = (31.0, -30.5, 22.5)
 
 
 def draw_vco_core():
@@ -378,21 +380,22 @@ def draw_vco_core():
         label(top, "TopMetal2", name, side * COLLECTOR_X, RING[2] + 1.0)
 
     # base dividers: C1 above (collector on the top plate), C2 below (VSS on the bottom plate)
-    cap = pcell("cmim", w=CORE_CAP, l=CORE_CAP)
+    upper_cap = pcell("cmim", w=CORE_CAP, l=CORE_C1_L)
+    lower_cap = pcell("cmim", w=CORE_CAP, l=CORE_C2_L)
     for side in (-1, 1):
         left = min(side * CAP_INNER, side * (CAP_INNER + CORE_CAP))
-        upper_y, lower_y = CAP_GAP / 2, -CAP_GAP / 2 - CORE_CAP
-        place(top, cap, left, upper_y)
-        place(top, cap, left, lower_y)
+        upper_y, lower_y = CAP_GAP / 2, -CAP_GAP / 2 - CORE_C2_L
+        place(top, upper_cap, left, upper_y)
+        place(top, lower_cap, left, lower_y)
         middle = left + CORE_CAP / 2
         columns = [middle + 2.0 * k - 5.0 for k in range(6)]
         for x in columns:
-            for k in range(6):
+            for k in range(int((CORE_C1_L - 2.2) / 2.0)):
                 cut(top, "TopVia2", x, upper_y + 1.55 + 2.0 * k, 0.9)
-            for k in range(5):
-                cut(top, "TopVia2", x, lower_y + CORE_CAP - 1.55 - 2.0 * k, 0.9)
+            for k in range(int((CORE_C2_L - 2.2) / 2.0)):
+                cut(top, "TopVia2", x, lower_y + CORE_C2_L - 1.55 - 2.0 * k, 0.9)
         reach = side * (abs(middle) + 5.95)
-        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), upper_y + 0.6, reach, upper_y + CORE_CAP - 0.6)
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), upper_y + 0.6, reach, upper_y + CORE_C1_L - 0.6)
         rect(top, "TopMetal2", side * (COLLECTOR_X + 3.25), lower_y + 0.6, reach, 1.05)
 
         # junction of C1's bottom plate and C2's top plate, out to the base bus
@@ -403,8 +406,8 @@ def draw_vco_core():
 
         # C2 bottom plates to the ring
         tab = side * (CAP_INNER + CORE_CAP + 0.6 + 0.35)
-        via(top, "Metal1", "Metal5", tab, lower_y + CORE_CAP / 2)
-        rect(top, "Metal1", tab, lower_y + CORE_CAP / 2 - 0.3, side * (RING[0] - 0.5), lower_y + CORE_CAP / 2 + 0.3)
+        via(top, "Metal1", "Metal5", tab, lower_y + CORE_C2_L / 2)
+        rect(top, "Metal1", tab, lower_y + CORE_C2_L / 2 - 0.3, side * (RING[0] - 0.5), lower_y + CORE_C2_L / 2 + 0.3)
 
     substrate_ring(top, -RING[0], RING[1], RING[0], RING[2])
     return top
