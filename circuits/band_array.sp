@@ -18,11 +18,10 @@ XRSN  SWN     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ matches XRSP
 * ------------------------------------------------------------------------------
 * Dummy unit
 * ------------------------------------------------------------------------------
-* Same devices as band_unit with every outer terminal on VSS.
+* The MIMs and resistors of band_unit with every outer terminal on VSS, no switch.
 .subckt band_dummy VSS
 XCUP  VSS     SWP     cap_cmim        w=3.3u    l=3.3u
 XCUN  VSS     SWN     cap_cmim        w=3.3u    l=3.3u
-XMSW  SWP     VSS     SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=10
 XRSP  SWP     VSS     VSS     rppd    w=0.5u    l=9.36u  b=7
 XRSN  SWN     VSS     VSS     rppd    w=0.5u    l=9.36u  b=7
 .ends band_dummy

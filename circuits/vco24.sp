@@ -5,17 +5,20 @@
 .subckt vco24 VCC VDDO VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 ITRIM0 ITRIM1 ITRIM2
 + DIVEN OUTP OUTN DIVP DIVN
 
-* tank and core, stacked: inductor, core, varactor, band array. Each wire is
-* the run that the capacitance-only extraction leaves without inductance.
+* tank and core, stacked: inductor, varactor (flipped, caps towards the core),
+* core, band array. Each wire is the run that the capacitance-only extraction
+* leaves without inductance. The varactor sits between the coil and the core
+* because 46 um of bar between the core and the varactor let the tank ring at
+* about 3 f0 beside the carrier.
 XIND    COILP   COILN   VCC                       ind_tank
-XWCP    COILP   TP                                tank_wire  len=24   $ core top edge to the pair's centre
-XWCN    COILN   TN                                tank_wire  len=24   $ as XWCP
-XCORE   TP      TN      TAIL    VB      VSS       vco_core
-XWVP    TP      VARP                              tank_wire  len=46   $ core centre to bottom edge 31.5 um, varactor top edge to its caps 14.5 um
-XWVN    TN      VARN                              tank_wire  len=46   $ as XWVP
+XWCP    COILP   VARP                              tank_wire  len=21   $ varactor top edge to its caps
+XWCN    COILN   VARN                              tank_wire  len=21   $ as XWCP
+XWVP    VARP    TP                                tank_wire  len=30   $ varactor caps to its bottom edge 14.5 um, core top edge to C1 and the upper pair rows about 15 um
+XWVN    VARN    TN                                tank_wire  len=30   $ as XWVP
 XVAR    VARP    VARN    VTUNE   VVAR    VCC     VSS       varactor
-XWBP    VARP    BANKP                             tank_wire  len=59   $ varactor caps to bottom edge 20, pad 4, feed 19.7, bar 6.4, columns 9.1 um
-XWBN    VARN    BANKN                             tank_wire  len=57   $ as XWBP with feed 15.7 and columns 10.6 um
+XCORE   TP      TN      TAIL    VB      VSS       vco_core
+XWBP    TP      BANKP                             tank_wire  len=58   $ core lower pair rows to bottom edge 18.5, pad 4, feed 19.7, bar 6.4, columns 9.1 um
+XWBN    TN      BANKN                             tank_wire  len=54   $ as XWBP with feed 15.7 um
 XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC VSS  band_bank
 XARRAY  BANKP   BANKN   G0 G1 G2 G3 S0 S1 S2 S3 VSS     band_array
 

@@ -165,19 +165,23 @@ def draw_unit(dummy):
     via(cell, "Metal1", "Metal3", BIAS_STUB_X, RES_Y - 0.3)
     rect(cell, "Metal3", BIAS_STUB_X - 0.15, 0.1, BIAS_STUB_X + 0.15, RES_Y - 0.3)
 
-    # switch: even strips SWP on a Metal1 bar below, odd strips SWN on Metal2
+    # switch: even strips SWP on a Metal1 bar below, odd strips SWN on Metal2. A
+    # dummy has none, because its MIMs alone set the array's edge, and 200 idle
+    # switch fingers would slow every whole-circuit transient.
     switch = mos("nmos", switch_w, switch_l, fingers)
     half = extent(switch, "Activ")[0].width() / 2
-    trans = place(cell, switch, -half, SWITCH_Y)
-    strips = extent(switch, "Metal1", trans)
-    for index, strip in enumerate(strips):
-        if index % 2 == 0:
-            rect(cell, "Metal1", strip.left, SWITCH_Y - 0.56, strip.right, strip.bottom)
-        else:
-            rect(cell, "Metal1", strip.center().x - 0.105, SWITCH_Y + 0.355, strip.center().x + 0.105, SWITCH_Y + 0.645)
-            cut(cell, "Via1", strip.center().x, SWITCH_Y + 0.5, 0.19)
-    rect(cell, "Metal1", -RUN_X - 0.15, SWITCH_Y - 0.56, strips[-1].right, SWITCH_Y - 0.30)
-    rect(cell, "Metal2", strips[1].center().x - 0.15, SWITCH_Y + 0.35, RUN_X + 0.15, SWITCH_Y + 0.65)
+    trans = db.DTrans(db.DTrans.R0, -half, SWITCH_Y)
+    if not dummy:
+        place(cell, switch, -half, SWITCH_Y)
+        strips = extent(switch, "Metal1", trans)
+        for index, strip in enumerate(strips):
+            if index % 2 == 0:
+                rect(cell, "Metal1", strip.left, SWITCH_Y - 0.56, strip.right, strip.bottom)
+            else:
+                rect(cell, "Metal1", strip.center().x - 0.105, SWITCH_Y + 0.355, strip.center().x + 0.105, SWITCH_Y + 0.645)
+                cut(cell, "Via1", strip.center().x, SWITCH_Y + 0.5, 0.19)
+        rect(cell, "Metal1", -RUN_X - 0.15, SWITCH_Y - 0.56, strips[-1].right, SWITCH_Y - 0.30)
+        rect(cell, "Metal2", strips[1].center().x - 0.15, SWITCH_Y + 0.35, RUN_X + 0.15, SWITCH_Y + 0.65)
 
     # substrate tie beside the switch, below the SWN bar to the VSS track
     tie = pcell("ptap1", w=TIE_SIZE, l=TIE_SIZE)
@@ -189,9 +193,10 @@ def draw_unit(dummy):
     # gate: poly bar over the finger ends, contacted at the middle
     gates = extent(switch, "GatPoly", trans)
     poly_top = max(box.top for box in gates)
-    rect(cell, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
-    for x in (gates[2].center().x, 0.0, gates[-3].center().x):
-        via(cell, "GatPoly", "Metal1", x, poly_top + 0.15, columns=2, rows=1)
+    if not dummy:
+        rect(cell, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
+        for x in (gates[2].center().x, 0.0, gates[-3].center().x):
+            via(cell, "GatPoly", "Metal1", x, poly_top + 0.15, columns=2, rows=1)
     rect(cell, "Metal1", gates[1].left, poly_top + 0.02, gates[-2].right, poly_top + 0.28)
     rect(cell, "Metal1", GATE_STUB_X - 0.15, poly_top + 0.02, GATE_STUB_X + 0.15, poly_top + 0.9)
     via(cell, "Metal1", "Metal3", GATE_STUB_X, poly_top + 0.9)

@@ -7,13 +7,14 @@ import math
 
 import numpy as np
 
-from .waveform import MeasureError, crossings
+from .waveform import EDGE_HYSTERESIS, MeasureError, crossings, half_swing
 
 
 def harmonics(time, values, count=3, start=None, stop=None, points_per_cycle=64):
     """Peak amplitudes of harmonics 1..count over the whole cycles inside the window.
 
-    The fundamental is found from the rising crossings of the waveform's mean, and
+    The fundamental is found from the rising crossings of the waveform's mean, with
+    hysteresis so that ripple near the mean adds no edge, and
     the waveform is resampled uniformly so that uneven time steps do not bias it.
     Returns (fundamental frequency, list of peak amplitudes).
     """
@@ -27,7 +28,7 @@ def harmonics(time, values, count=3, start=None, stop=None, points_per_cycle=64)
     stop = time[-1] if stop is None else stop
     inside = (time >= start) & (time <= stop)
     level = float(np.mean(values[inside])) if np.any(inside) else 0.0
-    edges = crossings(time, values, level, "rise", start, stop)
+    edges = crossings(time, values, level, "rise", start, stop, EDGE_HYSTERESIS * half_swing(time, values, start, stop))
     if len(edges) < 3:
         raise MeasureError(f"only {len(edges)} rising crossings; need 3 for two whole cycles")
     cycles = len(edges) - 1

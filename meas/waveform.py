@@ -30,25 +30,51 @@ def _window(time, values, start, stop):
     return time, values, start, stop
 
 
-def crossings(time, values, level=0.0, edge="rise", start=None, stop=None):
-    """Interpolated times at which values cross level on the given edge inside the window."""
+def crossings(time, values, level=0.0, edge="rise", start=None, stop=None, hysteresis=0.0):
+    """Interpolated times at which values cross level on the given edge inside the window.
+
+    With hysteresis, a crossing counts only once the values have been beyond level by
+    that much on the other side since the last one, so a ripple near the level on a
+    distorted waveform gives no extra edges.
+    """
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    if not hysteresis >= 0:
+        raise MeasureError(f"hysteresis must not be negative, not {hysteresis}")
     time, values, start, stop = _window(time, values, start, stop)
-    above = values - level
+    above = values - level if edge == "rise" else level - values
     before, after = above[:-1], above[1:]
-    if edge == "rise":
-        index = np.nonzero((before < 0) & (after >= 0))[0]
-    else:
-        index = np.nonzero((before > 0) & (after <= 0))[0]
+    index = np.nonzero((before < 0) & (after >= 0))[0]
+    if hysteresis > 0:
+        armed_at = np.nonzero(above <= -hysteresis)[0]
+        kept, last = [], -1
+        for one in index:
+            position = np.searchsorted(armed_at, last + 1)
+            if position < len(armed_at) and armed_at[position] <= one:
+                kept.append(one)
+                last = one
+        index = np.asarray(kept, dtype=int)
     share = before[index] / (before[index] - after[index])
     found = time[index] + share * (time[index + 1] - time[index])
     return found[(found >= start) & (found <= stop)]
 
 
+def half_swing(time, values, start=None, stop=None):
+    """Half the peak-to-peak value inside the window."""
+    time, values, start, stop = _window(time, values, start, stop)
+    inside = values[(time >= start) & (time <= stop)]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two samples in the window")
+    return float(inside.max() - inside.min()) / 2
+
+
+EDGE_HYSTERESIS = 0.25   # share of the half swing that a crossing must clear first
+
+
 def frequency(time, values, start=None, stop=None, level=0.0, least_cycles=2):
     """Mean frequency over whole cycles between the first and last rising crossing."""
-    found = crossings(time, values, level, "rise", start, stop)
+    hysteresis = EDGE_HYSTERESIS * half_swing(time, values, start, stop)
+    found = crossings(time, values, level, "rise", start, stop, hysteresis)
     if len(found) < least_cycles + 1:
         raise MeasureError(f"only {len(found)} rising crossings in the window; need {least_cycles + 1}")
     return (len(found) - 1) / (found[-1] - found[0])

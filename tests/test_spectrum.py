@@ -38,3 +38,13 @@ def test_missing_waveform_fails():
         spectrum.harmonics(time, np.full_like(time, math.nan))
     with pytest.raises(MeasureError):
         spectrum.power_dbm(0.0, 100)
+
+
+def test_harmonics_of_distorted_wave():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    phase = 2 * np.pi * 24.2e9 * time
+    values = np.sin(phase) - 0.6 * np.sin(3 * phase)
+    fundamental, amplitudes = spectrum.harmonics(time, values, 3)
+    assert fundamental == pytest.approx(24.2e9, rel=1e-4)
+    assert amplitudes[0] == pytest.approx(1.0, rel=1e-2)
+    assert amplitudes[2] == pytest.approx(0.6, rel=1e-2)

@@ -137,3 +137,27 @@ def test_settle_into_garbled():
         waveform.settle_into(time, values[:-1], 1e-6, 1.15, 1e-3)
     with pytest.raises(MeasureError):
         waveform.settle_into(time, np.nan_to_num(values), 1e-6, 1.15, 0.0)
+
+
+def distorted(frequency, stop, step):
+    """A fundamental with a strong third harmonic that ripples back across zero after each edge."""
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * frequency * time
+    return time, np.sin(phase) - 0.6 * np.sin(3 * phase)
+
+
+def test_frequency_of_distorted_wave():
+    time, values = distorted(24.2e9, 2e-9, 0.25e-12)
+    plain = waveform.crossings(time, values, 0.0, "rise")
+    assert len(plain) > 1.4 * 24.2e9 * 2e-9
+    assert waveform.frequency(time, values) == pytest.approx(24.2e9, rel=1e-4)
+
+
+def test_hysteresis_edges_in_both_directions():
+    time, values = distorted(1e9, 10e-9, 1e-12)
+    rise = waveform.crossings(time, values, 0.0, "rise", hysteresis=0.4)
+    fall = waveform.crossings(time, values, 0.0, "fall", hysteresis=0.4)
+    assert len(rise) == 10 and len(fall) == 10
+    assert np.all(np.diff(rise) == pytest.approx(1e-9, rel=1e-6))
+    with pytest.raises(MeasureError):
+        waveform.crossings(time, values, 0.0, "rise", hysteresis=-0.1)
