@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from meas import rawfile, report, spectrum, waveform  # noqa: E402
 
-WINDOW = (4e-9, 6e-9)
+WINDOW = (2.5e-9, 4e-9)
 LOAD_OHM = 100.0
 
 

@@ -18,9 +18,12 @@ CODES = 16
 GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
 SWEEP = "ac lin 1001 15e9 35e9"
 PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
-TRANSIENT_NS = 5.0
-WINDOW_NS = (3.0, 5.0)
-STRESS_WINDOW_NS = (4.0, 5.0)   # the last nanosecond, where the amplitude has settled
+TRANSIENT_NS = 3.5
+WINDOW_NS = (2.0, 3.5)
+STRESS_WINDOW_NS = (2.5, 3.5)   # the last nanosecond, where the amplitude has settled
+# The kick of 0.5 V differential lies near the final amplitude, so the tank settles
+# within about 1.5 ns and a short run gives the settled frequency.
+KICK_V = 0.25
 # nodes of the core-stress figures: pair bases, tail node, emitters of the tail devices
 CORE_NODES = ("xdut.xcore.b1", "xdut.xcore.b2", "xdut.tail")
 # the VB diode, at the pair's density at rest: its Vbe is the pair's Vbe(T) at rest
@@ -73,7 +76,7 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None):
     control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
                *(f"alterparam {key}={value}" for key, value in parameters), "reset",
                f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
-    body = [".ic v(xdut.tp)=1.45 v(xdut.tn)=1.55", f".save {vectors}", *at_temperature(temperature)]
+    body = [f".ic v(xdut.tp)={{vdd-{KICK_V}}} v(xdut.tn)={{vdd+{KICK_V}}}", f".save {vectors}", *at_temperature(temperature)]
     ngspice.run(name, body, control)
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")

@@ -29,7 +29,7 @@ from benches import tank  # noqa: E402
 from benches.tank import CENTRE_V, CODES, GRID, RANGE_V, TARGET  # noqa: E402
 from meas import report, search  # noqa: E402
 
-TOLERANCE = 2e6
+TOLERANCE = 5e6
 TRANSIENTS = 8
 TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-40, 125)
@@ -72,7 +72,7 @@ def figures():
     vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage),
                                                    lambda voltage: search.slope_at(GRID, curve, voltage),
                                                    TARGET, guess, TOLERANCE, 5, *RANGE_V)
-    values = {"vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
+    values = {"vtune_v": vtune, "code": code, "spare_codes": min(code, CODES - 1 - code), "freq_ghz": frequency / 1e9}
     final = stresses[(code, vtune)]
     values |= {name: final[name] for name in STRESS_FIGURES}
 

@@ -78,10 +78,9 @@ xmpmoff   master_gate   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     
 * Core tail
 * ------------------------------------------------------------------------------
 
-* The tail is 4.8 mA at ITRIM code 4 (tt), set by the loop-gain window of the
-* steps bench at code 8: 2.12 at ss_hot and 4.95 at ff_cold with n = 1.5. That is
-* 40% below the first cut's 8 mA; the amplitude it gives (0.55 to 0.63 V at the
-* trimmed codes) keeps forward Vbc of the pair below Vbe(T) - 0.45 V at ss_cold.
+* The tail is 4.4 mA at ITRIM code 4 (tt), set by the loop-gain window of 2 at
+* ss_hot and 5 at ff_cold on the extracted tank with its drawn wires. The
+* amplitude it gives keeps forward Vbc of the pair below Vbe(T) - 0.45 V.
 *
 * ITRIM[2:0] adds binary slices to the fixed part of the tail reference: each
 * code adds about 8% of the code-4 current (the itrim bench reads 7.4% to 8.3% a
@@ -91,10 +90,10 @@ xmpmoff   master_gate   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     
 * amplitude and loop gain by about 8% a step.
 *
 * reference current, fixed part and binary slices
-xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=16.74u l=0.5u  ng=4   $ 167 uA, 3.3 mA at code 0
-xmtb0     tail_base     gate_trim0    VCC           VCC  sg13_lv_pmos  w=1.97u  l=0.5u  ng=1   $ 8% of the code-4 tail per code
-xmtb1     tail_base     gate_trim1    VCC           VCC  sg13_lv_pmos  w=3.94u  l=0.5u  ng=1
-xmtb2     tail_base     gate_trim2    VCC           VCC  sg13_lv_pmos  w=7.86u  l=0.5u  ng=2
+xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=15.35u l=0.5u  ng=4   $ 153 uA, 3.1 mA at code 0
+xmtb0     tail_base     gate_trim0    VCC           VCC  sg13_lv_pmos  w=1.80u  l=0.5u  ng=1   $ 8% of the code-4 tail per code
+xmtb1     tail_base     gate_trim1    VCC           VCC  sg13_lv_pmos  w=3.61u  l=0.5u  ng=1
+xmtb2     tail_base     gate_trim2    VCC           VCC  sg13_lv_pmos  w=7.21u  l=0.5u  ng=2
 
 * slice gate switches
 xmg0n     master_gate   trim_int0     gate_trim0    VSS  sg13_lv_nmos  w=1u     l=0.13u
@@ -125,21 +124,15 @@ xmtoff    tail_base     enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     
 * VB
 * ------------------------------------------------------------------------------
 
-* VB is referred to VSS (R3-1): VB = Vbe + I*R from a diode-connected
-* npn13G2 on an rppd, so the core tail node sits near I*R = 0.40 V above VSS at
-* rest, whatever the supply, and 0.41 to 0.44 V while the core oscillates. The
-* first cut referred VB to VCC, which lifted the tail node to 0.6 to 0.7 V and
-* saturated the pair. No amplifier and no loop. The leg takes 0.8 mA from the
-* master gate (1/6 of the tail; the diode runs at 0.4 mA per emitter and the
-* pair at 0.24 mA per emitter at rest, so the pair's Vbe is about 13 mV below
-* the diode's) and turns off with the master when EN is low, which lets VB fall
-* to VSS. 0.8 mA rather than 0.4 mA, and 0.2 pF rather than 1 pF, bring VB up
-* within about 4 ns of EN; the core's own base network (2.9 kOhm into about
-* 0.75 pF, 2.1 ns) then sets how fast the tail node settles.
+* VB is a diode on an rppd fed from the master, so the core's tail node sits a
+* fixed I*R above VSS at every supply, with no amplifier and no loop. The drop
+* covers the tail devices' Vce with the 2 f0 ripple of the tail node on top.
+* The leg turns off with the master when EN is low, and 0.8 mA into 0.2 pF
+* brings VB up within about 4 ns of EN.
 xmvb      VB            master_gate   VCC           VCC  sg13_lv_pmos  w=77.6u  l=0.5u  ng=8   $ 800 uA, equal to the master
 xqvbd     VB            VB            vbd_emitter   VSS  npn13G2  Nx=2
-xrvbd     vbd_emitter   VSS           VSS  rppd  w=4u     l=7.4u               $ 0.5 kOhm, 0.40 V at 0.8 mA
-xcvb      VB            VSS           cap_cmim  w=11.5u l=11.5u                $ 0.2 pF, 0.1 ns with the leg's 0.53 kOhm
+xrvbd     vbd_emitter   VSS           VSS  rppd  w=4u     l=9.17u              $ 0.62 kOhm, 0.50 V at 0.8 mA, tail node 0.42 V oscillating
+xcvb      VB            VSS           cap_cmim  w=11.5u l=11.5u                $ 0.2 pF
 
 * ------------------------------------------------------------------------------
 * VVAR
@@ -161,9 +154,9 @@ xmrep     replica_gate  replica_gate  replica_source VCC sg13_lv_pmos  w=48u    
 * The gate reference is a VCC ratio, so no rppd sheet spread enters the C-V
 * centre. Its Thevenin resistance adds the replica current on top.
 xmrefsw   reference_top enable_bar    VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
-xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=42.5u              $ 11.2 kOhm
+xrreft    reference_top replica_gate  VSS  rppd  w=1u     l=40.6u              $ 10.7 kOhm
 xcreft    reference_top VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick
-xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=33.4u              $ 8.8 kOhm, 0.66 V plus 0.1 V from the replica
+xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=35.6u              $ 9.4 kOhm, 0.70 V plus 0.1 V from the replica
 
 * Low-pass against 1 MHz noise on the varactor source and drain. Nothing
 * speeds it up, so VVAR settles in tens of microseconds after EN, a stated

@@ -5,7 +5,7 @@
 * The PDK has no inductor model, so each half is an ideal L with the series R
 * that gives Q = 12 at 24.125 GHz.
 .subckt ind_tank TP TN CT
-.param ldiff  = 108p
+.param ldiff  = 103p
 .param qcoil  = 12
 .param fq     = 24.125e9
 .param rhalf  = '2*3.14159265*fq*ldiff/2/qcoil'

@@ -13,8 +13,8 @@
 XIND    COILP   COILN   VCC                       ind_tank
 XWCP    COILP   VARP                              tank_wire  len=21   $ varactor top edge to its caps
 XWCN    COILN   VARN                              tank_wire  len=21   $ as XWCP
-XWVP    VARP    TP                                tank_wire  len=30   $ varactor caps to its bottom edge 14.5 um, core top edge to C1 and the upper pair rows about 15 um
-XWVN    VARN    TN                                tank_wire  len=30   $ as XWVP
+XWVP    VARP    TP                                tank_wire  len=25   $ varactor caps to its bottom edge 14.5 um, core top edge to the middle of C1 10 um
+XWVN    VARN    TN                                tank_wire  len=25   $ as XWVP
 XVAR    VARP    VARN    VTUNE   VVAR    VCC     VSS       varactor
 XCORE   TP      TN      TAIL    VB      VSS       vco_core
 XWBP    TP      BANKP                             tank_wire  len=58   $ core lower pair rows to bottom edge 18.5, pad 4, feed 19.7, bar 6.4, columns 9.1 um

@@ -25,7 +25,7 @@
 .param ltwo   = 'ctwo/1.5e-3/width'
 
 * switching pair, each side in two halves placed Q1A Q2A Q2B Q1B for a common centroid
-XQ1A  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ with XQ1B 10 emitters, about 0.8 mA each at the current peak, 4.8 mA tail
+XQ1A  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ with XQ1B 10 emitters, about 0.8 mA each at the current peak, 4.4 mA tail
 XQ1B  TP      B1      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
 XQ2A  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A
 XQ2B  TN      B2      TAIL    VSS     npn13G2   Nx=5                $ matches XQ1A

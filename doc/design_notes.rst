@@ -140,3 +140,25 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
      - Extraction renames devices that share their nets (Q1A and Q1B become X6 and X7).
      - The probe list reads the extracted netlist and sums the currents of every
        extracted device on the nets of a drawn npn13G2.
+   * - With the drawn cells stacked as inductor, core, varactor and band array, the tank
+       rang at 72.7 GHz beside the carrier at ss_cold, code 1 (tune, extracted cells), and
+       the third harmonic reached half the fundamental at tt, code 3.
+     - 46 um of TP/TN bar between the core's base-divider capacitors and the varactor
+       formed a second resonance near 3 f0, which the core's negative conductance kept
+       going.
+     - The varactor sits between the inductor and the core, 25 um of bar from the core's
+       C1 plates. The third harmonic fell to about a tenth of the fundamental in the same
+       runs. The varactor then tunes less, because the bar separates it from the bank,
+       and its C-V centre was moved to 0.80 V to balance the two sides.
+   * - tune stopped with "the tank does not oscillate" at ss_cold while the tank swung
+       0.9 V.
+     - Ripple of the distorted tank waveform near zero gave extra rising crossings, so
+       the fundamental read twice too high and its amplitude near zero.
+     - Crossings count only after the waveform has been a quarter of its half swing on
+       the other side (meas/waveform.py, with tests on a wave with a strong third
+       harmonic).
+   * - Each whole-circuit transient took about 3 minutes with the extracted band array.
+     - The extraction lists every switch finger as a device, and the 20 dummy units
+       carried 200 idle fingers.
+     - The dummy units keep their MIMs and resistors but no switch. The tank transients
+       of tune and out start from a 0.5 V differential kick and run 3.5 and 4 ns.

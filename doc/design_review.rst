@@ -128,3 +128,93 @@ out), or says that it was not run yet.
      - Every bench contains vco24 with its tank_wire instances; steps and tune re-centre
        with them.
      - The tank of every bench holds the tank_wire estimates. tune trims 24.125 GHz at codes 5 to 14 over the corners.
+
+2 Review of the first circuit
+-----------------------------
+
+The first circuit was reviewed from its netlists, from the osc waveforms at tt and ff_cold
+of a clean-clone CI run, and by working concrete cases of the next stage's plan through
+it (R3-1 to R3-10). The table keeps each case with its severity, the fix, and the run or
+row of this project that shows it. The status column gives the figures of the runs named
+in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 25 8 22 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R3-1
+     - VB referred to VCC put the pair's tail node at 0.62 to 0.70 V, and the pair
+       saturated every cycle (forward Vbc 0.59 V at tt, 0.73 V at ff_cold).
+     - serious
+     - VB referred to VSS (a diode on an rppd, tail node near 0.40 V at every supply),
+       n = 1.5, tail 4.4 mA at ITRIM code 4, within the loop-gain window of 2 (ss_hot) to 5
+       (ff_cold).
+     - tune and osc print core_vbc_margin_v, core_vce_min_v and tail_vce_min_v; rows
+       core_vbc_margin, core_vce, tail_vce and their osc twins; row loop_gain.
+     - @R31@
+   * - R3-2
+     - The n sweep ran on a stand-in bias, so its record described another circuit.
+     - serious
+     - ``make sweep-n`` runs vco24 with its own bias block at the four corners.
+     - doc/sweep_n.rst
+     - Run on the schematic before the core was drawn. n = 1.5 chosen from it.
+   * - R3-3
+     - The static divider free-runs, and its input range was checked only at band 8.
+     - serious
+     - divrange drives div_in and div16 from 5% below the code-15 to 5% above the code-0
+       tank frequency at the smaller amplitude, and prints self_ghz.
+     - divrange; rows divider_range_low and divider_range_high.
+     - @R33@
+   * - R3-4
+     - MOS terminal pairs reached 1.66 V at ff_cold (VVAR fast path, bank hold switch,
+       varactor gate to bulk).
+     - serious
+     - PMOS varactor with its gates on VTUNE, no VVAR fast path, slowed and decoupled
+       control nets, on switches biased at LOW.
+     - osc prints mos_stress_margin_v; row mos_stress.
+     - @R34@
+   * - R3-5
+     - The buffer followers carried 2.98 mA per emitter.
+     - minor
+     - Followers of Nx = 6, pair and cascodes of Nx = 14.
+     - osc ic_peak_ma; row collector_current.
+     - @R35@
+   * - R3-6
+     - VVAR was still ramping at 20 ns, so pull_mhz read the ramp.
+     - serious
+     - VVAR settles through its filter in a stated time, and the pull comes from two runs
+       at the settled operating point.
+     - vvar prints settle_us and pull_steps; rows vvar_settling and divider_pull.
+     - @R36@
+   * - R3-7
+     - div_in took its VCC-level bias from the tank through 6 kOhm.
+     - minor
+     - VCC port on div_in and div16.
+     - osc at ss_hot; divrange.
+     - Done. The clock common mode is 1.42 V at ss_hot (osc, schematic divider).
+   * - R3-8
+     - ff_cold trimmed to code 14 of 15, and the varactor gave 0.645 step above 0.75 V.
+     - serious
+     - The band re-centred on the extracted tank with its drawn wires, and the varactor's
+       C-V centre set by a VCC ratio.
+     - tune prints spare_codes (row spare_codes); cv rows.
+     - @R38@
+   * - R3-9
+     - Extracted cells name inner nets flat, and a save of an unknown name is dropped.
+     - serious
+     - benches/probes.py maps the flat names and reads the extracted npn13G2 names;
+       a missing vector stops the post script.
+     - osc on the extracted cells; tests/test_probes.py.
+     - Done. osc runs on the extracted core, varactor and array with every probe found.
+   * - R3-10
+     - No bench drove ITRIM.
+     - minor
+     - itrim steps ITRIM from 0 to 7 and prints the tail current at each code.
+     - itrim; rows itrim_step_min and itrim_step_max (6% to 10% of the code-4 current).
+     - @R310@
