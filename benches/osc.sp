@@ -4,8 +4,8 @@ vco24 osc bench: whole circuit through power-down, start-up and both divider sta
 * ------------------------------------------------------------------------------
 .include fixture.inc
 
-* enable at 1 ns, divider off at 14 ns
-.param en_start=0 en_time=1n diven_stop=14n noise_sigma=5u
+* enable at 1 ns, divider off at 18 ns
+.param en_start=0 en_time=1n diven_stop=18n noise_sigma=5u
 
 * Seeded tank noise: the core must start from noise, never from an imbalance.
 * Its size comes from the .noise run below.
@@ -30,7 +30,7 @@ save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(outp) v(outn) v(en) v(diven)
 save v(xdut.tail) i(vcc) i(vddo)
 .include ../build/probes/osc_save.inc
 
-tran 0.5p 20n 0 0.5p
+tran 0.5p 24n 0 0.5p
 set filetype=binary
 write osc.raw
 .endc

@@ -17,9 +17,9 @@ from meas import core_stress, rawfile, report, waveform  # noqa: E402
 
 # Windows of the deck's timeline, in seconds
 EN_LOW = (0.5e-9, 1.0e-9)
-DIVIDER_ON = (9e-9, 14e-9)
-FINAL = (11e-9, 14e-9)
-DIVIDER_OFF = (17e-9, 20e-9)
+DIVIDER_ON = (13e-9, 18e-9)
+FINAL = (15e-9, 18e-9)
+DIVIDER_OFF = (21e-9, 24e-9)
 CONDUCTING_VBE = 0.7
 
 
