@@ -162,3 +162,47 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        carried 200 idle fingers.
      - The dummy units keep their MIMs and resistors but no switch. The tank transients
        of tune and out start from a 0.5 V differential kick and run 3.5 and 4 ns.
+   * - The pair still saturated with VB referred to VSS at n = 2: no tail current met
+       both the loop-gain window and the forward-Vbc limit (tune at the four corners,
+       schematic).
+     - At equal loop gain a larger n needs more tail current and so more amplitude.
+     - n = 1.5 from the n sweep on the macro's own bias (doc/sweep_n.rst).
+   * - VB took so long to rise that osc read a tail Vce of 0.21 V at ss_hot.
+     - The first VB leg ran 0.4 mA into 1 pF.
+     - 0.8 mA into 0.2 pF.
+   * - The loop gain of the steps bench spread from 2.59 to 6.54 over 30 mismatch samples.
+     - It subtracted a separate copy of the core and bias, which drew its own mismatch.
+     - The centre code is swept a second time with VB on VSS, so the loop gain comes from
+       the macro's own core (tests/test_steps_post.py).
+   * - div_in's clock bias sagged to 1.26 V at ss_hot.
+     - It came from TP and TN through 6 kOhm.
+     - div_in and div16 have a VCC port (1.42 V at ss_hot).
+   * - The buffer followers carried 2.96 mA per emitter, the pair and cascodes 1.46 mA.
+     - Too few emitters for the slew current into the pair's input.
+     - Followers of Nx = 6, pair and cascodes of Nx = 14: 1.08 mA per emitter or less at
+       ff_cold.
+   * - The larger followers showed -2.6 kOhm to the tank.
+     - An emitter follower driving a capacitive load has a negative input resistance.
+     - A 115 Ohm rppd in series with each follower base keeps each side at 10 kOhm or more
+       of either sign and 14.4 fF or less at every corner.
+   * - The divider-alone deck failed its operating point with an .ic on the latch nodes.
+     - The constraint fought the IREF diode at the operating point.
+     - A 20 ps, 0.1 V pulse on one source at 0.1 ns kicks the latches instead.
+   * - The first drawn core shorted TP, TN and TAIL.
+     - The npn13G2 PCell lists its emitter pads among its Metal1 shapes, so the last one
+       of the list was not the collector bar.
+     - Bars are picked by position.
+   * - LVS of the band array failed on the bias resistors.
+     - The LVS deck counts 1.18 um a bend of a bent rppd, the model 0.73 um.
+     - The schematic states the bent device as drawn (l = 9.36 um, b = 7).
+   * - DRC of the drawn cells failed LU.b, TM1.b, TM2.b, M1.b and the Metal2 to Metal4
+       minimum area.
+     - No substrate tie near the array's switches, a dummy's via stack near its MIMs,
+       notches beside wider strips, single-row via stacks.
+     - A ptap and a VSS stub in every unit, MIMs moved clear, strips widened, 2 x 2 via
+       stacks.
+   * - With the measured wires the band sat at 19.3 GHz at tt (steps, extracted).
+     - About 130 um of bar from the inductor to the band array, and the array's bus
+       fringe of about 28 fF a side.
+     - The centring capacitors removed, the unit MIM 3.3 um, the coil 103 pH after the
+       stack was changed.

@@ -8,9 +8,9 @@ Before any circuit existed, the plan of the macro was worked through as concrete
 cases (DR-1 to DR-12), and the plan was fixed. A second set of cases (R2-1 and R2-2) was
 found later by reading the plan and the specification. The table below keeps each case with its
 severity, the fix or the reason for none, and the test or run of this project that covers
-it. The status column gives what that run shows on the schematic (runs of
-``signoff sim signoff/vco24.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold``, mismatch left
-out), or says that it was not run yet.
+it. The status column gives what that run showed on the first circuit, all schematic (runs
+of ``signoff sim signoff/vco24.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold``, mismatch left
+out), and names the case of section 2 under which an open finding was repaired.
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +29,14 @@ out), or says that it was not run yet.
      - VB referred to VCC, a single-ended amplitude near 0.4 V, Vce at most 1.5 V, forward
        Vbc at most Vbe(T) - 0.45 V, tail Vce at least 0.3 V.
      - osc prints vbc_peak_v, vce_min_v and tail_v; ``make sweep-n``.
-     - Open. Core forward Vbc 0.588 V at tt and 0.730 V at ff_cold against about 0.40 V, vce_min_v 0.289 V (tt) and 0.187 V (ff_cold), tail_v 0.51 to 0.69 V. Listed in signoff/pending.
+     - Open. Core forward Vbc 0.588 V at tt and 0.730 V at ff_cold against about 0.40 V, vce_min_v 0.289 V (tt) and 0.187 V (ff_cold), tail_v 0.51 to 0.69 V. Repaired under R3-1.
    * - DR-2
      - A loop-gain rule of gm R_p / n overstates the gain by two and ignores the emitter
        resistance, so an n chosen by it does not start at ss_hot.
      - serious
      - LG = -Re(Y_core)/G_L at f0 from AC, between 2 at ss_hot and 5 at ff_cold.
      - steps prints loop_gain at every corner; osc t90_ns at ss_hot.
-     - loop_gain 3.58 (tt), 2.27 (ss_hot), 3.49 (ss_cold), 5.23 (ff_cold, above 5, listed in signoff/pending). t90_ns 6.24 at ss_hot.
+     - loop_gain 3.58 (tt), 2.27 (ss_hot), 3.49 (ss_cold), 5.23 (ff_cold, above 5). t90_ns 6.24 at ss_hot. The loop_gain row of R3-1 holds the window now.
    * - DR-3
      - Benches without the bias block put ideal sources between blocks and leave the VVAR
        source noise out of the FM term.
@@ -52,7 +52,7 @@ out), or says that it was not run yet.
      - Off-state switch nodes held near 0.7 V by an EN-gated divider, and no sg13_lv
        terminal pair above the corner's VCC.
      - osc prints mos_stress_v, the largest terminal-pair voltage of any sg13_lv device.
-     - Open. mos_stress_v 1.584 V at tt and 1.660 V at ff_cold, from the bias block's VVAR fast path and logic edges and a bank driver. The varactor gates reach 1.57 V to bulk at tt in a block run of the tank cells that is not one of the project's benches. Listed in signoff/pending.
+     - Open. mos_stress_v 1.584 V at tt and 1.660 V at ff_cold, from the bias block's VVAR fast path and logic edges and a bank driver. The varactor gates reach 1.57 V to bulk at tt in a block run of the tank cells that is not one of the project's benches. Repaired under R3-4.
    * - DR-5
      - Steps of 1.6% of C put the centre code off centre and leave too few codes at
        ff_cold, and the C-V centre moves with temperature.
@@ -61,7 +61,7 @@ out), or says that it was not run yet.
        from a replica of the varactor threshold.
      - cv prints tune_low_steps and tune_high_steps at every corner; tune at every corner;
        the model's trim_landing.
-     - tune_low_steps 1.08 to 2.21 over the corners, tune_high_steps 1.07 to 1.35 at tt, ss_hot and ss_cold but 0.645 at ff_cold (listed). band_cover 0.73 to 0.89 V at every corner. trim_landing is not built.
+     - tune_low_steps 1.08 to 2.21 over the corners, tune_high_steps 1.07 to 1.35 at tt, ss_hot and ss_cold but 0.645 at ff_cold. band_cover 0.73 to 0.89 V at every corner. trim_landing is not built. Repaired under R3-8.
    * - DR-6
      - With DIVEN low the divider's input follower loses its current and its emitter
        peak-detects to about 2.4 V across an off npn13G2.
@@ -104,7 +104,7 @@ out), or says that it was not run yet.
      - minor
      - 1.2 mA or less per emitter at the current peak.
      - Sizing comments beside each npn13G2; osc prints ic_peak_ma.
-     - Open. ic_peak_ma 2.98 mA at tt in the buffer's followers (the core peaks at 1.10 mA). Listed in signoff/pending.
+     - Open. ic_peak_ma 2.98 mA at tt in the buffer's followers (the core peaks at 1.10 mA). Repaired under R3-5.
    * - DR-12
      - The first amplitude figures of the plan disagreed with one another.
      - minor
@@ -118,7 +118,7 @@ out), or says that it was not run yet.
      - The tune bench holds the code found at 27 C and measures the tuning range at -40 C
        and 125 C. The project's row band_hold bounds its margin.
      - tune prints hold_margin_mhz and the band ends at both temperatures.
-     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure.
+     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure. With the drawn tank the row is open (section 3).
    * - R2-2
      - The wiring between the inductor and the core, varactor and bank adds about 15 pH to
        a tank of 100 to 160 pH, which no capacitive wire estimate shows.
@@ -127,7 +127,7 @@ out), or says that it was not run yet.
        15 um per side to the inductor and 20 um per side to the bank, in every bench.
      - Every bench contains vco24 with its tank_wire instances; steps and tune re-centre
        with them.
-     - The tank of every bench holds the tank_wire estimates. tune trims 24.125 GHz at codes 5 to 14 over the corners.
+     - The tank of every bench holds the tank_wire estimates. On the first circuit tune trimmed 24.125 GHz at codes 5 to 14 over the corners. The wires now follow the drawn stack (R3-8).
 
 2 Review of the first circuit
 -----------------------------
@@ -157,7 +157,7 @@ in section 3.
        (ff_cold).
      - tune and osc print core_vbc_margin_v, core_vce_min_v and tail_vce_min_v; rows
        core_vbc_margin, core_vce, tail_vce and their osc twins; row loop_gain.
-     - @R31@
+     - core_vbc_margin 0.094 V or more, core_vce 0.671 V or more, core_vbc_margin_osc 0.024 V or more. tail_vce 0.247 V at ss_cold and 0.271 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.11 (ss_hot) to 5.010 (ff_cold), open by 0.2% at ff_cold.
    * - R3-2
      - The n sweep ran on a stand-in bias, so its record described another circuit.
      - serious
@@ -170,7 +170,7 @@ in section 3.
      - divrange drives div_in and div16 from 5% below the code-15 to 5% above the code-0
        tank frequency at the smaller amplitude, and prints self_ghz.
      - divrange; rows divider_range_low and divider_range_high.
-     - @R33@
+     - Met. ratio 15.998 to 16.004 over the span at every corner. self_ghz is printed for the datasheet.
    * - R3-4
      - MOS terminal pairs reached 1.66 V at ff_cold (VVAR fast path, bank hold switch,
        varactor gate to bulk).
@@ -178,20 +178,20 @@ in section 3.
      - PMOS varactor with its gates on VTUNE, no VVAR fast path, slowed and decoupled
        control nets, on switches biased at LOW.
      - osc prints mos_stress_margin_v; row mos_stress.
-     - @R34@
+     - Open. mos_stress_margin_v -4.1 to -8.0 mV over the corners, from millivolts of ripple on rail-held nodes (doc/attempts/mos_stress.rst).
    * - R3-5
      - The buffer followers carried 2.98 mA per emitter.
      - minor
      - Followers of Nx = 6, pair and cascodes of Nx = 14.
      - osc ic_peak_ma; row collector_current.
-     - @R35@
+     - Met. ic_peak_ma 1.03 mA at ff_cold, the divider's output pair; the drawn core's currents are summed from its extracted devices.
    * - R3-6
      - VVAR was still ramping at 20 ns, so pull_mhz read the ramp.
      - serious
      - VVAR settles through its filter in a stated time, and the pull comes from two runs
        at the settled operating point.
      - vvar prints settle_us and pull_steps; rows vvar_settling and divider_pull.
-     - @R36@
+     - Met. settle_us 37 to 54 us (the trim waits 100 us), pull_steps 0.008 or less.
    * - R3-7
      - div_in took its VCC-level bias from the tank through 6 kOhm.
      - minor
@@ -204,7 +204,7 @@ in section 3.
      - The band re-centred on the extracted tank with its drawn wires, and the varactor's
        C-V centre set by a VCC ratio.
      - tune prints spare_codes (row spare_codes); cv rows.
-     - @R38@
+     - tune trims codes 5 to 9 at tt, ss_hot and ss_cold but code 14 at ff_cold: spare_codes 1, open. cv 0.771 step or more on both sides at every corner.
    * - R3-9
      - Extracted cells name inner nets flat, and a save of an unknown name is dropped.
      - serious
@@ -217,4 +217,14 @@ in section 3.
      - minor
      - itrim steps ITRIM from 0 to 7 and prints the tail current at each code.
      - itrim; rows itrim_step_min and itrim_step_max (6% to 10% of the code-4 current).
-     - @R310@
+     - Met. Steps of 7.44% to 8.25% of the code-4 current at every corner, monotonic.
+
+3 Runs
+------
+
+The status column of section 2 comes from ``signoff run signoff/vco24.toml`` in a clean
+clone of this tree, with the core, the varactor and the band array extracted (capacitance
+only) and every other block as its schematic, at tt, ss_hot, ss_cold and ff_cold, and with
+mismatch at tt where a row has samples. The drawn cells passed DRC and LVS in the same run.
+The crossing record (doc/crossings.rst) is incomplete, and the mismatch record at the outer
+corners (doc/mismatch.rst) was not made.

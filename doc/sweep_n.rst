@@ -14,6 +14,11 @@ is 4.8 mA at ITRIM code 4. The earlier record chose n = 2 from a sweep on a stan
 (an ideal 8 mA tail and a VB diode). This record replaces it: every point below is vco24
 as a whole with its own bias block.
 
+The record was made on the schematic, before the core, the varactor and the band array
+were drawn. With the drawn cells, their measured wires and the 103 pH coil, the tail was
+set to 4.4 mA to keep the loop gain between 2 (ss_hot) and 5 (ff_cold) at n = 1.5. The
+sweep was not run again on the drawn tank.
+
 2 What was run
 --------------
 

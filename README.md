@@ -4,7 +4,7 @@ vco24 is a 24 GHz LC VCO hard macro on IHP SG13G2 for industrial and automotive 
 the 24.00 to 24.25 GHz band. A cross-coupled npn13G2 pair drives each base from the
 opposite collector through a capacitive divider (n = 1 + C2/C1), so the base bias is set
 apart from the collectors. The tank is a lumped inductor with a Q of 12, an inversion-mode
-MOS varactor and a 4-bit binary MIM band bank. An rppd-degenerated npn13G2 mirror with a
+PMOS varactor and a 4-bit binary MIM band bank. An rppd-degenerated npn13G2 mirror with a
 3-bit trim sets the tail current from a 100 uA reference. An emitter-follower buffer drives
 100 Ohm differential, and a static CML divide-by-16 gives the test output that a production
 tester counts to set the band.
@@ -12,73 +12,109 @@ tester counts to set the band.
 ## 1 Block diagram
 
 ```
- VCC 1.5 V --+-- ind_tank (108 pH, Q 12, centre tap on VCC)
-             |      |tank_wire 20 um         tank_wire 20 um|
-             |     TP o------------------------------------o TN            VDDO 2.5 V
-             |   vco_core   Q1, Q2 npn13G2, C1 TP->B2, TN->B1, C2 to VSS       |
-             |      |tank_wire 46 um         tank_wire 46 um|                  |
-             |   varactor   TP, TN -Cc- gates (rppd from VVAR), S/D on VTUNE   |
-             |      |tank_wire 59 um         tank_wire 57 um|                  |
-             |   band_bank  15 units, BAND[3:0]                                |
-             |   buffer     TP, TN -Cc-> followers -> cascoded pair -> OUTP/OUTN --+
-             |   div_in     TP, TN -Cc-> followers -> div16 (4 CML T flip-flops) --+-> DIVP/DIVN
- IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN) -> TAIL, VB, VVAR, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
+ VCC 1.5 V --+-- ind_tank (103 pH, Q 12, centre tap on VCC)
+             |      |tank_wire 21 um          tank_wire 21 um|
+             |   varactor   PMOS pair, gates on VTUNE, diffusions -Cc- tank, biased from VVAR
+             |      |tank_wire 25 um          tank_wire 25 um|
+             |     TP o-------------------------------------o TN             VDDO 2.5 V
+             |   vco_core   Q1, Q2 npn13G2 (two halves each), C1 TP->B2, TN->B1, C2 to VSS
+             |      |tank_wire 58 um          tank_wire 54 um|                   |
+             |   band_array 15 units and 20 dummies   band_bank  drivers, BAND[3:0] |
+             |   buffer     TP, TN -Cc-> followers -> cascoded pair -> OUTP/OUTN ------+
+             |   div_in     TP, TN -Cc-> followers -> div16 (4 CML T flip-flops) ------+-> DIVP/DIVN
+ IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN), VB, VVAR, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
 ```
+
+The core, the varactor and the band's unit array are drawn by `layout/draw_core.py` and
+stacked as inductor, varactor, core and array. The tank wires are the runs of that stack
+that the capacitance-only extraction leaves without inductance, at 0.5 pH/um a side.
 
 ## 2 Results
 
-The table gives each row of the specification against its limit, with the worst value over
-the tt, ss_hot, ss_cold and ff_cold corners. Every figure comes from the schematic (no layout
-is drawn yet), from `signoff run signoff/vco24.toml` in a clean clone of this tree run by
-`.ci/run`, with mismatch where the row has samples. That run ended SIGNOFF OPEN, and its
-table is `build/signoff/vco24/spec/table.md`.
+The tables give each row against its limit, with the worst value over the tt, ss_hot,
+ss_cold and ff_cold corners, from `signoff run signoff/vco24.toml` in a clean clone of this
+tree (mismatch at tt where the row has samples). The core, the varactor and the band array
+are their extracted layouts (capacitance only) and every other block is its schematic.
+That run ended SIGNOFF FAIL because five project rows below were not yet listed in
+`signoff/pending`. They are listed now with these figures, and nothing else changed.
 
-| Row | Figure | Limit | Worst (corner) | Source |
-|---|---|---|---|---|
-| function_tt | osc.div_ratio | 15.98 to 16.02 | 15.999 (tt) | schematic |
-| function | osc.div_ratio | 15.98 to 16.02 | 15.996 (ff_cold) | schematic |
-| startup | osc.t90_ns | 20 ns max | 6.24 ns (ss_hot) | schematic |
-| vce_peak | osc.vce_peak_v | 1.6 V max | 1.508 V (ff_cold) | schematic |
-| power | osc.power_mw | 140 mW max | 89.9 mW (tt) | schematic |
-| output_power | out.pout_dbm | -6 dBm min | -2.96 dBm (ss_hot) | schematic |
-| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 30.5 dB (tt, sample 9) | schematic |
-| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.735 to 0.893 V | schematic |
-| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.811 (tt) | schematic |
-| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.236 (tt) | schematic |
-| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -97.7 dBc/Hz (ss_hot) | schematic, Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -97.7 dBc/Hz (ss_hot) | schematic, Leeson estimate |
-| model_frequency | model.freq_err_pct | 0.5% max | not built | |
-| trim_landing | model.trim_err_steps | 0.5 step max | not built | |
+| Row | Figure | Limit | Worst (corner) |
+|---|---|---|---|
+| function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
+| function | osc.div_ratio | 15.98 to 16.02 | 16.001 (ss_hot) |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.767 to 0.809 V |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.841 (tt) |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.187 (tt) |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.2 dBc/Hz (ss_hot), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.2 dBc/Hz (ss_hot), Leeson estimate |
+| startup | osc.t90_ns | 20 ns max | 11.8 ns (ss_hot) |
+| vce_peak | osc.vce_peak_v | 1.6 V max | 1.488 V (tt) |
+| output_power | out.pout_dbm | -6 dBm min | -4.40 dBm (ss_hot) |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 34.1 dB (tt) |
+| power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
+| model_frequency | model.freq_err_pct | 0.5% max | not built |
+| trim_landing | model.trim_err_steps | 0.5 step max | not built |
 
-The project adds three rows of its own. They follow from the design review
-(`doc/design_review.rst`).
+The project's own rows follow from the design review (`doc/design_review.rst`).
 
-| Row | Figure | Limit | Worst (corner) | Source |
-|---|---|---|---|---|
-| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.08 (ss_hot) | schematic, AC |
-| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.645 (ff_cold), unmet | schematic, AC |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | 58 MHz (ff_cold) | schematic |
+| Row | Figure | Limit | Worst (corner) |
+|---|---|---|---|
+| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.771 (ff_cold) |
+| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.965 (ss_hot) |
+| spare_codes | tune.spare_codes | 2 min | 1 (ff_cold), open |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | -276 MHz (ss_hot), open |
+| vvar_settling | vvar.settle_us | 100 us max | 54.1 us (ss_hot) |
+| divider_pull | vvar.pull_steps | 0.2 step max | 0.008 (ss_hot) |
+| divider_range_low | divrange.ratio_min | 15.98 min | 15.998 (ss_hot) |
+| divider_range_high | divrange.ratio_max | 16.02 max | 16.004 (ss_hot) |
+| collector_current | osc.ic_peak_ma | 1.2 mA max | 1.03 mA (ff_cold) |
+| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.094 V (ss_cold) |
+| core_vce | tune.core_vce_min_v | 0.3 V min | 0.671 V (ss_cold) |
+| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.247 V (ss_cold), open |
+| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.024 V (ff_cold) |
+| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.613 V (ff_cold) |
+| tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.337 V (ss_cold) |
+| loop_gain | steps.loop_gain | 2 to 5 | 2.11 (ss_hot) to 5.010 (ff_cold), open |
+| itrim_step_min | itrim.step_min_pct | 6% min | 7.44% (ff_cold) |
+| itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
+| mos_stress | osc.mos_stress_margin_v | 0 V min | -8.0 mV (ff_cold), open |
 
-The phase-noise figure is a Leeson estimate from .noise at the operating point, the loaded
-tank Q and the simulated amplitude, with the FM and tail terms added. Flicker noise is left
-out. Rows that the specification takes from extracted transistors are met on the schematic
-only, and every open item is listed in `signoff/pending`.
+The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`
+and `signoff/varactor.toml` SIGNOFF PASS in the same run, and `signoff/vco_core.toml`
+SIGNOFF PASS in the same clone after it, because CI stops at the first failed verdict). The
+planted faults were caught: the VVAR reference wired to VCC fails tuning_below_centre, and
+a bank unit wired to the neighbouring bit fails LVS of the band array. The phase-noise
+figure is a Leeson estimate from .noise at the operating point, the loaded tank Q and the
+simulated amplitude, with the FM and tail terms added. Flicker noise is left out.
 
-## 3 Use
+## 3 Stability and start-up
 
-Two commands do everything on a fresh machine with the tools of section 4:
+The macro holds no feedback amplifier and no self-biased block. Every bias current is a
+mirror of the IREF pin, VB is a diode on a resistor fed from that mirror, and VVAR comes
+from a replica fed from it, so no stability row and no self-bias start-up row applies.
+The oscillator's own start-up is the specification's `startup` row (osc.t90_ns, from
+seeded noise after EN).
+
+## 4 Use
+
+The commands below do everything on a fresh machine with the tools of section 5.
 
 | Command | What it does |
 |---|---|
+| `make all` | draws the core, varactor and band array, extracts them and writes the probe list |
 | `make sim` | simulates the whole circuit at tt (the osc bench) and prints its figures |
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
+| `make sweep-n` | the recorded sweep of the divider ratio n (`doc/sweep_n.rst`) |
+| `make mismatch` | steps and out with mismatch at ss_hot and ff_cold, divrange with mismatch at ss_cold (`doc/mismatch.rst`) |
+| `make crossings` | each block's shortest bench at the crossings of the operating ranges (`doc/crossings.rst`) |
+| `make layout-png` | the pictures of the drawn cells in `doc/` |
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
-`make check` and prints `signoff/pending`, the list of what is not met or not built yet. It took 12 min 3 s of wall
-time on 8 cores in a clean clone with an empty HOME. `make sweep-n` runs the
-recorded sweep of the divider ratio n (`doc/sweep_n.rst`).
+`make check` and prints `signoff/pending`, the list of what is not met or not built yet.
+The last clean-clone run with an empty HOME took about 56 minutes of wall time on 8 cores,
+with a crossing record running beside it at low priority.
 
-## 4 Tools
+## 5 Tools
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of
 the specification (`signoff/vco24.limits.toml`, a copy of the locked limits) at the tt,
@@ -87,14 +123,15 @@ OPEN means that everything that failed is listed in `signoff/pending`. It also n
 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
 numpy, pytest and matplotlib (`requirements.txt`).
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `vco24.sp` |
 | `benches/` | ngspice decks and the scripts that read their results |
 | `meas/` | measurement code: raw files, crossings, harmonics, resonance, searches, phase noise |
-| `sweeps/` | the n sweep |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the script that draws the core, varactor and band array, and their pictures |
+| `sweeps/` | the n sweep, the crossing corners and the recorded runs |
+| `signoff/` | sign-off configurations (vco24 and one for each drawn cell), locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their cases and the planted faults |
-| `doc/` | design review, design notes, the n sweep and its plot |
+| `doc/` | design review, design notes, attempts, the n sweep, mismatch and crossing records, layout pictures |
