@@ -49,4 +49,4 @@ mismatch: all
 	$(PYTHON) sweeps/record.py mismatch --out doc/mismatch.rst
 
 crossings: all
-	$(PYTHON) sweeps/record.py crossings --jobs 7 --out doc/crossings.rst
+	$(PYTHON) sweeps/record.py crossings --jobs 4 --out doc/crossings.rst

@@ -1,8 +1,8 @@
-#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
 # benches/cv_post.py   Tuning on each side of 0.75 V in local band steps
 # -----------------------------------------------------------------------------
-"""Reads cv.raw: codes 7 and 9 at 0.75 V, then code 8 at 0.3, 0.75 and 1.2 V."""
+"""Tuning figures from cv.raw (benches/cv.py): codes 7 and 9 at 0.75 V, then code 8 at 0.3,
+0.75 and 1.2 V."""
 
 import pathlib
 import sys
@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.tank import admittance  # noqa: E402
-from meas import rawfile, report, resonance, waveform  # noqa: E402
+from meas import rawfile, resonance, waveform  # noqa: E402
 
 
 def figures(folder):
@@ -24,6 +24,3 @@ def figures(folder):
     return {"tune_low_steps": (centre - low) / step, "tune_high_steps": (high - centre) / step,
             "kvco_mean_mhz_v": (high - low) / 0.9 / 1e6, "local_step_pct": 100 * step / centre}
 
-
-if __name__ == "__main__":
-    report.emit("cv", figures, report.run_folder())

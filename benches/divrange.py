@@ -11,6 +11,7 @@ DIVP period must hold exactly 16 input cycles. A last run without input gives
 the divider's free-running frequency.
 """
 
+import concurrent.futures
 import pathlib
 import sys
 
@@ -34,8 +35,7 @@ def divider_runs(drives):
     for frequency, amplitude in drives:
         control += [f"alterparam drive_hz={frequency:.6e}", f"alterparam drive_v={amplitude:.6f}", "reset",
                     f"tran 1p {RUN_NS}n 0 1p", "write divrange.raw v(divp) v(divn)"]
-    (ngspice.folder() / "divrange.raw").unlink(missing_ok=True)
-    ngspice.run("divrange", [".save v(divp) v(divn)"], control, fixture=FIXTURE)
+    ngspice.run("divrange", [".save v(divp) v(divn)"], control, fixture=FIXTURE, appended=["divrange.raw"])
     plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / "divrange.raw")
              if title.lower().startswith("transient")]
     if len(plots) != len(drives):
@@ -48,8 +48,10 @@ def output(plot):
 
 
 def figures():
-    low, low_amplitude = tank.transient(LOWEST_CODE, CENTRE_V, "code15")
-    high, high_amplitude = tank.transient(HIGHEST_CODE, CENTRE_V, "code0")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        lowest = pool.submit(tank.transient, LOWEST_CODE, CENTRE_V, "code15")
+        highest = pool.submit(tank.transient, HIGHEST_CODE, CENTRE_V, "code0")
+        (low, low_amplitude), (high, high_amplitude) = lowest.result(), highest.result()
     amplitude = min(low_amplitude, high_amplitude)
     points = divider.sweep_points(low, high, POINTS, MARGIN)
 

@@ -12,6 +12,8 @@ import pathlib
 import re
 import subprocess
 
+from meas import rawfile
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "fixture.inc"
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -48,23 +50,94 @@ def corner_parameters():
     return lines
 
 
-def run(name, body, control, fixture=FIXTURE):
+# KLU factors these matrices about five times faster than Sparse 1.3 and gives the
+# same waveforms. Neither finds every operating point: KLU fails on ff devices at
+# -40 C, and Sparse on ss devices with bcs HBTs and on some mismatch samples (a NaN
+# in the HBT's self-heating). A run is tried with KLU. One that loses its operating
+# point is run again with nodesets from a one-step transient of the same deck under
+# whichever solver finds it, and last wholly with Sparse. A run whose operating point
+# neither solver finds fails there. Noise runs use Sparse, since KLU has none.
+OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
+                             r"KLU mode cannot create a new element|doAnalyses: out of memory")
+SOLVERS = {"sparse": [], "klu": [".option klu"]}
+# A failed operating point costs up to a minute, so once KLU alone has failed in a
+# bench's run, later runs of that bench go straight to the nodesets, and the solver
+# that last found an operating point for them is tried first.
+KLU = {"alone": True, "nodesets": True}
+OPERATING_POINT_ORDER = ["sparse", "klu"]
+# the coil's nodes carry only the inductor's branch rows, where KLU takes no nodeset
+NODESET_SKIP = ("v(xdut.coilp)", "v(xdut.coiln)")
+
+
+def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None, appended=()):
     """Write NAME.sp with the body and control lines, run it, and return its log text.
 
     fixture is the deck of sources and loads around the cells; with none, the
-    body brings its own.
+    body brings its own. solver "klu" falls back as described above; operating_point
+    holds the control lines (alterparam ..., reset, a one-step tran) that reach the
+    run's own operating point, for the nodesets. appended names the files that the
+    run writes with appendwrite, which each attempt starts afresh.
     """
     place = folder()
+    head = [f"vco24 {name}", *header_lines(fixture), *corner_parameters()]
+
+    def execute_fresh(lines):
+        for file in appended:
+            (place / file).unlink(missing_ok=True)
+        return execute(place, name, lines, control)
+
+    if solver == "klu" and KLU["alone"]:
+        output, code = execute_fresh(head + [".option klu", *body])
+        if not OPERATING_POINT.search(output):
+            return checked(place / f"{name}.sp", output, code)
+        (place / f"{name}.log").rename(place / f"{name}.klu.log")
+        KLU["alone"] = False
+    if solver == "klu" and KLU["nodesets"] and operating_point is not None:
+        nodesets = settled_nodes(place, f"{name}_op", head + list(body), operating_point)
+        if nodesets is None:
+            raise SimulationError(f"neither KLU nor Sparse finds the operating point of {place / name}.sp; "
+                                  f"see {name}.klu.log, {name}_op.klu.log and {name}_op.sparse.log")
+        output, code = execute_fresh(head + [".option klu", *body, *nodesets])
+        if not OPERATING_POINT.search(output):
+            return checked(place / f"{name}.sp", output, code)
+        (place / f"{name}.log").rename(place / f"{name}.nodeset.log")
+        KLU["nodesets"] = False
+    output, code = execute_fresh(head + list(body))
+    return checked(place / f"{name}.sp", output, code)
+
+
+def execute(place, name, lines, control):
+    """(log text, exit code) of one ngspice run of NAME.sp."""
     deck = place / f"{name}.sp"
-    text = [f"vco24 {name}", *header_lines(fixture), *corner_parameters(), *body, ".control", *control, ".endc", ".end"]
-    deck.write_text("\n".join(text) + "\n")
+    deck.write_text("\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n")
     log = place / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, stdout=handle, stderr=subprocess.STDOUT,
                               env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    output = log.read_text(errors="replace")
+    return log.read_text(errors="replace"), done.returncode
+
+
+def checked(deck, output, code):
     found = FAILURE.search(output)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {code}"
         raise SimulationError(f"ngspice failed in {deck}: {reason}")
     return output
+
+
+def settled_nodes(place, name, lines, operating_point):
+    """.nodeset lines for every node of the DUT at the deck's operating point, less the
+    nodes that the deck holds by .ic; None if neither solver finds that point."""
+    held = set(re.findall(r"v\([^)]+\)", " ".join(line.lower() for line in lines if line.lower().startswith(".ic"))))
+    lines = [line for line in lines if not line.lower().startswith(".save")]
+    for solver in list(OPERATING_POINT_ORDER):
+        output, code = execute(place, name, lines[:1] + SOLVERS[solver] + lines[1:],
+                               [*operating_point, "set filetype=binary", f"write {name}.raw all"])
+        if code == 0 and not FAILURE.search(output):
+            OPERATING_POINT_ORDER.remove(solver)
+            OPERATING_POINT_ORDER.insert(0, solver)
+            vectors = rawfile.last(place / f"{name}.raw", "transient")
+            return [f".nodeset {node}={float(values[0]):.9g}" for node, values in vectors.items()
+                    if node.startswith("v(xdut.") and "#" not in node and node not in NODESET_SKIP and node not in held]
+        (place / f"{name}.log").rename(place / f"{name}.{solver}.log")
+    return None

@@ -1,8 +1,7 @@
-#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
 # benches/osc_post.py   Figures of the whole-circuit transient
 # -----------------------------------------------------------------------------
-"""Reads osc.raw from the run folder and prints the osc bench's figures."""
+"""Figures of osc.raw, the whole-circuit transient that benches/osc.py runs."""
 
 import os
 import pathlib
@@ -119,21 +118,3 @@ def figures(folder, deck):
     values |= core_figures(plot, *FINAL)
     places = {name: worst[name][1] for name in worst}
     return values, places
-
-
-def main():
-    deck = pathlib.Path(__file__).resolve().parent / "fixture.inc"
-    places = {}
-
-    def compute():
-        values, found = figures(report.run_folder(), deck)
-        places.update(found)
-        return values
-
-    report.emit("osc", compute)
-    for name, place in places.items():
-        print(f"worst {name} at {place}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,15 +1,14 @@
-#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
 # benches/out_post.py   Buffer output power and second-harmonic rejection
 # -----------------------------------------------------------------------------
-"""Reads out.raw and prints the buffer's fundamental power and HD2 rejection."""
+"""Fundamental power and harmonic rejection of the buffer from out.raw (benches/out.py)."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from meas import rawfile, report, spectrum, waveform  # noqa: E402
+from meas import rawfile, spectrum  # noqa: E402
 
 WINDOW = (2.5e-9, 4e-9)
 LOAD_OHM = 100.0
@@ -30,6 +29,3 @@ def figures(folder):
         "tank_amp_v": tank_amplitudes[0],
     }
 
-
-if __name__ == "__main__":
-    report.emit("out", figures, report.run_folder())

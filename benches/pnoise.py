@@ -9,6 +9,7 @@ amplitude, plus the FM term of the varactor gate and VTUNE noise and the tail
 noise at twice the carrier. Flicker noise is left out.
 """
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -26,8 +27,6 @@ OFFSET = 1e6
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
 TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
 GATE = "xdut.xvar.sp"
-LARGE_SIGNAL_RATIO = 1.033  # transient frequency over AC resonance, tune bench at tt
-LARGE_SIGNAL_SLOPE = 0.4    # transient Kvco over AC Kvco, tune bench at tt
 LEAST_STEP_V = 0.03
 
 
@@ -47,9 +46,9 @@ def figures():
     # Both transients run at one code, so that their difference gives the
     # large-signal Kvco. The swing smooths the C-V step, so the AC slope
     # overstates Kvco.
-    code, curve, first_vtune = place(LARGE_SIGNAL_RATIO)
+    code, curve, first_vtune = place(tank.LARGE_SIGNAL_RATIO)
     first, first_amplitude = tank.transient(code, first_vtune, "tran1")
-    step = (TARGET - first) / (LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, first_vtune))
+    step = (TARGET - first) / (tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, first_vtune))
     if abs(step) < LEAST_STEP_V:
         step = LEAST_STEP_V if step >= 0 else -LEAST_STEP_V
     second_vtune = min(RANGE_V[1], max(RANGE_V[0], first_vtune + step))
@@ -61,19 +60,24 @@ def figures():
                  key=lambda point: abs(point[1] - TARGET))
     vtune, frequency, amplitude = nearer
 
-    (f0, total, sweep, admittance), = tank.resonances([(code, vtune)], "placed")
-    core_sweep, core = tank.core_admittance("core")
+    # the sweeps and noise runs at the placed point are independent, so they run side by side
+    body = [f".param band={code} vtune={vtune:.6f}"]
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        placed = pool.submit(tank.resonances, [(code, vtune)], "placed")
+        alone = pool.submit(tank.core_admittance, "core")
+        gate = pool.submit(tank.noise, "noise_gate", f"v({GATE},vtune)", "IPROBE", OFFSET, [tank.PROBE, *body])
+        (f0, total, sweep, admittance), = placed.result()
+        tank_run = pool.submit(tank.noise, "noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
+        tail_run = pool.submit(tank.noise, "noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
+        core_sweep, core = alone.result()
+        tank_noise, gate_noise, tail_noise = tank_run.result(), gate.result(), tail_run.result()
     if len(core_sweep) != len(sweep) or abs(core_sweep - sweep).max() > 1.0:
         raise search.MeasureError("the core and tank sweeps have different frequency grids")
     passive = admittance - core.real
     load = resonance.value_at(sweep, passive, f0).real
     q_loaded = resonance.loaded_q(sweep, passive, f0)
 
-    body = [f".param band={code} vtune={vtune:.6f}"]
-    tank_noise = tank.noise("noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
     factor = noise_factor.noise_factor(noise_factor.parse_contributions(tank_noise), ACTIVE)
-    gate_noise = tank.noise("noise_gate", f"v({GATE},vtune)", "IPROBE", OFFSET, [tank.PROBE, *body])
-    tail_noise = tank.noise("noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
     gate_density = tank.noise_density(gate_noise, "onoise_spectrum")
     tail_current = tank.noise_density(tail_noise, "inoise_spectrum") / math.pi
 

@@ -1,10 +1,9 @@
-#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
 # benches/steps_post.py   Band steps and loop gain from the AC sweeps
 # -----------------------------------------------------------------------------
-"""Reads steps.raw: one sweep of the tank port per band code with the core on, then the
-centre code with the core off (VB shorted to VSS). The loop gain is taken on the macro's own
-core as 1 - Re(Y_on)/Re(Y_off) at the core-on resonance."""
+"""Figures of steps.raw (benches/steps.py): one sweep of the tank port per band code with
+the core on, then the centre code with the core off (VB shorted to VSS). The loop gain is
+taken on the macro's own core as 1 - Re(Y_on)/Re(Y_off) at the core-on resonance."""
 
 import pathlib
 import sys
@@ -12,7 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.tank import CODES, admittance as tank_admittance  # noqa: E402
-from meas import rawfile, report, resonance, waveform  # noqa: E402
+from meas import rawfile, resonance, waveform  # noqa: E402
 
 CENTRE = CODES // 2
 
@@ -41,6 +40,3 @@ def figures_of(plots):
     values |= {f"f{code}_ghz": frequency / 1e9 for code, frequency in enumerate(frequencies)}
     return values
 
-
-if __name__ == "__main__":
-    report.emit("steps", figures, report.run_folder())

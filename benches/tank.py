@@ -16,8 +16,10 @@ CENTRE_V = 0.75
 RANGE_V = (0.0, 1.5)
 CODES = 16
 GRID = [RANGE_V[0] + step * 0.1 for step in range(16)]
-SWEEP = "ac lin 1001 15e9 35e9"
+SWEEP = "ac lin 401 15e9 35e9"
 PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
+LARGE_SIGNAL_RATIO = 1.033  # transient frequency over AC resonance, tune bench at tt
+LARGE_SIGNAL_SLOPE = 0.4    # transient Kvco over AC Kvco, tune bench at tt
 TRANSIENT_NS = 3.5
 WINDOW_NS = (2.0, 3.5)
 STRESS_WINDOW_NS = (2.5, 3.5)   # the last nanosecond, where the amplitude has settled
@@ -50,8 +52,9 @@ def resonances(points, name, extra=(), temperature=None):
     for band, vtune in points:
         control += [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset", SWEEP,
                     f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
-    (ngspice.folder() / f"{name}.raw").unlink(missing_ok=True)
-    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control)
+    first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}", "reset", "tran 0.5p 0.5p"]
+    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
+                operating_point=first, appended=[f"{name}.raw"])
     plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / f"{name}.raw") if title.lower().startswith("ac")]
     if len(plots) != len(points):
         raise waveform.MeasureError(f"{name}.raw holds {len(plots)} sweeps for {len(points)} points")
@@ -73,11 +76,11 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None):
     """
     nodes = ["xdut.tp", "xdut.tn"] + (list(CORE_NODES + TAIL_EMITTERS + VB_DIODE) if stress is not None else [])
     vectors = " ".join(f"v({node})" for node in nodes)
-    control = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
-               *(f"alterparam {key}={value}" for key, value in parameters), "reset",
-               f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
+    settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
+                *(f"alterparam {key}={value}" for key, value in parameters), "reset"]
+    control = [*settings, f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
     body = [f".ic v(xdut.tp)={{vdd-{KICK_V}}} v(xdut.tn)={{vdd+{KICK_V}}}", f".save {vectors}", *at_temperature(temperature)]
-    ngspice.run(name, body, control)
+    ngspice.run(name, body, control, operating_point=[*settings, "tran 0.5p 0.5p"])
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
     tank = rawfile.vector(plot, "v(xdut.tp)") - rawfile.vector(plot, "v(xdut.tn)")
@@ -114,7 +117,7 @@ def core_admittance_of(plot):
 def noise(name, output, probe, frequency, body=()):
     """Output text of a one-frequency .noise run with per-device contributions."""
     control = [f"noise {output} {probe} lin 1 {frequency:.6e} {frequency:.6e} 1", "setplot noise1", "print all"]
-    return ngspice.run(name, list(body), control)
+    return ngspice.run(name, list(body), control, solver="sparse")
 
 
 def noise_density(text, vector):

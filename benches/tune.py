@@ -5,9 +5,9 @@
 """Finds the band code for 24.125 GHz at 0.75 V, then the tuning voltage.
 
 The code search is the tester's binary search with the nearer neighbour kept.
-Its frequencies are AC resonances scaled by the ratio of transient to AC
-frequency at the first code tried, and the chosen code is confirmed by a
-transient. The tuning voltage is then found by transient frequency.
+Its frequencies are transient frequencies where a code has been run, and AC
+resonances scaled by the ratio of transient to AC frequency at the last code run
+elsewhere. The tuning voltage is then found by transient frequency.
 
 A part is trimmed once, at 27 C. The code found at 27 C is then held at -40 C
 and 125 C, where the tuning range from 0.3 to 1.2 V must still span 24.00 to
@@ -19,6 +19,7 @@ Vbe(T) - 0.45 V (Vbe(T) the pair's mean Vbe in the window), the smallest Vce of 
 pair while it conducts and the smallest Vce of the tail devices (meas.core_stress).
 """
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -31,6 +32,7 @@ from meas import report, search  # noqa: E402
 
 TOLERANCE = 5e6
 TRANSIENTS = 8
+REFINEMENTS = 3
 TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-40, 125)
 HOLD_RANGE_V = (0.3, 1.2)
@@ -45,18 +47,28 @@ def trim(temperature, transients, stresses=None):
     records its core-stress figures there under (code, vtune)."""
     found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], f"codes{suffix(temperature)}", temperature=temperature)
     ac = {code: found[code][0] for code in range(CODES)}
+    done = {}
 
     def tran(code, vtune):
+        if (code, vtune) in done:
+            return done[(code, vtune)]
         transients.append((code, vtune))
         if len(transients) > TRANSIENTS:
             raise search.MeasureError(f"more than {TRANSIENTS} transients")
         stress = None if stresses is None else stresses.setdefault((code, vtune), {})
-        return tank.transient(code, vtune, f"tran{len(transients)}", temperature, stress=stress)[0]
+        done[(code, vtune)] = tank.transient(code, vtune, f"tran{len(transients)}{suffix(temperature)}", temperature,
+                                             stress=stress)[0]
+        return done[(code, vtune)]
 
-    first, _ = search.band_code(lambda code: ac[code], TARGET, CODES)
-    scale = tran(first, CENTRE_V) / ac[first]
-    code, _ = search.band_code(lambda one: scale * ac[one], TARGET, CODES)
-    return code, scale, tran
+    # The transient-to-AC ratio drifts by about 0.4% over five codes, so it is taken
+    # again at each code the search lands on, until it lands on one already run.
+    code, _ = search.band_code(lambda one: tank.LARGE_SIGNAL_RATIO * ac[one], TARGET, CODES)
+    for _ in range(REFINEMENTS):
+        scale = tran(code, CENTRE_V) / ac[code]
+        code, _ = search.band_code(lambda one: done.get((one, CENTRE_V), scale * ac[one]), TARGET, CODES)
+        if (code, CENTRE_V) in done:
+            return code, done[(code, CENTRE_V)] / ac[code], tran
+    raise search.MeasureError(f"the code search did not settle in {REFINEMENTS} transients")
 
 
 def suffix(temperature):
@@ -64,30 +76,52 @@ def suffix(temperature):
 
 
 def figures():
-    transients, stresses = [], {}
+    transients, transients_27c, stresses = [], [], {}
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        # a part is trimmed once, at 27 C; away from 27 C that search runs beside the corner's own
+        at_27c = None if abs(corner_temperature - TRIM_TEMPERATURE) < 0.01 else pool.submit(trim, TRIM_TEMPERATURE, transients_27c)
+        values = corner(transients, stresses)
+        trimmed = values["code"] if at_27c is None else at_27c.result()[0]
+    values |= {"code_27c": trimmed, "transients": len(transients) + len(transients_27c) + 4}
+    return values | hold(trimmed)
+
+
+def corner(transients, stresses):
+    """Band code and tuning voltage for 24.125 GHz at the corner's own temperature."""
     code, scale, tran = trim(None, transients, stresses)
     tuning = tank.resonances([(code, voltage) for voltage in GRID], "tuning")
     curve = [scale * f0 for f0, *_ in tuning]
-    guess = search.interpolate_inverse(GRID, curve, TARGET)
-    vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage),
-                                                   lambda voltage: search.slope_at(GRID, curve, voltage),
-                                                   TARGET, guess, TOLERANCE, 5, *RANGE_V)
+
+    # The search starts from the code's own 0.75 V transient. Its first step takes the
+    # AC slope scaled to the large-signal one.
+    def slope(voltage):
+        return tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, voltage)
+
+    vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage), slope, TARGET, CENTRE_V,
+                                                   TOLERANCE, 5, *RANGE_V)
     values = {"vtune_v": vtune, "code": code, "spare_codes": min(code, CODES - 1 - code), "freq_ghz": frequency / 1e9}
     final = stresses[(code, vtune)]
-    values |= {name: final[name] for name in STRESS_FIGURES}
+    return values | {name: final[name] for name in STRESS_FIGURES}
 
-    # one trim at 27 C, held over temperature
-    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
-    trimmed = code if abs(corner_temperature - TRIM_TEMPERATURE) < 0.01 else trim(TRIM_TEMPERATURE, transients)[0]
-    margins = []
+
+def hold(trimmed):
+    """Tuning range ends at the code trimmed at 27 C, at each end of the temperature range.
+
+    The four transients are independent, so they run side by side, one thread each.
+    """
+    runs = {(temperature, voltage): (trimmed, voltage, f"hold_{end}{suffix(temperature)}", temperature)
+            for temperature in HOLD_TEMPERATURES for voltage, end in zip(HOLD_RANGE_V, ("low", "high"))}
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        found = {key: pool.submit(tank.transient, *arguments) for key, arguments in runs.items()}
+        frequency = {key: future.result()[0] for key, future in found.items()}
+    values, margins = {}, []
     for temperature in HOLD_TEMPERATURES:
-        low = tank.transient(trimmed, HOLD_RANGE_V[0], f"hold_low{suffix(temperature)}", temperature)[0]
-        high = tank.transient(trimmed, HOLD_RANGE_V[1], f"hold_high{suffix(temperature)}", temperature)[0]
+        low, high = (frequency[(temperature, voltage)] for voltage in HOLD_RANGE_V)
         margins += [BAND_EDGES[0] - low, high - BAND_EDGES[1]]
         name = "cold" if temperature < TRIM_TEMPERATURE else "hot"
         values |= {f"f_{name}_low_ghz": low / 1e9, f"f_{name}_high_ghz": high / 1e9}
-    values |= {"code_27c": trimmed, "hold_margin_mhz": min(margins) / 1e6, "transients": len(transients) + 4}
-    return values
+    return values | {"hold_margin_mhz": min(margins) / 1e6}
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ longer time. The pull comes from two transients of the whole circuit that
 start from the operating point, where VVAR has settled.
 """
 
+import concurrent.futures
 import pathlib
 import sys
 
@@ -74,13 +75,16 @@ def settling(tolerance_v):
 
 
 def figures():
-    kvco = slope()
-    tolerance = BAND_HZ / kvco
-    settle, vvar = settling(tolerance)
-    (high, *_), (low, *_) = tank.resonances([(CODE - 1, CENTRE_V), (CODE + 1, CENTRE_V)], "step")
-    step = (high - low) / 2
-    on, _ = tank.transient(CODE, CENTRE_V, "divider_on", parameters=[("diven_on", 1)])
-    off, _ = tank.transient(CODE, CENTRE_V, "divider_off", parameters=[("diven_on", 0)])
+    # the two DIVEN transients do not depend on the rest, so they run beside it
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        on = pool.submit(tank.transient, CODE, CENTRE_V, "divider_on", parameters=[("diven_on", 1)])
+        off = pool.submit(tank.transient, CODE, CENTRE_V, "divider_off", parameters=[("diven_on", 0)])
+        kvco = slope()
+        tolerance = BAND_HZ / kvco
+        settle, vvar = settling(tolerance)
+        (high, *_), (low, *_) = tank.resonances([(CODE - 1, CENTRE_V), (CODE + 1, CENTRE_V)], "step")
+        step = (high - low) / 2
+        on, off = on.result()[0], off.result()[0]
     return {"settle_us": settle * 1e6, "vvar_v": vvar, "kvco_ac_mhz_v": kvco / 1e6, "tolerance_mv": tolerance * 1e3,
             "pull_mhz": (off - on) / 1e6, "pull_steps": abs(off - on) / step, "step_mhz": step / 1e6,
             "f_divider_on_ghz": on / 1e9, "f_divider_off_ghz": off / 1e9}

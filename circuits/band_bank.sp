@@ -39,6 +39,11 @@ XRHL  LOW     VSS     VSS     rppd    w=0.5u    l=12u         $ 6 kOhm, LOW at 0
 * source and drain never takes the gate-to-drain voltage above VCC.
 XCLOW LOW     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
 
+* Centring capacitor of about two band steps, so that every corner trims two codes
+* or more from each end. Two MIMs in anti-parallel give TP and TN the same plate.
+XCCA  TP      TN      cap_cmim        w=1.8u    l=1.8u        $ 5.3 fF
+XCCB  TN      TP      cap_cmim        w=1.8u    l=1.8u        $ 5.3 fF
+
 * bit drivers
 XD0   BAND0   G0      S0      HOLD    LOW     VCC     VSS     band_driver
 XD1   BAND1   G1      S1      HOLD    LOW     VCC     VSS     band_driver

@@ -206,3 +206,42 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        fringe of about 28 fF a side.
      - The centring capacitors removed, the unit MIM 3.3 um, the coil 103 pH after the
        stack was changed.
+   * - CI took 56 min. A tank transient on the extracted array took 2 to 3 min.
+     - Sparse 1.3 spent about half of each run factoring the matrix of the extracted
+       cells, whose MOSFETs come back finger by finger.
+     - The command benches run with KLU, which gives the same waveforms (tank frequency
+       equal to 1e-8 at tt) in about half the time. Independent runs of one bench run
+       side by side, one thread each, and the AC sweeps have 401 points.
+   * - KLU lost the operating point at ff_cold, and it has no noise analysis.
+     - Its pivoting does not carry the gmin and source stepping that Sparse 1.3 gets
+       through at -40 C on ff devices.
+     - A run whose KLU operating point fails takes nodesets from a one-step Sparse
+       transient of the same deck, and falls back to Sparse if that fails too
+       (benches/ngspice.py). Noise runs use Sparse, so osc became a command bench that
+       runs its .noise apart from its transient.
+   * - 1 nS from every node to ground (KLU's rshunt, tried as a convergence aid) moved the
+       tank by 12 MHz at tt.
+     - VVAR is fed through the 800 kOhm of its filter, so the 1 nS at each node on VVAR
+       (about 12 nA in all) moved it by 8.7 mV.
+     - rshunt is not used. A DC load on VVAR, such as varactor junction leakage at 125 C,
+       moves the tank by about 1 MHz per nA.
+   * - With the drawn tank, ff_cold trimmed code 14, one code short of the two spare codes
+       at each end.
+     - The tank spreads about 5% over the corners, and nothing centred the band after the
+       drawn wires were measured.
+     - A centring pair of 2 x 5.3 fF across the tank in band_bank moves every corner two
+       codes down (code 7 at tt, 3 at ss_hot).
+   * - cv and steps did not finish at the x_slow_bcs crossing (ss devices, bcs passives
+       and HBTs).
+     - Sparse 1.3 loses the operating point there on a NaN in the HBT's self-heating, and
+       each sweep of the deck tried again.
+     - cv and steps became command benches with the solver fallback. KLU finds that
+       operating point, and nodesets from it carry the codes where KLU alone fails.
+   * - After a KLU run failed part-way, steps read 34 sweeps instead of 17.
+     - The sweeps written before the failure stayed in the appended raw file.
+     - Each attempt deletes the files that the run appends to.
+   * - The tune bench trimmed tt to 23.99 GHz at 0.75 V, about half a step off.
+     - Its code search scaled the AC resonances by the transient-to-AC ratio of the
+       first code tried, and that ratio drifts by 0.4% over five codes.
+     - The search takes the ratio again at each code that it lands on and uses the
+       transient frequency wherever one was run.

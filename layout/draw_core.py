@@ -426,7 +426,7 @@ def draw_vco_core():
 VAR_ROWS      = ["SP", "SN", "SN", "SP"]
 VAR_PITCH     = 3.6
 VAR_BUS_X     = 8.65          # Metal5 diffusion buses, one each side
-VAR_RING      = (29.0, -19.0, 13.0)
+VAR_RING      = (VAR_BUS_X + VAR_CAP + 3.35, -19.0, 13.0)   # ring 1.4 um clear of the MIMs
 
 
 def draw_varactor():

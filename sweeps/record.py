@@ -20,12 +20,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/vco24.toml"
 CROSSINGS = "sweeps/crossings.toml"
+SAMPLED = "sweeps/mismatch.toml"
 CROSSING_CORNERS = ("x_slow_cold", "x_fast_hot_low", "x_slow_bcs", "x_fast_wcs")
 
 PLANS = {
     "mismatch": [(CONFIG, "steps", "ss_hot", 30), (CONFIG, "steps", "ff_cold", 30),
                  (CONFIG, "out", "ss_hot", 20), (CONFIG, "out", "ff_cold", 20),
-                 (CONFIG, "divrange", "ss_cold", 20)],
+                 (SAMPLED, "divrange", "ss_cold", 20)],
     "crossings": [(CROSSINGS, bench, corner, 0) for bench in ("cv", "steps", "divrange", "vvar", "out")
                   for corner in CROSSING_CORNERS] + [(CROSSINGS, "osc", "x_fast_hot_low", 0)],
 }

@@ -111,8 +111,10 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The last clean-clone run with an empty HOME took about 56 minutes of wall time on 8 cores,
-with a crossing record running beside it at low priority.
+The last clean-clone run with an empty HOME took 29 min 41 s of wall time on 8 cores, with
+the mismatch record running beside it at the lowest priority. The command benches run
+ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
+(`benches/ngspice.py`).
 
 ## 5 Tools
 
