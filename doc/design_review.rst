@@ -157,7 +157,7 @@ in section 3.
        (ff_cold).
      - tune and osc print core_vbc_margin_v, core_vce_min_v and tail_vce_min_v; rows
        core_vbc_margin, core_vce, tail_vce and their osc twins; row loop_gain.
-     - core_vbc_margin 0.094 V or more, core_vce 0.671 V or more, core_vbc_margin_osc 0.024 V or more. tail_vce 0.247 V at ss_cold and 0.271 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.11 (ss_hot) to 5.010 (ff_cold), open by 0.2% at ff_cold.
+     - core_vbc_margin 0.027 V or more, core_vce 0.617 V or more, core_vbc_margin_osc 0.046 V or more. tail_vce 0.248 V at ss_cold and 0.276 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.06 (ss_hot) to 4.86 (ff_cold), met.
    * - R3-2
      - The n sweep ran on a stand-in bias, so its record described another circuit.
      - serious
@@ -170,7 +170,7 @@ in section 3.
      - divrange drives div_in and div16 from 5% below the code-15 to 5% above the code-0
        tank frequency at the smaller amplitude, and prints self_ghz.
      - divrange; rows divider_range_low and divider_range_high.
-     - Met. ratio 15.998 to 16.004 over the span at every corner. self_ghz is printed for the datasheet.
+     - Met. ratio 15.997 to 16.004 over the span at every corner, and 15.995 to 16.004 over 20 mismatch samples at ss_cold (doc/mismatch.rst). self_ghz is printed for the datasheet.
    * - R3-4
      - MOS terminal pairs reached 1.66 V at ff_cold (VVAR fast path, bank hold switch,
        varactor gate to bulk).
@@ -178,7 +178,7 @@ in section 3.
      - PMOS varactor with its gates on VTUNE, no VVAR fast path, slowed and decoupled
        control nets, on switches biased at LOW.
      - osc prints mos_stress_margin_v; row mos_stress.
-     - Open. mos_stress_margin_v -4.1 to -8.0 mV over the corners, from millivolts of ripple on rail-held nodes (doc/attempts/mos_stress.rst).
+     - Open. mos_stress_margin_v -3.9 to -7.3 mV over the corners, from millivolts of ripple on rail-held nodes (doc/attempts/mos_stress.rst).
    * - R3-5
      - The buffer followers carried 2.98 mA per emitter.
      - minor
@@ -191,7 +191,7 @@ in section 3.
      - VVAR settles through its filter in a stated time, and the pull comes from two runs
        at the settled operating point.
      - vvar prints settle_us and pull_steps; rows vvar_settling and divider_pull.
-     - Met. settle_us 37 to 54 us (the trim waits 100 us), pull_steps 0.008 or less.
+     - Met. settle_us 37 to 53.5 us (the trim waits 100 us), pull_steps 0.007 or less.
    * - R3-7
      - div_in took its VCC-level bias from the tank through 6 kOhm.
      - minor
@@ -201,10 +201,10 @@ in section 3.
    * - R3-8
      - ff_cold trimmed to code 14 of 15, and the varactor gave 0.645 step above 0.75 V.
      - serious
-     - The band re-centred on the extracted tank with its drawn wires, and the varactor's
-       C-V centre set by a VCC ratio.
+     - The band re-centred on the extracted tank with its drawn wires and a centring pair
+       of 2 x 5.3 fF across the tank, and the varactor's C-V centre set by a VCC ratio.
      - tune prints spare_codes (row spare_codes); cv rows.
-     - tune trims codes 5 to 9 at tt, ss_hot and ss_cold but code 14 at ff_cold: spare_codes 1, open. cv 0.771 step or more on both sides at every corner.
+     - Met. tune trims code 3 at ss_hot and ss_cold, 7 at tt and 11 at ff_cold: spare_codes 3 or more. cv 0.758 step or more on both sides at every corner.
    * - R3-9
      - Extracted cells name inner nets flat, and a save of an unknown name is dropped.
      - serious
@@ -222,9 +222,20 @@ in section 3.
 3 Runs
 ------
 
-The status column of section 2 comes from ``signoff run signoff/vco24.toml`` in a clean
-clone of this tree, with the core, the varactor and the band array extracted (capacitance
-only) and every other block as its schematic, at tt, ss_hot, ss_cold and ff_cold, and with
-mismatch at tt where a row has samples. The drawn cells passed DRC and LVS in the same run.
-The crossing record (doc/crossings.rst) is incomplete, and the mismatch record at the outer
-corners (doc/mismatch.rst) was not made.
+The status column of section 2 comes from ``.ci/run`` in a clean clone of this tree with an
+empty HOME, which runs ``signoff run`` on every configuration: the core, the varactor and
+the band array extracted (capacitance only) and every other block as its schematic, at tt,
+ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
+cells passed DRC and LVS in the same run.
+
+The crossing record (doc/crossings.rst, ``make crossings``) holds every block's shortest
+bench at the four crossings. Every row is met there but core_vbc_margin_osc at the fast,
+hot, low-supply crossing (-0.019 V), which stays in ``signoff/pending``.
+
+The mismatch record at the outer corners (doc/mismatch.rst, ``make mismatch``) ran beside
+a CI run at the lowest priority. out at ss_hot and divrange at ss_cold met every row over
+their samples (hd2_rej_db 33.9 dB and ratio 15.995 to 16.004 at the worst). Three runs did
+not finish: 8 of 30 steps samples at ss_hot ran past signoff's time-out, and at ff_cold 9
+of 30 steps samples and 6 of 20 out samples found no operating point with either solver
+(a NaN in the HBT self-heating). Those samples gave no figure, so the record judges
+nothing for them, and they stay in ``signoff/pending``.

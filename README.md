@@ -32,25 +32,26 @@ that the capacitance-only extraction leaves without inductance, at 0.5 pH/um a s
 ## 2 Results
 
 The tables give each row against its limit, with the worst value over the tt, ss_hot,
-ss_cold and ff_cold corners, from `signoff run signoff/vco24.toml` in a clean clone of this
-tree (mismatch at tt where the row has samples). The core, the varactor and the band array
-are their extracted layouts (capacitance only) and every other block is its schematic.
-That run ended SIGNOFF FAIL because five project rows below were not yet listed in
-`signoff/pending`. They are listed now with these figures, and nothing else changed.
+ss_cold and ff_cold corners, from `.ci/run` (`signoff run signoff/vco24.toml`) in a clean
+clone of this tree with an empty HOME (mismatch at tt where the row has samples). The
+core, the varactor and the band array are their extracted layouts (capacitance only) and
+every other block is its schematic. signoff's own table labels each row "on the
+schematic", because it takes the figures of command benches as printed. That run ended
+SIGNOFF OPEN, with every failed row listed in `signoff/pending`.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
 | function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
-| function | osc.div_ratio | 15.98 to 16.02 | 16.001 (ss_hot) |
-| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.767 to 0.809 V |
-| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.841 (tt) |
-| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.187 (tt) |
-| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.2 dBc/Hz (ss_hot), Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.2 dBc/Hz (ss_hot), Leeson estimate |
-| startup | osc.t90_ns | 20 ns max | 11.8 ns (ss_hot) |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.9995 (ss_cold) |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.653 (ss_cold) to 0.893 V (ss_hot) |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.847 (tt) |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.180 (tt) |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -97.0 dBc/Hz (ff_cold), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -97.0 dBc/Hz (ff_cold), Leeson estimate |
+| startup | osc.t90_ns | 20 ns max | 11.9 ns (ss_hot) |
 | vce_peak | osc.vce_peak_v | 1.6 V max | 1.488 V (tt) |
-| output_power | out.pout_dbm | -6 dBm min | -4.40 dBm (ss_hot) |
-| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 34.1 dB (tt) |
+| output_power | out.pout_dbm | -6 dBm min | -4.45 dBm (ss_hot) |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 36.0 dB (tt) |
 | power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
 | model_frequency | model.freq_err_pct | 0.5% max | not built |
 | trim_landing | model.trim_err_steps | 0.5 step max | not built |
@@ -59,29 +60,28 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
-| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.771 (ff_cold) |
-| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.965 (ss_hot) |
-| spare_codes | tune.spare_codes | 2 min | 1 (ff_cold), open |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | -276 MHz (ss_hot), open |
-| vvar_settling | vvar.settle_us | 100 us max | 54.1 us (ss_hot) |
-| divider_pull | vvar.pull_steps | 0.2 step max | 0.008 (ss_hot) |
-| divider_range_low | divrange.ratio_min | 15.98 min | 15.998 (ss_hot) |
+| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.758 (ff_cold) |
+| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.947 (ss_hot) |
+| spare_codes | tune.spare_codes | 2 min | 3 (ss_hot and ss_cold) |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | -143.6 MHz (tt), open |
+| vvar_settling | vvar.settle_us | 100 us max | 53.5 us (ss_hot) |
+| divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
+| divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
 | divider_range_high | divrange.ratio_max | 16.02 max | 16.004 (ss_hot) |
 | collector_current | osc.ic_peak_ma | 1.2 mA max | 1.03 mA (ff_cold) |
-| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.094 V (ss_cold) |
-| core_vce | tune.core_vce_min_v | 0.3 V min | 0.671 V (ss_cold) |
-| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.247 V (ss_cold), open |
-| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.024 V (ff_cold) |
-| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.613 V (ff_cold) |
-| tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.337 V (ss_cold) |
-| loop_gain | steps.loop_gain | 2 to 5 | 2.11 (ss_hot) to 5.010 (ff_cold), open |
+| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.027 V (ss_cold) |
+| core_vce | tune.core_vce_min_v | 0.3 V min | 0.617 V (ss_cold) |
+| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.248 V (ss_cold), open |
+| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.046 V (ff_cold) |
+| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.631 V (ff_cold) |
+| tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.335 V (ss_cold) |
+| loop_gain | steps.loop_gain | 2 to 5 | 2.06 (ss_hot) to 4.86 (ff_cold) |
 | itrim_step_min | itrim.step_min_pct | 6% min | 7.44% (ff_cold) |
 | itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
-| mos_stress | osc.mos_stress_margin_v | 0 V min | -8.0 mV (ff_cold), open |
+| mos_stress | osc.mos_stress_margin_v | 0 V min | -7.3 mV (ff_cold), open |
 
-The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`
-and `signoff/varactor.toml` SIGNOFF PASS in the same run, and `signoff/vco_core.toml`
-SIGNOFF PASS in the same clone after it, because CI stops at the first failed verdict). The
+The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`,
+`signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS in the same run). The
 planted faults were caught: the VVAR reference wired to VCC fails tuning_below_centre, and
 a bank unit wired to the neighbouring bit fails LVS of the band array. The phase-noise
 figure is a Leeson estimate from .noise at the operating point, the loaded tank Q and the
@@ -111,8 +111,10 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The last clean-clone run with an empty HOME took 29 min 41 s of wall time on 8 cores, with
-the mismatch record running beside it at the lowest priority. The command benches run
+The last clean-clone run with an empty HOME took 61 min 39 s of wall time on a machine
+with 8 cores at 2.0 GHz, of which `signoff run signoff/vco24.toml` took 58 min. The same
+tree, less its last small changes, took 29 min 41 s on the machine of the run before, so
+the 30-minute aim of the specification holds there and not here. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
