@@ -6,8 +6,10 @@ KLAYOUT ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
 DRAWN   := vco_core varactor band_array
+RUN     ?= build/signoff/vco24
+ONLY    ?=
 
-.PHONY: all probes layout layout-png test sim check sweep-n mismatch crossings clean
+.PHONY: all probes layout layout-png test sim check sweep-n mismatch crossings model-params datasheet clean
 
 all: layout probes
 
@@ -40,6 +42,16 @@ check: all test
 # ---- Recorded sweep of the capacitive divider ratio
 sweep-n:
 	$(PYTHON) sweeps/sweep_n.py
+
+# ---- Test parameter files of the model: the tt fit, and a dead part made from it
+model-params: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model-params
+	sed "4a // Copied here by make model-params." build/model-params/spec/model/tt/vco24_params.svh > tests/cases/params_tt/vco24_params.svh
+	$(PYTHON) tests/cases/dead_params.py
+
+# ---- Datasheet plots and table from a finished signoff run
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.tank import CODES, admittance as tank_admittance  # noqa: E402
-from meas import rawfile, resonance, waveform  # noqa: E402
+from meas import model_fit, rawfile, resonance, waveform  # noqa: E402
 
 CENTRE = CODES // 2
 
@@ -38,5 +38,10 @@ def figures_of(plots):
     values = {"ratio_min": ratio_min, "ratio_max": ratio_max, "loop_gain": gain,
               "step_pct": 100 * mean_step / f0, "r_load_ohm": 1 / passive.real}
     values |= {f"f{code}_ghz": frequency / 1e9 for code, frequency in enumerate(frequencies)}
+
+    # bank bit weights against bit 0, from the same resonances
+    errors = model_fit.bank_weight_errors(frequencies)
+    values |= {f"bit{bit}_err_pct": 100 * error for bit, error in enumerate(errors)}
+    values["bit_weight_err_pct"] = 100 * max(abs(error) for error in errors)
     return values
 

@@ -66,28 +66,35 @@ def resonances(points, name, extra=(), temperature=None):
     return found
 
 
-def transient(band, vtune, name, temperature=None, parameters=(), stress=None):
+def transient(band, vtune, name, temperature=None, parameters=(), stress=None, stop_ns=TRANSIENT_NS, window_ns=WINDOW_NS,
+              currents=None):
     """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance.
 
     parameters are more (name, value) pairs of the fixture, such as DIVEN's level.
-    With a dict as stress, the run also saves the pair's bases, the tail node and the
+    stop_ns and window_ns set the run's length and the window of its figures. With a
+    dict as currents, it is filled with the mean rail currents in that window. With a
+    dict as stress, the run also saves the pair's bases, the tail node and the
     tail emitters, and the dict is filled with the core-stress figures of the last
     nanosecond (meas.core_stress).
     """
     nodes = ["xdut.tp", "xdut.tn"] + (list(CORE_NODES + TAIL_EMITTERS + VB_DIODE) if stress is not None else [])
-    vectors = " ".join(f"v({node})" for node in nodes)
+    vectors = " ".join(f"v({node})" for node in nodes) + (" i(vcc) i(vddo)" if currents is not None else "")
     settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
                 *(f"alterparam {key}={value}" for key, value in parameters), "reset"]
-    control = [*settings, f"tran 0.5p {TRANSIENT_NS}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
+    control = [*settings, f"tran 0.5p {stop_ns}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
     body = [f".ic v(xdut.tp)={{vdd-{KICK_V}}} v(xdut.tn)={{vdd+{KICK_V}}}", f".save {vectors}", *at_temperature(temperature)]
     ngspice.run(name, body, control, operating_point=[*settings, "tran 0.5p 0.5p"])
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
     tank = rawfile.vector(plot, "v(xdut.tp)") - rawfile.vector(plot, "v(xdut.tn)")
-    start, stop = (edge * 1e-9 for edge in WINDOW_NS)
+    start, stop = (edge * 1e-9 for edge in window_ns)
     fundamental, amplitudes = spectrum.harmonics(time, tank, 1, start, stop)
     if amplitudes[0] < 0.05:
         raise waveform.MeasureError(f"the tank does not oscillate at code {band}, {vtune:.3f} V ({amplitudes[0]:.3g} V)")
+    if currents is not None:
+        inside = (time >= start) & (time <= stop)
+        currents |= {"icc_ma": -1e3 * float(rawfile.vector(plot, "i(vcc)")[inside].mean()),
+                     "iddo_ma": -1e3 * float(rawfile.vector(plot, "i(vddo)")[inside].mean())}
     if stress is not None:
         wave = {node: rawfile.vector(plot, f"v({node})") for node in nodes}
         first, last = (edge * 1e-9 for edge in STRESS_WINDOW_NS)

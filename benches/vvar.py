@@ -15,6 +15,8 @@ import concurrent.futures
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import ngspice, tank  # noqa: E402
@@ -29,13 +31,13 @@ STOP_US = 120.0
 STEP_NS = 20.0
 
 # bias block, varactor and core, with TP and TN held at VCC
-SETTLING = """
+SETTLING_DECK = """
 .param en_level=0
 VCC      vcc      0  {vdd}
 VDDO     vddo     0  {vddo}
 VDRIVE   vdrive   0  {vdd}
 IREF     0        iref  100u
-VENIN    en_in    0  pwl(0 {vdd*en_level} %(enable)gu {vdd*en_level} %(edge)gu {vdd})
+VENIN    en_in    0  pwl(0 {vdd*en_level} %(enable)s {vdd*en_level} %(edge)s {vdd})
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
 XBDIV    diven    vdrive    vdrive 0  sg13g2_buf_1
 XBT0     itrim0   0         vdrive 0  sg13g2_buf_1
@@ -46,7 +48,8 @@ RLOOP    vtune_src vtune  1k
 XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar nbuf ncas ndivin ndiv vcc vddo 0  bias
 XCORE    vcc vcc tail vb 0  vco_core
 XVAR     vcc vcc vtune vvar vcc 0  varactor
-""" % {"enable": ENABLE_US, "edge": ENABLE_US + 1e-4}
+"""
+SETTLING = SETTLING_DECK % {"enable": f"{ENABLE_US}u", "edge": f"{ENABLE_US + 1e-4}u"}
 
 
 def slope():
@@ -59,7 +62,7 @@ def slope():
 
 
 def settling(tolerance_v):
-    """(settle time in s, settled VVAR) from EN's rising edge."""
+    """(settle time in s, settled VVAR, VVAR at EN's rising edge) from that edge."""
     name = "settle"
     control = ["set num_threads=1", "alterparam en_level=1", "reset", "op", "let vvar_final = v(vvar)",
                "echo vvar_final = $&vvar_final", "alterparam en_level=0", "reset",
@@ -71,7 +74,9 @@ def settling(tolerance_v):
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
     enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), float(ngspice.corner_parameters()[0].split("=")[1]) / 2)
-    return waveform.settle_into(time, rawfile.vector(plot, "v(vvar)"), enable, final[0], tolerance_v), final[0]
+    vvar = rawfile.vector(plot, "v(vvar)")
+    start = float(np.interp(enable, time, vvar))
+    return waveform.settle_into(time, vvar, enable, final[0], tolerance_v), final[0], start
 
 
 def figures():
@@ -81,7 +86,7 @@ def figures():
         off = pool.submit(tank.transient, CODE, CENTRE_V, "divider_off", parameters=[("diven_on", 0)])
         kvco = slope()
         tolerance = BAND_HZ / kvco
-        settle, vvar = settling(tolerance)
+        settle, vvar, _ = settling(tolerance)
         (high, *_), (low, *_) = tank.resonances([(CODE - 1, CENTRE_V), (CODE + 1, CENTRE_V)], "step")
         step = (high - low) / 2
         on, off = on.result()[0], off.result()[0]

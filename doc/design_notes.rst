@@ -245,3 +245,19 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        first code tried, and that ratio drifts by 0.4% over five codes.
      - The search takes the ratio again at each code that it lands on and uses the
        transient frequency wherever one was run.
+   * - The model bench's start-up estimate stopped with the tail node "still +0.151 V
+       from the final value" 7 ns after EN.
+     - With the tank held at VCC, VB overshoots its operating point after EN, so the
+       tail node passes its final level and has not come back 7 ns later.
+     - The bias start time is the first rise through 90% of the way to the operating
+       point, over a 12 ns run.
+   * - The model bench's core-off sweep found no operating point with either solver.
+     - VB was shorted to VSS from the start, and that operating point is not reached
+       from the usual starting guess.
+     - The core-on and core-off sweeps run in one deck, the short switched in by
+       alterparam after the core-on sweep, as in steps.
+   * - The model bench's AC fit at 125 C took 13 minutes at tt.
+     - Every sweep resets the operating point, and at 125 C KLU loses it and each of the
+       32 points needs gmin stepping.
+     - Away from the corner's own temperature the fit sweeps six codes (0, 1, 2, 4, 8
+       and 15, which set every bit apart) and VTUNE in 0.2 V steps.

@@ -134,7 +134,7 @@ out), and names the case of section 2 under which an open finding was repaired.
 
 The first circuit was reviewed from its netlists, from the osc waveforms at tt and ff_cold
 of a clean-clone CI run, and by working concrete cases of the next stage's plan through
-it (R3-1 to R3-10). The table keeps each case with its severity, the fix, and the run or
+it (R3-1 to R3-14). The table keeps each case with its severity, the fix, and the run or
 row of this project that shows it. The status column gives the figures of the runs named
 in section 3.
 
@@ -218,6 +218,36 @@ in section 3.
      - itrim steps ITRIM from 0 to 7 and prints the tail current at each code.
      - itrim; rows itrim_step_min and itrim_step_max (6% to 10% of the code-4 current).
      - Met. Steps of 7.44% to 8.25% of the code-4 current at every corner, monotonic.
+   * - R3-11
+     - An agreement bench of its own could not print model.freq_err_pct, and 16
+       whole-circuit transients of 5 ns with fault reruns would push CI far past its aim.
+     - serious
+     - The agreement runs inside the model bench, on transients of 2.5 ns from a kick;
+       the trim fault is an own Icarus test on a stored parameter file.
+     - model bench (model_frequency, trim_landing); fault trim_comparison_reversed.
+     - See section 3 for the model bench's time and the CI wall time.
+   * - R3-12
+     - A bank bit built from the wrong number of units, in drawing and schematic alike,
+       moves neither model_frequency nor, at most corners, trim_landing.
+     - serious
+     - steps fits the bank's bit weights to its resonances (meas/model_fit.py), and the
+       model bench prints the same fit; row bank_bit_weight bounds them to 10%.
+     - row bank_bit_weight; fault bank_bit_short_unit (bit 2 built from 3 units).
+     - Bit errors of -0.27% or less at tt (model bench, signoff sim at tt).
+   * - R3-13
+     - One large-signal ratio taken at code 8 is 0.36% off at code 0 and 0.55% off at
+       code 15, and the AC tuning slope is not the large-signal one.
+     - serious
+     - The ratio is a line through transients at codes 0 and 15, and the varactor's
+       large-signal share comes from transients at 0.3 and 1.2 V at code 8.
+     - model bench prints the model and transistor frequency at every code.
+     - Ratio 1.0435 at code 0 and 1.0304 at code 15, freq_err_pct 0.111% at code 3 (tt).
+   * - R3-14
+     - With a 1 us gate one count is 16 MHz, a fifteenth of a step.
+     - minor
+     - The trim counts DIVP over 10 us, so one count is 1.6 MHz.
+     - trim_landing at every corner; tests/test_model_sv.py.
+     - trim_err_steps 0.43 at code 7 (tt).
 
 3 Runs
 ------

@@ -1,0 +1,406 @@
+vco24 datasheet
+===============
+
+1 Description
+-------------
+
+vco24 is a 24 GHz LC VCO hard macro on IHP SG13G2 for industrial and automotive radar in the
+24.00 to 24.25 GHz band. A cross-coupled npn13G2 pair drives each base from the opposite
+collector through a capacitive divider (C1 from collector to base and C2 from base to VSS, with
+n = 1 + C2/C1 = 1.5), so the base bias is set apart from the collectors. The tank is a
+centre-tapped 103 pH inductor with a Q of 12, an AC-coupled inversion-mode PMOS varactor tuned
+by VTUNE, and a 4-bit binary MIM band bank switched by BAND[3:0]. An rppd-degenerated npn13G2
+mirror fed from the 100 uA IREF sets the tail current, which ITRIM[2:0] trims in binary slices.
+An emitter-follower buffer with a cascoded pair drives OUTP and OUTN into 100 Ohm differential.
+A static CML divide-by-16 drives DIVP and DIVN, which a production tester counts to set the band.
+
+The core, the tank and the bias run from VCC (1.5 V). The buffer and the divider run from VDDO
+(2.5 V) and are AC-coupled from the tank. The block diagram below shows the tank cells in the
+order in which they are stacked, with the length of tank wire between them.
+
+::
+
+   VCC 1.5 V --+-- ind_tank    103 pH, Q 12, centre tap on VCC
+               |      |            21 um of tank wire a side
+               |   varactor    PMOS pair, gates on VTUNE, diffusions AC-coupled and biased from VVAR
+               |      |            25 um a side
+               |   vco_core    Q1, Q2 npn13G2, base dividers C1 and C2          TP, TN
+               |      |            58 um (TP) and 54 um (TN)
+               |   band_array  15 units and 20 dummies, switched by band_bank from BAND[3:0]
+               |
+               |   buffer      TP, TN -> followers -> cascoded pair -------------> OUTP, OUTN   (VDDO)
+               |   div_in      TP, TN -> followers -> div16, 4 CML toggle stages -> DIVP, DIVN   (VDDO)
+   IREF 100 uA --> bias        tail mirror (ITRIM[2:0], EN), VB, VVAR, buffer and divider tails (DIVEN)
+
+The macro holds no synthesised logic. EN, DIVEN, BAND and ITRIM are decoded by transistor
+inverters inside the bias block and the band bank, and the band trim runs on the tester
+(section 8). There is therefore no OpenROAD flow and no slack row. The real-number model
+``model/vco24_model.sv`` and the trim task ``model/trim_band.sv`` are checked by the ``model``
+bench, which is the self-checking testbench around the model.
+
+2 Ports
+-------
+
+Table 1 lists the pins of the ``vco24`` subcircuit in the order of ``circuits/vco24.sp``.
+Control inputs take CMOS levels of the VCC domain. EN and DIVEN enter the bias block through
+20 kOhm and 54 fF, which slows their edges to about 1 ns.
+
+*Table 1. Pins*
+
+================  =========  ======  ==============================================================
+Pin               Direction  Domain  Function
+================  =========  ======  ==============================================================
+VCC               supply     VCC     Core, tank centre tap, varactor well, band bank, bias, and the clock bias of div_in and div16
+VDDO              supply     VDDO    Buffer, divider input followers and div16
+VSS               ground             Common ground
+IREF              input      analog  100 uA reference current sunk by the macro, steered to VSS while EN is low
+EN                input      VCC     Macro on when high. When low, every current is off and VVAR is held at VCC
+VTUNE             input      analog  Varactor gates, 0.3 to 1.2 V from the PLL loop filter. The frequency rises with VTUNE
+BAND0 to BAND3    input      VCC     Band code, BAND3 the most significant bit. Bit k switches 2^k bank units. A higher code lowers the frequency
+ITRIM0 to ITRIM2  input      VCC     Core tail current in binary slices, code 4 nominal
+DIVEN             input      VCC     Divide-by-16 on when high, with EN high. The divider's input followers stay biased whenever EN is high
+OUTP, OUTN        output     VDDO    Buffered tank output into 100 Ohm differential
+DIVP, DIVN        output     VDDO    Tank frequency divided by 16, into 100 Ohm differential
+================  =========  ======  ==============================================================
+
+3 Operating conditions
+----------------------
+
+Table 2 gives the conditions under which the characteristics of section 4 hold.
+
+*Table 2. Operating conditions*
+
+===============  ======  =======  ======  =================
+Parameter        Min     Typical  Max     Unit
+===============  ======  =======  ======  =================
+VCC              1.425   1.5      1.575   V
+VDDO             2.375   2.5      2.625   V
+Temperature      -40     27       125     C
+IREF                     100              uA
+VTUNE            0.3     0.75     1.2     V
+OUTP, OUTN load          100              Ohm differential
+DIVP, DIVN load          100              Ohm differential
+===============  ======  =======  ======  =================
+
+Every row is judged at the four corners of table 3. The resistor, MIM and HBT models take the
+corner's own case.
+
+*Table 3. Corners*
+
+=======  =======  =======  ========  ==========  ====================
+Corner   Process  VCC (V)  VDDO (V)  Temp. (C)   Resistors, MIM, HBT
+=======  =======  =======  ========  ==========  ====================
+tt       tt       1.5      2.5       27          typical
+ss_hot   ss       1.425    2.375     125         wcs
+ss_cold  ss       1.425    2.375     -40         wcs
+ff_cold  ff       1.575    2.625     -40         bcs
+=======  =======  =======  ========  ==========  ====================
+
+The testbenches drive EN, DIVEN, BAND and ITRIM through sg13g2_buf_1 cells from a VCC-level
+source, VTUNE through a 1 kOhm loop-filter resistor, and IREF from an ideal 100 uA source
+outside the macro. The crossings of these ranges (slow and cold, fast and hot at low supply,
+passives against transistors) were run once outside CI, and section 10 gives what they showed.
+
+4 Electrical characteristics
+----------------------------
+
+The tables below are generated by ``make datasheet`` (``doc/datasheet.py``) from the
+clean-clone CI run of commit 49aaf48 on 2026-12-22, which ran ``signoff run
+signoff/vco24.toml`` at the four corners of table 3, with mismatch at tt where a row has samples.
+In that run the core, the varactor and the band array are their extracted layouts (capacitance
+only) and every other block is its schematic, as the Source column states. signoff's own table
+labels every row as schematic, because it takes the figures of command benches as printed. Each
+corner column gives the row's figure at that corner, and the mismatch column the worst sample,
+the one nearest to or furthest beyond a limit. The run ended SIGNOFF OPEN, with the rows of
+section 10 not met or not measured.
+
+The model's rows state how closely the model follows the transistors (model_frequency, the
+largest frequency error over every band code at 0.75 V) and where the trim lands on it
+(trim_landing, in local band steps from 24.125 GHz). The project's row bank_bit_weight bounds
+the fitted weights of the bank bits. The tables mark these rows not measured, because the run
+named above holds no model bench and no bit-weight fit.
+
+.. include:: datasheet_characteristics.rst
+
+5 Phase-noise budget
+--------------------
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The ``pnoise``
+bench places the oscillator at 24.125 GHz by AC, confirms the frequency with two transients, and
+sums three terms at 1 MHz offset:
+
+- the Leeson term, with the noise factor F from .noise at the operating point, the loaded Q from
+  the tank admittance with the core off, the load resistance and the simulated amplitude,
+- the FM term, from the 1 MHz noise on the varactor gates and VTUNE (the VVAR filter, the gate
+  resistors and the 1 kOhm VTUNE source) times the tuning slope,
+- the tail term, from the tail noise near 2 f0, which the switching pair mixes down to the
+  carrier.
+
+Flicker noise of the HBTs and MOS devices is left out. Table 4 gives the terms at each corner
+from the CI run of commit 49aaf48 (``spec/pnoise/<corner>/command.log``).
+
+*Table 4. Phase-noise terms at 1 MHz offset*
+
+=======  ====  =====  ======  =========  =====  =====  =====  =======  ========  ========  ========  ========
+Corner   Code  VTUNE  f       Amplitude  Q_L    R_p    F      Kvco     Leeson    FM        Tail      Sum
+               (V)    (GHz)   diff. (V)         (Ohm)  (dB)   (MHz/V)  (dBc/Hz)  (dBc/Hz)  (dBc/Hz)  (dBc/Hz)
+=======  ====  =====  ======  =========  =====  =====  =====  =======  ========  ========  ========  ========
+tt       6     0.597  24.071  0.660      10.23  209.5  9.21   1170     -100.4    -103.3    -102.1    -97.0
+ss_hot   3     0.935  24.137  0.643      10.49  218.7  8.10   502      -100.0    -109.1    -101.8    -97.5
+ss_cold  2     0.408  24.147  0.737      11.14  230.4  10.98  1016     -100.9    -105.4    -102.8    -97.9
+ff_cold  11    0.776  24.217  0.626      9.80   198.5  9.93   1257     -100.1    -103.9    -102.1    -97.0
+=======  ====  =====  ======  =========  =====  =====  =====  =======  ========  ========  ========  ========
+
+The worst sum is -97.0 dBc/Hz at ff_cold, 7.0 dB inside the specification's -90 dBc/Hz and
+2.0 dB inside its stretch goal of -95 dBc/Hz. The Leeson term is the largest at every corner,
+and the tail term lies 1.7 to 2.0 dB below it. The FM term is smallest at ss_hot, where the
+tuning slope at the placed point is 502 MHz/V. Because ``pnoise`` places the oscillator by AC,
+its code can differ by one from the code that ``tune`` finds by transients (table 5).
+
+.. figure:: datasheet_phase_noise.png
+
+   Figure 1. Phase-noise terms and their sum at each corner, Leeson estimate from .noise with
+   flicker noise left out (``pnoise`` bench, extracted core, varactor and array with every other
+   block as its schematic, CI run of commit 49aaf48).
+
+6 Band plan and tuning
+----------------------
+
+BAND[3:0] is a binary code. Bit k switches 2^k of the 15 MIM units of the band array across the
+tank, and the frequency falls as the code rises. The units sit in a 3 x 5 common-centroid array
+with bit 0 in the centre, inside a ring of 20 dummies.
+
+Table 5 gives the band at each corner from the CI run of commit 49aaf48. The code-0 and code-15
+frequencies and the mean step are the small-signal resonance of the ``steps`` bench at 0.75 V,
+which lies below the oscillation frequency. At tt, code 7 resonates at 23.17 GHz in AC and
+oscillates at 24.12 GHz at 0.851 V. The local step and the tuning on each side of 0.75 V, in
+local steps, come from the ``cv`` bench at the centre code. The trimmed code, its VTUNE and the
+spare codes come from the ``tune`` bench, which searches the code by transients and then tunes
+to 24.125 GHz. Spare codes are the smaller count of codes left below and above the trimmed code.
+
+*Table 5. Band plan*
+
+=======  ======  =======  =========  ==========  =======  =======  =====  ======  ======
+Corner   Code 0  Code 15  Mean step  Local step  Trimmed  VTUNE    Spare  Below   Above
+         (GHz)   (GHz)    (%)        (%)         code     (V)      codes  0.75 V  0.75 V
+=======  ======  =======  =========  ==========  =======  =======  =====  ======  ======
+tt       24.680  21.712   0.861      0.846       7        0.851    7      0.98    1.41
+ss_hot   23.940  20.940   0.900      0.884       3        0.893    3      1.13    0.95
+ss_cold  23.883  20.853   0.913      0.895       3        0.653    3      1.08    1.04
+ff_cold  25.494  22.615   0.805      0.791       11       0.705    4      0.76    2.04
+=======  ======  =======  =========  ==========  =======  =======  =====  ======  ======
+
+The band is trimmed once, at 27 C. Table 6 gives the tuning range from 0.3 to 1.2 V at the code
+trimmed at 27 C, with the part at -40 C and at 125 C (``tune``, divider on, same run). The
+margin is the amount by which that range spans 24.00 to 24.25 GHz at the worse temperature.
+Because ss_hot and ss_cold share their process and supplies and trim the same code, their hold
+runs are the same.
+
+*Table 6. Tuning range at the code trimmed at 27 C*
+
+=======  ====  =================  =================  ===========
+Corner   Code  -40 C (GHz)        125 C (GHz)        Margin
+                                                     (MHz)
+=======  ====  =================  =================  ===========
+tt       7     23.775 to 24.300   23.611 to 24.106   -143.6
+ss_hot   3     23.868 to 24.408   23.663 to 24.162   -88.0
+ss_cold  3     23.868 to 24.408   23.663 to 24.162   -88.0
+ff_cold  11    23.919 to 24.445   23.787 to 24.288   +37.8
+=======  ====  =================  =================  ===========
+
+At 125 C the range at the trimmed code tops out below 24.25 GHz at tt, ss_hot and ss_cold, so
+the top of the band can't be reached at 125 C at those corners. The project's row band_hold is
+open for this reason (section 10).
+
+Figure 2 plots the tank frequency against VTUNE from the model, which the ``model`` bench fits
+to the transistors at every corner, and not from the transistors themselves. It is drawn from
+the bench's curves (``spec/model/<corner>/model_curves.txt``). The figure is not drawn from
+the CI run of commit 49aaf48, which holds no model bench.
+
+.. figure:: datasheet_tuning.png
+
+   Figure 2. Tank frequency against VTUNE on the model, every band code at tt and codes 0 and 15
+   at every corner, with the 24.00 to 24.25 GHz band shaded.
+
+7 Start-up and settling
+-----------------------
+
+The ``osc`` bench starts the whole circuit with EN low, raises EN at 1 ns through a standard-cell
+buffer, and lets the core start from seeded tank noise at code 8 and 0.75 V. Its t90 is the time
+from the EN edge until the differential tank amplitude reaches 90% of its final value. VVAR then
+settles through its 800 kOhm and 8 pF filter, which keeps the VVAR noise low at 1 MHz. The
+``vvar`` bench gives the time from EN until VVAR holds the tank within 1 MHz of its final
+frequency, taken with the AC tuning slope, and the tank frequency moved by turning the divider
+off at the settled operating point. The ``divrange`` bench gives the divider's free-running
+frequency with no input, referred to its input (16 times the DIVP frequency).
+
+Table 7 gives these figures at each corner from the CI run of commit 49aaf48.
+
+*Table 7. Start-up, VVAR settling, DIVEN pull and free-running divider*
+
+=======  ======  ========  =====  =================  ===========  ===============
+Corner   t90     VVAR      VVAR   DIVEN pull,        DIVEN pull   Free-running
+         (ns)    settling  (V)    off less on (MHz)  (local       divider (GHz)
+                 (us)                                steps)
+=======  ======  ========  =====  =================  ===========  ===============
+tt       9.61    45.9      1.216  +0.19              0.0010       28.75
+ss_hot   11.90   53.5      1.164  +1.28              0.0065       21.85
+ss_cold  11.71   52.4      1.259  +0.18              0.0009       25.96
+ff_cold  7.97    37.1      1.243  -0.21              0.0011       37.27
+=======  ======  ========  =====  =================  ===========  ===============
+
+Start-up takes 11.90 ns at the worst corner (ss_hot), against the specification's 20 ns. VVAR
+takes up to 53.5 us (ss_hot), and the trim waits 100 us because a frequency counted earlier is
+not the settled one. DIVEN moves the tank by 0.0065 local step at most, and a code trimmed with the
+divider on holds with it off. The free-running divider lies between 21.85 GHz (ss_hot) and
+37.27 GHz (ff_cold) referred to its input, which overlaps the tank's range. A part whose tank
+does not oscillate therefore still gives a plausible DIVP count, which the trim must detect
+(section 8).
+
+.. figure:: datasheet_startup.png
+
+   Figure 3. Differential tank voltage after EN at tt, with the EN edge and t90 marked (``osc``
+   bench, ``spec/osc/tt/osc.raw``, extracted core, varactor and array with every other block as
+   its schematic, CI run of commit 49aaf48).
+
+8 Trim procedure
+----------------
+
+The band is set once, at 27 C, by a production tester that counts DIVP. The procedure below is
+the SystemVerilog task ``model/trim_band.sv``. It runs on the model ``model/vco24_model.sv``,
+which the ``model`` bench fits to the transistors at every corner, and the trim_landing row of
+section 4 judges where it lands.
+
+1. Apply the supplies and IREF (100 uA), set VTUNE to 0.75 V, ITRIM to code 4 and BAND to code 0,
+   and drive DIVEN and then EN high.
+2. Wait at least 100 us. This is the worst VVAR settling of table 7 (53.5 us at ss_hot in the CI
+   run of commit 49aaf48) rounded up, and the limit of the vvar_settling row.
+3. Search BAND from the most significant bit down. For each bit, set it, wait 100 ns and count
+   the rising edges of DIVP over a 10 us gate. One count is 16 tank cycles in 10 us, or 1.6 MHz
+   of tank frequency, and 24.125 GHz gives 15 078.125 counts. Keep the bit when the count is
+   above 15 078, because the frequency is then still above 24.125 GHz, and clear it otherwise.
+4. Count at the landed code and at the next code up (the next code down when the search lands
+   on code 15), and keep whichever of the two lies nearer to 15 078.125 counts.
+5. Refuse the part when the count falls by less than 60 MHz or by more than 600 MHz (37.5 to
+   375 counts) from the lower code to the higher one, or when 24.125 GHz lies more than half
+   that step from both codes.
+
+One local step is 0.79 to 0.91% of the frequency (table 5), about 120 to 140 counts, which lies
+well inside the window of step 5. The check is needed because a tank that does not oscillate
+leaves the divider free-running (table 7), and that count does not follow BAND. The spare_codes
+row keeps the trimmed code at least 3 codes from either end in the same run. The part then runs
+at the trimmed code over the whole temperature range, and table 6 shows where the range at
+125 C falls short.
+
+9 Layout
+--------
+
+Three cells are drawn by ``layout/draw_core.py`` with the PDK's PCells: ``vco_core``,
+``varactor`` and ``band_array``. They are stacked as inductor, varactor (placed flipped, its
+coupling MIMs towards the core), core and band array, with the TP and TN buses running through
+each cell to the next. The inductor is not drawn. The bit drivers and hold divider of band_bank,
+the bias block, the buffer and the divider are schematics only, and there is no layout of the
+macro as a whole.
+
+Table 8 gives each drawn cell from its own configuration (``signoff/vco_core.toml``,
+``signoff/varactor.toml`` and ``signoff/band_array.toml``) in the CI run of commit 49aaf48, with
+the size of the cell's bounding box in the GDS of that run. Each cell passed DRC with no
+violation and LVS with every device and port matched, and was extracted for capacitance only.
+The planted fault that wires a bank unit to the neighbouring bit was caught by LVS of
+band_array.
+
+*Table 8. Drawn cells*
+
+==========  ================  ==========  ========  ===================  ========================================
+Cell        Size (um)         Area (um2)  Wiring    LVS                  Own row
+                                          C (fF)
+==========  ================  ==========  ========  ===================  ========================================
+vco_core    62.06 x 55.50     3444        76.7      10 devices, 5 ports  negative_conductance 18.38 mS at ss_hot (min 12 mS)
+varactor    58.06 x 34.50     2003        57.7      8 devices, 6 ports   c_ratio 1.395 at ss_hot (min 1.37)
+band_array  123.06 x 139.53   17171       1485      155 devices,         step_ratio_min 0.973 at ff_cold (min 0.9)
+                                                    11 ports
+==========  ================  ==========  ========  ===================  ========================================
+
+Table 9 gives the pins as ``layout/draw_core.py`` labels them, in um from each cell's origin.
+B1 and B2 in the core and SP and SN in the varactor are labelled too, as inner nets for probing.
+
+*Table 9. Pin labels*
+
+==========  ============  =========  ===============================  ======
+Cell        Pin           Layer      x (um)                           y (um)
+==========  ============  =========  ===============================  ======
+vco_core    TP            TopMetal2  -11.75                           23.50
+vco_core    TN            TopMetal2  11.75                            23.50
+vco_core    TAIL          Metal3     0.00                             -31.00
+vco_core    VB            Metal2     4.50                             -31.00
+vco_core    VSS           Metal1     -30.50                           -30.00
+varactor    TP            TopMetal2  -18.10                           14.00
+varactor    TN            TopMetal2  18.10                            14.00
+varactor    VTUNE         Metal3     0.00                             -19.50
+varactor    VVAR          Metal2     2.00                             -19.50
+varactor    VCC           Metal1     0.00                             8.00
+varactor    VSS           Metal1     -28.50                           -18.50
+band_array  TP            TopMetal2  48.00                            133.50
+band_array  TN            TopMetal2  64.00                            133.50
+band_array  G0 to G3      Metal3     -1.00 to -2.80, 0.60 apart       -1.50
+band_array  S0 to S3      Metal3     -3.40 to -5.20, 0.60 apart       -1.50
+band_array  VSS           Metal1     -8.50                            -4.50
+==========  ============  =========  ===============================  ======
+
+.. figure:: layout_vco_core.png
+   :width: 45%
+
+   Figure 4. vco_core (``make layout-png``).
+
+.. figure:: layout_varactor.png
+   :width: 45%
+
+   Figure 5. varactor (``make layout-png``).
+
+.. figure:: layout_band_array.png
+   :width: 45%
+
+   Figure 6. band_array (``make layout-png``).
+
+10 What is not covered
+----------------------
+
+The following parts of the behaviour are not simulated or not met.
+
+- Flicker noise is left out of the phase-noise estimate, which is a Leeson estimate from .noise
+  at the operating point and not a simulated spectrum.
+- The inductor is the lumped ``ind_tank`` model (103 pH, Q 12 at 24.125 GHz) with no layout, and
+  the tank wires between the drawn cells are estimates of 0.5 pH/um and 5 mOhm/um. The drawn
+  cells are extracted for capacitance only, and no inductance or resistance of their wiring
+  enters the benches.
+- Every block other than the three drawn cells is its schematic, with estimated wire loads.
+- ITRIM codes other than 4 are simulated only by the ``itrim`` bench (DC tail current).
+- CI runs mismatch at tt only. The outer corners were run once outside CI (``make mismatch``,
+  ``doc/mismatch.rst``, 2026-12-22). There, out at ss_hot met output_power and hd2_rejection
+  (33.9 dB at the worst of 20 samples) and divrange at ss_cold met both divider rows (ratio
+  15.995 to 16.004 over 20 samples). 8 of 30 steps samples at ss_hot ran past signoff's
+  time-out, and at ff_cold 9 of 30 steps samples and 6 of 20 out samples found no operating
+  point with either solver. Those samples gave no figure, so band_step_min and band_step_max at
+  ss_hot and ff_cold and hd2_rejection at ff_cold are not judged under mismatch.
+- The crossing record (``make crossings``, ``doc/crossings.rst``, 2026-12-22) met every row but
+  two at the crossings. core_vbc_margin_osc reads -0.019 V at x_fast_hot_low (ff devices,
+  1.425 V, 125 C, bcs passives, osc at code 8), and mos_stress misses there as at every corner.
+
+Table 10 gives the rows that stay open in ``signoff/pending``, with their figures from the CI run
+of commit 49aaf48. Three recorded attempts on each of band_hold, tail_vce and mos_stress are in
+``doc/attempts/``.
+
+*Table 10. Open rows*
+
+===============  =================================================  ==========================================================
+Row              Figure (limit)                                     Reason
+===============  =================================================  ==========================================================
+model_frequency  not measured (max 0.5%)                            the run holds no model bench
+trim_landing     not measured (max 0.5 step)                        the trim task runs on the model
+band_hold        -143.6 MHz at tt, -88.0 MHz at ss_hot and          at 125 C the range at the code trimmed at 27 C tops out below 24.25 GHz (table 6)
+                 ss_cold, +37.8 MHz at ff_cold (min 0 MHz)
+tail_vce         0.248 V at ss_cold, 0.276 V at ss_hot, 0.312 V     the 2 f0 ripple of the tail node grows with the swing at the low codes that the slow corners trim to
+                 at tt and ff_cold (min 0.3 V)
+mos_stress       -5.7 mV at tt, -3.9 mV at ss_hot, -5.7 mV at       a few millivolts of ripple or edge kick on rail-held nodes (the bank's bit-3 gate line, NBUF) add to VCC across one device
+                 ss_cold, -7.3 mV at ff_cold (min 0 V)
+===============  =================================================  ==========================================================

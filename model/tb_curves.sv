@@ -1,0 +1,57 @@
+// -----------------------------------------------------------------------------
+// model/tb_curves.sv   Model frequency over VTUNE at every code
+// -----------------------------------------------------------------------------
+// Run: iverilog -g2012 -I <folder with vco24_params.svh> -o x model/tb_curves.sv
+//      model/vco24_model.sv && vvp -n x [+temp=C]
+//
+// Prints "curve code=N vtune=V hz=X" for codes 0 to 15 and VTUNE 0 to 1.5 V in
+// 0.05 V steps, at +temp (default T_ROOM_C), DIVEN high and ITRIM 4, settled
+// (VVAR offset below 1 kHz). The last line is "tb_curves: PASS <points> points"
+// when every frequency is finite and positive, else "tb_curves: FAIL <reason>".
+`timescale 1ps/1fs
+
+module tb_curves;
+    `include "vco24_params.svh"
+
+    localparam int  CODES  = 16;
+    localparam int  STEPS  = 31;             // 0 to 1.5 V
+    localparam real STEP_V = 0.05;
+
+    logic       en    = 1'b0;
+    logic       diven = 1'b1;
+    logic [3:0] band  = 4'd0;
+    logic [2:0] itrim = 3'd4;
+    real        vtune = 0.75;
+    real        temperature, freq_hz, amp_v, icc_ma, iddo_ma;
+    logic       divp, divn;
+
+    vco24_model dut (
+        .en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
+        .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .divp(divp), .divn(divn)
+    );
+
+    real   temp_c;
+    int    points = 0;
+    string fault  = "";
+
+    initial begin
+        if (!$value$plusargs("temp=%f", temp_c)) temp_c = T_ROOM_C;
+        temperature = temp_c;
+        $display("tb_curves: corner %s, %.1f C", CORNER, temp_c);
+        #1000 en = 1'b1;
+        #(dut.settle_wait_us() * 1.0e6);
+        for (int code = 0; code < CODES; code++)
+            for (int step = 0; step < STEPS; step++) begin
+                band  = code;
+                vtune = step * STEP_V;
+                #1000;
+                $display("curve code=%0d vtune=%.2f hz=%.12e", code, vtune, freq_hz);
+                if ((freq_hz != freq_hz || !(freq_hz > 0.0)) && fault == "")
+                    fault = $sformatf("freq_hz %g at code %0d, %.2f V", freq_hz, code, vtune);
+                points = points + 1;
+            end
+        if (fault == "") $display("tb_curves: PASS %0d points", points);
+        else             $display("tb_curves: FAIL %s", fault);
+        $finish;
+    end
+endmodule

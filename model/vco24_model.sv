@@ -1,0 +1,279 @@
+// -----------------------------------------------------------------------------
+// model/vco24_model.sv   Real-number model of the vco24 macro
+// -----------------------------------------------------------------------------
+// The parameters come from vco24_params.svh, found through iverilog -I, one
+// folder for each corner. The equations:
+//
+//   X(T)          quadratic through X_COLD, X_ROOM, X_HOT at T_COLD_C, T_ROOM_C, T_HOT_C
+//   C(code, V, T) = C_FIXED(T) + sum_k band[k]*C_BITk(T) + s(V)*dCvar(V, T)
+//   dCvar(V, T)   = VAR_SWING(T)*(tanh((V - VAR_CENTRE(T))/VAR_WIDTH(T))
+//                                 - tanh((0.75 - VAR_CENTRE(T))/VAR_WIDTH(T)))
+//   s(V)          = LS_SCALE_LOW + (LS_SCALE_HIGH - LS_SCALE_LOW)*(V - 0.3)/0.9
+//   f             = ratio(code)/(2*pi*sqrt(L_TANK_H*C)), less PULL_HZ with DIVEN low,
+//                   plus VVAR_OFFSET_HZ*exp(-t/tau) after EN rises
+//   ratio(code)   = RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0)*code/15
+//   ITRIM scale   = 1 + ITRIM_STEP*(itrim - 4), on the amplitude and the loop gain
+//
+// An X or Z bit on EN, DIVEN, BAND or ITRIM, or a NaN on VTUNE or the
+// temperature, gives X on DIVP and DIVN and NaN on the real outputs.
+`timescale 1ps/1fs
+
+module vco24_model (
+    input  logic       en,
+    input  logic       diven,
+    input  logic [3:0] band,
+    input  logic [2:0] itrim,
+    input  real        vtune,
+    input  real        temperature,
+    output real        freq_hz,
+    output real        amp_v,
+    output real        icc_ma,
+    output real        iddo_ma,
+    output logic       divp,
+    output logic       divn
+);
+    `include "vco24_params.svh"
+
+    localparam real PI            = 3.14159265358979323846;
+    localparam real V_CENTRE_TUNE = 0.75;      // VTUNE at which dCvar is zero
+    localparam real PS            = 1.0e12;    // time unit: picoseconds a second
+    localparam real T90_PS        = T90_NS * 1.0e3;
+    localparam real TICK_PS       = 100.0e3;   // the frequency follows the VVAR offset in 100 ns steps
+    localparam real EDGE_PS       = 1.0e-3;    // one step of the 1 fs time precision
+
+    // divider states
+    localparam logic [1:0] DIV_OFF  = 2'd0;    // DIVP low, DIVN high
+    localparam logic [1:0] DIV_TANK = 2'd1;    // DIVP at the tank frequency / 16
+    localparam logic [1:0] DIV_SELF = 2'd2;    // DIVP free-running at SELF_HZ / 16
+    localparam logic [1:0] DIV_BAD  = 2'd3;    // an input is unknown: DIVP and DIVN X
+
+    // ---- Temperature: quadratic (Lagrange) through the three fitted points
+    function automatic real at_temperature(input real cold, input real room, input real hot, input real t);
+        at_temperature = cold * (t - T_ROOM_C) * (t - T_HOT_C) / ((T_COLD_C - T_ROOM_C) * (T_COLD_C - T_HOT_C))
+                       + room * (t - T_COLD_C) * (t - T_HOT_C) / ((T_ROOM_C - T_COLD_C) * (T_ROOM_C - T_HOT_C))
+                       + hot  * (t - T_COLD_C) * (t - T_ROOM_C) / ((T_HOT_C - T_COLD_C) * (T_HOT_C - T_ROOM_C));
+    endfunction
+
+    function automatic real c_fixed(input real t);
+        c_fixed = at_temperature(C_FIXED_COLD_F, C_FIXED_ROOM_F, C_FIXED_HOT_F, t);
+    endfunction
+
+    function automatic real c_bit(input integer k, input real t);
+        case (k)
+            0:       c_bit = at_temperature(C_BIT0_COLD_F, C_BIT0_ROOM_F, C_BIT0_HOT_F, t);
+            1:       c_bit = at_temperature(C_BIT1_COLD_F, C_BIT1_ROOM_F, C_BIT1_HOT_F, t);
+            2:       c_bit = at_temperature(C_BIT2_COLD_F, C_BIT2_ROOM_F, C_BIT2_HOT_F, t);
+            default: c_bit = at_temperature(C_BIT3_COLD_F, C_BIT3_ROOM_F, C_BIT3_HOT_F, t);
+        endcase
+    endfunction
+
+    // ---- Varactor: change of capacitance from its value at 0.75 V
+    function automatic real d_cvar(input real v, input real t);
+        real swing, centre, width;
+        swing  = at_temperature(VAR_SWING_COLD_F, VAR_SWING_ROOM_F, VAR_SWING_HOT_F, t);
+        centre = at_temperature(VAR_CENTRE_COLD_V, VAR_CENTRE_ROOM_V, VAR_CENTRE_HOT_V, t);
+        width  = at_temperature(VAR_WIDTH_COLD_V, VAR_WIDTH_ROOM_V, VAR_WIDTH_HOT_V, t);
+        d_cvar = swing * ($tanh((v - centre) / width) - $tanh((V_CENTRE_TUNE - centre) / width));
+    endfunction
+
+    // large-signal share of the varactor's small-signal swing
+    function automatic real ls_scale(input real v);
+        ls_scale = LS_SCALE_LOW + (LS_SCALE_HIGH - LS_SCALE_LOW) * (v - 0.3) / 0.9;
+    endfunction
+
+    // ---- Tank capacitance and frequency
+    function automatic real c_tank(input logic [3:0] code, input real v, input real t);
+        real c;
+        c = c_fixed(t);
+        for (int k = 0; k < 4; k++)
+            if (code[k]) c = c + c_bit(k, t);
+        c_tank = c + ls_scale(v) * d_cvar(v, t);
+    endfunction
+
+    function automatic real ratio(input logic [3:0] code);
+        ratio = RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0) * $itor(code) / 15.0;
+    endfunction
+
+    // settled frequency; the fit is made with DIVEN high, and DIVEN low loses the divider's pull
+    function automatic real f_settled(input logic [3:0] code, input real v, input real t, input logic div_on);
+        f_settled = ratio(code) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, v, t)));
+        if (!div_on) f_settled = f_settled - PULL_HZ;
+    endfunction
+
+    // ---- VVAR settling after EN rises: the offset is within 1 MHz at SETTLE_US
+    function automatic real magnitude(input real x);
+        magnitude = (x < 0.0) ? -x : x;
+    endfunction
+
+    localparam real OFFSET_MAG_HZ = (VVAR_OFFSET_HZ < 0.0) ? -VVAR_OFFSET_HZ : VVAR_OFFSET_HZ;
+    localparam bit  SETTLES       = OFFSET_MAG_HZ > 1.0e6;
+    localparam real TAU_PS        = SETTLES ? SETTLE_US * 1.0e6 / $ln(OFFSET_MAG_HZ / 1.0e6) : 1.0;
+
+    function automatic real vvar_offset_hz(input real since_en_ps);
+        vvar_offset_hz = SETTLES ? VVAR_OFFSET_HZ * $exp(-since_en_ps / TAU_PS) : 0.0;
+    endfunction
+
+    // Time after EN rises at which the offset is below 1 kHz (4e-8 of the frequency),
+    // at most 10 * SETTLE_US; the benches wait this long to read settled frequencies.
+    function automatic real settle_wait_us();
+        real wait_us;
+        if (!SETTLES) settle_wait_us = 0.0;
+        else begin
+            wait_us = TAU_PS * 1.0e-6 * $ln(OFFSET_MAG_HZ / 1.0e3);
+            settle_wait_us = (wait_us < 10.0 * SETTLE_US) ? wait_us : 10.0 * SETTLE_US;
+        end
+    endfunction
+
+    // ---- ITRIM: tail current relative to code 4
+    function automatic real itrim_scale(input logic [2:0] code);
+        itrim_scale = 1.0 + ITRIM_STEP * ($itor(code) - 4.0);
+    endfunction
+
+    function automatic real amplitude(input logic [3:0] code, input logic [2:0] trim);
+        amplitude = (AMP_CODE0_V + (AMP_CODE15_V - AMP_CODE0_V) * $itor(code) / 15.0) * itrim_scale(trim);
+    endfunction
+
+    // ---- State
+    real     nan_value   = 0.0 / 0.0;
+    realtime t_en_rise   = 0.0;    // last rising edge of EN: VVAR settling starts here
+    realtime t_start     = 0.0;    // when EN high with enough loop gain last began
+    logic    en_last     = 1'b0;
+    bit      starting    = 1'b0;   // EN high and LOOP_GAIN * ITRIM scale above one
+    integer  wake_seq    = 0;
+    integer  wake_tag    = 0;      // set T90_NS after each start, to wake update
+    logic [1:0] div_mode = DIV_BAD;
+    bit      warned_en, warned_diven, warned_band, warned_itrim, warned_vtune_nan, warned_temp, warned_vtune_range;
+
+    function automatic bit inputs_known();
+        // each signal on its own: Icarus 13 misreads $isunknown of some concatenations of nets
+        inputs_known = !$isunknown(en) && !$isunknown(diven) && !$isunknown(band) && !$isunknown(itrim)
+                    && vtune == vtune && temperature == temperature;
+    endfunction
+
+    function automatic real vtune_clamped();
+        if (vtune < 0.0)        vtune_clamped = 0.0;
+        else if (vtune > VCC_V) vtune_clamped = VCC_V;
+        else                    vtune_clamped = vtune;
+    endfunction
+
+    function automatic bit oscillating();
+        oscillating = starting && ($realtime - t_start >= T90_PS - EDGE_PS);
+    endfunction
+
+    // tank frequency at the last update, with the VVAR offset of that moment; the divider reads it
+    real tank_hz = 0.0;
+
+    function automatic bit settling();
+        settling = en === 1'b1 && magnitude(vvar_offset_hz($realtime - t_en_rise)) >= 1.0;
+    endfunction
+
+    // one warning when an input becomes unknown or VTUNE leaves its range, none while it stays so
+    task warn_inputs;
+        if ($isunknown(en)) begin
+            if (!warned_en) $warning("vco24_model: EN is %b; the outputs are unknown", en);
+            warned_en = 1'b1;
+        end else warned_en = 1'b0;
+        if ($isunknown(diven)) begin
+            if (!warned_diven) $warning("vco24_model: DIVEN is %b; the outputs are unknown", diven);
+            warned_diven = 1'b1;
+        end else warned_diven = 1'b0;
+        if ($isunknown(band)) begin
+            if (!warned_band) $warning("vco24_model: BAND is %b; the outputs are unknown", band);
+            warned_band = 1'b1;
+        end else warned_band = 1'b0;
+        if ($isunknown(itrim)) begin
+            if (!warned_itrim) $warning("vco24_model: ITRIM is %b; the outputs are unknown", itrim);
+            warned_itrim = 1'b1;
+        end else warned_itrim = 1'b0;
+        if (vtune != vtune) begin
+            if (!warned_vtune_nan) $warning("vco24_model: VTUNE is NaN; the outputs are unknown");
+            warned_vtune_nan = 1'b1;
+        end else warned_vtune_nan = 1'b0;
+        if (temperature != temperature) begin
+            if (!warned_temp) $warning("vco24_model: the temperature is NaN; the outputs are unknown");
+            warned_temp = 1'b1;
+        end else warned_temp = 1'b0;
+        if (vtune < 0.0 || vtune > VCC_V) begin
+            if (!warned_vtune_range)
+                $warning("vco24_model: VTUNE %.3f V lies outside 0 to %.2f V; clamped", vtune, VCC_V);
+            warned_vtune_range = 1'b1;
+        end else warned_vtune_range = 1'b0;
+    endtask
+
+    // ---- Outputs at this moment
+    task update;
+        if (!inputs_known()) begin
+            freq_hz  = nan_value;
+            amp_v    = nan_value;
+            icc_ma   = nan_value;
+            iddo_ma  = nan_value;
+            div_mode = DIV_BAD;
+        end else if (!en) begin
+            freq_hz  = 0.0;
+            amp_v    = 0.0;
+            icc_ma   = 0.0;
+            iddo_ma  = 0.0;
+            div_mode = DIV_OFF;
+        end else begin
+            // ICC_MA is the fitted value at ITRIM 4; ITRIM does not scale it here
+            icc_ma  = ICC_MA;
+            iddo_ma = diven ? IDDO_MA : IDDO_MA - IDDO_DIV_MA;
+            tank_hz = f_settled(band, vtune_clamped(), temperature, diven) + vvar_offset_hz($realtime - t_en_rise);
+            if (oscillating()) begin
+                freq_hz = tank_hz;
+                amp_v   = amplitude(band, itrim);
+            end else begin
+                freq_hz = 0.0;
+                amp_v   = 0.0;
+            end
+            div_mode = !diven ? DIV_OFF : oscillating() ? DIV_TANK : DIV_SELF;
+        end
+    endtask
+
+    // ---- Inputs: EN edges, start-up, then the outputs
+    // Start-up is a step: freq_hz and amp_v appear T90_NS after EN rises (or after
+    // ITRIM raises the loop gain above one with EN high), with no envelope.
+    task inputs_changed;
+        bit start_now;
+        warn_inputs();
+        if (en === 1'b1 && en_last !== 1'b1) t_en_rise = $realtime;
+        en_last = en;
+        start_now = en === 1'b1 && !$isunknown(itrim) && LOOP_GAIN * itrim_scale(itrim) > 1.0;
+        if (start_now && !starting) begin
+            t_start  = $realtime;
+            wake_seq = wake_seq + 1;
+            wake_tag <= #(T90_PS) wake_seq;
+        end
+        starting = start_now;
+        update();
+    endtask
+
+    initial #0 inputs_changed();
+    always @(en, diven, band, itrim, vtune, temperature) inputs_changed();
+    always @(wake_tag) update();
+    always #(TICK_PS) if (settling()) update();
+
+    // ---- Divider: each half period is 8 periods of the tank frequency at its start
+    logic    div_q        = 1'b0;
+    bit      div_running  = 1'b0;
+    realtime next_edge_ps = 0.0;
+    real     half_ps;
+
+    always begin : divider_clock
+        if (div_mode == DIV_TANK || div_mode == DIV_SELF) begin
+            if (!div_running) next_edge_ps = $realtime;
+            div_running  = 1'b1;
+            half_ps      = 8.0 * PS / ((div_mode == DIV_TANK) ? tank_hz : SELF_HZ);
+            next_edge_ps = next_edge_ps + half_ps;
+            #(next_edge_ps - $realtime);
+            div_q = ~div_q;
+        end else begin
+            div_running = 1'b0;
+            div_q       = 1'b0;
+            @(div_mode);
+        end
+    end
+
+    assign divp = (div_mode == DIV_BAD) ? 1'bx : (div_mode == DIV_OFF) ? 1'b0 : div_q;
+    assign divn = ~divp;
+endmodule

@@ -1,0 +1,237 @@
+# -----------------------------------------------------------------------------
+# tests/test_model_sv.py   Real-number model and band trim in Icarus
+# -----------------------------------------------------------------------------
+"""Compiles the model's benches with Icarus Verilog in a temporary folder and runs them:
+reset and trim on the tt parameters, refusal of a dead part, the frequency formula at
+every code, X on BAND, VTUNE clamping, the curves bench, a missing parameter file, the
+generated dead-part file and the planted trim fault. Without iverilog, vvp or patch the
+tests fail.
+"""
+
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+CASES = ROOT / "tests" / "cases"
+TT = CASES / "params_tt"
+DEAD = CASES / "params_dead"
+FAULT = ROOT / "tests" / "faults" / "trim_comparison_reversed.patch"
+TRIM_SOURCES = ["tb_model.sv", "vco24_model.sv", "trim_band.sv"]
+TARGET_HZ = 24.125e9
+CODES = 16
+PARAMETER = re.compile(r"^\s*localparam\s+(real|string)\s+(\w+)\s*=\s*(.+?)\s*;")
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def compile_bench(folder, params, sources, top):
+    binary = folder / f"{top}.vvp"
+    done = subprocess.run([tool("iverilog"), "-g2012", "-I", str(params), "-s", top, "-o", str(binary),
+                           *(str(source) for source in sources)], capture_output=True, text=True, cwd=folder)
+    return done, binary
+
+
+def run_bench(folder, params, sources, top, plusargs=()):
+    """The bench's output (stdout and stderr); compilation and run must succeed."""
+    done, binary = compile_bench(folder, params, sources, top)
+    assert done.returncode == 0, f"iverilog failed on {top}:\n{done.stdout}{done.stderr}"
+    ran = subprocess.run([tool("vvp"), "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=folder)
+    output = ran.stdout + ran.stderr
+    assert ran.returncode == 0, f"vvp failed on {top}:\n{output[-2000:]}"
+    return output
+
+
+def parameters(path):
+    """{name: value} of a vco24_params.svh; a line that is neither comment nor localparam fails."""
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("//"):
+            continue
+        found = PARAMETER.match(line)
+        assert found, f"{path}:{number}: unparsed line {line!r}"
+        kind, name, value = found.groups()
+        values[name] = value.strip('"') if kind == "string" else float(value)
+    return values
+
+
+def one(pattern, text):
+    found = re.findall(pattern, text, re.M)
+    assert len(found) == 1, f"{pattern!r} printed {len(found)} times"
+    return found[0]
+
+
+def trim_results(text):
+    """(frequency table, trim_code text, trim_err_steps, verdict) from tb_model's output."""
+    table = {int(code): float(hz) for code, hz in re.findall(r"^freq code=(\d+) hz=(\S+)$", text, re.M)}
+    assert sorted(table) == list(range(CODES)), f"tb_model printed the frequency at {len(table)} codes"
+    return (table, one(r"^trim_code = (\S+)$", text), float(one(r"^trim_err_steps = (\S+)$", text)),
+            one(r"^model: (PASS.*|FAIL.*)$", text))
+
+
+def formula_hz(values, code):
+    """Tank frequency at 0.75 V and T_ROOM_C: ratio(code) / (2 pi sqrt(L C)), dCvar zero there."""
+    capacitance = values["C_FIXED_ROOM_F"] + sum(values[f"C_BIT{bit}_ROOM_F"] for bit in range(4) if code >> bit & 1)
+    ratio = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * code / 15
+    return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("tt"), TT, [MODEL / name for name in TRIM_SOURCES], "tb_model")
+
+
+# ---- (a) reset and trim on the tt parameters
+def test_reset_and_trim_tt(tt_run):
+    table, code, error_steps, verdict = trim_results(tt_run)
+    assert verdict == "PASS", verdict
+    assert 0 <= int(code) < CODES
+    assert error_steps <= 0.5
+    # the bench's figure, again from its table
+    code = int(code)
+    sides = [abs(table[code] - table[other]) for other in (code - 1, code + 1) if 0 <= other < CODES]
+    assert error_steps == pytest.approx(abs(table[code] - TARGET_HZ) / (sum(sides) / len(sides)), abs=2e-6)
+
+
+# ---- (b) a tank that does not start is refused
+def test_dead_part_refused(tmp_path):
+    output = run_bench(tmp_path, DEAD, [MODEL / name for name in TRIM_SOURCES], "tb_model", ["+dead_part_expected"])
+    assert one(r"^model: (PASS.*|FAIL.*)$", output) == "PASS dead part refused"
+    assert one(r"^trim_code = (\S+)$", output) == "x"
+    assert "part refused" in output
+
+
+# ---- (c) known answer: the formula from the same parameter file
+def test_frequency_formula_tt(tt_run):
+    values = parameters(TT / "vco24_params.svh")
+    table = trim_results(tt_run)[0]
+    for code in (0, CODES - 1):
+        assert table[code] == pytest.approx(formula_hz(values, code), rel=1e-6), f"code {code}"
+    for code in range(CODES):
+        assert table[code] == pytest.approx(formula_hz(values, code), rel=1e-6), f"code {code}"
+
+
+XBAND_BENCH = """
+`timescale 1ps/1fs
+module tb_xband;
+    `include "vco24_params.svh"
+    logic       en = 1'b0, diven = 1'b1;
+    logic [3:0] band = 4'd7;
+    logic [2:0] itrim = 3'd4;
+    real        vtune = 0.75, temperature = T_ROOM_C, freq_hz, amp_v, icc_ma, iddo_ma;
+    logic       divp, divn;
+    vco24_model dut (.en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune),
+                     .temperature(temperature), .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma),
+                     .iddo_ma(iddo_ma), .divp(divp), .divn(divn));
+    task show(input string label);
+        $display("%s: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
+                 label, divp, divn, freq_hz, amp_v, icc_ma, iddo_ma);
+    endtask
+    initial begin
+        #1000 en = 1'b1;
+        #(T90_NS * 1.0e3 + 1000.0) show("before");
+        band = 4'b01x1;
+        #1 show("xband");
+        #500000 band = 4'b0z11;
+        #500000 show("still");
+        band = 4'b0111;
+        #1 show("after");
+        diven = 1'b0;                    // DIVP off while the VVAR offset settles
+        #(dut.settle_wait_us() * 1.0e6);
+        vtune = 1.5;
+        #1 $display("top: freq_hz=%.12e", freq_hz);
+        vtune = 1.8;
+        #1000 vtune = 1.9;
+        #1000 $display("high: freq_hz=%.12e", freq_hz);
+        vtune = 0.75;
+        #1000 vtune = -0.2;
+        #1000 $finish;
+    end
+endmodule
+"""
+
+
+def xband_output(tmp_path):
+    bench = tmp_path / "tb_xband.sv"
+    bench.write_text(XBAND_BENCH)
+    return run_bench(tmp_path, TT, [bench, MODEL / "vco24_model.sv"], "tb_xband")
+
+
+# ---- (d) X on BAND gives X on DIVP and NaN on the real outputs, with one warning
+def test_x_on_band(tmp_path):
+    output = xband_output(tmp_path)
+    before = one(r"^before: (.*)$", output).split()
+    assert before[:2] in (["divp=0", "divn=1"], ["divp=1", "divn=0"]) and float(before[2].split("=")[1]) > 0
+    for label in ("xband", "still"):
+        line = one(rf"^{label}: (.*)$", output)
+        assert line.split()[:2] == ["divp=x", "divn=x"], line
+        assert all(word.split("=")[1].lower() in ("nan", "-nan") for word in line.split()[2:]), line
+    after = one(r"^after: (.*)$", output)
+    assert after.split()[0] in ("divp=0", "divp=1") and float(after.split()[2].split("=")[1]) > 0
+    assert len(re.findall(r"^WARNING: .*BAND is 01x1", output, re.M)) == 1
+    assert len(re.findall(r"^WARNING: .*BAND is", output, re.M)) == 1, "one warning for one excursion"
+
+
+# ---- VTUNE beyond the rails is clamped, with one warning for each excursion
+def test_vtune_clamped(tmp_path):
+    output = xband_output(tmp_path)
+    # settled, so that only the clamp can make 1.9 V give the frequency of 1.5 V
+    top, high = (float(one(rf"^{label}: freq_hz=(\S+)$", output)) for label in ("top", "high"))
+    assert high == pytest.approx(top, rel=1e-7)
+    warnings = re.findall(r"^WARNING: .*VTUNE (\S+) V lies outside", output, re.M)
+    assert warnings == ["1.800", "-0.200"]
+
+
+# ---- the curves bench
+def test_curves_tt(tmp_path):
+    output = run_bench(tmp_path, TT, [MODEL / "tb_curves.sv", MODEL / "vco24_model.sv"], "tb_curves", ["+temp=27"])
+    assert one(r"^tb_curves: (PASS.*|FAIL.*)$", output) == "PASS 496 points"
+    points = re.findall(r"^curve code=(\d+) vtune=(\S+) hz=(\S+)$", output, re.M)
+    assert len(points) == CODES * 31
+    curves = {}
+    for code, vtune, hz in points:
+        curves.setdefault(int(code), {})[round(float(vtune), 2)] = float(hz)
+    values = parameters(TT / "vco24_params.svh")
+    for code, curve in curves.items():
+        assert sorted(curve) == [round(0.05 * step, 2) for step in range(31)]
+        assert curve[1.5] > curve[0.75] > curve[0.0], f"code {code} does not rise with VTUNE"
+        assert curve[0.75] == pytest.approx(formula_hz(values, code), rel=1e-6)
+
+
+# ---- (e) no parameter file, no model
+def test_missing_parameter_file_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    done, binary = compile_bench(tmp_path, empty, [MODEL / name for name in TRIM_SOURCES], "tb_model")
+    assert done.returncode != 0
+    assert "vco24_params.svh" in done.stdout + done.stderr
+
+
+# ---- the committed dead-part file is what its generator writes
+def test_dead_file_is_generated(tmp_path):
+    written = tmp_path / "vco24_params.svh"
+    subprocess.run([sys.executable, str(CASES / "dead_params.py"),
+                    str(TT / "vco24_params.svh"), str(written)], check=True)
+    text = written.read_text().replace(str(written.resolve()), "tests/cases/params_dead/vco24_params.svh")
+    assert text == (DEAD / "vco24_params.svh").read_text(), "run tests/cases/dead_params.py again"
+    assert parameters(DEAD / "vco24_params.svh")["LOOP_GAIN"] == 0.6
+
+
+# ---- the planted fault: a search that keeps bits below the target must fail the bench
+def test_reversed_comparison_is_caught(tmp_path):
+    copy = tmp_path / "tree"
+    shutil.copytree(MODEL, copy / "model")
+    done = subprocess.run([tool("patch"), "-p1", "-i", str(FAULT)], capture_output=True, text=True, cwd=copy)
+    assert done.returncode == 0, done.stdout + done.stderr
+    output = run_bench(tmp_path, TT, [copy / "model" / name for name in TRIM_SOURCES], "tb_model")
+    assert one(r"^model: (PASS.*|FAIL.*)$", output).startswith("FAIL")

@@ -108,6 +108,8 @@ The commands below do everything on a fresh machine with the tools of section 5.
 | `make mismatch` | steps and out with mismatch at ss_hot and ff_cold, divrange with mismatch at ss_cold (`doc/mismatch.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the operating ranges (`doc/crossings.rst`) |
 | `make layout-png` | the pictures of the drawn cells in `doc/` |
+| `make model-params` | fits the model at tt and writes the test parameter files in `tests/cases/` |
+| `make datasheet` | the datasheet's plots and characteristics table from the run in `build/signoff/vco24` |
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
@@ -125,7 +127,8 @@ the specification (`signoff/vco24.limits.toml`, a copy of the locked limits) at 
 ss_hot, ss_cold and ff_cold corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice
 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
-numpy, pytest and matplotlib (`requirements.txt`).
+numpy, pytest and matplotlib (`requirements.txt`), and Icarus Verilog (`iverilog`, `vvp`) for the
+model and the trim task.
 
 ## 6 Layout of the repository
 
@@ -135,6 +138,7 @@ numpy, pytest and matplotlib (`requirements.txt`).
 | `benches/` | ngspice decks and the scripts that read their results |
 | `meas/` | measurement code: raw files, crossings, harmonics, resonance, searches, phase noise |
 | `layout/` | the script that draws the core, varactor and band array, and their pictures |
+| `model/` | the real-number SystemVerilog model, the tester's trim task and their benches |
 | `sweeps/` | the n sweep, the crossing corners and the recorded runs |
 | `signoff/` | sign-off configurations (vco24 and one for each drawn cell), locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their cases and the planted faults |
