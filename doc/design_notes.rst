@@ -261,3 +261,17 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        32 points needs gmin stepping.
      - Away from the corner's own temperature the fit sweeps six codes (0, 1, 2, 4, 8
        and 15, which set every bit apart) and VTUNE in 0.2 V steps.
+   * - The clean-clone CI run of commit f6f4b29 ended SIGNOFF FAIL: pnoise at ff_cold
+       passed its 30-minute time-out, and the trim fault was caught without the text
+       that its entry expected.
+     - With the model bench added, up to 24 simulations shared the 8 cores, and pnoise at
+       ff_cold, which needs the nodeset fallback for every run, took longer than 30
+       minutes. pytest prints the failed assertion's text, "FAIL the trim refused the
+       part", not the bench's line "model: FAIL".
+     - pnoise has a 60-minute time-out, and the fault expects "the trim refused the
+       part".
+   * - The model's tuning curves fall above about 1.0 V.
+     - The large-signal share of the varactor's swing is a line through the transients
+       at 0.3 and 1.2 V, and it keeps falling where the small-signal C-V has saturated.
+     - Not mended. The model is exact at the fitted points and is judged at 0.75 V; the
+       datasheet says where its curve is a property of the fit.

@@ -225,7 +225,7 @@ in section 3.
      - The agreement runs inside the model bench, on transients of 2.5 ns from a kick;
        the trim fault is an own Icarus test on a stored parameter file.
      - model bench (model_frequency, trim_landing); fault trim_comparison_reversed.
-     - See section 3 for the model bench's time and the CI wall time.
+     - Done. model_frequency 0.069% to 0.144% and trim_landing 0.378 to 0.444 step at the four corners. The model bench took 13 to 14 minutes a corner alone on 8 cores, and the CI wall time rose from 61 to 87 minutes on this machine, above the 30-minute aim.
    * - R3-12
      - A bank bit built from the wrong number of units, in drawing and schematic alike,
        moves neither model_frequency nor, at most corners, trim_landing.
@@ -233,7 +233,7 @@ in section 3.
      - steps fits the bank's bit weights to its resonances (meas/model_fit.py), and the
        model bench prints the same fit; row bank_bit_weight bounds them to 10%.
      - row bank_bit_weight; fault bank_bit_short_unit (bit 2 built from 3 units).
-     - Bit errors of -0.27% or less at tt (model bench, signoff sim at tt).
+     - Met. bank_bit_weight 0.25% to 0.29% over the corners. With bit 2 of three units (signoff sim of steps at tt on the patched tree) it reads 25.3%.
    * - R3-13
      - One large-signal ratio taken at code 8 is 0.36% off at code 0 and 0.55% off at
        code 15, and the AC tuning slope is not the large-signal one.
@@ -241,19 +241,19 @@ in section 3.
      - The ratio is a line through transients at codes 0 and 15, and the varactor's
        large-signal share comes from transients at 0.3 and 1.2 V at code 8.
      - model bench prints the model and transistor frequency at every code.
-     - Ratio 1.0435 at code 0 and 1.0304 at code 15, freq_err_pct 0.111% at code 3 (tt).
+     - Met. Ratio 1.020 to 1.049 over the codes and corners, freq_err_pct 0.144% at worst (ss_hot, code 3).
    * - R3-14
      - With a 1 us gate one count is 16 MHz, a fifteenth of a step.
      - minor
      - The trim counts DIVP over 10 us, so one count is 1.6 MHz.
      - trim_landing at every corner; tests/test_model_sv.py.
-     - trim_err_steps 0.43 at code 7 (tt).
+     - Met. trim_err_steps 0.444 at worst (ss_cold), on the code that tune finds by transients at every corner.
 
 3 Runs
 ------
 
-The status column of section 2 comes from ``.ci/run`` in a clean clone of this tree with an
-empty HOME, which runs ``signoff run`` on every configuration: the core, the varactor and
+The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
+(commit 49aaf48, and commit f6f4b29 for R3-11 to R3-14), which runs ``signoff run`` on every configuration: the core, the varactor and
 the band array extracted (capacitance only) and every other block as its schematic, at tt,
 ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
 cells passed DRC and LVS in the same run.

@@ -33,11 +33,15 @@ that the capacitance-only extraction leaves without inductance, at 0.5 pH/um a s
 
 The tables give each row against its limit, with the worst value over the tt, ss_hot,
 ss_cold and ff_cold corners, from `.ci/run` (`signoff run signoff/vco24.toml`) in a clean
-clone of this tree with an empty HOME (mismatch at tt where the row has samples). The
-core, the varactor and the band array are their extracted layouts (capacitance only) and
-every other block is its schematic. signoff's own table labels each row "on the
-schematic", because it takes the figures of command benches as printed. That run ended
-SIGNOFF OPEN, with every failed row listed in `signoff/pending`.
+clone with an empty HOME (mismatch at tt where the row has samples). The core, the varactor
+and the band array are their extracted layouts (capacitance only) and every other block is
+its schematic. The model rows come from the model bench, which fits the real-number model to
+those transistors at each corner. signoff's own table labels each row "on the schematic",
+because it takes the figures of command benches as printed. The transistor figures are those
+of the run of commit 49aaf48, which ended SIGNOFF OPEN, and the run of commit f6f4b29 gave the
+same figures for them and the model rows. That second run ended SIGNOFF FAIL, for two settings
+mended since: pnoise at ff_cold ran past its 30-minute time-out, so no phase_noise value was
+recorded, and the trim fault was caught but its test did not print the expected text.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
@@ -53,8 +57,8 @@ SIGNOFF OPEN, with every failed row listed in `signoff/pending`.
 | output_power | out.pout_dbm | -6 dBm min | -4.45 dBm (ss_hot) |
 | hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 36.0 dB (tt) |
 | power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
-| model_frequency | model.freq_err_pct | 0.5% max | not built |
-| trim_landing | model.trim_err_steps | 0.5 step max | not built |
+| model_frequency | model.freq_err_pct | 0.5% max | 0.144% (ss_hot), model against transistors |
+| trim_landing | model.trim_err_steps | 0.5 step max | 0.444 step (ss_cold), on the model |
 
 The project's own rows follow from the design review (`doc/design_review.rst`).
 
@@ -63,6 +67,7 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.758 (ff_cold) |
 | tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.947 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 3 (ss_hot and ss_cold) |
+| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 0.29% (ff_cold) |
 | band_hold | tune.hold_margin_mhz | 0 MHz min | -143.6 MHz (tt), open |
 | vvar_settling | vvar.settle_us | 100 us max | 53.5 us (ss_hot) |
 | divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
@@ -86,6 +91,14 @@ planted faults were caught: the VVAR reference wired to VCC fails tuning_below_c
 a bank unit wired to the neighbouring bit fails LVS of the band array. The phase-noise
 figure is a Leeson estimate from .noise at the operating point, the loaded tank Q and the
 simulated amplitude, with the FM and tail terms added. Flicker noise is left out.
+
+The macro holds no synthesised logic. EN, DIVEN, BAND and ITRIM are decoded by transistor
+inverters inside the bias block and the band bank, and the band trim runs on the tester, so
+there is no OpenROAD flow and no slack row. The real-number model (`model/vco24_model.sv`)
+and the tester's trim task (`model/trim_band.sv`) run in Icarus: the model bench fits and
+judges the model at each corner and runs the self-checking bench `model/tb_model.sv` around
+it, which starts with a reset test, and `tests/test_model_sv.py` runs that bench, the
+dead-part refusal and the planted trim fault in CI. The datasheet is `doc/datasheet.rst`.
 
 ## 3 Stability and start-up
 
@@ -113,10 +126,11 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The last clean-clone run with an empty HOME took 61 min 39 s of wall time on a machine
-with 8 cores at 2.0 GHz, of which `signoff run signoff/vco24.toml` took 58 min. The same
-tree, less its last small changes, took 29 min 41 s on the machine of the run before, so
-the 30-minute aim of the specification holds there and not here. The command benches run
+The clean-clone run of commit 49aaf48 with an empty HOME took 61 min 39 s of wall time on a
+machine with 8 cores at 2.0 GHz, and the run of commit f6f4b29, with the model bench added,
+87 min 33 s up to its failed verdict on `signoff/vco24.toml`. An earlier tree took 29 min 41 s
+on the machine of the run before. The 30-minute aim of the specification is not met on this
+machine. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
