@@ -109,16 +109,14 @@ def bias_start_ns():
                "alterparam en_level=0", "reset", f"tran 5p {START_DECK_NS}n 0 5p", "set filetype=binary",
                f"write {name}.raw v(tail) v(en)"]
     output = ngspice.run(name, [deck], control, fixture=False)
-    final = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("tail_final =")]
-    if len(final) != 1:
-        raise waveform.MeasureError("the final tail level was not printed")
+    final = ngspice.printed(output, "tail_final")
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
     vdd = float(ngspice.corner_parameters()[0].split("=")[1])
     enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), vdd / 2)
     tail = rawfile.vector(plot, "v(tail)")
     idle = float(np.interp(enable, time, tail))
-    risen = waveform.edge_time(time, tail, idle + 0.9 * (final[0] - idle), "rise", start=enable)
+    risen = waveform.edge_time(time, tail, idle + 0.9 * (final - idle), "rise", start=enable)
     return (risen - enable) * 1e9
 
 
@@ -146,14 +144,7 @@ def divider_current_ma():
     control = ["op", "let with_divider = -i(vddo)", "echo with_divider = $&with_divider", "alterparam diven_on=0", "reset",
                "op", "let without_divider = -i(vddo)", "echo without_divider = $&without_divider"]
     output = ngspice.run("divider_current", [], control)
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("with_divider", "without_divider"):
-            found[words[0]] = float(words[2])
-    if len(found) != 2:
-        raise waveform.MeasureError("the VDDO currents with and without the divider were not printed")
-    return 1e3 * (found["with_divider"] - found["without_divider"])
+    return 1e3 * (ngspice.printed(output, "with_divider") - ngspice.printed(output, "without_divider"))
 
 
 # ---- Parameter file

@@ -141,3 +141,11 @@ def settled_nodes(place, name, lines, operating_point):
                     if node.startswith("v(xdut.") and "#" not in node and node not in NODESET_SKIP and node not in held]
         (place / f"{name}.log").rename(place / f"{name}.{solver}.log")
     return None
+
+
+def printed(output, name):
+    """The one value that a run echoed as 'name = value'."""
+    found = [line.split("=", 1)[1] for line in output.splitlines() if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise SimulationError(f"the run printed {name} {len(found)} times")
+    return float(found[0])

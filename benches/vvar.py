@@ -68,15 +68,13 @@ def settling(tolerance_v):
                "echo vvar_final = $&vvar_final", "alterparam en_level=0", "reset",
                f"tran {STEP_NS}n {STOP_US}u 0 {STEP_NS}n", "set filetype=binary", f"write {name}.raw v(vvar) v(en)"]
     output = ngspice.run(name, [SETTLING], control, fixture=False)
-    final = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("vvar_final =")]
-    if len(final) != 1:
-        raise waveform.MeasureError("the settled VVAR was not printed")
+    final = ngspice.printed(output, "vvar_final")
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
     enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), float(ngspice.corner_parameters()[0].split("=")[1]) / 2)
     vvar = rawfile.vector(plot, "v(vvar)")
     start = float(np.interp(enable, time, vvar))
-    return waveform.settle_into(time, vvar, enable, final[0], tolerance_v), final[0], start
+    return waveform.settle_into(time, vvar, enable, final, tolerance_v), final, start
 
 
 def figures():
