@@ -60,10 +60,11 @@ def corner_parameters():
 OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
                              r"KLU mode cannot create a new element|doAnalyses: out of memory")
 SOLVERS = {"sparse": [], "klu": [".option klu"]}
-# A failed operating point costs up to a minute, so once KLU alone has failed in a
-# bench's run, later runs of that bench go straight to the nodesets, and the solver
-# that last found an operating point for them is tried first.
-KLU = {"alone": True, "nodesets": True}
+# A failed operating point costs up to three minutes, so once KLU alone has failed in
+# a bench's run at one temperature, later runs of that bench at that temperature go
+# straight to the nodesets, and the solver that last found an operating point for
+# them is tried first.
+KLU = {}
 OPERATING_POINT_ORDER = ["sparse", "klu"]
 # the coil's nodes carry only the inductor's branch rows, where KLU takes no nodeset
 NODESET_SKIP = ("v(xdut.coilp)", "v(xdut.coiln)")
@@ -80,19 +81,20 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
     """
     place = folder()
     head = [f"vco24 {name}", *header_lines(fixture), *corner_parameters()]
+    klu = KLU.setdefault(temperature_of(body), {"alone": True, "nodesets": True})
 
     def execute_fresh(lines):
         for file in appended:
             (place / file).unlink(missing_ok=True)
         return execute(place, name, lines, control)
 
-    if solver == "klu" and KLU["alone"]:
+    if solver == "klu" and klu["alone"]:
         output, code = execute_fresh(head + [".option klu", *body])
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
         (place / f"{name}.log").rename(place / f"{name}.klu.log")
-        KLU["alone"] = False
-    if solver == "klu" and KLU["nodesets"] and operating_point is not None:
+        klu["alone"] = False
+    if solver == "klu" and klu["nodesets"] and operating_point is not None:
         nodesets = settled_nodes(place, f"{name}_op", head + list(body), operating_point)
         if nodesets is None:
             raise SimulationError(f"neither KLU nor Sparse finds the operating point of {place / name}.sp; "
@@ -101,9 +103,15 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
         (place / f"{name}.log").rename(place / f"{name}.nodeset.log")
-        KLU["nodesets"] = False
+        klu["nodesets"] = False
     output, code = execute_fresh(head + list(body))
     return checked(place / f"{name}.sp", output, code)
+
+
+def temperature_of(body):
+    """The last .temp of a deck's body, or None for the corner's own."""
+    found = [line.split()[1] for line in body if line.lower().startswith(".temp") and len(line.split()) > 1]
+    return found[-1] if found else None
 
 
 def execute(place, name, lines, control):

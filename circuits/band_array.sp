@@ -10,7 +10,7 @@
 .subckt band_unit TP TN GATE BIAS VSS
 XCUP  TP      SWP     cap_cmim        w=3.3u    l=3.3u        $ 17 fF, 1.0% of f per unit on the extracted tank
 XCUN  TN      SWN     cap_cmim        w=3.3u    l=3.3u        $ matches XCUP
-XMSW  SWP     GATE    SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=10      $ on-state Q of 13, off C of 3.4 fF
+XMSW  SWP     GATE    SWN     VSS     sg13_lv_nmos  w=10u  l=0.13u  ng=2       $ on-state Q of 15, off C of 3.5 fF at HOLD
 XRSP  SWP     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ 41 kOhm, light tank load, 80 um in 8 legs
 XRSN  SWN     BIAS    VSS     rppd    w=0.5u    l=9.36u  b=7   $ matches XRSP
 .ends band_unit

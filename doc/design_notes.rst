@@ -275,3 +275,22 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        at 0.3 and 1.2 V, and it keeps falling where the small-signal C-V has saturated.
      - Not mended. The model is exact at the fitted points and is judged at 0.75 V; the
        datasheet says where its curve is a property of the fit.
+   * - The clean-clone CI run of commit 61f1d76 took 94 min and ended SIGNOFF FAIL,
+       because steps at ff_cold passed its 20-minute time-out.
+     - At ff_cold a bench's first KLU run spends about 2.5 min in gmin and source
+       stepping before it falls back to nodesets, and each of the 17 sweeps of 401
+       points took about 20 s. The model bench's runs at 125 C switched KLU off for
+       its runs at the corner's own temperature too. Every whole-circuit transient
+       carried 150 extracted switch fingers.
+     - The sweeps have 101 points (every resonance of the model bench's 27 C fit within
+       0.0006% of the 401-point value). KLU's fallback is kept apart for each
+       temperature. The unit switch is drawn as two 5 um fingers, which cuts a 2.5 ns
+       transient at tt from 113 s to 83 s (on-state Q of the unit 14.7 against 13.3).
+   * - With the trapezoidal rule in place of gear, osc at ff_cold read a core Vbc margin
+       of -0.045 V against +0.046 V.
+     - A mode near 171 GHz, the seventh harmonic, rings at the core's bases with about
+       100 mV under trap and 5 mV under gear. The lumped wire and coil models give that
+       mode almost no loss, and gear damps it.
+     - Gear is kept, because the loss of that mode is not modelled. Note that gear at
+       0.5 ps reads the tank about 0.15% below gear at 0.25 ps (code 8, tt), which trap
+       at 0.5 ps matches within 0.002% in half the time.

@@ -22,7 +22,7 @@ CORE_C1_L     = 19.74              # vco_core XC1P, XC1N  l, 390 fF
 CORE_C2_L     = 9.87               # vco_core XC2P, XC2N  l, 195 fF
 CORE_BASE_R   = (1.0, 11.0)        # vco_core XRB1, XRB2  w, l
 BANK_CAP      = 3.3                # band_unit XCUP, XCUN
-BANK_SWITCH   = (10.0, 0.13, 10)   # band_unit XMSW  w, l, ng
+BANK_SWITCH   = (10.0, 0.13, 2)    # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)     # band_unit XRSP, XRSN  w, l, b
 VAR_HALF      = (24.0, 0.2, 24)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
 VAR_CAP       = 17.0               # varactor XCCP, XCCN
@@ -125,7 +125,8 @@ def substrate_ring(cell, x1, y1, x2, y2, width=1.0):
 # Band array
 # -----------------------------------------------------------------------------
 # A unit is symmetric about x = 0 but for its stubs and tie. From the bottom:
-# the row's signal channel, the two folded bias resistors, the switch, the MIM pair.
+# the row's signal channel, the two folded bias resistors, the switch, the MIM
+# pair. The switch's fingers reach up into the gap between the MIMs.
 UNIT_PITCH    = 16.0          # TopMetal2 columns on the unit boundaries, 2 um apart from the dummy bar
 TRACK_PITCH   = 0.5
 TRACK_WIDTH   = 0.24
@@ -135,6 +136,8 @@ SWITCH_Y      = 18.6
 CAP_Y         = 21.6
 UNIT_HEIGHT   = 26.2
 GATE_STUB_X   = -1.0
+GATE_CONTACTS = 4             # one row, as wide as the switch's active
+VIA1_PITCH    = 0.41
 BIAS_STUB_X   = 1.0
 TIE_X         = 4.0
 TIE_SIZE      = 1.0
@@ -165,23 +168,29 @@ def draw_unit(dummy):
     via(cell, "Metal1", "Metal3", BIAS_STUB_X, RES_Y - 0.3)
     rect(cell, "Metal3", BIAS_STUB_X - 0.15, 0.1, BIAS_STUB_X + 0.15, RES_Y - 0.3)
 
-    # switch: even strips SWP on a Metal1 bar below, odd strips SWN on Metal2. A
-    # dummy has none, because its MIMs alone set the array's edge, and 200 idle
-    # switch fingers would slow every whole-circuit transient.
+    # switch: even strips SWP on a Metal1 bar below, odd strips SWN strapped on
+    # Metal2 over their length. A dummy has none, because its MIMs alone set the
+    # array's edge, and idle switches would slow every whole-circuit transient.
     switch = mos("nmos", switch_w, switch_l, fingers)
-    half = extent(switch, "Activ")[0].width() / 2
+    active = extent(switch, "Activ")[0]
+    half = active.width() / 2
     trans = db.DTrans(db.DTrans.R0, -half, SWITCH_Y)
     if not dummy:
         place(cell, switch, -half, SWITCH_Y)
         strips = extent(switch, "Metal1", trans)
+        finger_mid = SWITCH_Y + active.height() / 2
+        vias = int((active.height() - 0.5) / VIA1_PITCH) + 1
         for index, strip in enumerate(strips):
+            x = strip.center().x
             if index % 2 == 0:
                 rect(cell, "Metal1", strip.left, SWITCH_Y - 0.56, strip.right, strip.bottom)
             else:
-                rect(cell, "Metal1", strip.center().x - 0.105, SWITCH_Y + 0.355, strip.center().x + 0.105, SWITCH_Y + 0.645)
-                cut(cell, "Via1", strip.center().x, SWITCH_Y + 0.5, 0.19)
+                rect(cell, "Metal1", x - 0.105, strip.bottom, x + 0.105, strip.top)
+                rect(cell, "Metal2", x - 0.105, strip.bottom + 0.1, x + 0.105, strip.top - 0.1)
+                for k in range(vias):
+                    cut(cell, "Via1", x, finger_mid + (k - (vias - 1) / 2) * VIA1_PITCH, 0.19)
         rect(cell, "Metal1", -RUN_X - 0.15, SWITCH_Y - 0.56, strips[-1].right, SWITCH_Y - 0.30)
-        rect(cell, "Metal2", strips[1].center().x - 0.15, SWITCH_Y + 0.35, RUN_X + 0.15, SWITCH_Y + 0.65)
+        rect(cell, "Metal2", strips[1].center().x - 0.105, finger_mid - 0.15, RUN_X + 0.15, finger_mid + 0.15)
 
     # substrate tie beside the switch, below the SWN bar to the VSS track
     tie = pcell("ptap1", w=TIE_SIZE, l=TIE_SIZE)
@@ -190,14 +199,13 @@ def draw_unit(dummy):
     via(cell, "Metal1", "Metal3", TIE_X, SWITCH_Y - 0.6)
     rect(cell, "Metal3", TIE_X - 0.15, 0.1, TIE_X + 0.15, SWITCH_Y - 0.6)
 
-    # gate: poly bar over the finger ends, contacted at the middle
+    # gate: poly bar over the finger ends, as wide as the active, one row of contacts
     gates = extent(switch, "GatPoly", trans)
     poly_top = max(box.top for box in gates)
     if not dummy:
-        rect(cell, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
-        for x in (gates[2].center().x, 0.0, gates[-3].center().x):
-            via(cell, "GatPoly", "Metal1", x, poly_top + 0.15, columns=2, rows=1)
-    rect(cell, "Metal1", gates[1].left, poly_top + 0.02, gates[-2].right, poly_top + 0.28)
+        rect(cell, "GatPoly", -half, poly_top, half, poly_top + 0.3)
+        via(cell, "GatPoly", "Metal1", 0.0, poly_top + 0.15, columns=GATE_CONTACTS, rows=1)
+    rect(cell, "Metal1", GATE_STUB_X - 0.15, poly_top + 0.02, -GATE_STUB_X + 0.15, poly_top + 0.28)
     rect(cell, "Metal1", GATE_STUB_X - 0.15, poly_top + 0.02, GATE_STUB_X + 0.15, poly_top + 0.9)
     via(cell, "Metal1", "Metal3", GATE_STUB_X, poly_top + 0.9)
     rect(cell, "Metal3", GATE_STUB_X - 0.15, 0.1, GATE_STUB_X + 0.15, poly_top + 0.9)
