@@ -98,7 +98,7 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
         nodesets = settled_nodes(place, f"{name}_op", head + list(body), operating_point)
         if nodesets is None:
             raise SimulationError(f"neither KLU nor Sparse finds the operating point of {place / name}.sp; "
-                                  f"see {name}.klu.log, {name}_op.klu.log and {name}_op.sparse.log")
+                                  f"see {name}.klu.log, {name}_op.klu.log, {name}_op.sparse.log and {name}_op.power_up.log")
         output, code = execute_fresh(head + [".option klu", *body, *nodesets])
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
@@ -133,19 +133,30 @@ def checked(deck, output, code):
     return output
 
 
+# Some mismatch samples lose the operating point under both solvers, on a NaN in the
+# self-heating of the first Newton steps from zero. A power-up transient from zero
+# (uic) with KLU gets near enough that its last point serves as the nodesets.
+POWER_UP = "tran 2p 3n uic"
+
+
 def settled_nodes(place, name, lines, operating_point):
     """.nodeset lines for every node of the DUT at the deck's operating point, less the
-    nodes that the deck holds by .ic; None if neither solver finds that point."""
+    nodes that the deck holds by .ic; None if neither solver nor a power-up run finds
+    that point."""
     held = set(re.findall(r"v\([^)]+\)", " ".join(line.lower() for line in lines if line.lower().startswith(".ic"))))
     lines = [line for line in lines if not line.lower().startswith(".save")]
-    for solver in list(OPERATING_POINT_ORDER):
-        output, code = execute(place, name, lines[:1] + SOLVERS[solver] + lines[1:],
-                               [*operating_point, "set filetype=binary", f"write {name}.raw all"])
+    settings = [command for command in operating_point if not command.startswith("tran")]
+    attempts = [(solver, operating_point) for solver in OPERATING_POINT_ORDER] + [("power_up", [*settings, POWER_UP])]
+    for solver, control in attempts:
+        output, code = execute(place, name, lines[:1] + SOLVERS.get(solver, SOLVERS["klu"]) + lines[1:],
+                               [*control, "set filetype=binary", f"write {name}.raw all"])
         if code == 0 and not FAILURE.search(output):
-            OPERATING_POINT_ORDER.remove(solver)
-            OPERATING_POINT_ORDER.insert(0, solver)
+            if solver in OPERATING_POINT_ORDER:
+                OPERATING_POINT_ORDER.remove(solver)
+                OPERATING_POINT_ORDER.insert(0, solver)
             vectors = rawfile.last(place / f"{name}.raw", "transient")
-            return [f".nodeset {node}={float(values[0]):.9g}" for node, values in vectors.items()
+            point = -1 if solver == "power_up" else 0
+            return [f".nodeset {node}={float(values[point]):.9g}" for node, values in vectors.items()
                     if node.startswith("v(xdut.") and "#" not in node and node not in NODESET_SKIP and node not in held]
         (place / f"{name}.log").rename(place / f"{name}.{solver}.log")
     return None

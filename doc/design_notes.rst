@@ -294,3 +294,9 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
      - Gear is kept, because the loss of that mode is not modelled. Note that gear at
        0.5 ps reads the tank about 0.15% below gear at 0.25 ps (code 8, tt), which trap
        at 0.5 ps matches within 0.002% in half the time.
+   * - In the clean-clone CI run of commit a7f5ff6, steps at tt sample 26 found no
+       operating point with either solver.
+     - Under both solvers the first Newton steps from zero met a NaN in the
+       self-heating of that sample's devices.
+     - A third attempt runs a 3 ns power-up transient from zero (uic) with KLU, whose last
+       point gives the nodesets (benches/ngspice.py). The sample then runs as the others.
