@@ -157,7 +157,7 @@ in section 3.
        (ff_cold).
      - tune and osc print core_vbc_margin_v, core_vce_min_v and tail_vce_min_v; rows
        core_vbc_margin, core_vce, tail_vce and their osc twins; row loop_gain.
-     - core_vbc_margin 0.027 V or more, core_vce 0.617 V or more, core_vbc_margin_osc 0.046 V or more. tail_vce 0.248 V at ss_cold and 0.276 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.06 (ss_hot) to 4.86 (ff_cold), met.
+     - core_vbc_margin 0.013 V or more, core_vce 0.606 V or more, core_vbc_margin_osc 0.038 V or more. tail_vce 0.251 V at ss_cold and 0.280 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.11 (ss_hot) to 4.91 (ff_cold), met.
    * - R3-2
      - The n sweep ran on a stand-in bias, so its record described another circuit.
      - serious
@@ -178,7 +178,7 @@ in section 3.
      - PMOS varactor with its gates on VTUNE, no VVAR fast path, slowed and decoupled
        control nets, on switches biased at LOW.
      - osc prints mos_stress_margin_v; row mos_stress.
-     - Open. mos_stress_margin_v -3.9 to -7.3 mV over the corners, from millivolts of ripple on rail-held nodes (doc/attempts/mos_stress.rst).
+     - Open. mos_stress_margin_v -3.9 to -7.4 mV over the corners, from millivolts of ripple on rail-held nodes (doc/attempts/mos_stress.rst).
    * - R3-5
      - The buffer followers carried 2.98 mA per emitter.
      - minor
@@ -191,7 +191,7 @@ in section 3.
      - VVAR settles through its filter in a stated time, and the pull comes from two runs
        at the settled operating point.
      - vvar prints settle_us and pull_steps; rows vvar_settling and divider_pull.
-     - Met. settle_us 37 to 53.5 us (the trim waits 100 us), pull_steps 0.007 or less.
+     - Met. settle_us 37 to 53.4 us (the trim waits 100 us), pull_steps 0.007 or less.
    * - R3-7
      - div_in took its VCC-level bias from the tank through 6 kOhm.
      - minor
@@ -204,7 +204,7 @@ in section 3.
      - The band re-centred on the extracted tank with its drawn wires and a centring pair
        of 2 x 5.3 fF across the tank, and the varactor's C-V centre set by a VCC ratio.
      - tune prints spare_codes (row spare_codes); cv rows.
-     - Met. tune trims code 3 at ss_hot and ss_cold, 7 at tt and 11 at ff_cold: spare_codes 3 or more. cv 0.758 step or more on both sides at every corner.
+     - Met. tune trims code 2 at ss_hot, 3 at ss_cold, 6 at tt and 11 at ff_cold: spare_codes 2 or more. cv 0.764 step or more on both sides at every corner.
    * - R3-9
      - Extracted cells name inner nets flat, and a save of an unknown name is dropped.
      - serious
@@ -225,7 +225,7 @@ in section 3.
      - The agreement runs inside the model bench, on transients of 2.5 ns from a kick;
        the trim fault is an own Icarus test on a stored parameter file.
      - model bench (model_frequency, trim_landing); fault trim_comparison_reversed.
-     - Done. model_frequency 0.069% to 0.144% and trim_landing 0.378 to 0.444 step at the four corners. The model bench took 13 to 14 minutes a corner alone on 8 cores, and the CI wall time rose from 61 to 87 minutes on this machine, above the 30-minute aim.
+     - Done. model_frequency 0.072% to 0.138% and trim_landing 0.267 to 0.435 step at the four corners. The model bench takes about 30 minutes of simulation a corner, and the CI wall time on this machine (71 min 7 s for commit c1bbe5c) is above the 30-minute aim.
    * - R3-12
      - A bank bit built from the wrong number of units, in drawing and schematic alike,
        moves neither model_frequency nor, at most corners, trim_landing.
@@ -233,7 +233,7 @@ in section 3.
      - steps fits the bank's bit weights to its resonances (meas/model_fit.py), and the
        model bench prints the same fit; row bank_bit_weight bounds them to 10%.
      - row bank_bit_weight; fault bank_bit_short_unit (bit 2 built from 3 units).
-     - Met. bank_bit_weight 0.25% to 0.29% over the corners. With bit 2 of three units (signoff sim of steps at tt on the patched tree) it reads 25.3%.
+     - Met. bank_bit_weight 0.24% to 0.28% over the corners. With bit 2 of three units it reads 25.3% at every corner (the fault bank_bit_short_unit in the same run).
    * - R3-13
      - One large-signal ratio taken at code 8 is 0.36% off at code 0 and 0.55% off at
        code 15, and the AC tuning slope is not the large-signal one.
@@ -241,19 +241,19 @@ in section 3.
      - The ratio is a line through transients at codes 0 and 15, and the varactor's
        large-signal share comes from transients at 0.3 and 1.2 V at code 8.
      - model bench prints the model and transistor frequency at every code.
-     - Met. Ratio 1.020 to 1.049 over the codes and corners, freq_err_pct 0.144% at worst (ss_hot, code 3).
+     - Met. Ratio 1.021 to 1.048 over the codes and corners, freq_err_pct 0.138% at worst (ss_hot, code 3).
    * - R3-14
      - With a 1 us gate one count is 16 MHz, a fifteenth of a step.
      - minor
      - The trim counts DIVP over 10 us, so one count is 1.6 MHz.
      - trim_landing at every corner; tests/test_model_sv.py.
-     - Met. trim_err_steps 0.444 at worst (ss_cold), on the code that tune finds by transients at every corner.
+     - Met. trim_err_steps 0.435 at worst (tt), on the code that tune finds by transients at every corner.
 
 3 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
-(commit 49aaf48, and commit f6f4b29 for R3-11 to R3-14), which runs ``signoff run`` on every configuration: the core, the varactor and
+(commit c1bbe5c), which runs ``signoff run`` on every configuration: the core, the varactor and
 the band array extracted (capacitance only) and every other block as its schematic, at tt,
 ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
 cells passed DRC and LVS in the same run.
