@@ -59,7 +59,7 @@ def corner_parameters():
 # neither solver finds fails there. Noise runs use Sparse, since KLU has none.
 OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
                              r"KLU mode cannot create a new element|doAnalyses: out of memory")
-SOLVERS = {"sparse": [], "klu": [".option klu"]}
+SOLVERS = {"sparse": [], "klu": [".option klu"], "power_up": [".option klu"]}
 # A failed operating point costs up to three minutes, so once KLU alone has failed in
 # a bench's run at one temperature, later runs of that bench at that temperature go
 # straight to the nodesets, and the solver that last found an operating point for
@@ -148,7 +148,7 @@ def settled_nodes(place, name, lines, operating_point):
     settings = [command for command in operating_point if not command.startswith("tran")]
     attempts = [(solver, operating_point) for solver in OPERATING_POINT_ORDER] + [("power_up", [*settings, POWER_UP])]
     for solver, control in attempts:
-        output, code = execute(place, name, lines[:1] + SOLVERS.get(solver, SOLVERS["klu"]) + lines[1:],
+        output, code = execute(place, name, lines[:1] + SOLVERS[solver] + lines[1:],
                                [*control, "set filetype=binary", f"write {name}.raw all"])
         if code == 0 and not FAILURE.search(output):
             if solver in OPERATING_POINT_ORDER:

@@ -410,7 +410,8 @@ The following parts of the behaviour are not simulated or not met.
   1.425 V, 125 C, bcs passives, osc at code 8), and mos_stress misses there as at every corner.
   It too predates the band switch's redraw.
 - The transients use gear at a 0.5 ps step, which reads the tank about 0.15% below a 0.25 ps
-  step at tt. Every frequency of sections 4 to 8 carries that offset.
+  step (the model bench's code-8 deck at tt run alone in ngspice, extracted cells). Every
+  transient frequency of sections 4 to 8 carries that offset.
 
 Table 10 gives the rows that stay open in ``signoff/pending``, with their figures from the CI run
 of commit c1bbe5c. Three recorded attempts on each of band_hold, tail_vce and mos_stress are in

@@ -285,15 +285,18 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
      - The sweeps have 101 points (every resonance of the model bench's 27 C fit within
        0.0006% of the 401-point value). KLU's fallback is kept apart for each
        temperature. The unit switch is drawn as two 5 um fingers, which cuts a 2.5 ns
-       transient at tt from 113 s to 83 s (on-state Q of the unit 14.7 against 13.3).
-   * - With the trapezoidal rule in place of gear, osc at ff_cold read a core Vbc margin
-       of -0.045 V against +0.046 V.
+       transient at tt from 113 s to 83 s (the model bench's code-8 deck run alone in
+       ngspice, extracted cells) and raises the unit's on-state Q from 13.3 to 14.7 (a
+       deck of the unit alone at tt, drawn sizes).
+   * - With the trapezoidal rule in place of gear, osc at ff_cold (signoff sim, extracted
+       core, varactor and array) read a core Vbc margin of -0.045 V against +0.046 V.
      - A mode near 171 GHz, the seventh harmonic, rings at the core's bases with about
        100 mV under trap and 5 mV under gear. The lumped wire and coil models give that
        mode almost no loss, and gear damps it.
      - Gear is kept, because the loss of that mode is not modelled. Note that gear at
-       0.5 ps reads the tank about 0.15% below gear at 0.25 ps (code 8, tt), which trap
-       at 0.5 ps matches within 0.002% in half the time.
+       0.5 ps reads the tank about 0.15% below gear at 0.25 ps, which trap at 0.5 ps
+       matches within 0.002% in half the time (the model bench's code-8 deck at tt run
+       alone in ngspice, extracted cells).
    * - In the clean-clone CI run of commit a7f5ff6, steps at tt sample 26 found no
        operating point with either solver.
      - Under both solvers the first Newton steps from zero met a NaN in the
