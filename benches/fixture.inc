@@ -14,7 +14,11 @@ VDDO     vddo     0  {vddo}
 VDRIVE   vdrive   0  {vdd}
 IREF     0        iref  100u
 
-* control inputs through standard-cell buffers
+* EN and DIVEN, whose edges the benches time, come through standard-cell
+* buffers. BAND and ITRIM stay put through every run, so each is held by its
+* level through 1 kOhm, about the output resistance of a sg13g2_buf_1; the 28
+* transistors of seven idle buffers made each whole-circuit transient 9% longer
+* and moved the tank frequency by less than 1e-8 (code 8 at tt).
 VENIN    en_in    0  pwl(0 {vdd*en_start} {en_time} {vdd*en_start} {en_time+0.1n} {vdd})
 VDIVIN   diven_in 0  pwl(0 {vdd*diven_on} {diven_stop} {vdd*diven_on} {diven_stop+0.1n} 0)
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
@@ -23,16 +27,16 @@ VB0      band0_in 0  {vdd*(band-2*floor(band/2))}
 VB1      band1_in 0  {vdd*(floor(band/2)-2*floor(band/4))}
 VB2      band2_in 0  {vdd*(floor(band/4)-2*floor(band/8))}
 VB3      band3_in 0  {vdd*floor(band/8)}
-XBB0     band0    band0_in  vdrive 0  sg13g2_buf_1
-XBB1     band1    band1_in  vdrive 0  sg13g2_buf_1
-XBB2     band2    band2_in  vdrive 0  sg13g2_buf_1
-XBB3     band3    band3_in  vdrive 0  sg13g2_buf_1
+RBB0     band0    band0_in  1k
+RBB1     band1    band1_in  1k
+RBB2     band2    band2_in  1k
+RBB3     band3    band3_in  1k
 VT0      trim0_in 0  {vdd*(itrim-2*floor(itrim/2))}
 VT1      trim1_in 0  {vdd*(floor(itrim/2)-2*floor(itrim/4))}
 VT2      trim2_in 0  {vdd*floor(itrim/4)}
-XBT0     itrim0   trim0_in  vdrive 0  sg13g2_buf_1
-XBT1     itrim1   trim1_in  vdrive 0  sg13g2_buf_1
-XBT2     itrim2   trim2_in  vdrive 0  sg13g2_buf_1
+RBT0     itrim0   trim0_in  1k
+RBT1     itrim1   trim1_in  1k
+RBT2     itrim2   trim2_in  1k
 
 * tuning voltage through the loop-filter resistor
 VTUNE    vtune_src 0  {vtune}

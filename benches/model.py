@@ -34,8 +34,8 @@ from meas import model_fit, rawfile, report, resonance, waveform  # noqa: E402
 TEMPERATURES = {"COLD": -40.0, "ROOM": 27.0, "HOT": 125.0}
 TUNING_CODE = 8
 TUNING_V = (0.3, 1.2)
-STOP_NS = 2.5
-WINDOW_NS = (1.5, 2.5)
+STOP_NS = 1.5
+WINDOW_NS = (0.5, 1.5)
 THREADS = 4
 AWAY_CODES = [0, 1, 2, 4, 8, 15]
 AWAY_GRID = [0.2 * step for step in range(8)]

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from meas import rawfile, spectrum  # noqa: E402
 
-WINDOW = (2.5e-9, 4e-9)
+WINDOW = (1.0e-9, 2.5e-9)
 LOAD_OHM = 100.0
 
 

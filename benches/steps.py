@@ -22,9 +22,8 @@ def figures():
     body = [tank.PROBE, ".param core_off_ohm=1e12", "RCOREOFF xdut.vb 0 {core_off_ohm}", f".save {NODES}"]
     control = ["set filetype=binary", "set appendwrite"]
     for code in range(tank.CODES):
-        control += [f"alterparam band={code}", "reset", tank.SWEEP, f"write steps.raw {NODES}"]
-    control += [f"alterparam band={steps_post.CENTRE}", "alterparam core_off_ohm=1e-3", "reset", tank.SWEEP,
-                f"write steps.raw {NODES}"]
+        control += [*tank.set_point(code), tank.SWEEP, f"write steps.raw {NODES}"]
+    control += [*tank.set_point(steps_post.CENTRE), "alter rcoreoff = 1e-3", tank.SWEEP, f"write steps.raw {NODES}"]
     ngspice.run("steps", body, control, operating_point=["alterparam band=0", "reset", "tran 0.5p 0.5p"],
                 appended=["steps.raw"])
     return steps_post.figures(ngspice.folder())

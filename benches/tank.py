@@ -20,12 +20,17 @@ SWEEP = "ac lin 101 15e9 35e9"
 PROBE = "IPROBE xdut.tn xdut.tp dc 0 ac 1"
 LARGE_SIGNAL_RATIO = 1.033  # transient frequency over AC resonance, tune bench at tt
 LARGE_SIGNAL_SLOPE = 0.4    # transient Kvco over AC Kvco, tune bench at tt
-TRANSIENT_NS = 3.5
-WINDOW_NS = (2.0, 3.5)
-STRESS_WINDOW_NS = (2.5, 3.5)   # the last nanosecond, where the amplitude has settled
-# The kick of 0.5 V differential lies near the final amplitude, so the tank settles
-# within about 1.5 ns and a short run gives the settled frequency.
-KICK_V = 0.25
+TRANSIENT_NS = 2.0
+WINDOW_NS = (1.0, 2.0)
+STRESS_WINDOW_NS = (1.0, 2.0)   # the last nanosecond, where the amplitude has settled
+# The tank starts from its own operating point and a charge of about 0.2 pC pushed
+# through it in 7 ps, which rings it up to about 0.9 V differential, near the final
+# amplitude. The bias nodes then start where they sit, and the frequency at code 8
+# (tt) lies within 0.02% of its value at 7.5 ns from 0.25 ns on and within 0.01%
+# from 1 ns on. An .ic imbalance of the tank instead forces a large inductor
+# current through the operating point, swings the tank to 4 V at the first peak
+# and moves the base bias, so that the frequency drifts down by 0.7% over 8 ns.
+KICK = "IKICK xdut.tp xdut.tn pulse(0 40m 0 1p 1p 5p 1)"
 # nodes of the core-stress figures: pair bases, tail node, emitters of the tail devices
 CORE_NODES = ("xdut.xcore.b1", "xdut.xcore.b2", "xdut.tail")
 # the VB diode, at the pair's density at rest: its Vbe is the pair's Vbe(T) at rest
@@ -46,12 +51,20 @@ def at_temperature(temperature):
     return [] if temperature is None else [f".temp {temperature}"]
 
 
+def set_point(band, vtune=None):
+    """Control lines that set the fixture's BAND sources (and VTUNE) in place. A reset
+    after alterparam parses the whole deck again, about 2 s a point; the resonances
+    come out the same to every printed digit (steps at tt, and a mismatch sample)."""
+    vdd = float(ngspice.corner_parameters()[0].split("=")[1])
+    lines = [f"alter @vb{bit}[dc] = {vdd * (band >> bit & 1):.6f}" for bit in range(4)]
+    return lines + ([] if vtune is None else [f"alter @vtune[dc] = {vtune:.6f}"])
+
+
 def resonances(points, name, extra=(), temperature=None):
     """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run."""
     control = ["set filetype=binary", "set appendwrite"]
     for band, vtune in points:
-        control += [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", "reset", SWEEP,
-                    f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
+        control += [*set_point(band, vtune), SWEEP, f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
     first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}", "reset", "tran 0.5p 0.5p"]
     ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
                 operating_point=first, appended=[f"{name}.raw"])
@@ -68,7 +81,7 @@ def resonances(points, name, extra=(), temperature=None):
 
 def transient(band, vtune, name, temperature=None, parameters=(), stress=None, stop_ns=TRANSIENT_NS, window_ns=WINDOW_NS,
               currents=None):
-    """(frequency, differential peak amplitude) of the tank after a kick from a small imbalance.
+    """(frequency, differential peak amplitude) of the tank after a kick from its operating point.
 
     parameters are more (name, value) pairs of the fixture, such as DIVEN's level.
     stop_ns and window_ns set the run's length and the window of its figures. With a
@@ -82,7 +95,7 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None, s
     settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
                 *(f"alterparam {key}={value}" for key, value in parameters), "reset"]
     control = [*settings, f"tran 0.5p {stop_ns}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
-    body = [f".ic v(xdut.tp)={{vdd-{KICK_V}}} v(xdut.tn)={{vdd+{KICK_V}}}", f".save {vectors}", *at_temperature(temperature)]
+    body = [KICK, f".save {vectors}", *at_temperature(temperature)]
     ngspice.run(name, body, control, operating_point=[*settings, "tran 0.5p 0.5p"])
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")

@@ -113,7 +113,7 @@ xqtail1   TAIL          tail_base     tail_e1       VSS  npn13G2  Nx=5         $
 xqtail2   TAIL          tail_base     tail_e2       VSS  npn13G2  Nx=5
 xqtail3   TAIL          tail_base     tail_e3       VSS  npn13G2  Nx=5
 xqtail4   TAIL          tail_base     tail_e4       VSS  npn13G2  Nx=5
-xrtail1   tail_e1       VSS           VSS  rppd  w=20u    l=0.5u               $ 10 Ohm, 12 mV at 1.2 mA, so the tail keeps Vce 0.33 V or more
+xrtail1   tail_e1       VSS           VSS  rppd  w=20u    l=0.5u               $ 10 Ohm, 12 mV at 1.2 mA; the tail keeps Vce 0.40 V or more (tune)
 xrtail2   tail_e2       VSS           VSS  rppd  w=20u    l=0.5u
 xrtail3   tail_e3       VSS           VSS  rppd  w=20u    l=0.5u
 xrtail4   tail_e4       VSS           VSS  rppd  w=20u    l=0.5u
@@ -131,7 +131,7 @@ xmtoff    tail_base     enable_bar    VSS           VSS  sg13_lv_nmos  w=2u     
 * brings VB up within about 4 ns of EN.
 xmvb      VB            master_gate   VCC           VCC  sg13_lv_pmos  w=77.6u  l=0.5u  ng=8   $ 800 uA, equal to the master
 xqvbd     VB            VB            vbd_emitter   VSS  npn13G2  Nx=2
-xrvbd     vbd_emitter   VSS           VSS  rppd  w=4u     l=9.17u              $ 0.62 kOhm, 0.50 V at 0.8 mA, tail node 0.42 V oscillating
+xrvbd     vbd_emitter   VSS           VSS  rppd  w=4u     l=9.17u              $ 0.62 kOhm, 0.50 V at 0.8 mA, tail node 0.52 V oscillating (tt)
 xcvb      VB            VSS           cap_cmim  w=11.5u l=11.5u                $ 0.2 pF
 
 * ------------------------------------------------------------------------------

@@ -303,3 +303,51 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        self-heating of that sample's devices.
      - A third attempt runs a 3 ns power-up transient from zero (uic) with KLU, whose last
        point gives the nodesets (benches/ngspice.py). The sample then runs as the others.
+   * - The tank transients of tune, model, vvar, divrange, pnoise and out, started from
+       an .ic imbalance of 0.5 V, read the tank frequency 0.2% (3.5 ns runs) to 0.36%
+       (2.5 ns runs) above the settled value, and read the core's stress in a state the
+       circuit does not hold: at code 8 (tt) the frequency fell from 23.88 to 23.72 GHz
+       over 11 ns while the pair's bases rose from 1.02 to 1.23 V and the tail node from
+       0.28 to 0.51 V (one 12 ns deck of the model bench's code-8 run, ngspice alone,
+       extracted cells).
+     - ngspice holds an .ic node with a large conductance through the operating point.
+       The coil is a short at DC, so the held imbalance drives a large current through
+       it, which swings the tank to 4 V differential in the first cycle. That swing
+       pumps the base coupling capacitors down, and they recover through the base
+       resistors with about 2.2 ns, longer than the runs.
+     - The tank starts from its own operating point and a current pulse of 40 mA for
+       about 6 ps between TP and TN (benches/tank.py, KICK), which rings it to about
+       0.9 V. At code 8 (tt) the frequency then lies within 0.02% of its value at 7.5 ns
+       from 0.25 ns on, and the bias nodes start where they sit. The runs are 2 ns with
+       the figures from the last nanosecond (the model bench's judge and fit runs 1.5 ns,
+       figures from 0.5 to 1.5 ns; out 2.5 ns, figures from 1 to 2.5 ns). With the
+       settled state, tune reads the tail Vce 0.40 to 0.44 V at the trimmed codes, and
+       the forward-Vbc margin -0.079 V at ss_hot (code 2) and -0.078 V at ss_cold (code
+       3); signoff sim of tune at each corner, extracted cells.
+   * - The forward-Vbc margin at ss_hot and ss_cold stays negative after the kick repair.
+     - The swing is largest at the low codes, where the fewest bank switches are on:
+       0.93 V differential at code 0 against 0.48 V at code 15 (model bench at tt), and
+       0.68 V at ss_hot's trimmed code 2. Lowering VB moves the margin and the tail Vce
+       against each other: with the VB resistor 7.6 um in place of 9.17 um the margin at
+       ss_cold rose by 32 mV and tune's tail Vce fell by 31 mV. The osc run at code 8,
+       with 0.335 V of tail Vce at ss_cold, is expected to lose about the same (not run).
+     - Not mended yet. Less tail current at the low codes closes it: at ss_hot, code 2,
+       ITRIM 3 gives -0.033 V and ITRIM 2 +0.018 V (tune's final deck rerun in ngspice
+       with ITRIM changed). The tester setting ITRIM from the band code, or a tail that
+       follows the code, is the open repair (signoff/pending).
+   * - Ten standard-cell buffers drove the fixture's control pins in every run.
+     - Seven of them (BAND and ITRIM) never switch inside a run, yet their 28 transistors
+       were evaluated at every step.
+     - BAND and ITRIM are held by their levels through 1 kOhm (benches/fixture.inc); EN
+       and DIVEN keep their buffers. A 1.5 ns transient at code 8 (tt) took 50 s in place
+       of 56 s, with the frequency the same to 1e-8 (ngspice alone, extracted cells).
+   * - Each AC point of a sweep parsed the whole deck again.
+     - alterparam takes effect only through reset, which rebuilds the circuit (about 2 s).
+     - The sweeps set the BAND and VTUNE sources in place with alter
+       (benches/tank.py, set_point); the steps bench at tt gives the same figures and a
+       mismatch sample the same resonance to every printed digit.
+   * - A coarser step of 1 ps for osc and out was tried to halve their cost.
+     - Under gear, 1 ps damps the harmonics of the pair's switching waveform: at tt osc
+       read the mean tail node 0.443 V against 0.494 V at 0.5 ps, the forward-Vbc margin
+       0.115 V against 0.053 V and the tank 0.26% lower (signoff sim of osc at tt).
+     - Rejected: every bench keeps 0.5 ps.
