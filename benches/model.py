@@ -238,7 +238,9 @@ def figures():
               for voltage in TUNING_V]
 
     # start-up, settling, pull and the free-running divider
-    amplitude_low, amplitude_high = transistors[0][1], transistors[CODES - 1][1]
+    # the transients ran at the ITRIM of their codes; the model scales from ITRIM 4
+    amplitude_low, amplitude_high = (transistors[code][1] / (1 + ITRIM_STEP * (tank.ITRIM_OF_CODE[code] - 4))
+                                     for code in (0, CODES - 1))
     grow = growth_ns(own["centre_sweep"], transistors[TUNING_CODE][1], corner_temperature)
     time, divided = divrange.output(free_plot)
     self_hz = 16 * waveform.frequency(time, divided, *(edge * 1e-9 for edge in divrange.WINDOW_NS))
@@ -268,7 +270,8 @@ def figures():
     (folder / "model_curves.txt").write_text("".join(line + "\n" for line in curves.splitlines() if line.startswith("curve ")))
 
     print(f"fit: AC at codes 0 to 15 (0.75 V) and at code {TUNING_CODE} (0 to 1.5 V) at -40, 27 and 125 C; "
-          f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} (0.3 and 1.2 V) at the corner's {corner_temperature:g} C")
+          f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} (0.3 and 1.2 V) at the corner's {corner_temperature:g} C; "
+          f"every run at the ITRIM of its code")
     print(f"judge: transients of {STOP_NS} ns from a kick at every code at 0.75 V, frequency over {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
     errors = model_fit.weight_errors(own["weights"])
     figures_out = {"freq_err_pct": error, "freq_err_code": code, "trim_err_steps": trim["trim_err_steps"],

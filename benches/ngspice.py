@@ -57,7 +57,13 @@ def corner_parameters():
 # point is run again with nodesets from a one-step transient of the same deck under
 # whichever solver finds it, and last wholly with Sparse. A run whose operating point
 # neither solver finds fails there. Noise runs use Sparse, since KLU has none.
-OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
+# When gmin and source stepping fail, ngspice tries a transient from zero and, if that
+# ends, goes on from its last point as if it were the operating point. That point can
+# leave latches and the VVAR replica in a state the circuit does not rest in: with the
+# BAND and ITRIM pins held through resistors, ff_cold ran so, and cv read 0.14 local
+# step above 0.75 V against 2.06 from the operating point found with nodesets. So a
+# run that needed it has lost its operating point as well.
+OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|Transient op started|"
                              r"KLU mode cannot create a new element|doAnalyses: out of memory")
 SOLVERS = {"sparse": [], "klu": [".option klu"], "power_up": [".option klu"]}
 # A failed operating point costs up to three minutes, so once KLU alone has failed in
@@ -105,6 +111,9 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
         (place / f"{name}.log").rename(place / f"{name}.nodeset.log")
         klu["nodesets"] = False
     output, code = execute_fresh(head + list(body))
+    if OPERATING_POINT.search(output):
+        raise SimulationError(f"ngspice found no operating point of {place / name}.sp in its last attempt, under "
+                              f"Sparse; see {name}.log")
     return checked(place / f"{name}.sp", output, code)
 
 
@@ -150,7 +159,7 @@ def settled_nodes(place, name, lines, operating_point):
     for solver, control in attempts:
         output, code = execute(place, name, lines[:1] + SOLVERS[solver] + lines[1:],
                                [*control, "set filetype=binary", f"write {name}.raw all"])
-        if code == 0 and not FAILURE.search(output):
+        if code == 0 and not FAILURE.search(output) and (solver == "power_up" or not OPERATING_POINT.search(output)):
             if solver in OPERATING_POINT_ORDER:
                 OPERATING_POINT_ORDER.remove(solver)
                 OPERATING_POINT_ORDER.insert(0, solver)

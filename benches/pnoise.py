@@ -61,10 +61,10 @@ def figures():
     vtune, frequency, amplitude = nearer
 
     # the sweeps and noise runs at the placed point are independent, so they run side by side
-    body = [f".param band={code} vtune={vtune:.6f}"]
+    body = [f".param band={code} vtune={vtune:.6f} itrim={tank.ITRIM_OF_CODE[code]}"]
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
         placed = pool.submit(tank.resonances, [(code, vtune)], "placed")
-        alone = pool.submit(tank.core_admittance, "core")
+        alone = pool.submit(tank.core_admittance, "core", body)
         gate = pool.submit(tank.noise, "noise_gate", f"v({GATE},vtune)", "IPROBE", OFFSET, [tank.PROBE, *body])
         (f0, total, sweep, admittance), = placed.result()
         tank_run = pool.submit(tank.noise, "noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])

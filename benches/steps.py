@@ -24,8 +24,8 @@ def figures():
     for code in range(tank.CODES):
         control += [*tank.set_point(code), tank.SWEEP, f"write steps.raw {NODES}"]
     control += [*tank.set_point(steps_post.CENTRE), "alter rcoreoff = 1e-3", tank.SWEEP, f"write steps.raw {NODES}"]
-    ngspice.run("steps", body, control, operating_point=["alterparam band=0", "reset", "tran 0.5p 0.5p"],
-                appended=["steps.raw"])
+    start = ["alterparam band=0", f"alterparam itrim={tank.ITRIM_OF_CODE[0]}", "reset", "tran 0.5p 0.5p"]
+    ngspice.run("steps", body, control, operating_point=start, appended=["steps.raw"])
     return steps_post.figures(ngspice.folder())
 
 

@@ -31,6 +31,13 @@ STRESS_WINDOW_NS = (1.0, 2.0)   # the last nanosecond, where the amplitude has s
 # current through the operating point, swings the tank to 4 V at the first peak
 # and moves the base bias, so that the frequency drifts down by 0.7% over 8 ns.
 KICK = "IKICK xdut.tp xdut.tn pulse(0 40m 0 1p 1p 5p 1)"
+# ITRIM that the tester sets with each band code (model/trim_band.sv holds the same
+# table). The swing grows towards the low codes, where the fewest bank switches are
+# on, and at ITRIM 4 it takes the core's forward Vbc past Vbe(T) - 0.45 V at the slow
+# corners' trimmed codes; one ITRIM step (8% of the tail) less every two or three codes
+# down keeps the swing, and with it the forward Vbc and the loop gain, near their
+# code-8 values.
+ITRIM_OF_CODE = (1, 1, 2, 2, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 4, 4)
 # nodes of the core-stress figures: pair bases, tail node, emitters of the tail devices
 CORE_NODES = ("xdut.xcore.b1", "xdut.xcore.b2", "xdut.tail")
 # the VB diode, at the pair's density at rest: its Vbe is the pair's Vbe(T) at rest
@@ -52,11 +59,13 @@ def at_temperature(temperature):
 
 
 def set_point(band, vtune=None):
-    """Control lines that set the fixture's BAND sources (and VTUNE) in place. A reset
-    after alterparam parses the whole deck again, about 2 s a point; the resonances
-    come out the same to every printed digit (steps at tt, and a mismatch sample)."""
+    """Control lines that set the fixture's BAND sources, the ITRIM sources of that code
+    (ITRIM_OF_CODE) and VTUNE in place. A reset after alterparam parses the whole deck
+    again, about 2 s a point; the resonances come out the same to every printed digit
+    (steps at tt, and a mismatch sample)."""
     vdd = float(ngspice.corner_parameters()[0].split("=")[1])
     lines = [f"alter @vb{bit}[dc] = {vdd * (band >> bit & 1):.6f}" for bit in range(4)]
+    lines += [f"alter @vt{bit}[dc] = {vdd * (ITRIM_OF_CODE[band] >> bit & 1):.6f}" for bit in range(3)]
     return lines + ([] if vtune is None else [f"alter @vtune[dc] = {vtune:.6f}"])
 
 
@@ -65,7 +74,8 @@ def resonances(points, name, extra=(), temperature=None):
     control = ["set filetype=binary", "set appendwrite"]
     for band, vtune in points:
         control += [*set_point(band, vtune), SWEEP, f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
-    first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}", "reset", "tran 0.5p 0.5p"]
+    first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}",
+             f"alterparam itrim={ITRIM_OF_CODE[points[0][0]]}", "reset", "tran 0.5p 0.5p"]
     ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
                 operating_point=first, appended=[f"{name}.raw"])
     plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / f"{name}.raw") if title.lower().startswith("ac")]
@@ -92,7 +102,7 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None, s
     """
     nodes = ["xdut.tp", "xdut.tn"] + (list(CORE_NODES + TAIL_EMITTERS + VB_DIODE) if stress is not None else [])
     vectors = " ".join(f"v({node})" for node in nodes) + (" i(vcc) i(vddo)" if currents is not None else "")
-    settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}",
+    settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", f"alterparam itrim={ITRIM_OF_CODE[band]}",
                 *(f"alterparam {key}={value}" for key, value in parameters), "reset"]
     control = [*settings, f"tran 0.5p {stop_ns}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
     body = [KICK, f".save {vectors}", *at_temperature(temperature)]
@@ -119,10 +129,11 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None, s
     return fundamental, amplitudes[0]
 
 
-def core_admittance(name):
-    """(frequency, Y_diff) of the core alone with its bias, TP and TN held at VCC."""
+def core_admittance(name, body=()):
+    """(frequency, Y_diff) of the core alone with its bias, TP and TN held at VCC; body
+    holds more deck lines, such as the .param line of the ITRIM code."""
     control = [SWEEP, "set filetype=binary", f"write {name}.raw i(vcore_p) i(vcore_n)"]
-    ngspice.run(name, [".include " + str(ngspice.ROOT / "benches" / "core_alone.inc")], control)
+    ngspice.run(name, [".include " + str(ngspice.ROOT / "benches" / "core_alone.inc"), *body], control)
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "ac")
     return plot["frequency"], core_admittance_of(plot)
 

@@ -85,9 +85,12 @@ xmpmoff   master_gate   enable_int    VCC           VCC  sg13_lv_pmos  w=2u     
 * ITRIM[2:0] adds binary slices to the fixed part of the tail reference: each
 * code adds about 8% of the code-4 current (the itrim bench reads 7.4% to 8.3% a
 * step at the corners, and its rows hold every step between 6% and 10%), code 0
-* gives 68% and code 7 gives 124% of code 4. Code 4 is the nominal that every
-* other bench runs; the other codes let the tester or the application move the
-* amplitude and loop gain by about 8% a step.
+* gives 68% and code 7 gives 124% of code 4. The tester sets ITRIM with the band
+* code: 1 at codes 0 and 1, 2 at codes 2 and 3, 3 at codes 4 to 6 and 4 above
+* (model/trim_band.sv). The swing grows towards the low codes, where the fewest
+* bank switches are on, and the lower tail there keeps the pair's forward Vbc
+* within its limit at the slow corners while the loop gain stays near its code-8
+* value. The benches run each code at its ITRIM.
 *
 * reference current, fixed part and binary slices
 xmtfix    tail_base     master_gate   VCC           VCC  sg13_lv_pmos  w=15.35u l=0.5u  ng=4   $ 153 uA, 3.1 mA at code 0

@@ -57,7 +57,7 @@ IREF              input      analog  100 uA reference current sunk by the macro,
 EN                input      VCC     Macro on when high. When low, every current is off and VVAR is held at VCC
 VTUNE             input      analog  Varactor gates, 0.3 to 1.2 V from the PLL loop filter. The frequency rises with VTUNE
 BAND0 to BAND3    input      VCC     Band code, BAND3 the most significant bit. Bit k switches 2^k bank units. A higher code lowers the frequency
-ITRIM0 to ITRIM2  input      VCC     Core tail current in binary slices, code 4 nominal
+ITRIM0 to ITRIM2  input      VCC     Core tail current in binary slices, set with BAND (table 8b)
 DIVEN             input      VCC     Divide-by-16 on when high, with EN high. The divider's input followers stay biased whenever EN is high
 OUTP, OUTN        output     VDDO    Buffered tank output into 100 Ohm differential
 DIVP, DIVN        output     VDDO    Tank frequency divided by 16, into 100 Ohm differential
@@ -96,8 +96,8 @@ ss_cold  ss       1.425    2.375     -40         wcs
 ff_cold  ff       1.575    2.625     -40         bcs
 =======  =======  =======  ========  ==========  ====================
 
-The testbenches drive EN, DIVEN, BAND and ITRIM through sg13g2_buf_1 cells from a VCC-level
-source, VTUNE through a 1 kOhm loop-filter resistor, and IREF from an ideal 100 uA source
+The testbenches drive EN and DIVEN through sg13g2_buf_1 cells from a VCC-level source, hold
+BAND and ITRIM at their levels through 1 kOhm (they do not move inside a run), drive VTUNE through a 1 kOhm loop-filter resistor, and IREF from an ideal 100 uA source
 outside the macro. The crossings of these ranges (slow and cold, fast and hot at low supply,
 passives against transistors) were run once outside CI, and section 10 gives what they showed.
 
@@ -268,11 +268,12 @@ the SystemVerilog task ``model/trim_band.sv``. It runs on the model ``model/vco2
 which the ``model`` bench fits to the transistors at every corner, and the trim_landing row of
 section 4 judges where it lands.
 
-1. Apply the supplies and IREF (100 uA), set VTUNE to 0.75 V, ITRIM to code 4 and BAND to code 0,
-   and drive DIVEN and then EN high.
+1. Apply the supplies and IREF (100 uA), set VTUNE to 0.75 V, BAND to code 0 and ITRIM to that
+   code's value in table 8b, and drive DIVEN and then EN high.
 2. Wait at least 100 us. This is the worst VVAR settling of table 7 (53.4 us at ss_hot in the CI
    run of commit c1bbe5c) rounded up, and the limit of the vvar_settling row.
-3. Search BAND from the most significant bit down. For each bit, set it, wait 100 ns and count
+3. Search BAND from the most significant bit down. For each bit, set it and ITRIM to the new
+   code's value in table 8b, wait 100 ns and count
    the rising edges of DIVP over a 10 us gate. One count is 16 tank cycles in 10 us, or 1.6 MHz
    of tank frequency, and 24.125 GHz gives 15 078.125 counts. Keep the bit when the count is
    above 15 078, because the frequency is then still above 24.125 GHz, and clear it otherwise.
@@ -281,6 +282,24 @@ section 4 judges where it lands.
 5. Refuse the part when the count falls by less than 60 MHz or by more than 600 MHz (37.5 to
    375 counts) from the lower code to the higher one, or when 24.125 GHz lies more than half
    that step from both codes.
+
+Table 8b gives the ITRIM that goes with each band code, in the trim and in use; the part keeps
+the pair found by the trim. The swing of the tank grows towards the low codes, where the fewest
+bank switches are on. At ITRIM 4 the swing at the slow corners' trimmed codes takes the core's
+forward Vbc past Vbe(T) - 0.45 V, and one ITRIM step (8% of the tail current) less every two or
+three codes down holds the swing, the forward Vbc and the loop gain near their values at code 8.
+Every bench runs each code at its ITRIM (``ITRIM_OF_CODE`` in ``benches/tank.py``).
+
+*Table 8b. ITRIM with the band code*
+
+==========  =====
+BAND        ITRIM
+==========  =====
+0 and 1     1
+2 and 3     2
+4 to 6      3
+7 to 15     4
+==========  =====
 
 One local step is 0.78 to 0.90% of the frequency (table 5), about 120 to 135 counts, which lies
 well inside the window of step 5. The check is needed because a tank that does not oscillate
@@ -395,7 +414,8 @@ The following parts of the behaviour are not simulated or not met.
   cells are extracted for capacitance only, and no inductance or resistance of their wiring
   enters the benches.
 - Every block other than the three drawn cells is its schematic, with estimated wire loads.
-- ITRIM codes other than 4 are simulated only by the ``itrim`` bench (DC tail current).
+- ITRIM runs with the band code as table 8b gives it. Other pairs of BAND and ITRIM are
+  simulated only by the ``itrim`` bench (DC tail current).
 - CI runs mismatch at tt only. The outer corners were run once outside CI (``make mismatch``,
   ``doc/mismatch.rst``, 2026-12-22). There, out at ss_hot met output_power and hd2_rejection
   (33.9 dB at the worst of 20 samples) and divrange at ss_cold met both divider rows (ratio

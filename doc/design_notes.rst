@@ -331,10 +331,24 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        against each other: with the VB resistor 7.6 um in place of 9.17 um the margin at
        ss_cold rose by 32 mV and tune's tail Vce fell by 31 mV. The osc run at code 8,
        with 0.335 V of tail Vce at ss_cold, is expected to lose about the same (not run).
-     - Not mended yet. Less tail current at the low codes closes it: at ss_hot, code 2,
-       ITRIM 3 gives -0.033 V and ITRIM 2 +0.018 V (tune's final deck rerun in ngspice
-       with ITRIM changed). The tester setting ITRIM from the band code, or a tail that
-       follows the code, is the open repair (signoff/pending).
+     - Less tail current at the low codes closes it: at ss_hot, code 2, ITRIM 3 gave
+       -0.033 V and ITRIM 2 +0.018 V (tune's final deck rerun in ngspice with ITRIM
+       changed). The tester now sets ITRIM with the band code, 1 at codes 0 and 1, 2 at
+       2 and 3, 3 at 4 to 6 and 4 above (model/trim_band.sv, ITRIM_OF_CODE in
+       benches/tank.py), and every bench runs each code at its ITRIM. The margin is then
+       +0.016 V at ss_hot (code 2) and +0.022 V at ss_cold (code 3), with the tail Vce
+       at 0.449 and 0.401 V (signoff sim of tune at each corner, extracted cells). The
+       centre code keeps ITRIM 4, so the loop-gain row and the code-8 benches are as
+       before.
+   * - With BAND and ITRIM held through resistors, cv at ff_cold (CI run of commit
+       17e2560) read 0.14 local step above 0.75 V against 2.06 before, and osc there a
+       peak Vce of 1.76 V.
+     - When gmin and source stepping fail, ngspice runs a transient from zero and goes on
+       from its last point as if it were the operating point. With the buffers that
+       transient had failed too, so the run fell back to nodesets; without them it
+       ended, and left the circuit in a state it does not rest in.
+     - A run that needed that transient has lost its operating point, like one that
+       failed (benches/ngspice.py), and goes on to the nodesets.
    * - Ten standard-cell buffers drove the fixture's control pins in every run.
      - Seven of them (BAND and ITRIM) never switch inside a run, yet their 28 transistors
        were evaluated at every step.

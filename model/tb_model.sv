@@ -13,7 +13,7 @@
 //    trim_err_steps from it; and DIVP counted at the trimmed code against
 //    freq_hz / 16 (SELF_HZ / 16 for a dead part).
 // Its last three lines (before vvp's $finish note) are trim_code,
-// trim_err_steps and the verdict. PASS means the bench's checks held; the
+// trim_err_steps and the verdict, after trim_itrim, the ITRIM the trim left. PASS means the bench's checks held; the
 // limit on trim_err_steps is judged by whoever reads it. With
 // +dead_part_expected the trim must refuse the part.
 `timescale 1ps/1fs
@@ -215,6 +215,7 @@ module tb_model;
             end
         end
 
+        $display("trim_itrim = %0d", t_itrim);
         $display("trim_code = %0d", code);
         $display("trim_err_steps = %.6f", err_steps);
         if (faults > 0)         $display("model: FAIL %s", fault);

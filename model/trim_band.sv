@@ -8,7 +8,9 @@
 // or code - 1 at code 15) are counted again and the nearer one is kept. The
 // part is refused (passed = 0, code 'x) when the count between the two, one
 // LSB apart, does not fall by STEP_MIN_HZ to STEP_MAX_HZ with the higher code,
-// or when the target lies more than half that step from both.
+// or when the target lies more than half that step from both. ITRIM follows
+// each BAND setting through itrim_of(), one 8% tail step less every two or three
+// codes down, so that the swing at the low codes stays near its code-8 value.
 `timescale 1ps/1fs
 
 module trim_band #(
@@ -43,8 +45,19 @@ module trim_band #(
 
     always @(posedge divp) if (gate_open) edges = edges + 1;
 
+    // ---- ITRIM of each band code (benches/tank.py, ITRIM_OF_CODE, holds the same)
+    function automatic logic [2:0] itrim_of(input logic [3:0] code);
+        case (code)
+            4'd0, 4'd1:       itrim_of = 3'd1;
+            4'd2, 4'd3:       itrim_of = 3'd2;
+            4'd4, 4'd5, 4'd6: itrim_of = 3'd3;
+            default:          itrim_of = 3'd4;
+        endcase
+    endfunction
+
     task automatic count(input logic [3:0] code, output real hz);
-        band = code;
+        band  = code;
+        itrim = itrim_of(code);
         #(DEAD_NS * 1.0e3);
         edges     = 0;
         gate_open = 1'b1;
@@ -65,14 +78,14 @@ module trim_band #(
         bit         keep;
 
         vtune = 0.75;
-        itrim = 3'd4;
+        itrim = itrim_of(4'd0);
         diven = 1'b1;
         band  = 4'd0;
         en    = 1'b0;
         #1000;
         en = 1'b1;
         #(SETTLE_US * 1.0e6);
-        $display("trim: VTUNE 0.75 V, ITRIM 4, settled %.1f us; target %s, gate %.1f us",
+        $display("trim: VTUNE 0.75 V, ITRIM from the band code, settled %.1f us; target %s, gate %.1f us",
                  SETTLE_US, ghz(TARGET_HZ), GATE_US);
 
         // binary search from the most significant bit
@@ -122,6 +135,7 @@ module trim_band #(
             passed = 1'b0;
         end else begin
             band   = code;
+            itrim  = itrim_of(code);
             passed = 1'b1;
             $display("trim: BAND=%b f=%s error %.1f MHz, step %.1f MHz", code, ghz(best_hz),
                      (best_hz - TARGET_HZ) * 1.0e-6, step_hz * 1.0e-6);

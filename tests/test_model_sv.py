@@ -235,3 +235,36 @@ def test_reversed_comparison_is_caught(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     output = run_bench(tmp_path, TT, [copy / "model" / name for name in TRIM_SOURCES], "tb_model")
     assert one(r"^model: (PASS.*|FAIL.*)$", output).startswith("FAIL")
+
+
+def sv_itrim_table():
+    """ITRIM of each band code from the case statement of itrim_of() in trim_band.sv."""
+    text = (MODEL / "trim_band.sv").read_text()
+    body = re.search(r"function automatic logic \[2:0\] itrim_of.*?case \(code\)(.*?)endcase", text, re.S)
+    assert body, "trim_band.sv has no itrim_of() case statement"
+    table, default = {}, None
+    for line in body.group(1).strip().splitlines():
+        found = re.fullmatch(r"\s*(default|(?:4'd\d+,\s*)*4'd\d+):\s*itrim_of = 3'd(\d);\s*", line)
+        assert found, f"unparsed line of itrim_of(): {line!r}"
+        if found.group(1) == "default":
+            default = int(found.group(2))
+        else:
+            table |= {int(code): int(found.group(2)) for code in re.findall(r"4'd(\d+)", found.group(1))}
+    assert default is not None, "itrim_of() has no default"
+    return [table.get(code, default) for code in range(CODES)]
+
+
+def test_itrim_table_matches_benches():
+    sys.path.insert(0, str(ROOT))
+    from benches.tank import ITRIM_OF_CODE
+    assert sv_itrim_table() == list(ITRIM_OF_CODE)
+    # the table falls towards the low codes and is 4 at the centre code, where the
+    # loop-gain row and every code-8 bench run
+    assert list(ITRIM_OF_CODE) == sorted(ITRIM_OF_CODE) and ITRIM_OF_CODE[8] == 4
+
+
+def test_trim_sets_itrim_of_landed_code(tt_run):
+    landed = re.search(r"^trim_code = (\d+)$", tt_run, re.M)
+    final = re.search(r"^trim_itrim = (\d+)$", tt_run, re.M)
+    assert landed and final, "tb_model printed no trim_code or trim_itrim"
+    assert int(final.group(1)) == sv_itrim_table()[int(landed.group(1))]

@@ -19,3 +19,12 @@ def test_printed_missing_repeated_or_garbled():
         ngspice.printed("tail_final = 0.42\ntail_final = 0.43\n", "tail_final")
     with pytest.raises(ValueError):
         ngspice.printed("tail_final = nothing\n", "tail_final")
+
+
+def test_operating_point_loss_is_recognised():
+    # ngspice's own notes and errors when a run's operating point is lost; a
+    # transient that stands in for it counts as lost, since it can rest elsewhere
+    for line in ("Note: Transient op started", "Error: Transient op failed, timestep too small",
+                 "Error: The operating point could not be simulated successfully."):
+        assert ngspice.OPERATING_POINT.search(f"Using KLU as Direct Linear Solver\n{line}\n")
+    assert not ngspice.OPERATING_POINT.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")

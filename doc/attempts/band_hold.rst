@@ -75,3 +75,12 @@ project's benches) reads 24.046 GHz over its last 1.5 ns against 24.073 GHz in t
 to 3.5 ns window of tune. The mean of the varactor diffusions starts 47 mV below VVAR
 and settles through the 3.2 kOhm bias with a time constant of about 1.5 ns, and the hold
 figure at that point reads 27 MHz high.
+
+Every tank transient of tune then began with an .ic imbalance, whose first swing of about
+4 V moves such bias nodes away from their settled values (doc/design_notes.rst). With the tank kicked from its operating point, tune at the four
+corners reads -29.3 MHz at ss_hot and ss_cold (the -40 C range bottoms out at 24.03 GHz),
+-4.5 MHz at ff_cold (the 125 C range tops out at 24.245 GHz) and +18.9 MHz at tt; signoff
+sim of tune at each corner, extracted cells. With ITRIM set with the band code (datasheet,
+table 8b) the same runs read -9.5 MHz at ss_hot and ss_cold (24.009 GHz at -40 C), -4.5 MHz
+at ff_cold, whose code 11 keeps ITRIM 4, and +4.8 MHz at tt. The row stays open with those
+figures.

@@ -31,3 +31,12 @@ trim to.
 A capacitor on the tail node would cut the 2 f0 ripple, but it changes the pair's
 switching and its collector current peaks, and it was not tried. The row stays open with
 its best figure, 0.247 V at ss_cold.
+
+All three attempts above read the tail Vce from tank transients that began with an .ic
+imbalance, which left the base bias several nanoseconds from its settled state
+(doc/design_notes.rst). With the tank kicked from its operating point, tune at the four
+corners on the attempt-3 circuit reads 0.434 V (tt, code 6), 0.439 V (ss_hot, code 2),
+0.397 V (ss_cold, code 3) and 0.412 V (ff_cold, code 11), and the row is met; signoff
+sim of tune at each corner, extracted cells. The same runs put the forward-Vbc margin at
+-0.079 V (ss_hot) and -0.078 V (ss_cold); ITRIM set with the band code (datasheet, table 8b)
+brought it to +0.016 and +0.022 V with the tail Vce at 0.449 and 0.401 V.

@@ -7,7 +7,9 @@ apart from the collectors. The tank is a lumped inductor with a Q of 12, an inve
 PMOS varactor and a 4-bit binary MIM band bank. An rppd-degenerated npn13G2 mirror with a
 3-bit trim sets the tail current from a 100 uA reference. An emitter-follower buffer drives
 100 Ohm differential, and a static CML divide-by-16 gives the test output that a production
-tester counts to set the band.
+tester counts to set the band. The tester sets the tail trim ITRIM with the band code, one
+step lower every two or three codes down from code 7 (datasheet, table 8b), which holds the
+swing at the low codes near its value at the centre code.
 
 ## 1 Block diagram
 
