@@ -348,7 +348,11 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        transient had failed too, so the run fell back to nodesets; without them it
        ended, and left the circuit in a state it does not rest in.
      - A run that needed that transient has lost its operating point, like one that
-       failed (benches/ngspice.py), and goes on to the nodesets.
+       failed (benches/ngspice.py), and goes on to the nodesets. The first KLU run of each
+       bench at ff_cold still runs to its end before its log shows that transient: in the
+       clean-clone CI run of commit b85a127, osc at ff_cold spent the first 17 of its 45
+       minutes so. Not mended yet; a one-step run of the operating point before a bench's
+       first run would find it out in about a minute.
    * - Ten standard-cell buffers drove the fixture's control pins in every run.
      - Seven of them (BAND and ITRIM) never switch inside a run, yet their 28 transistors
        were evaluated at every step.

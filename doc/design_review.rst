@@ -152,12 +152,15 @@ in section 3.
      - VB referred to VCC put the pair's tail node at 0.62 to 0.70 V, and the pair
        saturated every cycle (forward Vbc 0.59 V at tt, 0.73 V at ff_cold).
      - serious
-     - VB referred to VSS (a diode on an rppd, tail node near 0.40 V at every supply),
-       n = 1.5, tail 4.4 mA at ITRIM code 4, within the loop-gain window of 2 (ss_hot) to 5
-       (ff_cold).
+     - VB referred to VSS (a diode on an rppd, tail node near 0.5 V oscillating at every
+       supply), n = 1.5, tail 4.4 mA at ITRIM code 4, within the loop-gain window of 2
+       (ss_hot) to 5 (ff_cold). The tester sets ITRIM with the band code (one step less
+       every two or three codes below code 7), because the swing at the low codes took
+       the forward Vbc past its limit at the slow corners once the tank runs started from
+       their operating point (doc/design_notes.rst).
      - tune and osc print core_vbc_margin_v, core_vce_min_v and tail_vce_min_v; rows
        core_vbc_margin, core_vce, tail_vce and their osc twins; row loop_gain.
-     - core_vbc_margin 0.013 V or more, core_vce 0.606 V or more, core_vbc_margin_osc 0.038 V or more. tail_vce 0.251 V at ss_cold and 0.280 V at ss_hot, open (doc/attempts/tail_vce.rst). loop_gain 2.11 (ss_hot) to 4.91 (ff_cold), met.
+     - Met. core_vbc_margin 0.016 V or more (ss_hot), core_vce 0.587 V or more, tail_vce 0.401 V or more (ss_cold), core_vbc_margin_osc 0.038 V or more, tail_vce_osc 0.335 V or more. loop_gain 2.11 (ss_hot) to 4.91 (ff_cold).
    * - R3-2
      - The n sweep ran on a stand-in bias, so its record described another circuit.
      - serious
@@ -170,7 +173,7 @@ in section 3.
      - divrange drives div_in and div16 from 5% below the code-15 to 5% above the code-0
        tank frequency at the smaller amplitude, and prints self_ghz.
      - divrange; rows divider_range_low and divider_range_high.
-     - Met. ratio 15.997 to 16.004 over the span at every corner, and 15.995 to 16.004 over 20 mismatch samples at ss_cold (doc/mismatch.rst). self_ghz is printed for the datasheet.
+     - Met. ratio 15.997 to 16.004 over the span at every corner, and 15.995 to 16.004 over 20 mismatch samples at ss_cold (doc/mismatch.rst, an older circuit). self_ghz is printed for the datasheet.
    * - R3-4
      - MOS terminal pairs reached 1.66 V at ff_cold (VVAR fast path, bank hold switch,
        varactor gate to bulk).
@@ -191,7 +194,7 @@ in section 3.
      - VVAR settles through its filter in a stated time, and the pull comes from two runs
        at the settled operating point.
      - vvar prints settle_us and pull_steps; rows vvar_settling and divider_pull.
-     - Met. settle_us 37 to 53.4 us (the trim waits 100 us), pull_steps 0.007 or less.
+     - Met. settle_us 37 to 53.4 us (the trim waits 100 us), pull_steps 0.006 or less.
    * - R3-7
      - div_in took its VCC-level bias from the tank through 6 kOhm.
      - minor
@@ -222,10 +225,11 @@ in section 3.
      - An agreement bench of its own could not print model.freq_err_pct, and 16
        whole-circuit transients of 5 ns with fault reruns would push CI far past its aim.
      - serious
-     - The agreement runs inside the model bench, on transients of 2.5 ns from a kick;
+     - The agreement runs inside the model bench, on transients of 1.5 ns kicked from the
+       operating point;
        the trim fault is an own Icarus test on a stored parameter file.
      - model bench (model_frequency, trim_landing); fault trim_comparison_reversed.
-     - Done. model_frequency 0.072% to 0.138% and trim_landing 0.267 to 0.435 step at the four corners. The model bench takes about 30 minutes of simulation a corner, and the CI wall time on this machine (71 min 7 s for commit c1bbe5c) is above the 30-minute aim.
+     - Done. model_frequency 0.130% to 0.216% and trim_landing 0.192 to 0.381 step at the four corners. The model bench takes about 25 minutes of simulation a corner (1480 s of CPU time at tt, signoff sim alone), and the CI wall time on this machine (61 min 43 s for commit b85a127) is above the 30-minute aim.
    * - R3-12
      - A bank bit built from the wrong number of units, in drawing and schematic alike,
        moves neither model_frequency nor, at most corners, trim_landing.
@@ -233,7 +237,7 @@ in section 3.
      - steps fits the bank's bit weights to its resonances (meas/model_fit.py), and the
        model bench prints the same fit; row bank_bit_weight bounds them to 10%.
      - row bank_bit_weight; fault bank_bit_short_unit (bit 2 built from 3 units).
-     - Met. bank_bit_weight 0.24% to 0.28% over the corners. With bit 2 of three units it reads 25.3% at every corner (the fault bank_bit_short_unit in the same run).
+     - Met. bank_bit_weight 1.41% to 1.62% over the corners, with ITRIM changing between the codes of the fit. With bit 2 of three units it reads 22.9% to 23.2% at every corner (the fault bank_bit_short_unit in the same run).
    * - R3-13
      - One large-signal ratio taken at code 8 is 0.36% off at code 0 and 0.55% off at
        code 15, and the AC tuning slope is not the large-signal one.
@@ -241,19 +245,19 @@ in section 3.
      - The ratio is a line through transients at codes 0 and 15, and the varactor's
        large-signal share comes from transients at 0.3 and 1.2 V at code 8.
      - model bench prints the model and transistor frequency at every code.
-     - Met. Ratio 1.021 to 1.048 over the codes and corners, freq_err_pct 0.138% at worst (ss_hot, code 3).
+     - Met. Ratio 1.015 to 1.039 over the codes and corners, freq_err_pct 0.216% at worst (ss_hot, code 7).
    * - R3-14
      - With a 1 us gate one count is 16 MHz, a fifteenth of a step.
      - minor
      - The trim counts DIVP over 10 us, so one count is 1.6 MHz.
      - trim_landing at every corner; tests/test_model_sv.py.
-     - Met. trim_err_steps 0.435 at worst (tt), on the code that tune finds by transients at every corner.
+     - Met. trim_err_steps 0.381 at worst (ss_hot), on the code that tune finds by transients at every corner.
 
 3 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
-(commit c1bbe5c), which runs ``signoff run`` on every configuration: the core, the varactor and
+(commit b85a127), which runs ``signoff run`` on every configuration: the core, the varactor and
 the band array extracted (capacitance only) and every other block as its schematic, at tt,
 ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
 cells passed DRC and LVS in the same run.

@@ -40,24 +40,24 @@ and the band array are their extracted layouts (capacitance only) and every othe
 its schematic. The model rows come from the model bench, which fits the real-number model to
 those transistors at each corner. signoff's own table labels each row "on the schematic",
 because it takes the figures of command benches as printed. The figures are those of the run
-of commit c1bbe5c, which ended SIGNOFF OPEN with band_hold, tail_vce and mos_stress open.
+of commit b85a127, which ended SIGNOFF OPEN with band_hold and mos_stress open.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
 | function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
-| function | osc.div_ratio | 15.98 to 16.02 | 16.0014 (ss_hot) |
-| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.655 (ss_hot) to 0.717 V (ff_cold) |
-| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.850 (tt) |
-| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.182 (tt) |
-| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -97.1 dBc/Hz (ff_cold), Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -97.1 dBc/Hz (ff_cold), Leeson estimate |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.9978 (ss_cold) |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.759 (tt) to 0.817 V (ss_hot) |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.813 (tt) |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.323 (tt) |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.7 dBc/Hz (tt), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.7 dBc/Hz (tt), Leeson estimate |
 | startup | osc.t90_ns | 20 ns max | 11.9 ns (ss_hot) |
 | vce_peak | osc.vce_peak_v | 1.6 V max | 1.488 V (tt) |
-| output_power | out.pout_dbm | -6 dBm min | -4.35 dBm (ss_hot) |
-| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 37.6 dB (tt) |
+| output_power | out.pout_dbm | -6 dBm min | -4.38 dBm (ss_hot) |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 35.9 dB (tt) |
 | power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
-| model_frequency | model.freq_err_pct | 0.5% max | 0.138% (ss_hot), model against transistors |
-| trim_landing | model.trim_err_steps | 0.5 step max | 0.435 step (tt), on the model |
+| model_frequency | model.freq_err_pct | 0.5% max | 0.216% (ss_hot), model against transistors |
+| trim_landing | model.trim_err_steps | 0.5 step max | 0.381 step (ss_hot), on the model |
 
 The project's own rows follow from the design review (`doc/design_review.rst`).
 
@@ -66,16 +66,16 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.764 (ff_cold) |
 | tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.949 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 2 (ss_hot) |
-| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 0.28% (ff_cold) |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | -140.2 MHz (ss_hot and ss_cold), open |
+| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.62% (ff_cold), with ITRIM changing between codes |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | -9.5 MHz (ss_hot and ss_cold), open |
 | vvar_settling | vvar.settle_us | 100 us max | 53.4 us (ss_hot) |
-| divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
-| divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (ss_hot) |
+| divider_pull | vvar.pull_steps | 0.2 step max | 0.006 (ss_hot) |
+| divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
 | divider_range_high | divrange.ratio_max | 16.02 max | 16.004 (ss_hot) |
 | collector_current | osc.ic_peak_ma | 1.2 mA max | 1.03 mA (ff_cold) |
-| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.013 V (ss_cold) |
-| core_vce | tune.core_vce_min_v | 0.3 V min | 0.606 V (ss_cold) |
-| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.251 V (ss_cold), open |
+| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.016 V (ss_hot) |
+| core_vce | tune.core_vce_min_v | 0.3 V min | 0.587 V (ss_hot) |
+| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.401 V (ss_cold) |
 | core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.038 V (ff_cold) |
 | core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.625 V (ff_cold) |
 | tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.335 V (ss_cold) |
@@ -126,12 +126,14 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The clean-clone run of commit c1bbe5c with an empty HOME took 71 min 7 s of wall time on a
-machine with 8 cores at 2.0 GHz, against 94 min for the CI run of commit 61f1d76, before the
-runs were shortened (`doc/design_notes.rst`). An earlier tree without the model bench took 29 min 41 s
-on the machine of a run before. The 30-minute aim is not met on this machine: the model bench
-alone, with a 2.5 ns transient of the whole circuit at each of the 16 codes, takes about 30
-minutes a corner on one thread there. The command benches run
+The clean-clone run of commit b85a127 with an empty HOME took 61 min 43 s of wall time on a
+machine with 8 cores at 2.0 GHz, against 71 min 7 s for commit c1bbe5c. The tank runs now
+start from their operating point and settle within a nanosecond, so they are shorter
+(`doc/design_notes.rst`); the time that this saved went to the ff_cold runs, where a first
+KLU run that needed ngspice's transient operating point now runs to its end before the bench
+turns to nodesets. The 30-minute aim is not met on this machine: the model bench, with a
+transient of the whole circuit at each of the 16 codes, takes about 25 minutes of CPU time a
+corner. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
