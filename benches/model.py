@@ -112,7 +112,7 @@ def bias_start_ns():
     final = ngspice.printed(output, "tail_final")
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
-    vdd = float(ngspice.corner_parameters()[0].split("=")[1])
+    vdd = ngspice.supply_vdd()
     enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), vdd / 2)
     tail = rawfile.vector(plot, "v(tail)")
     idle = float(np.interp(enable, time, tail))
@@ -248,7 +248,7 @@ def figures():
     pull = ratio_centre * (on - off)
     offset = -kvco * (vvar_start - vvar_final) * float(np.mean(scales))
 
-    values = {"VCC_V": float(ngspice.corner_parameters()[0].split("=")[1]), "L_TANK_H": coil, "T_CORNER_C": corner_temperature}
+    values = {"VCC_V": ngspice.supply_vdd(), "L_TANK_H": coil, "T_CORNER_C": corner_temperature}
     values |= {f"T_{name}_C": temperature for name, temperature in TEMPERATURES.items()}
     for name, fit in fits.items():
         values[f"C_FIXED_{name}_F"] = fit["fixed"]

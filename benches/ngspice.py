@@ -39,6 +39,11 @@ def header_lines(fixture=FIXTURE):
     return [f'.include "{header}"', f'.include "{netlist}"'] + ([f'.include "{fixture}"'] if fixture else [])
 
 
+def supply_vdd():
+    """The corner's VCC in volts."""
+    return float(corner_parameters()[0].split("=")[1])
+
+
 def corner_parameters():
     """The corner's own .param lines, placed after the fixture so that they win."""
     lines = []
@@ -57,12 +62,14 @@ def corner_parameters():
 # point is run again with nodesets from a one-step transient of the same deck under
 # whichever solver finds it, and last wholly with Sparse. A run whose operating point
 # neither solver finds fails there. Noise runs use Sparse, since KLU has none.
-# When gmin and source stepping fail, ngspice tries a transient from zero and, if that
-# ends, goes on from its last point as if it were the operating point. That point can
-# leave latches and the VVAR replica in a state the circuit does not rest in: with the
-# BAND and ITRIM pins held through resistors, ff_cold ran so, and cv read 0.14 local
-# step above 0.75 V against 2.06 from the operating point found with nodesets. So a
-# run that needed it has lost its operating point as well.
+# When gmin and source stepping fail, ngspice by default tries a transient from zero
+# and, if that ends, goes on from its last point as if it were the operating point.
+# That point can leave latches and the VVAR replica in a state the circuit does not
+# rest in: with the BAND and ITRIM pins held through resistors, ff_cold ran so, and cv
+# read 0.14 local step above 0.75 V against 2.06 from the operating point found with
+# nodesets. Every run therefore deselects that transient (OPTRAN_OFF, a zero step), so
+# a lost operating point fails at once; a log that still shows one counts as lost.
+OPTRAN_OFF = "optran 1 1 1 0 1u 0"
 OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|Transient op started|"
                              r"KLU mode cannot create a new element|doAnalyses: out of memory")
 SOLVERS = {"sparse": [], "klu": [".option klu"], "power_up": [".option klu"]}
@@ -126,7 +133,7 @@ def temperature_of(body):
 def execute(place, name, lines, control):
     """(log text, exit code) of one ngspice run of NAME.sp."""
     deck = place / f"{name}.sp"
-    deck.write_text("\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n")
+    deck.write_text("\n".join([*lines, ".control", OPTRAN_OFF, *control, ".endc", ".end"]) + "\n")
     log = place / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, stdout=handle, stderr=subprocess.STDOUT,

@@ -63,7 +63,7 @@ def set_point(band, vtune=None):
     (ITRIM_OF_CODE) and VTUNE in place. A reset after alterparam parses the whole deck
     again, about 2 s a point; the resonances come out the same to every printed digit
     (steps at tt, and a mismatch sample)."""
-    vdd = float(ngspice.corner_parameters()[0].split("=")[1])
+    vdd = ngspice.supply_vdd()
     lines = [f"alter @vb{bit}[dc] = {vdd * (band >> bit & 1):.6f}" for bit in range(4)]
     lines += [f"alter @vt{bit}[dc] = {vdd * (ITRIM_OF_CODE[band] >> bit & 1):.6f}" for bit in range(3)]
     return lines + ([] if vtune is None else [f"alter @vtune[dc] = {vtune:.6f}"])

@@ -71,7 +71,7 @@ def settling(tolerance_v):
     final = ngspice.printed(output, "vvar_final")
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")
-    enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), float(ngspice.corner_parameters()[0].split("=")[1]) / 2)
+    enable = waveform.edge_time(time, rawfile.vector(plot, "v(en)"), ngspice.supply_vdd() / 2)
     vvar = rawfile.vector(plot, "v(vvar)")
     start = float(np.interp(enable, time, vvar))
     return waveform.settle_into(time, vvar, enable, final, tolerance_v), final, start

@@ -347,12 +347,14 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        from its last point as if it were the operating point. With the buffers that
        transient had failed too, so the run fell back to nodesets; without them it
        ended, and left the circuit in a state it does not rest in.
-     - A run that needed that transient has lost its operating point, like one that
-       failed (benches/ngspice.py), and goes on to the nodesets. The first KLU run of each
-       bench at ff_cold still runs to its end before its log shows that transient: in the
-       clean-clone CI run of commit b85a127, osc at ff_cold spent the first 17 of its 45
-       minutes so. Not mended yet; a one-step run of the operating point before a bench's
-       first run would find it out in about a minute.
+     - Every run deselects that transient (``optran 1 1 1 0 1u 0`` at the head of its
+       control section, benches/ngspice.py), so a lost operating point fails at once and
+       the run goes on to the nodesets, as it did with the buffers; a log that still shows
+       the transient counts as lost. Commit b85a127 only caught it in the log, so the
+       first KLU run of each bench at ff_cold ran to its end first: in its clean-clone CI
+       run osc at ff_cold spent the first 17 of its 45 minutes so. With the transient
+       deselected the ff_cold code-0 deck of tune fails its operating point in 17 s (ngspice
+       alone), and cv at tt gives the same figures.
    * - Ten standard-cell buffers drove the fixture's control pins in every run.
      - Seven of them (BAND and ITRIM) never switch inside a run, yet their 28 transistors
        were evaluated at every step.

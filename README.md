@@ -130,8 +130,9 @@ The clean-clone run of commit b85a127 with an empty HOME took 61 min 43 s of wal
 machine with 8 cores at 2.0 GHz, against 71 min 7 s for commit c1bbe5c. The tank runs now
 start from their operating point and settle within a nanosecond, so they are shorter
 (`doc/design_notes.rst`); the time that this saved went to the ff_cold runs, where a first
-KLU run that needed ngspice's transient operating point now runs to its end before the bench
-turns to nodesets. The 30-minute aim is not met on this machine: the model bench, with a
+KLU run that needed ngspice's transient operating point ran to its end before the bench
+turned to nodesets. Later commits deselect that transient, which changes run times only; the
+figures of section 2 are those of the b85a127 run. The 30-minute aim is not met on this machine: the model bench, with a
 transient of the whole circuit at each of the 16 codes, takes about 25 minutes of CPU time a
 corner. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
