@@ -422,19 +422,15 @@ The following parts of the behaviour are not simulated or not met.
 - ITRIM runs with the band code as table 8b gives it. Other pairs of BAND and ITRIM are
   simulated only by the ``itrim`` bench (DC tail current).
 - CI runs mismatch at tt only. The outer corners were run once outside CI (``make mismatch``,
-  ``doc/mismatch.rst``, 2026-12-22). There, out at ss_hot met output_power and hd2_rejection
-  (33.9 dB at the worst of 20 samples) and divrange at ss_cold met both divider rows (ratio
-  15.995 to 16.004 over 20 samples). 8 of 30 steps samples at ss_hot ran past signoff's
-  time-out, and at ff_cold 9 of 30 steps samples and 6 of 20 out samples found no operating
-  point with either solver. Those samples gave no figure, so band_step_min and band_step_max at
-  ss_hot and ff_cold and hd2_rejection at ff_cold are not judged under mismatch. That record
-  predates the band switch's redraw as two fingers, the power-up fallback of the benches'
-  operating point, the tank runs kicked from their operating point and ITRIM set with the band
-  code, and has not been run again.
-- The crossing record (``make crossings``, ``doc/crossings.rst``, 2026-12-22) met every row but
-  two at the crossings. core_vbc_margin_osc reads -0.019 V at x_fast_hot_low (ff devices,
-  1.425 V, 125 C, bcs passives, osc at code 8), and mos_stress misses there as at every corner.
-  It too predates the band switch's redraw, the kicked tank runs and the ITRIM table.
+  ``doc/mismatch.rst``, 2026-12-23, on the circuit of this datasheet), and every sample was
+  judged. band_step_min and band_step_max were met over 30 steps samples at ss_hot and at
+  ff_cold (ratios 0.810 to 1.320), hd2_rejection over 20 out samples at each of them (31.4 dB
+  at the worst, ss_hot), and the divider rows over 20 divrange samples at ss_cold (ratio
+  15.995 to 16.004).
+- The crossing record (``make crossings``, ``doc/crossings.rst``, 2026-12-23, on the same
+  circuit) met every row but two. core_vbc_margin_osc reads -0.031 V at x_fast_hot_low (ff
+  devices, 1.425 V, 125 C, bcs passives, osc at code 8 and ITRIM 4), and mos_stress misses
+  there (-6.3 mV) as at every corner.
 - The transients use gear at a 0.5 ps step, which reads the tank about 0.15% below a 0.25 ps
   step (the model bench's code-8 deck at tt run alone in ngspice, extracted cells). Every
   transient frequency of sections 4 to 8 carries that offset.

@@ -262,14 +262,17 @@ the band array extracted (capacitance only) and every other block as its schemat
 ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
 cells passed DRC and LVS in the same run.
 
-The crossing record (doc/crossings.rst, ``make crossings``) holds every block's shortest
-bench at the four crossings. Every row is met there but core_vbc_margin_osc at the fast,
-hot, low-supply crossing (-0.019 V), which stays in ``signoff/pending``.
+The crossing record (doc/crossings.rst, ``make crossings``, run on 2026-12-23 on the circuit
+of this commit) holds every block's shortest bench at the four crossings. Every row is met
+there but two of the osc bench at the fast, hot, low-supply crossing: core_vbc_margin_osc
+(-0.031 V at code 8 and ITRIM 4) and mos_stress (-6.3 mV, the open row of the four corners).
+Both stay in ``signoff/pending``.
 
-The mismatch record at the outer corners (doc/mismatch.rst, ``make mismatch``) ran beside
-a CI run at the lowest priority. out at ss_hot and divrange at ss_cold met every row over
-their samples (hd2_rej_db 33.9 dB and ratio 15.995 to 16.004 at the worst). Three runs did
-not finish: 8 of 30 steps samples at ss_hot ran past signoff's time-out, and at ff_cold 9
-of 30 steps samples and 6 of 20 out samples found no operating point with either solver
-(a NaN in the HBT self-heating). Those samples gave no figure, so the record judges
-nothing for them, and they stay in ``signoff/pending``.
+The mismatch record at the outer corners (doc/mismatch.rst, ``make mismatch``, run on
+2026-12-23 on the same circuit) judged every sample. steps met its rows over 30 samples at
+ss_hot and at ff_cold (step ratios 0.810 to 1.320 at the worst), out met its rows over 20
+samples at each corner (hd2_rej_db 31.4 dB at ss_hot sample 9 at the worst), and divrange
+met its rows over 20 samples at ss_cold (ratio 15.995 to 16.004). Every sample found its
+operating point. At ff_cold, 24 steps and 14 out runs lost it under KLU alone and found it
+through the nodesets of a one-step run, none needed the power-up attempt, and no run
+reached its time-out.

@@ -1,22 +1,16 @@
 // -----------------------------------------------------------------------------
 // model/tb_curves.sv   Model frequency over VTUNE at every code
 // -----------------------------------------------------------------------------
-// Run: iverilog -g2012 -I <folder with vco24_params.svh> -o x model/tb_curves.sv
-//      model/vco24_model.sv && vvp -n x [+temp=C]
-//
-// Prints "curve code=N vtune=V hz=X" for codes 0 to 15 and VTUNE 0 to 1.5 V in
-// 0.05 V steps, at +temp (default T_ROOM_C), DIVEN high and ITRIM 4, settled
-// (VVAR offset below 1 kHz). The last line is "tb_curves: PASS <points> points"
-// when every frequency is finite and positive, else "tb_curves: FAIL <reason>".
 `timescale 1ps/1fs
 
 module tb_curves;
     `include "vco24_params.svh"
 
     localparam int  CODES  = 16;
-    localparam int  STEPS  = 31;             // 0 to 1.5 V
+    localparam int  STEPS  = 31;               // 0 to 1.5 V
     localparam real STEP_V = 0.05;
 
+    // ---- Model
     logic       en    = 1'b0;
     logic       diven = 1'b1;
     logic [3:0] band  = 4'd0;
@@ -30,6 +24,7 @@ module tb_curves;
         .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .divp(divp), .divn(divn)
     );
 
+    // ---- Sweep
     real   temp_c;
     int    points = 0;
     string fault  = "";
@@ -38,8 +33,12 @@ module tb_curves;
         if (!$value$plusargs("temp=%f", temp_c)) temp_c = T_ROOM_C;
         temperature = temp_c;
         $display("tb_curves: corner %s, %.1f C", CORNER, temp_c);
+
+        // power-up and VVAR settling
         #1000 en = 1'b1;
         #(dut.settle_wait_us() * 1.0e6);
+
+        // every code and VTUNE step, each frequency finite and positive
         for (int code = 0; code < CODES; code++)
             for (int step = 0; step < STEPS; step++) begin
                 band  = code;
@@ -50,6 +49,8 @@ module tb_curves;
                     fault = $sformatf("freq_hz %g at code %0d, %.2f V", freq_hz, code, vtune);
                 points = points + 1;
             end
+
+        // verdict
         if (fault == "") $display("tb_curves: PASS %0d points", points);
         else             $display("tb_curves: FAIL %s", fault);
         $finish;

@@ -1,21 +1,6 @@
 // -----------------------------------------------------------------------------
-// model/tb_model.sv   Self-checking bench of the model and trim
+// model/tb_model.sv   Self-checking testbench of the model and trim
 // -----------------------------------------------------------------------------
-// Run: iverilog -g2012 -I <folder with vco24_params.svh> -o x model/tb_model.sv
-//      model/vco24_model.sv model/trim_band.sv && vvp -n x [+temp=C] [+dead_part_expected]
-//
-// 1. Reset: 1 ns with nothing driven (the model warns of its X inputs), then
-//    EN low for 20 ns, then EN high. From 1 ps after EN is driven to the end of
-//    the run, any X on DIVP or DIVN or NaN on a real output is a failure.
-// 2. Trim: trim_band.run() on the part.
-// 3. Table: the model's own freq_hz at every code at 0.75 V, DIVEN high,
-//    settled (VVAR offset below 1 kHz), at +temp (default T_ROOM_C);
-//    trim_err_steps from it; and DIVP counted at the trimmed code against
-//    freq_hz / 16 (SELF_HZ / 16 for a dead part).
-// Its last three lines (before vvp's $finish note) are trim_code,
-// trim_err_steps and the verdict, after trim_itrim, the ITRIM the trim left. PASS means the bench's checks held; the
-// limit on trim_err_steps is judged by whoever reads it. With
-// +dead_part_expected the trim must refuse the part.
 `timescale 1ps/1fs
 
 module tb_model;
@@ -25,16 +10,17 @@ module tb_model;
     localparam real GATE_US   = 10.0;
     localparam int  CODES     = 16;
 
-    // ---- The part's pins, driven by the bench (reset, table) or by the tester (trim)
+    // ---- Pins
+    // the testbench drives them during reset and the table, the tester during the trim
     logic       tester_owns = 1'b0;
-    logic       b_en, b_diven;
-    logic [3:0] b_band;
-    logic [2:0] b_itrim;
-    real        b_vtune = 0.0;
-    logic       t_en, t_diven;
-    logic [3:0] t_band;
-    logic [2:0] t_itrim;
-    real        t_vtune;
+    logic       bench_en, bench_diven;
+    logic [3:0] bench_band;
+    logic [2:0] bench_itrim;
+    real        bench_vtune = 0.0;
+    logic       tester_en, tester_diven;
+    logic [3:0] tester_band;
+    logic [2:0] tester_itrim;
+    real        tester_vtune;
 
     logic       en, diven;
     logic [3:0] band;
@@ -43,11 +29,11 @@ module tb_model;
     real        freq_hz, amp_v, icc_ma, iddo_ma;
     logic       divp, divn;
 
-    assign en    = tester_owns ? t_en    : b_en;
-    assign diven = tester_owns ? t_diven : b_diven;
-    assign band  = tester_owns ? t_band  : b_band;
-    assign itrim = tester_owns ? t_itrim : b_itrim;
-    always @(tester_owns, t_vtune, b_vtune) vtune = tester_owns ? t_vtune : b_vtune;
+    assign en    = tester_owns ? tester_en    : bench_en;
+    assign diven = tester_owns ? tester_diven : bench_diven;
+    assign band  = tester_owns ? tester_band  : bench_band;
+    assign itrim = tester_owns ? tester_itrim : bench_itrim;
+    always @(tester_owns, tester_vtune, bench_vtune) vtune = tester_owns ? tester_vtune : bench_vtune;
 
     vco24_model dut (
         .en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
@@ -55,10 +41,12 @@ module tb_model;
     );
 
     trim_band #(.TARGET_HZ(TARGET_HZ), .GATE_US(GATE_US), .SETTLE_US(SETTLE_US)) tester (
-        .en(t_en), .diven(t_diven), .band(t_band), .itrim(t_itrim), .vtune(t_vtune), .divp(divp)
+        .en(tester_en), .diven(tester_diven), .band(tester_band), .itrim(tester_itrim), .vtune(tester_vtune),
+        .divp(divp)
     );
 
-    // ---- Faults: the first one is the verdict's reason
+    // ---- Faults
+    // the first fault is the reason given in the verdict
     string fault  = "";
     int    faults = 0;
 
@@ -74,17 +62,25 @@ module tb_model;
         is_nan = x != x;
     endfunction
 
-    // ---- Unknown outputs, from the moment EN is driven
+    function automatic real magnitude(input real x);
+        magnitude = (x < 0.0) ? -x : x;
+    endfunction
+
+    function automatic string ghz(input real hz);
+        ghz = $sformatf("%.4f GHz", hz * 1.0e-9);
+    endfunction
+
+    // ---- Unknown outputs
     bit watching = 1'b0;
 
-    // inline, without $isunknown of a concatenation, which Icarus 13 misreads for some nets
+    // Test each output apart, because Icarus 13 misreads $isunknown of some concatenations of nets.
     always @(divp, divn, freq_hz, amp_v, icc_ma, iddo_ma, watching)
         if (watching && ((divp !== 1'b0 && divp !== 1'b1) || (divn !== 1'b0 && divn !== 1'b1)
                          || freq_hz != freq_hz || amp_v != amp_v || icc_ma != icc_ma || iddo_ma != iddo_ma))
             fail($sformatf("unknown output at %.3f ns: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
                            $realtime * 1.0e-3, divp, divn, freq_hz, amp_v, icc_ma, iddo_ma));
 
-    // ---- DIVP rising edges over a gate
+    // ---- DIVP counter
     int edges     = 0;
     bit gate_open = 1'b0;
 
@@ -103,23 +99,27 @@ module tb_model;
 
     bit dead_expected;
 
-    // ---- 1. Reset
+    // ---- Reset
     task automatic reset_test;
         real hz;
-        #1000;                          // nothing driven
-        b_en    = 1'b0;
-        b_diven = 1'b1;
-        b_band  = 4'b0111;
-        b_itrim = 3'd4;
-        b_vtune = 0.75;
-        #1 watching = 1'b1;              // 1 ps for the pins to reach the model
+
+        // undriven pins, then EN low
+        #1000;
+        bench_en    = 1'b0;
+        bench_diven = 1'b1;
+        bench_band  = 4'b0111;
+        bench_itrim = 3'd4;
+        bench_vtune = 0.75;
+        #1 watching = 1'b1;                    // pins reach the model after 1 ps
         repeat (20) begin
             #1000;
             if (divp !== 1'b0 || divn !== 1'b1 || freq_hz != 0.0 || amp_v != 0.0 || icc_ma != 0.0 || iddo_ma != 0.0)
                 fail($sformatf("EN low: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
                                divp, divn, freq_hz, amp_v, icc_ma, iddo_ma));
         end
-        b_en = 1'b1;
+
+        // EN high, start-up
+        bench_en = 1'b1;
         #(T90_NS * 1.0e3 + 1000.0);
         if (icc_ma != ICC_MA || iddo_ma != IDDO_MA)
             fail($sformatf("EN high: icc_ma=%g iddo_ma=%g, not %g and %g", icc_ma, iddo_ma, ICC_MA, IDDO_MA));
@@ -127,38 +127,39 @@ module tb_model;
             fail($sformatf("no oscillation %.0f ns after EN: freq_hz=%g amp_v=%g", T90_NS + 1.0, freq_hz, amp_v));
         if (dead_expected && (freq_hz != 0.0 || amp_v != 0.0))
             fail($sformatf("the dead tank oscillates: freq_hz=%g amp_v=%g", freq_hz, amp_v));
+
         count_divp(hz);
         $display("reset: EN low then high, DIVP %s after start-up", ghz(hz / 16.0));
     endtask
 
-    function automatic string ghz(input real hz);
-        ghz = $sformatf("%.4f GHz", hz * 1.0e-9);
-    endfunction
-
-    // ---- 3. Table of the model's frequency at 0.75 V, settled
+    // ---- Frequency table
+    // freq_hz at every code, VTUNE 0.75 V, DIVEN high, ITRIM 4, after settle_wait_us()
     real table_hz [CODES];
 
     task automatic frequency_table(input logic [3:0] keep_band);
         real settled_at_ps;
-        b_en    = 1'b1;
-        b_diven = 1'b1;
-        b_itrim = 3'd4;
-        b_vtune = 0.75;
-        b_band  = keep_band;
+
+        bench_en    = 1'b1;
+        bench_diven = 1'b1;
+        bench_itrim = 3'd4;
+        bench_vtune = 0.75;
+        bench_band  = keep_band;
         tester_owns = 1'b0;
         settled_at_ps = t_en_rise + dut.settle_wait_us() * 1.0e6;
         if ($realtime < settled_at_ps) #(settled_at_ps - $realtime);
+
         for (int code = 0; code < CODES; code++) begin
-            b_band = code;
+            bench_band = code;
             #1000;
             table_hz[code] = freq_hz;
             $display("freq code=%0d hz=%.12e", code, freq_hz);
         end
-        b_band = keep_band;
+
+        bench_band = keep_band;
         #1000;
     endtask
 
-    // |f(code) - target| / local step; the step is the mean of the steps on each side (one at codes 0 and 15)
+    // |f - target| / mean step to the neighbouring codes (one neighbour at codes 0 and 15)
     function automatic real error_steps(input int code);
         real below, above, step;
         if (code > 0)         below = magnitude(table_hz[code] - table_hz[code - 1]);
@@ -169,16 +170,13 @@ module tb_model;
         error_steps = magnitude(table_hz[code] - TARGET_HZ) / step;
     endfunction
 
-    function automatic real magnitude(input real x);
-        magnitude = (x < 0.0) ? -x : x;
-    endfunction
-
-    // ---- The run
+    // ---- Run
     logic [3:0] code;
     bit         passed;
     real        counted_hz, err_steps, temp_c;
 
     initial begin
+        // options
         dead_expected = $test$plusargs("dead_part_expected");
         if (!$value$plusargs("temp=%f", temp_c)) temp_c = T_ROOM_C;
         temperature = temp_c;
@@ -193,29 +191,35 @@ module tb_model;
         frequency_table(passed ? code : 4'd0);
         count_divp(counted_hz);
         err_steps = 0.0 / 0.0;
+
         if (dead_expected) begin
+            // A dead tank still toggles DIVP, because the divider free-runs at SELF_HZ.
             if (magnitude(counted_hz - SELF_HZ) > 2.0 * 16.0 / (GATE_US * 1.0e-6))
                 fail($sformatf("the dead part's DIVP counts %s, not SELF_HZ / 16", ghz(counted_hz / 16.0)));
             if (passed || code !== 4'bxxxx)
                 fail($sformatf("the trim accepted the dead part (passed=%0d, code %b)", passed, code));
         end else begin
+            // table falls with code
             for (int k = 0; k < CODES; k++)
                 if (is_nan(table_hz[k]) || !(table_hz[k] > 0.0))
                     fail($sformatf("freq_hz %g at code %0d", table_hz[k], k));
                 else if (k > 0 && !(table_hz[k] < table_hz[k - 1]))
                     fail($sformatf("freq_hz does not fall from code %0d to code %0d", k - 1, k));
+
+            // trimmed code, DIVP count within two edges of freq_hz
             if (!passed || $isunknown(code))
                 fail("the trim refused the part");
             else begin
                 err_steps = error_steps(code);
-                // DIVP at the trimmed code: 16 * count / gate within two edges of freq_hz
                 if (magnitude(counted_hz - freq_hz) > 2.0 * 16.0 / (GATE_US * 1.0e-6))
                     fail($sformatf("DIVP counts %s at code %0d, freq_hz / 16 is %s", ghz(counted_hz / 16.0),
                                    code, ghz(freq_hz / 16.0)));
             end
         end
 
-        $display("trim_itrim = %0d", t_itrim);
+        // Keep the format of these lines, because benches/model.py and the tests parse them.
+        // trim_err_steps is not judged here, because its limit is in signoff/vco24.limits.toml.
+        $display("trim_itrim = %0d", tester_itrim);
         $display("trim_code = %0d", code);
         $display("trim_err_steps = %.6f", err_steps);
         if (faults > 0)         $display("model: FAIL %s", fault);

@@ -1,24 +1,14 @@
 // -----------------------------------------------------------------------------
 // model/trim_band.sv   Tester's band trim on the divided output
 // -----------------------------------------------------------------------------
-// run() counts DIVP rising edges over GATE_US (frequency = 16 * count / gate)
-// and searches BAND from its most significant bit. A higher code has more
-// capacitance and a lower frequency, so a bit is kept when the counted
-// frequency is above the target. The landed code and its neighbour (code + 1,
-// or code - 1 at code 15) are counted again and the nearer one is kept. The
-// part is refused (passed = 0, code 'x) when the count between the two, one
-// LSB apart, does not fall by STEP_MIN_HZ to STEP_MAX_HZ with the higher code,
-// or when the target lies more than half that step from both. ITRIM follows
-// each BAND setting through itrim_of(), one 8% tail step less every two or three
-// codes down, so that the swing at the low codes stays near its code-8 value.
 `timescale 1ps/1fs
 
 module trim_band #(
     parameter real TARGET_HZ   = 24.125e9,
     parameter real GATE_US     = 10.0,
-    parameter real SETTLE_US,                // the part's VVAR settling time
-    parameter real STEP_MIN_HZ = 60e6,       // least a one-LSB step must move the count
-    parameter real STEP_MAX_HZ = 600e6       // most a one-LSB step may move the count
+    parameter real SETTLE_US,                  // VVAR settling time of the part
+    parameter real STEP_MIN_HZ = 60e6,         // smallest accepted one-LSB step
+    parameter real STEP_MAX_HZ = 600e6         // largest accepted one-LSB step
 ) (
     output logic       en,
     output logic       diven,
@@ -27,10 +17,10 @@ module trim_band #(
     output real        vtune,
     input  logic       divp
 );
-    localparam real DEAD_NS = 100.0;         // after each BAND change, before the gate opens
+    localparam real DEAD_NS = 100.0;           // BAND change to gate open
     localparam real RATIO   = 16.0;
 
-    // pins idle with the part off
+    // idle pins, part off
     initial begin
         en    = 1'b0;
         diven = 1'b0;
@@ -39,13 +29,18 @@ module trim_band #(
         vtune = 0.0;
     end
 
-    // ---- Counter of DIVP rising edges while the gate is open
-    integer edges     = 0;
-    bit     gate_open = 1'b0;
+    // ---- Helpers
+    function automatic real magnitude(input real x);
+        magnitude = (x < 0.0) ? -x : x;
+    endfunction
 
-    always @(posedge divp) if (gate_open) edges = edges + 1;
+    function automatic string ghz(input real hz);
+        ghz = $sformatf("%.4f GHz", hz * 1.0e-9);
+    endfunction
 
-    // ---- ITRIM of each band code (benches/tank.py, ITRIM_OF_CODE, holds the same)
+    // ---- ITRIM of each band code
+    // The low codes drop one 8% tail step every two or three codes, to hold the swing near its code-8 value.
+    // ITRIM_OF_CODE in benches/tank.py holds the same table, and the tests compare the two.
     function automatic logic [2:0] itrim_of(input logic [3:0] code);
         case (code)
             4'd0, 4'd1:       itrim_of = 3'd1;
@@ -55,28 +50,34 @@ module trim_band #(
         endcase
     endfunction
 
+    // ---- Frequency counter
+    integer edges     = 0;
+    bit     gate_open = 1'b0;
+
+    always @(posedge divp) if (gate_open) edges = edges + 1;
+
+    // f = 16 * DIVP rising edges / gate
     task automatic count(input logic [3:0] code, output real hz);
         band  = code;
         itrim = itrim_of(code);
         #(DEAD_NS * 1.0e3);
+
         edges     = 0;
         gate_open = 1'b1;
         #(GATE_US * 1.0e6);
         gate_open = 1'b0;
+
         hz = RATIO * edges / (GATE_US * 1.0e-6);
     endtask
 
-    function automatic string ghz(input real hz);
-        ghz = $sformatf("%.4f GHz", hz * 1.0e-9);
-    endfunction
-
-    // ---- The trim
+    // ---- Trim
     task automatic run(output logic [3:0] code, output bit passed);
         logic [3:0] trial, neighbour, lower, upper;
         real        hz, landed_hz, neighbour_hz, lower_hz, upper_hz, step_hz, best_hz;
         string      refusal;
         bit         keep;
 
+        // power-up and VVAR settling
         vtune = 0.75;
         itrim = itrim_of(4'd0);
         diven = 1'b1;
@@ -88,7 +89,8 @@ module trim_band #(
         $display("trim: VTUNE 0.75 V, ITRIM from the band code, settled %.1f us; target %s, gate %.1f us",
                  SETTLE_US, ghz(TARGET_HZ), GATE_US);
 
-        // binary search from the most significant bit
+        // Search from the MSB, keeping a bit while the frequency is above the target,
+        // because a higher code adds capacitance and lowers the frequency.
         code = 4'd0;
         for (int bit_index = 3; bit_index >= 0; bit_index--) begin
             trial = code | (4'd1 << bit_index);
@@ -98,12 +100,13 @@ module trim_band #(
             if (keep) code = trial;
         end
 
-        // landed code against its neighbour, one LSB apart
+        // landed code against its neighbour (code - 1 at code 15)
         neighbour = (code == 4'd15) ? 4'd14 : code + 4'd1;
         count(code, landed_hz);
         $display("trim: BAND=%b edges=%0d f=%s landed", code, edges, ghz(landed_hz));
         count(neighbour, neighbour_hz);
         $display("trim: BAND=%b edges=%0d f=%s neighbour", neighbour, edges, ghz(neighbour_hz));
+
         if (code < neighbour) begin
             lower = code;      lower_hz = landed_hz;
             upper = neighbour; upper_hz = neighbour_hz;
@@ -112,11 +115,14 @@ module trim_band #(
             upper = code;      upper_hz = landed_hz;
         end
         step_hz = lower_hz - upper_hz;
+
+        // nearer of the two
         if (magnitude(neighbour_hz - TARGET_HZ) < magnitude(landed_hz - TARGET_HZ)) begin
             code    = neighbour;
             best_hz = neighbour_hz;
         end else best_hz = landed_hz;
 
+        // refusal checks
         refusal = "";
         if (lower_hz == 0.0 && upper_hz == 0.0)
             refusal = "no DIVP edges at all";
@@ -129,6 +135,7 @@ module trim_band #(
                                 magnitude(best_hz - TARGET_HZ) * 1.0e-6, lower, upper,
                                 "more than half their step: the band does not reach it or the search missed it");
 
+        // result
         if (refusal != "") begin
             $error("trim_band: part refused: %s", refusal);
             code   = 4'bxxxx;
@@ -141,8 +148,4 @@ module trim_band #(
                      (best_hz - TARGET_HZ) * 1.0e-6, step_hz * 1.0e-6);
         end
     endtask
-
-    function automatic real magnitude(input real x);
-        magnitude = (x < 0.0) ? -x : x;
-    endfunction
 endmodule

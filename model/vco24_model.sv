@@ -1,21 +1,6 @@
 // -----------------------------------------------------------------------------
 // model/vco24_model.sv   Real-number model of the vco24 macro
 // -----------------------------------------------------------------------------
-// The parameters come from vco24_params.svh, found through iverilog -I, one
-// folder for each corner. The equations:
-//
-//   X(T)          quadratic through X_COLD, X_ROOM, X_HOT at T_COLD_C, T_ROOM_C, T_HOT_C
-//   C(code, V, T) = C_FIXED(T) + sum_k band[k]*C_BITk(T) + s(V)*dCvar(V, T)
-//   dCvar(V, T)   = VAR_SWING(T)*(tanh((V - VAR_CENTRE(T))/VAR_WIDTH(T))
-//                                 - tanh((0.75 - VAR_CENTRE(T))/VAR_WIDTH(T)))
-//   s(V)          = LS_SCALE_LOW + (LS_SCALE_HIGH - LS_SCALE_LOW)*(V - 0.3)/0.9
-//   f             = ratio(code)/(2*pi*sqrt(L_TANK_H*C)), less PULL_HZ with DIVEN low,
-//                   plus VVAR_OFFSET_HZ*exp(-t/tau) after EN rises
-//   ratio(code)   = RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0)*code/15
-//   ITRIM scale   = 1 + ITRIM_STEP*(itrim - 4), on the amplitude and the loop gain
-//
-// An X or Z bit on EN, DIVEN, BAND or ITRIM, or a NaN on VTUNE or the
-// temperature, gives X on DIVP and DIVN and NaN on the real outputs.
 `timescale 1ps/1fs
 
 module vco24_model (
@@ -32,22 +17,28 @@ module vco24_model (
     output logic       divp,
     output logic       divn
 );
+    // fitted parameters of one corner, found through iverilog -I
     `include "vco24_params.svh"
 
+    // ---- Constants
     localparam real PI            = 3.14159265358979323846;
-    localparam real V_CENTRE_TUNE = 0.75;      // VTUNE at which dCvar is zero
-    localparam real PS            = 1.0e12;    // time unit: picoseconds a second
+    localparam real V_CENTRE_TUNE = 0.75;          // VTUNE where dCvar is zero
+    localparam real PS            = 1.0e12;        // picoseconds per second
     localparam real T90_PS        = T90_NS * 1.0e3;
-    localparam real TICK_PS       = 100.0e3;   // the frequency follows the VVAR offset in 100 ns steps
-    localparam real EDGE_PS       = 1.0e-3;    // one step of the 1 fs time precision
+    localparam real EDGE_PS       = 1.0e-3;        // one 1 fs precision step
+
+    // The frequency follows the VVAR offset in 100 ns steps, to bound the event count.
+    // The settling time constant is several microseconds, so the staircase stays close to the exponential.
+    localparam real TICK_PS       = 100.0e3;
 
     // divider states
-    localparam logic [1:0] DIV_OFF  = 2'd0;    // DIVP low, DIVN high
-    localparam logic [1:0] DIV_TANK = 2'd1;    // DIVP at the tank frequency / 16
-    localparam logic [1:0] DIV_SELF = 2'd2;    // DIVP free-running at SELF_HZ / 16
-    localparam logic [1:0] DIV_BAD  = 2'd3;    // an input is unknown: DIVP and DIVN X
+    localparam logic [1:0] DIV_OFF  = 2'd0;        // DIVP low, DIVN high
+    localparam logic [1:0] DIV_TANK = 2'd1;        // tank frequency / 16
+    localparam logic [1:0] DIV_SELF = 2'd2;        // free-running, SELF_HZ / 16
+    localparam logic [1:0] DIV_BAD  = 2'd3;        // unknown input, DIVP and DIVN X
 
-    // ---- Temperature: quadratic (Lagrange) through the three fitted points
+    // ---- Temperature
+    // X(T) is the Lagrange quadratic through X at T_COLD_C, T_ROOM_C and T_HOT_C
     function automatic real at_temperature(input real cold, input real room, input real hot, input real t);
         at_temperature = cold * (t - T_ROOM_C) * (t - T_HOT_C) / ((T_COLD_C - T_ROOM_C) * (T_COLD_C - T_HOT_C))
                        + room * (t - T_COLD_C) * (t - T_HOT_C) / ((T_ROOM_C - T_COLD_C) * (T_ROOM_C - T_HOT_C))
@@ -67,7 +58,8 @@ module vco24_model (
         endcase
     endfunction
 
-    // ---- Varactor: change of capacitance from its value at 0.75 V
+    // ---- Varactor
+    // dCvar = VAR_SWING * (tanh((V - VAR_CENTRE) / VAR_WIDTH) - tanh((0.75 - VAR_CENTRE) / VAR_WIDTH))
     function automatic real d_cvar(input real v, input real t);
         real swing, centre, width;
         swing  = at_temperature(VAR_SWING_COLD_F, VAR_SWING_ROOM_F, VAR_SWING_HOT_F, t);
@@ -76,12 +68,13 @@ module vco24_model (
         d_cvar = swing * ($tanh((v - centre) / width) - $tanh((V_CENTRE_TUNE - centre) / width));
     endfunction
 
-    // large-signal share of the varactor's small-signal swing
+    // large-signal share of the small-signal swing, linear through 0.3 V and 1.2 V
     function automatic real ls_scale(input real v);
         ls_scale = LS_SCALE_LOW + (LS_SCALE_HIGH - LS_SCALE_LOW) * (v - 0.3) / 0.9;
     endfunction
 
-    // ---- Tank capacitance and frequency
+    // ---- Tank
+    // C = C_FIXED + sum of the selected C_BITk + ls_scale * dCvar
     function automatic real c_tank(input logic [3:0] code, input real v, input real t);
         real c;
         c = c_fixed(t);
@@ -90,21 +83,24 @@ module vco24_model (
         c_tank = c + ls_scale(v) * d_cvar(v, t);
     endfunction
 
+    // large-signal ratio, linear in code
     function automatic real ratio(input logic [3:0] code);
         ratio = RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0) * $itor(code) / 15.0;
     endfunction
 
-    // settled frequency; the fit is made with DIVEN high, and DIVEN low loses the divider's pull
+    // f = ratio / (2 pi sqrt(L C))
+    // DIVEN low subtracts PULL_HZ, because the fit is made with the divider running.
     function automatic real f_settled(input logic [3:0] code, input real v, input real t, input logic div_on);
         f_settled = ratio(code) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, v, t)));
         if (!div_on) f_settled = f_settled - PULL_HZ;
     endfunction
 
-    // ---- VVAR settling after EN rises: the offset is within 1 MHz at SETTLE_US
+    // ---- VVAR settling
     function automatic real magnitude(input real x);
         magnitude = (x < 0.0) ? -x : x;
     endfunction
 
+    // offset = VVAR_OFFSET_HZ * exp(-t / tau), down to 1 MHz at SETTLE_US
     localparam real OFFSET_MAG_HZ = (VVAR_OFFSET_HZ < 0.0) ? -VVAR_OFFSET_HZ : VVAR_OFFSET_HZ;
     localparam bit  SETTLES       = OFFSET_MAG_HZ > 1.0e6;
     localparam real TAU_PS        = SETTLES ? SETTLE_US * 1.0e6 / $ln(OFFSET_MAG_HZ / 1.0e6) : 1.0;
@@ -113,8 +109,8 @@ module vco24_model (
         vvar_offset_hz = SETTLES ? VVAR_OFFSET_HZ * $exp(-since_en_ps / TAU_PS) : 0.0;
     endfunction
 
-    // Time after EN rises at which the offset is below 1 kHz (4e-8 of the frequency),
-    // at most 10 * SETTLE_US; the benches wait this long to read settled frequencies.
+    // The benches wait this long after EN rises before reading a settled frequency.
+    // The offset is then below 1 kHz (4e-8 of the frequency), and the wait is capped at 10 * SETTLE_US.
     function automatic real settle_wait_us();
         real wait_us;
         if (!SETTLES) settle_wait_us = 0.0;
@@ -124,28 +120,31 @@ module vco24_model (
         end
     endfunction
 
-    // ---- ITRIM: tail current relative to code 4
+    // ---- ITRIM
+    // tail current relative to code 4
     function automatic real itrim_scale(input logic [2:0] code);
         itrim_scale = 1.0 + ITRIM_STEP * ($itor(code) - 4.0);
     endfunction
 
+    // swing, linear in band code, scaled by ITRIM
     function automatic real amplitude(input logic [3:0] code, input logic [2:0] trim);
         amplitude = (AMP_CODE0_V + (AMP_CODE15_V - AMP_CODE0_V) * $itor(code) / 15.0) * itrim_scale(trim);
     endfunction
 
     // ---- State
-    real     nan_value   = 0.0 / 0.0;
-    realtime t_en_rise   = 0.0;    // last rising edge of EN: VVAR settling starts here
-    realtime t_start     = 0.0;    // when EN high with enough loop gain last began
-    logic    en_last     = 1'b0;
-    bit      starting    = 1'b0;   // EN high and LOOP_GAIN * ITRIM scale above one
-    integer  wake_seq    = 0;
-    integer  wake_tag    = 0;      // set T90_NS after each start, to wake update
-    logic [1:0] div_mode = DIV_BAD;
-    bit      warned_en, warned_diven, warned_band, warned_itrim, warned_vtune_nan, warned_temp, warned_vtune_range;
+    real        nan_value = 0.0 / 0.0;
+    realtime    t_en_rise = 0.0;                   // VVAR settling starts here
+    realtime    t_start   = 0.0;                   // when starting last rose
+    logic       en_last   = 1'b0;
+    bit         starting  = 1'b0;                  // EN high, loop gain above one
+    integer     wake_seq  = 0;
+    integer     wake_tag  = 0;                     // written T90_NS after each start
+    logic [1:0] div_mode  = DIV_BAD;
+    real        tank_hz   = 0.0;                   // read by the divider
+    bit         warned_en, warned_diven, warned_band, warned_itrim, warned_vtune_nan, warned_temp, warned_vtune_range;
 
+    // Test each signal apart, because Icarus 13 misreads $isunknown of some concatenations of nets.
     function automatic bit inputs_known();
-        // each signal on its own: Icarus 13 misreads $isunknown of some concatenations of nets
         inputs_known = !$isunknown(en) && !$isunknown(diven) && !$isunknown(band) && !$isunknown(itrim)
                     && vtune == vtune && temperature == temperature;
     endfunction
@@ -160,39 +159,43 @@ module vco24_model (
         oscillating = starting && ($realtime - t_start >= T90_PS - EDGE_PS);
     endfunction
 
-    // tank frequency at the last update, with the VVAR offset of that moment; the divider reads it
-    real tank_hz = 0.0;
-
     function automatic bit settling();
         settling = en === 1'b1 && magnitude(vvar_offset_hz($realtime - t_en_rise)) >= 1.0;
     endfunction
 
-    // one warning when an input becomes unknown or VTUNE leaves its range, none while it stays so
+    // ---- Input warnings
+    // one warning for each excursion
     task warn_inputs;
         if ($isunknown(en)) begin
             if (!warned_en) $warning("vco24_model: EN is %b; the outputs are unknown", en);
             warned_en = 1'b1;
         end else warned_en = 1'b0;
+
         if ($isunknown(diven)) begin
             if (!warned_diven) $warning("vco24_model: DIVEN is %b; the outputs are unknown", diven);
             warned_diven = 1'b1;
         end else warned_diven = 1'b0;
+
         if ($isunknown(band)) begin
             if (!warned_band) $warning("vco24_model: BAND is %b; the outputs are unknown", band);
             warned_band = 1'b1;
         end else warned_band = 1'b0;
+
         if ($isunknown(itrim)) begin
             if (!warned_itrim) $warning("vco24_model: ITRIM is %b; the outputs are unknown", itrim);
             warned_itrim = 1'b1;
         end else warned_itrim = 1'b0;
+
         if (vtune != vtune) begin
             if (!warned_vtune_nan) $warning("vco24_model: VTUNE is NaN; the outputs are unknown");
             warned_vtune_nan = 1'b1;
         end else warned_vtune_nan = 1'b0;
+
         if (temperature != temperature) begin
             if (!warned_temp) $warning("vco24_model: the temperature is NaN; the outputs are unknown");
             warned_temp = 1'b1;
         end else warned_temp = 1'b0;
+
         if (vtune < 0.0 || vtune > VCC_V) begin
             if (!warned_vtune_range)
                 $warning("vco24_model: VTUNE %.3f V lies outside 0 to %.2f V; clamped", vtune, VCC_V);
@@ -200,25 +203,28 @@ module vco24_model (
         end else warned_vtune_range = 1'b0;
     endtask
 
-    // ---- Outputs at this moment
+    // ---- Outputs
     task update;
         if (!inputs_known()) begin
+            // unknown input, X on DIVP and DIVN, NaN on the real outputs
             freq_hz  = nan_value;
             amp_v    = nan_value;
             icc_ma   = nan_value;
             iddo_ma  = nan_value;
             div_mode = DIV_BAD;
         end else if (!en) begin
+            // powered down
             freq_hz  = 0.0;
             amp_v    = 0.0;
             icc_ma   = 0.0;
             iddo_ma  = 0.0;
             div_mode = DIV_OFF;
         end else begin
-            // ICC_MA is the fitted value at ITRIM 4; ITRIM does not scale it here
+            // ICC_MA is the fitted value at ITRIM 4 and is not scaled by ITRIM.
             icc_ma  = ICC_MA;
             iddo_ma = diven ? IDDO_MA : IDDO_MA - IDDO_DIV_MA;
             tank_hz = f_settled(band, vtune_clamped(), temperature, diven) + vvar_offset_hz($realtime - t_en_rise);
+
             if (oscillating()) begin
                 freq_hz = tank_hz;
                 amp_v   = amplitude(band, itrim);
@@ -226,18 +232,23 @@ module vco24_model (
                 freq_hz = 0.0;
                 amp_v   = 0.0;
             end
+
             div_mode = !diven ? DIV_OFF : oscillating() ? DIV_TANK : DIV_SELF;
         end
     endtask
 
-    // ---- Inputs: EN edges, start-up, then the outputs
-    // Start-up is a step: freq_hz and amp_v appear T90_NS after EN rises (or after
-    // ITRIM raises the loop gain above one with EN high), with no envelope.
+    // ---- Input changes and start-up
+    // Start-up is a step with no envelope. freq_hz and amp_v appear T90_NS after EN rises,
+    // or after ITRIM lifts the loop gain above one with EN high.
     task inputs_changed;
         bit start_now;
         warn_inputs();
+
+        // EN edge
         if (en === 1'b1 && en_last !== 1'b1) t_en_rise = $realtime;
         en_last = en;
+
+        // start-up wake
         start_now = en === 1'b1 && !$isunknown(itrim) && LOOP_GAIN * itrim_scale(itrim) > 1.0;
         if (start_now && !starting) begin
             t_start  = $realtime;
@@ -245,6 +256,7 @@ module vco24_model (
             wake_tag <= #(T90_PS) wake_seq;
         end
         starting = start_now;
+
         update();
     endtask
 
@@ -253,7 +265,8 @@ module vco24_model (
     always @(wake_tag) update();
     always #(TICK_PS) if (settling()) update();
 
-    // ---- Divider: each half period is 8 periods of the tank frequency at its start
+    // ---- Divider by 16
+    // each half period is 8 periods of the frequency at its start
     logic    div_q        = 1'b0;
     bit      div_running  = 1'b0;
     realtime next_edge_ps = 0.0;
