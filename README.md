@@ -124,6 +124,12 @@ The commands below do everything on a fresh machine with the tools of section 5.
 | `make model-params` | fits the model at tt and writes the test parameter files in `tests/cases/` |
 | `make datasheet` | the datasheet's plots and characteristics table from the run in `build/signoff/vco24` |
 
+`make sim`, `make mismatch` and `make crossings` end in make's `Error 1` whenever a row that
+they judge is missed, because `signoff sim` then exits with 1 after printing every figure
+and row. While `mos_stress` is open (section 2), `make sim` prints the osc figures and its
+rows, one of them missed, and then stops so. The figures printed above the error are
+complete.
+
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
 The clean-clone run of commit b85a127 with an empty HOME took 61 min 43 s of wall time on a
