@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # benches/pnoise.py   Leeson phase-noise estimate at 24.125 GHz
 # -----------------------------------------------------------------------------
-"""Places vco24 at 24.125 GHz by AC, confirms by two transients, estimates phase noise.
+"""Places vco24 within 0.1% of 24.125 GHz by transients and estimates its phase noise.
 
 The figure is a Leeson estimate from .noise, the loaded tank Q and the simulated
 amplitude, plus the FM term of the varactor gate and VTUNE noise and the tail
@@ -18,7 +18,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import tank  # noqa: E402
-from benches.tank import CENTRE_V, CODES, GRID, RANGE_V, TARGET  # noqa: E402
+from benches.tank import CENTRE_V, CODES, GRID, TARGET  # noqa: E402
 from meas import noise_factor, phase_noise, report, resonance, search  # noqa: E402
 
 OFFSET = 1e6
@@ -27,38 +27,47 @@ OFFSET = 1e6
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
 TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
 GATE = "xdut.xvar.sp"
-LEAST_STEP_V = 0.03
+
+# ---- Placement
+TOLERANCE = 1e-3 * TARGET
+PLACE_RANGE_V = (0.3, 1.2)
+KVCO_SPAN_V = 0.025
+TRANSIENTS = 10
 
 
 def figures():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     codes = [f0 for f0, *_ in tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes")]
-    curves = {}
+    curves, amplitudes, runs = {}, {}, []
 
-    def place(scale):
-        """Code and AC voltage for the target, with AC frequencies scaled by scale."""
-        code, _ = search.band_code(lambda one: scale * codes[one], TARGET, CODES)
+    def curve(code):
+        """AC tuning curve of a code, scaled to the transient frequency."""
         if code not in curves:
-            curves[code] = [f0 for f0, *_ in tank.resonances([(code, volts) for volts in GRID], f"tuning{code}")]
-        curve = [scale * f0 for f0 in curves[code]]
-        return code, curve, search.interpolate_inverse(GRID, curve, TARGET)
+            found = tank.resonances([(code, volts) for volts in GRID], f"tuning{code}")
+            curves[code] = [tank.LARGE_SIGNAL_RATIO * f0 for f0, *_ in found]
+        return curves[code]
 
-    # Both transients run at one code, so that their difference gives the
-    # large-signal Kvco. The swing smooths the C-V step, so the AC slope
-    # overstates Kvco.
-    code, curve, first_vtune = place(tank.LARGE_SIGNAL_RATIO)
-    first, first_amplitude = tank.transient(code, first_vtune, "tran1")
-    step = (TARGET - first) / (tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, first_vtune))
-    if abs(step) < LEAST_STEP_V:
-        step = LEAST_STEP_V if step >= 0 else -LEAST_STEP_V
-    second_vtune = min(RANGE_V[1], max(RANGE_V[0], first_vtune + step))
-    second, second_amplitude = tank.transient(code, second_vtune, "tran2")
-    kvco = (second - first) / (second_vtune - first_vtune)
-    if not kvco > 0:
-        raise search.MeasureError(f"the frequency does not rise from {first_vtune:.3f} to {second_vtune:.3f} V")
-    nearer = min(((first_vtune, first, first_amplitude), (second_vtune, second, second_amplitude)),
-                 key=lambda point: abs(point[1] - TARGET))
-    vtune, frequency, amplitude = nearer
+    def start(code):
+        try:
+            return search.interpolate_inverse(GRID, curve(code), TARGET)
+        except search.MeasureError:
+            return PLACE_RANGE_V[1] if max(curve(code)) < TARGET else PLACE_RANGE_V[0]
+
+    def slope(code, vtune):
+        return tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve(code), vtune)
+
+    def measure(code, vtune):
+        runs.append((code, vtune))
+        frequency, amplitudes[(code, vtune)] = tank.transient(code, vtune, f"tran{len(runs)}")
+        return frequency
+
+    # The search starts at the code that the scaled AC resonances give at 0.75 V. Kvco
+    # is the secant of the placed transient and one 25 mV away at the same code,
+    # because the swing smooths the C-V step and the AC slope overstates it.
+    first, _ = search.band_code(lambda one: tank.LARGE_SIGNAL_RATIO * codes[one], TARGET, CODES)
+    code, vtune, frequency, kvco, _ = search.placement(measure, TARGET, first, start, slope, TOLERANCE, TRANSIENTS,
+                                                       CODES, *PLACE_RANGE_V, KVCO_SPAN_V)
+    amplitude = amplitudes[(code, vtune)]
 
     # the sweeps and noise runs at the placed point are independent, so they run side by side
     body = [f".param band={code} vtune={vtune:.6f} itrim={tank.ITRIM_OF_CODE[code]}"]
@@ -88,7 +97,8 @@ def figures():
     print("pnoise: Leeson estimate from .noise at the operating point; flicker noise is left out")
     return {"pn_dbc": phase_noise.sum_dbc(leeson, fm, tail), "leeson_dbc": leeson, "fm_dbc": fm, "tail_dbc": tail,
             "q_loaded": q_loaded, "nf_db": 10 * math.log10(factor), "amp_v": amplitude, "r_load_ohm": 1 / load,
-            "kvco_mhz_v": kvco / 1e6, "vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9}
+            "kvco_mhz_v": kvco / 1e6, "vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9,
+            "transients": len(runs)}
 
 
 if __name__ == "__main__":

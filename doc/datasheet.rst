@@ -120,13 +120,16 @@ beyond a limit. The run ended SIGNOFF OPEN, with band_hold and mos_stress open (
 --------------------
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The ``pnoise``
-bench places the oscillator at 24.125 GHz by AC, confirms the frequency with two transients, and
-sums three terms at 1 MHz offset:
+bench places the oscillator within 0.1% of 24.125 GHz by transients, between 0.3 and 1.2 V, at
+the code that the scaled AC resonances give at 0.75 V. Where that code falls short at 0.3 or
+1.2 V, the search moves on to the next code. The bench fails if no code is placed within ten
+transients. It then sums three terms at 1 MHz offset:
 
 - the Leeson term, with the noise factor F from .noise at the operating point, the loaded Q from
   the tank admittance with the core off, the load resistance and the simulated amplitude,
 - the FM term, from the 1 MHz noise on the varactor gates and VTUNE (the VVAR filter, the gate
-  resistors and the 1 kOhm VTUNE source) times the tuning slope,
+  resistors and the 1 kOhm VTUNE source) times the large-signal tuning slope, taken from the
+  placed transient and one 25 mV away at the same code,
 - the tail term, from the tail noise near 2 f0, which the switching pair mixes down to the
   carrier.
 
@@ -149,8 +152,11 @@ The worst sum is -96.7 dBc/Hz at tt and ss_hot, 6.7 dB inside the specification'
 1.7 dB inside its stretch goal of -95 dBc/Hz. The Leeson term is the largest at every corner.
 The tail term lies 1.5 to 2.0 dB below it, and the FM term 2.3 to 11.1 dB below it. ITRIM follows
 the code (table 8b), so ss_hot at code 3 and ss_cold at code 2 run 16% less tail current than
-code 8, with a smaller swing and so a larger Leeson term than they would have at ITRIM 4. Because ``pnoise`` places the oscillator by AC,
-its code can differ by one from the code that ``tune`` finds by transients (table 5).
+code 8, with a smaller swing and so a larger Leeson term than they would have at ITRIM 4.
+Table 4 predates the placement by transients. In that run the bench placed the oscillator by AC and
+kept the nearer of two transients, so at ss_hot it stopped at code 3 and 24.021 GHz, one code
+above the code that ``tune`` finds (table 5), and its Kvco of 441 MHz/V understates the slope
+at 24.125 GHz.
 
 .. figure:: datasheet_phase_noise.png
 

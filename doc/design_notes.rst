@@ -371,3 +371,17 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        read the mean tail node 0.443 V against 0.494 V at 0.5 ps, the forward-Vbc margin
        0.115 V against 0.053 V and the tank 0.26% lower (signoff sim of osc at tt).
      - Rejected: every bench keeps 0.5 ps.
+   * - pnoise at ss_hot stopped at code 3, 1.176 V and 24.021 GHz, with a Kvco of
+       441 MHz/V from two transients 0.38 V apart.
+     - The scaled AC curve put 24.125 GHz at 0.79 V on code 3, where the transient read
+       23.85 GHz, and the bench kept the nearer of its two transients however far off it
+       was. A first search by transients alone then failed at code 2: a secant across the
+       varactor's step landed at 0.58 V, below the point already found under the target,
+       and the search ran out of its eight transients.
+     - pnoise searches by transients to within 0.1% of 24.125 GHz between 0.3 and 1.2 V,
+       moves to the next code where an end falls short, keeps each step between the
+       nearest points on either side of the target, and takes Kvco from the placed
+       transient and one 25 mV above it (meas/search.py, placement; at most ten
+       transients). At ss_hot it places code 2 at 0.834 V and 24.145 GHz in eight
+       transients, with a Kvco of 949 MHz/V and -96.6 dBc/Hz (signoff sim of pnoise at
+       ss_hot, extracted cells).

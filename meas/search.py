@@ -70,6 +70,93 @@ def corrected_voltage(measure, slope, target, start, tolerance_hz, steps=3, low=
                        f"(nearest {best[1]:.6g} Hz at {best[0]:.3f} V)")
 
 
+def placement(measure, target, code, start, slope, tolerance_hz, transients, codes=16, low=0.3, high=1.2, span=0.025):
+    """Band code and tuning voltage within tolerance_hz of target, by measurement alone.
+
+    measure(code, vtune) gives the frequency, start(code) the first voltage to try at a
+    code and slope(code, vtune) a model slope (Hz/V) for the first step there. Each code
+    is searched by Newton and then secant steps inside [low, high], kept between the
+    nearest points on either side of the target once there are such points. A search
+    that ends at low or high still short of the target goes on at the next code, lower
+    where the frequency is too low and higher where it is too high, from that code's own
+    start. The local slope is the secant from the placed point to one more measurement
+    span volts away, inside the range. At most transients measurements in all.
+
+    Returns (code, vtune, frequency, local slope, [(code, vtune, frequency)]).
+    """
+    points, tried, previous = [], set(), None
+
+    def at(one, voltage):
+        if len(points) >= transients:
+            best = min(points, key=lambda point: abs(point[2] - target))
+            raise MeasureError(f"no placement within {tolerance_hz:.3g} Hz of {target:.6g} Hz in {transients} "
+                               f"measurements (nearest {best[2]:.6g} Hz at code {best[0]}, {best[1]:.3f} V)")
+        value = measure(one, voltage)
+        if value is None or not value > 0:
+            raise MeasureError(f"no frequency at code {one}, {voltage:.3f} V")
+        points.append((one, voltage, float(value)))
+        return float(value)
+
+    while True:
+        if not 0 <= code < codes:
+            raise MeasureError(f"{target:.6g} Hz lies outside {low} to {high} V at every code")
+        if code in tried:
+            raise MeasureError(f"{target:.6g} Hz falls between the tuning ranges of codes {min(code, previous)} "
+                               f"and {max(code, previous)}")
+        tried.add(code)
+        previous = code
+        voltage, own, below, above = min(high, max(low, start(code))), [], None, None
+        while True:
+            value = at(code, voltage)
+            own.append((voltage, value))
+            if abs(value - target) <= tolerance_hz:
+                if len(points) >= transients:
+                    raise MeasureError(f"code {code} at {voltage:.3f} V lies within {tolerance_hz:.3g} Hz of the "
+                                       f"target, but its slope needs more than {transients} measurements")
+                other = voltage + span if voltage + span <= high else voltage - span
+                local = secant_slope((voltage, value), (other, at(code, other)))
+                if not local > 0:
+                    raise MeasureError(f"the frequency does not rise from {min(voltage, other):.3f} to "
+                                       f"{max(voltage, other):.3f} V at code {code}")
+                return code, voltage, value, local, points
+            if voltage == high and value < target:
+                code -= 1
+                break
+            if voltage == low and value > target:
+                code += 1
+                break
+
+            # nearest points on either side
+            if value < target and (below is None or voltage > below[0]):
+                below = (voltage, value)
+            if value > target and (above is None or voltage < above[0]):
+                above = (voltage, value)
+
+            # Newton step, then secant steps, held inside the bracket
+            gradient = slope(code, voltage)
+            if len(own) >= 2:
+                secant = secant_slope(own[-2], own[-1])
+                gradient = secant if secant > 0 else gradient
+            if not gradient > 0:
+                raise MeasureError(f"the tuning slope at code {code}, {voltage:.3f} V is not positive")
+            voltage = voltage - (value - target) / gradient
+            if below and above and not below[0] < voltage < above[0]:
+                voltage = below[0] + (target - below[1]) / secant_slope(below, above)
+            voltage = min(high, max(low, voltage))
+            if any(abs(voltage - earlier) < 1e-9 for earlier, _ in own):
+                raise MeasureError(f"the search at code {code} returned to {voltage:.3f} V")
+
+
+def secant_slope(first, second):
+    """Slope (Hz/V) between two measured (voltage, frequency) points."""
+    (v0, f0), (v1, f1) = first, second
+    if f0 is None or f1 is None or not (f0 > 0 and f1 > 0):
+        raise MeasureError(f"no frequency at {v0} V or {v1} V")
+    if not abs(v1 - v0) > 0:
+        raise MeasureError(f"no voltage step between {v0} V and {v1} V")
+    return (f1 - f0) / (v1 - v0)
+
+
 def interpolate_inverse(voltages, frequencies, target):
     """Voltage at which a rising piecewise-linear curve reaches target."""
     pairs = list(zip(voltages, frequencies))
