@@ -13,6 +13,9 @@ A part is trimmed once, at 27 C. The code found at 27 C is then held at -40 C
 and 125 C, where the tuning range from 0.3 to 1.2 V must still span 24.00 to
 24.25 GHz. Those ends are transient frequencies with the divider on.
 
+The large-signal tuning slope at the corner's own code and temperature is taken at
+0.4, 0.75 and 1.1 V, each from two transients 50 mV apart centred on the voltage.
+
 The final transient, the one at the tuning voltage found, also gives the core's
 headroom at the corner's own code: peak forward Vbc of the pair and its margin to
 Vbe(T) - 0.45 V (Vbe(T) the pair's mean Vbe in the window), the smallest Vce of the
@@ -37,6 +40,8 @@ TRIM_TEMPERATURE = 27
 HOLD_TEMPERATURES = (-40, 125)
 HOLD_RANGE_V = (0.3, 1.2)
 BAND_EDGES = (24.00e9, 24.25e9)
+SLOPE_VOLTAGES = (0.4, 0.75, 1.1)
+SLOPE_SPAN_V = 0.05
 STRESS_FIGURES = ("core_vbc_peak_v", "core_vce_min_v", "tail_vce_min_v", "core_vbc_margin_v", "core_vbe_v", "tail_v",
                   "core_vbc_margin_rest_v")
 
@@ -83,8 +88,9 @@ def figures():
         at_27c = None if abs(corner_temperature - TRIM_TEMPERATURE) < 0.01 else pool.submit(trim, TRIM_TEMPERATURE, transients_27c)
         values = corner(transients, stresses)
         trimmed = values["code"] if at_27c is None else at_27c.result()[0]
-    values |= {"code_27c": trimmed, "transients": len(transients) + len(transients_27c) + 4}
-    return values | hold(trimmed)
+    ends = hold(trimmed, values["code"])
+    values |= {"code_27c": trimmed, "transients": len(transients) + len(transients_27c) + ends.pop("transients")}
+    return values | ends
 
 
 def corner(transients, stresses):
@@ -105,23 +111,38 @@ def corner(transients, stresses):
     return values | {name: final[name] for name in STRESS_FIGURES}
 
 
-def hold(trimmed):
-    """Tuning range ends at the code trimmed at 27 C, at each end of the temperature range.
+def hold(trimmed, code):
+    """Tuning range ends at the code trimmed at 27 C, at each end of the temperature range,
+    and the tuning slopes at the corner's own code and temperature.
 
-    The four transients are independent, so they run side by side, one thread each.
+    The transients are independent, so they run side by side, one thread each.
     """
-    runs = {(temperature, voltage): (trimmed, voltage, f"hold_{end}{suffix(temperature)}", temperature)
+    ends = {(temperature, voltage): (trimmed, voltage, f"hold_{end}{suffix(temperature)}", temperature)
             for temperature in HOLD_TEMPERATURES for voltage, end in zip(HOLD_RANGE_V, ("low", "high"))}
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        found = {key: pool.submit(tank.transient, *arguments) for key, arguments in runs.items()}
-        frequency = {key: future.result()[0] for key, future in found.items()}
+    slopes = {(centre, side): (code, centre + side * SLOPE_SPAN_V / 2, f"slope_{label(centre)}_{end}")
+              for centre in SLOPE_VOLTAGES for side, end in ((-1, "low"), (1, "high"))}
+    with concurrent.futures.ThreadPoolExecutor(len(ends) + len(slopes)) as pool:
+        found = [{key: pool.submit(tank.transient, *arguments) for key, arguments in runs.items()} for runs in (ends, slopes)]
+        frequency, sloped = ({key: future.result()[0] for key, future in runs.items()} for runs in found)
+
+    # band ends after the 27 C trim
     values, margins = {}, []
     for temperature in HOLD_TEMPERATURES:
         low, high = (frequency[(temperature, voltage)] for voltage in HOLD_RANGE_V)
         margins += [BAND_EDGES[0] - low, high - BAND_EDGES[1]]
         name = "cold" if temperature < TRIM_TEMPERATURE else "hot"
         values |= {f"f_{name}_low_ghz": low / 1e9, f"f_{name}_high_ghz": high / 1e9}
-    return values | {"hold_margin_mhz": min(margins) / 1e6}
+
+    # large-signal tuning slopes
+    for centre in SLOPE_VOLTAGES:
+        low, high = ((slopes[(centre, side)][1], sloped[(centre, side)]) for side in (-1, 1))
+        values[f"slope_{label(centre)}_mhz_v"] = search.secant_slope(low, high) / 1e6
+    return values | {"hold_margin_mhz": min(margins) / 1e6, "transients": len(ends) + len(slopes)}
+
+
+def label(voltage):
+    """Voltage as it appears in a name, 0v75 for 0.75 V."""
+    return f"{voltage:g}".replace(".", "v")
 
 
 if __name__ == "__main__":
