@@ -6,13 +6,16 @@
 
 Fit: AC resonances at every code (0.75 V) and over VTUNE at code 8, at -40, 27
 and 125 C; transients at codes 0 and 15 (0.75 V) for the large-signal ratio, and
-at code 8 (0.3 and 1.2 V) for the large-signal share of the varactor's swing.
-Start-up, VVAR settling, the DIVEN pull and the divider's free-running frequency
-come from short runs of their own. The parameters go to vco24_params.svh in the
-run folder.
+at code 8 (0.3, 0.5, 0.75, 1.0 and 1.2 V) for the large-signal C-V of the
+varactor. Start-up, VVAR settling, the DIVEN pull and the divider's free-running
+frequency come from short runs of their own. The parameters go to
+vco24_params.svh in the run folder.
 
-Judge: a transient at every code at 0.75 V against the model's frequency there,
-then the model's own bench in Icarus, with the trim task.
+Judge: a transient at every code at 0.75 V and at code 8 at 0.45 and 0.9 V
+against the model's frequency there, and the tuning slope at the trimmed code
+from two transients 50 mV apart around 0.75 V. The model's own bench then runs in
+Icarus with the trim task, and a part trimmed on the model at 27 C is held from
+-40 to 125 C for the band-hold margin that the model predicts.
 """
 
 import concurrent.futures
@@ -33,7 +36,9 @@ from meas import model_fit, rawfile, report, resonance, waveform  # noqa: E402
 
 TEMPERATURES = {"COLD": -40.0, "ROOM": 27.0, "HOT": 125.0}
 TUNING_CODE = 8
-TUNING_V = (0.3, 1.2)
+FIT_V = (0.3, 0.5, 0.75, 1.0, 1.2)
+CHECK_V = (0.45, 0.9)
+SLOPE_V = (0.725, 0.775)
 STOP_NS = 1.5
 WINDOW_NS = (0.5, 1.5)
 THREADS = 4
@@ -42,6 +47,11 @@ AWAY_GRID = [0.2 * step for step in range(8)]
 ITRIM_STEP = 0.08            # the bias block's slice, 8% of the code-4 tail current
 BOLTZMANN = 1.380649e-23
 START_DECK_NS = 12.0
+TRIM_TEMPERATURE = 27.0
+HOLD_TEMPERATURES = (-40.0, 125.0)
+HOLD_SWEEP = [-40.0 + 5.0 * step for step in range(34)]
+HOLD_RANGE_V = (0.3, 1.2)
+BAND_EDGES = (24.00e9, 24.25e9)
 MODEL = ngspice.ROOT / "model"
 SOURCES = ["tb_model.sv", "vco24_model.sv", "trim_band.sv"]
 
@@ -73,16 +83,10 @@ def ac_fit(label, temperature, coil, full):
             "centre_sweep": centre_sweep}
 
 
-def var_change(fit, voltage):
-    """Fitted capacitance change of the varactor from 0.75 V to voltage."""
-    def shape(volts):
-        return math.tanh((volts - fit["centre"]) / fit["width"])
-    return fit["swing"] * (shape(voltage) - shape(CENTRE_V))
-
-
-def small_signal_capacitance(fit, code, voltage=CENTRE_V, scale=1.0):
+def small_signal_capacitance(fit, code):
+    """Fitted capacitance at code and 0.75 V, where the varactor term is zero."""
     bank = sum(weight for bit, weight in enumerate(fit["weights"]) if code >> bit & 1)
-    return fit["fixed"] + bank + scale * var_change(fit, voltage)
+    return fit["fixed"] + bank
 
 
 # ---- Start-up estimate
@@ -160,7 +164,8 @@ def parameter_file(corner, values):
     return "\n".join(lines) + "\n"
 
 
-def run_icarus(folder, top, sources, plusargs=()):
+def run_icarus(folder, top, sources, plusargs=(), log=None):
+    """Output of one Icarus run of top; its log goes to LOG.log (top's name without one)."""
     binary = folder / f"{top}.vvp"
     compile_command = ["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(binary),
                        *(str(MODEL / source) for source in sources)]
@@ -168,9 +173,9 @@ def run_icarus(folder, top, sources, plusargs=()):
     if done.returncode != 0:
         raise waveform.MeasureError(f"iverilog failed on {top}: {done.stderr.strip()[:400]}")
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
-    (folder / f"{top}.log").write_text(done.stdout + done.stderr)
+    (folder / f"{log or top}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise waveform.MeasureError(f"vvp failed on {top}, see {top}.log")
+        raise waveform.MeasureError(f"vvp failed on {top}, see {log or top}.log")
     return done.stdout
 
 
@@ -191,11 +196,29 @@ def model_results(text):
     return frequencies, numbers
 
 
-def worst_error(model, transistors):
-    """(largest |model - transistors| in % of the transistors, code where it lies)."""
-    errors = {code: 100 * abs(model[code] - transistors[code]) / transistors[code] for code in transistors}
-    code = max(errors, key=errors.get)
-    return errors[code], code
+def point_key(code, vtune, temperature):
+    return int(code), round(float(vtune), 4), round(float(temperature), 2)
+
+
+def point_results(text, points):
+    """{(code, vtune, temperature): model frequency} at each point asked for, from tb_points' output."""
+    verdict = re.findall(r"^tb_points: (PASS.*|FAIL.*)$", text, re.M)
+    if len(verdict) != 1 or not verdict[0].startswith("PASS"):
+        raise waveform.MeasureError(f"tb_points: {verdict[-1] if verdict else 'no verdict printed'}")
+    found = {point_key(*values[:3]): float(values[3])
+             for values in re.findall(r"^point code=(\d+) vtune=(\S+) temp=(\S+) hz=(\S+)$", text, re.M)}
+    missing = [point for point in points if point_key(*point) not in found]
+    if missing:
+        raise waveform.MeasureError(f"tb_points printed no frequency at {len(missing)} points, first {missing[0]}")
+    return {point: found[point_key(*point)] for point in points}
+
+
+def model_points(folder, points):
+    """Model frequency at each (code, vtune, temperature), DIVEN high and VVAR settled."""
+    listing = folder / "model_points.txt"
+    listing.write_text("".join(f"{code} {vtune:.4f} {temperature:.2f}\n" for code, vtune, temperature in points))
+    output = run_icarus(folder, "tb_points", ["tb_points.sv", "vco24_model.sv"], [f"+points={listing}"])
+    return point_results(output, points)
 
 
 def figures():
@@ -205,23 +228,31 @@ def figures():
     label = min(TEMPERATURES, key=lambda name: abs(TEMPERATURES[name] - corner_temperature))
     if abs(TEMPERATURES[label] - corner_temperature) > 0.01:
         raise waveform.MeasureError(f"the corner's temperature {corner_temperature} C is not one of the fit temperatures")
+    folder = ngspice.folder()
+    currents = {}
 
+    # The runs that the fit needs go first and the judge's runs after them, so that the
+    # trim and the two slope transients it sets can start while the judge's still run.
     with concurrent.futures.ThreadPoolExecutor(THREADS) as pool:
+        def transient(code, voltage, name):
+            return pool.submit(tank.transient, code, voltage, name, None, (), None, STOP_NS, WINDOW_NS,
+                               currents if (code, voltage) == (TUNING_CODE, CENTRE_V) else None)
+
         fits = {name: pool.submit(ac_fit, name, temperature, coil, name == label) for name, temperature in TEMPERATURES.items()}
-        currents = {}
-        judged = {code: pool.submit(tank.transient, code, CENTRE_V, f"code{code}", None, (), None, STOP_NS, WINDOW_NS,
-                                    currents if code == TUNING_CODE else None) for code in range(CODES)}
-        tuned = {voltage: pool.submit(tank.transient, TUNING_CODE, voltage, f"tune_{voltage:.2f}", None, (), None, STOP_NS,
-                                      WINDOW_NS) for voltage in TUNING_V}
+        anchor_runs = {code: transient(code, CENTRE_V, f"code{code}") for code in (0, TUNING_CODE, CODES - 1)}
+        tuned = {voltage: anchor_runs[TUNING_CODE] if voltage == CENTRE_V
+                 else transient(TUNING_CODE, voltage, f"tune_{voltage:.2f}") for voltage in FIT_V}
         divider_off = pool.submit(tank.resonances, [(TUNING_CODE, CENTRE_V)], "divider_off", (".param diven_on=0",))
         free = pool.submit(divrange.divider_runs, [(20e9, 0.0)])
         start = pool.submit(bias_start_ns)
         gain = pool.submit(loop_gain)
         divider_ma = pool.submit(divider_current_ma)
+        judged = anchor_runs | {code: transient(code, CENTRE_V, f"code{code}") for code in range(CODES) if code not in anchor_runs}
+        checked = {voltage: transient(TUNING_CODE, voltage, f"check_{voltage:.2f}") for voltage in CHECK_V}
         kvco = vvar.slope()
         settle, vvar_final, vvar_start = vvar.settling(vvar.BAND_HZ / kvco)
         fits = {name: future.result() for name, future in fits.items()}
-        transistors = {code: future.result() for code, future in judged.items()}
+        anchors = {code: future.result() for code, future in anchor_runs.items()}
         tuning = {voltage: future.result()[0] for voltage, future in tuned.items()}
         off = divider_off.result()[0][0]
         free_plot = free.result()[0]
@@ -229,60 +260,108 @@ def figures():
         gain = gain.result()
         divider_share = divider_ma.result()
 
-    # large-signal ratio, linear in code through codes 0 and 15
-    own = fits[label]
-    ratio = {code: transistors[code][0] / model_fit.frequency(small_signal_capacitance(own, code), coil) for code in (0, CODES - 1)}
-    centre_capacitance = small_signal_capacitance(own, TUNING_CODE)
-    ratio_centre = model_fit.ratio_line(ratio[0], ratio[CODES - 1], TUNING_CODE)
-    scales = [model_fit.large_signal_scale(tuning[voltage], centre_capacitance, var_change(own, voltage), ratio_centre, coil)
-              for voltage in TUNING_V]
+        # large-signal ratio, linear in code through codes 0 and 15
+        own = fits[label]
+        ratio = {code: anchors[code][0] / model_fit.frequency(small_signal_capacitance(own, code), coil) for code in (0, CODES - 1)}
+        ratio_centre = model_fit.ratio_line(ratio[0], ratio[CODES - 1], TUNING_CODE)
 
-    # start-up, settling, pull and the free-running divider
-    # the transients ran at the ITRIM of their codes; the model scales from ITRIM 4
-    amplitude_low, amplitude_high = (transistors[code][1] / (1 + ITRIM_STEP * (tank.ITRIM_OF_CODE[code] - 4))
-                                     for code in (0, CODES - 1))
-    grow = growth_ns(own["centre_sweep"], transistors[TUNING_CODE][1], corner_temperature)
-    time, divided = divrange.output(free_plot)
-    self_hz = 16 * waveform.frequency(time, divided, *(edge * 1e-9 for edge in divrange.WINDOW_NS))
-    on = own["centre_sweep"][0]
-    pull = ratio_centre * (on - off)
-    offset = -kvco * (vvar_start - vvar_final) * float(np.mean(scales))
+        # large-signal C-V at code 8; its offset is the code's capacitance, which the bank fit holds
+        _, ls_swing, ls_centre, ls_width = model_fit.large_signal_fit(FIT_V, [tuning[voltage] for voltage in FIT_V],
+                                                                      ratio_centre, coil)
 
-    values = {"VCC_V": ngspice.supply_vdd(), "L_TANK_H": coil, "T_CORNER_C": corner_temperature}
-    values |= {f"T_{name}_C": temperature for name, temperature in TEMPERATURES.items()}
-    for name, fit in fits.items():
-        values[f"C_FIXED_{name}_F"] = fit["fixed"]
-        values |= {f"C_BIT{bit}_{name}_F": weight for bit, weight in enumerate(fit["weights"])}
-        values |= {f"VAR_SWING_{name}_F": fit["swing"], f"VAR_CENTRE_{name}_V": fit["centre"], f"VAR_WIDTH_{name}_V": fit["width"]}
-    values |= {"RATIO_CODE0": ratio[0], "RATIO_CODE15": ratio[CODES - 1], "LS_SCALE_LOW": scales[0], "LS_SCALE_HIGH": scales[1],
-               "AMP_CODE0_V": amplitude_low, "AMP_CODE15_V": amplitude_high, "ICC_MA": currents["icc_ma"],
-               "IDDO_MA": currents["iddo_ma"], "IDDO_DIV_MA": divider_share, "ITRIM_STEP": ITRIM_STEP, "LOOP_GAIN": gain,
-               "T90_NS": bias_ns + grow, "SETTLE_US": settle * 1e6, "VVAR_OFFSET_HZ": offset, "PULL_HZ": pull,
-               "SELF_HZ": self_hz}
-    folder = ngspice.folder()
-    (folder / "vco24_params.svh").write_text(parameter_file(corner, values))
+        # large-signal over AC tuning slope at 0.75 V, for the VVAR offset
+        large_signal_slope = (ratio_centre * model_fit.tanh_slope(ls_swing, ls_centre, ls_width, CENTRE_V)
+                              / model_fit.tanh_slope(own["swing"], own["centre"], own["width"], CENTRE_V))
 
-    # judge the model against the transistors, then trim on it
-    output = run_icarus(folder, "tb_model", SOURCES, [f"+temp={corner_temperature:g}"])
-    model, trim = model_results(output)
-    error, code = worst_error(model, {code: found[0] for code, found in transistors.items()})
-    curves = run_icarus(folder, "tb_curves", ["tb_curves.sv", "vco24_model.sv"], [f"+temp={corner_temperature:g}"])
-    (folder / "model_curves.txt").write_text("".join(line + "\n" for line in curves.splitlines() if line.startswith("curve ")))
+        # start-up, settling, pull and the free-running divider
+        # the transients ran at the ITRIM of their codes; the model scales from ITRIM 4
+        amplitude_low, amplitude_high = (anchors[code][1] / (1 + ITRIM_STEP * (tank.ITRIM_OF_CODE[code] - 4))
+                                         for code in (0, CODES - 1))
+        grow = growth_ns(own["centre_sweep"], anchors[TUNING_CODE][1], corner_temperature)
+        time, divided = divrange.output(free_plot)
+        self_hz = 16 * waveform.frequency(time, divided, *(edge * 1e-9 for edge in divrange.WINDOW_NS))
+        on = own["centre_sweep"][0]
+        pull = ratio_centre * (on - off)
+        offset = -kvco * (vvar_start - vvar_final) * large_signal_slope
+
+        values = {"VCC_V": ngspice.supply_vdd(), "L_TANK_H": coil, "T_CORNER_C": corner_temperature}
+        values |= {f"T_{name}_C": temperature for name, temperature in TEMPERATURES.items()}
+        for name, fit in fits.items():
+            values[f"C_FIXED_{name}_F"] = fit["fixed"]
+            values |= {f"C_BIT{bit}_{name}_F": weight for bit, weight in enumerate(fit["weights"])}
+            values |= {f"VAR_SWING_{name}_F": fit["swing"], f"VAR_CENTRE_{name}_V": fit["centre"], f"VAR_WIDTH_{name}_V": fit["width"]}
+        values |= {"VAR_LS_SWING_F": ls_swing, "VAR_LS_CENTRE_V": ls_centre, "VAR_LS_WIDTH_V": ls_width,
+                   "RATIO_CODE0": ratio[0], "RATIO_CODE15": ratio[CODES - 1],
+                   "AMP_CODE0_V": amplitude_low, "AMP_CODE15_V": amplitude_high, "ICC_MA": currents["icc_ma"],
+                   "IDDO_MA": currents["iddo_ma"], "IDDO_DIV_MA": divider_share, "ITRIM_STEP": ITRIM_STEP, "LOOP_GAIN": gain,
+                   "T90_NS": bias_ns + grow, "SETTLE_US": settle * 1e6, "VVAR_OFFSET_HZ": offset, "PULL_HZ": pull,
+                   "SELF_HZ": self_hz}
+        (folder / "vco24_params.svh").write_text(parameter_file(corner, values))
+
+        # trim on the model, then the slope transients at the trimmed code
+        output = run_icarus(folder, "tb_model", SOURCES, [f"+temp={corner_temperature:g}"])
+        model, trim = model_results(output)
+        trimmed = int(trim["trim_code"])
+        sloped = {voltage: transient(trimmed, voltage, f"slope_{voltage:.3f}") for voltage in SLOPE_V}
+
+        # a part trimmed on the model at 27 C, held from -40 to 125 C
+        if abs(corner_temperature - TRIM_TEMPERATURE) < 0.01:
+            code_27c = trimmed
+        else:
+            output_27c = run_icarus(folder, "tb_model", SOURCES, [f"+temp={TRIM_TEMPERATURE:g}"], log="tb_model_27c")
+            code_27c = int(model_results(output_27c)[1]["trim_code"])
+        hold_points = [(code_27c, voltage, temperature) for temperature in HOLD_SWEEP for voltage in HOLD_RANGE_V]
+        tuning_points = [(TUNING_CODE, voltage, corner_temperature) for voltage in FIT_V + CHECK_V]
+        slope_points = [(trimmed, voltage, corner_temperature) for voltage in SLOPE_V]
+        at = model_points(folder, hold_points + tuning_points + slope_points)
+        curves = run_icarus(folder, "tb_curves", ["tb_curves.sv", "vco24_model.sv"], [f"+temp={corner_temperature:g}"])
+        (folder / "model_curves.txt").write_text("".join(line + "\n" for line in curves.splitlines() if line.startswith("curve ")))
+        held = [f"hold code={code} vtune={voltage:.2f} temp={temperature:g} hz={at[(code, voltage, temperature)]:.9e}\n"
+                for code, voltage, temperature in hold_points]
+        (folder / "model_hold.txt").write_text("".join(held))
+
+        transistors = {code: future.result() for code, future in judged.items()}
+        checks = {voltage: future.result()[0] for voltage, future in checked.items()}
+        slopes = {voltage: future.result()[0] for voltage, future in sloped.items()}
+
+    # the model against the transistors
+    error, code = model_fit.worst_error(model, {code: found[0] for code, found in transistors.items()})
+    tuning_error, tuning_v = model_fit.worst_error({voltage: at[(TUNING_CODE, voltage, corner_temperature)] for voltage in CHECK_V},
+                                                   checks)
+    fit_error, fit_v = model_fit.worst_error({voltage: at[(TUNING_CODE, voltage, corner_temperature)] for voltage in FIT_V},
+                                             tuning)
+    slope_error, model_slope, transistor_slope = model_fit.slope_error(
+        {voltage: at[(trimmed, voltage, corner_temperature)] for voltage in SLOPE_V}, slopes)
+    ends_hz = {temperature: tuple(at[(code_27c, voltage, temperature)] for voltage in HOLD_RANGE_V)
+               for temperature in HOLD_TEMPERATURES}
+    margin, margin_temperature, margin_end = model_fit.hold_margin(ends_hz, BAND_EDGES)
 
     print(f"fit: AC at codes 0 to 15 (0.75 V) and at code {TUNING_CODE} (0 to 1.5 V) at -40, 27 and 125 C; "
-          f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} (0.3 and 1.2 V) at the corner's {corner_temperature:g} C; "
-          f"every run at the ITRIM of its code")
-    print(f"judge: transients of {STOP_NS} ns from a kick at every code at 0.75 V, frequency over {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
+          f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} ({', '.join(f'{v:g}' for v in FIT_V)} V) "
+          f"at the corner's {corner_temperature:g} C; every run at the ITRIM of its code")
+    print(f"judge: transients of {STOP_NS} ns from a kick at every code at 0.75 V, at code {TUNING_CODE} at "
+          f"{' and '.join(f'{v:g}' for v in CHECK_V)} V, and at the trimmed code {trimmed} at "
+          f"{' and '.join(f'{v:g}' for v in SLOPE_V)} V, frequency over {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
+    print(f"hold: code {code_27c} trimmed on the model at {TRIM_TEMPERATURE:g} C, least margin at {margin_temperature:g} C "
+          f"at the {margin_end} end of {HOLD_RANGE_V[0]:g} to {HOLD_RANGE_V[1]:g} V")
     errors = model_fit.weight_errors(own["weights"])
-    figures_out = {"freq_err_pct": error, "freq_err_code": code, "trim_err_steps": trim["trim_err_steps"],
-                   "trim_code": trim["trim_code"]}
+    figures_out = {"freq_err_pct": error, "freq_err_code": code, "tuning_err_pct": tuning_error, "tuning_err_v": tuning_v,
+                   "slope_err_pct": 100 * slope_error, "slope_ghz_per_v": transistor_slope / 1e9,
+                   "model_slope_ghz_per_v": model_slope / 1e9, "trim_err_steps": trim["trim_err_steps"],
+                   "trim_code": trimmed, "model_code_27c": code_27c, "model_hold_margin_mhz": margin / 1e6}
+    figures_out |= {f"model_f_{'cold' if temperature < TRIM_TEMPERATURE else 'hot'}_{end}_ghz": ends_hz[temperature][index] / 1e9
+                    for temperature in HOLD_TEMPERATURES for index, end in enumerate(("low", "high"))}
+    figures_out |= {"fit_err_pct": fit_error, "fit_err_v": fit_v, "var_ls_swing_ff": ls_swing * 1e15,
+                    "var_ls_centre_v": ls_centre, "var_ls_width_v": ls_width, "var_ac_swing_ff": own["swing"] * 1e15,
+                    "var_ac_centre_v": own["centre"], "var_ac_width_v": own["width"], "large_signal_slope": large_signal_slope}
     figures_out |= {f"bit{bit}_err_pct": 100 * value for bit, value in enumerate(errors)}
     figures_out |= {"bank_residual_ff": own["residual"] * 1e15, "ratio_code0": ratio[0], "ratio_code15": ratio[CODES - 1],
-                    "ls_scale_low": scales[0], "ls_scale_high": scales[1], "t90_estimate_ns": bias_ns + grow,
+                    "t90_estimate_ns": bias_ns + grow,
                     "bias_start_ns": bias_ns, "settle_us": settle * 1e6, "pull_mhz": pull / 1e6, "self_ghz": self_hz / 1e9,
                     "loop_gain": gain, "divider_ma": divider_share, "icc_ma": currents["icc_ma"], "iddo_ma": currents["iddo_ma"]}
     figures_out |= {f"f{code}_ghz": transistors[code][0] / 1e9 for code in range(CODES)}
     figures_out |= {f"model_f{code}_ghz": model[code] / 1e9 for code in range(CODES)}
+    figures_out |= {f"f_tune_{voltage:.2f}_ghz".replace(".", "p"): hz / 1e9 for voltage, hz in (tuning | checks).items()}
     return figures_out
 
 

@@ -2,7 +2,8 @@
 # meas/model_fit.py   Tank capacitance fits for the real-number model
 # -----------------------------------------------------------------------------
 """Capacitance of the tank from its resonance, the band bank's bit weights and the
-varactor's C-V, as the real-number model (model/vco24_model.sv) uses them."""
+varactor's C-V, as the real-number model (model/vco24_model.sv) uses them, and the
+figures that judge the model against the transistors."""
 
 import math
 
@@ -92,22 +93,30 @@ def tanh_fit(voltages, capacitances, rounds=4, points=41):
     return best[1:]
 
 
+def tanh_slope(swing, centre, width, voltage):
+    """dC/dV of offset + swing tanh((V - centre)/width) at voltage."""
+    return swing / width / math.cosh((voltage - centre) / width) ** 2
+
+
+def large_signal_fit(voltages, frequencies, ratio, inductance):
+    """(offset, swing, centre, width) of the varactor's large-signal C-V at one code.
+
+    frequencies are transient frequencies at the voltages. Each is taken back to the
+    capacitance that resonates at frequency / ratio, ratio being the code's
+    large-signal ratio, and tanh_fit fits those capacitances.
+    """
+    voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
+    if voltages.shape != frequencies.shape or not ratio > 0:
+        raise MeasureError("large_signal_fit needs one frequency per voltage and a positive ratio")
+    order = np.argsort(voltages)
+    if not frequencies[order[-1]] > frequencies[order[0]]:
+        raise MeasureError("the transient frequency does not rise from the lowest to the highest VTUNE")
+    return tanh_fit(voltages, capacitance(frequencies / ratio, inductance))
+
+
 def ratio_line(ratio_low, ratio_high, code):
     """Large-signal ratio at code, on the line through code 0 and code 15."""
     return ratio_low + (ratio_high - ratio_low) * code / (CODES - 1)
-
-
-def large_signal_scale(measured, small_signal_centre, swing_at, ratio, inductance):
-    """Share of the varactor's small-signal swing that the oscillating tank keeps.
-
-    measured is the transient frequency at some VTUNE, small_signal_centre the fitted
-    capacitance at that code and 0.75 V, swing_at the fitted capacitance change from
-    0.75 V to that VTUNE, and ratio the large-signal ratio at that code.
-    """
-    if swing_at == 0:
-        raise MeasureError("the varactor does not move between the two voltages")
-    needed = capacitance(measured / ratio, inductance)
-    return float((needed - small_signal_centre) / swing_at)
 
 
 def lagrange(points, at):
@@ -122,3 +131,59 @@ def lagrange(points, at):
                 term *= (at - x_other) / (x - x_other)
         total += term
     return total
+
+
+# ---- Judging the model
+def worst_error(model, transistors):
+    """(largest |model - transistors| in % of the transistors, key where it lies), over
+    the keys (codes, voltages) that both dicts hold."""
+    if not transistors or sorted(model) != sorted(transistors):
+        raise MeasureError("worst_error needs the model and the transistors at the same points")
+    values = np.array([(model[key], transistors[key]) for key in transistors], dtype=float)
+    if not np.isfinite(values).all() or not (values[:, 1] > 0).all():
+        raise MeasureError("worst_error needs finite frequencies and positive transistor frequencies")
+    errors = {key: 100 * abs(model[key] - transistors[key]) / transistors[key] for key in transistors}
+    key = max(errors, key=errors.get)
+    return errors[key], key
+
+
+def slope(points):
+    """(f(high) - f(low)) / (high - low) from {voltage: frequency} at two voltages."""
+    if len(points) != 2:
+        raise MeasureError(f"a slope needs two voltages, not {len(points)}")
+    (low, f_low), (high, f_high) = sorted(points.items())
+    if not np.isfinite([low, f_low, high, f_high]).all() or high == low:
+        raise MeasureError("a slope needs two distinct voltages and finite frequencies")
+    return (f_high - f_low) / (high - low)
+
+
+def slope_error(model, transistors):
+    """(|model slope - transistor slope| / transistor slope, model slope, transistor
+    slope), each from {voltage: frequency} at the same two voltages."""
+    if sorted(model) != sorted(transistors):
+        raise MeasureError("slope_error needs the model and the transistors at the same voltages")
+    model_slope, transistor_slope = slope(model), slope(transistors)
+    if not transistor_slope > 0:
+        raise MeasureError(f"the transistors' frequency does not rise with VTUNE ({transistor_slope:.4g} Hz/V)")
+    return abs(model_slope - transistor_slope) / transistor_slope, model_slope, transistor_slope
+
+
+def hold_margin(ends, edges):
+    """(margin, temperature, end) by which the tuning range holds the band.
+
+    ends is {temperature: (frequency at the lowest VTUNE, at the highest)}, edges the
+    band's (low, high). At each temperature the range must reach below the low edge and
+    above the high one; the margin is the smallest of low edge - f(lowest VTUNE) and
+    f(highest VTUNE) - high edge, positive when the band is held. end names the side
+    where it lies, "low" or "high".
+    """
+    if not ends or len(edges) != 2 or not edges[0] < edges[1]:
+        raise MeasureError("hold_margin needs the range at one or more temperatures and a band low edge first")
+    margins = {}
+    for temperature, (low, high) in ends.items():
+        if not np.isfinite([low, high]).all() or not high > low:
+            raise MeasureError(f"the range at {temperature} C does not rise with VTUNE ({low:.6g} to {high:.6g} Hz)")
+        margins[(temperature, "low")] = edges[0] - low
+        margins[(temperature, "high")] = high - edges[1]
+    key = min(margins, key=margins.get)
+    return margins[key], *key

@@ -59,28 +59,40 @@ module vco24_model (
     endfunction
 
     // ---- Varactor
-    // dCvar = VAR_SWING * (tanh((V - VAR_CENTRE) / VAR_WIDTH) - tanh((0.75 - VAR_CENTRE) / VAR_WIDTH))
+    // The large-signal C-V (VAR_LS_*) is fitted to transients at code 8 and T_CORNER_C.
+    // Away from T_CORNER_C its swing and width scale, and its centre moves, as those of the AC fits do.
+    // swing(T)  = VAR_LS_SWING_F * swing_ac(T) / swing_ac(T_CORNER_C)
+    // centre(T) = VAR_LS_CENTRE_V + centre_ac(T) - centre_ac(T_CORNER_C)
+    // width(T)  = VAR_LS_WIDTH_V * width_ac(T) / width_ac(T_CORNER_C)
+    function automatic real swing_ac(input real t);
+        swing_ac = at_temperature(VAR_SWING_COLD_F, VAR_SWING_ROOM_F, VAR_SWING_HOT_F, t);
+    endfunction
+
+    function automatic real centre_ac(input real t);
+        centre_ac = at_temperature(VAR_CENTRE_COLD_V, VAR_CENTRE_ROOM_V, VAR_CENTRE_HOT_V, t);
+    endfunction
+
+    function automatic real width_ac(input real t);
+        width_ac = at_temperature(VAR_WIDTH_COLD_V, VAR_WIDTH_ROOM_V, VAR_WIDTH_HOT_V, t);
+    endfunction
+
+    // dCvar = swing(T) * (tanh((V - centre(T)) / width(T)) - tanh((0.75 - centre(T)) / width(T)))
     function automatic real d_cvar(input real v, input real t);
         real swing, centre, width;
-        swing  = at_temperature(VAR_SWING_COLD_F, VAR_SWING_ROOM_F, VAR_SWING_HOT_F, t);
-        centre = at_temperature(VAR_CENTRE_COLD_V, VAR_CENTRE_ROOM_V, VAR_CENTRE_HOT_V, t);
-        width  = at_temperature(VAR_WIDTH_COLD_V, VAR_WIDTH_ROOM_V, VAR_WIDTH_HOT_V, t);
+        swing  = VAR_LS_SWING_F * swing_ac(t) / swing_ac(T_CORNER_C);
+        centre = VAR_LS_CENTRE_V + centre_ac(t) - centre_ac(T_CORNER_C);
+        width  = VAR_LS_WIDTH_V * width_ac(t) / width_ac(T_CORNER_C);
         d_cvar = swing * ($tanh((v - centre) / width) - $tanh((V_CENTRE_TUNE - centre) / width));
     endfunction
 
-    // large-signal share of the small-signal swing, linear through 0.3 V and 1.2 V
-    function automatic real ls_scale(input real v);
-        ls_scale = LS_SCALE_LOW + (LS_SCALE_HIGH - LS_SCALE_LOW) * (v - 0.3) / 0.9;
-    endfunction
-
     // ---- Tank
-    // C = C_FIXED + sum of the selected C_BITk + ls_scale * dCvar
+    // C = C_FIXED + sum of the selected C_BITk + dCvar
     function automatic real c_tank(input logic [3:0] code, input real v, input real t);
         real c;
         c = c_fixed(t);
         for (int k = 0; k < 4; k++)
             if (code[k]) c = c + c_bit(k, t);
-        c_tank = c + ls_scale(v) * d_cvar(v, t);
+        c_tank = c + d_cvar(v, t);
     endfunction
 
     // large-signal ratio, linear in code

@@ -81,15 +81,6 @@ def test_ratio_line_ends_and_order():
     assert model_fit.ratio_line(1.04, 1.03, 15) == pytest.approx(1.03)
 
 
-def test_large_signal_scale_known():
-    centre, swing, ratio = 400e-15, -20e-15, 1.03
-    kept = centre + 0.4 * swing
-    measured = ratio * model_fit.frequency(kept, INDUCTANCE)
-    assert model_fit.large_signal_scale(measured, centre, swing, ratio, INDUCTANCE) == pytest.approx(0.4, rel=1e-9)
-    with pytest.raises(MeasureError):
-        model_fit.large_signal_scale(measured, centre, 0.0, ratio, INDUCTANCE)
-
-
 def test_lagrange_through_points():
     points = [(-40.0, 1.0), (27.0, 2.0), (125.0, 5.0)]
     for x, y in points:
@@ -105,3 +96,129 @@ def test_steps_bit_weights_catch_a_short_bit():
     assert good["bit_weight_err_pct"] < 1.0
     assert short["bit2_err_pct"] == pytest.approx(-25.0, abs=1.0)
     assert short["bit_weight_err_pct"] == pytest.approx(25.0, abs=1.0)
+
+
+def test_tanh_slope_known():
+    assert model_fit.tanh_slope(-10e-15, 0.75, 0.2, 0.75) == pytest.approx(-50e-15)
+    assert model_fit.tanh_slope(-10e-15, 0.75, 0.2, 0.95) == pytest.approx(-50e-15 / math.cosh(1.0) ** 2)
+
+
+# ---- Large-signal C-V from five transients
+LARGE_SIGNAL = (415e-15, -10e-15, 0.76, 0.21)
+FIT_V = [0.3, 0.5, 0.75, 1.0, 1.2]
+
+
+def transient_frequencies(voltages, ratio, truth=LARGE_SIGNAL):
+    return [ratio * model_fit.frequency(c, INDUCTANCE) for c in model_fit.tanh_curve(voltages, *truth)]
+
+
+def test_large_signal_fit_known_curve():
+    ratio = 1.03
+    offset, swing, centre, width = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, ratio), ratio, INDUCTANCE)
+    assert offset == pytest.approx(LARGE_SIGNAL[0], rel=1e-4)
+    assert swing == pytest.approx(LARGE_SIGNAL[1], rel=1e-2)
+    assert centre == pytest.approx(LARGE_SIGNAL[2], abs=5e-3)
+    assert width == pytest.approx(LARGE_SIGNAL[3], rel=1e-2)
+
+
+def test_large_signal_fit_in_any_order():
+    ratio = 1.03
+    frequencies = transient_frequencies(FIT_V, ratio)
+    forward = model_fit.large_signal_fit(FIT_V, frequencies, ratio, INDUCTANCE)
+    backward = model_fit.large_signal_fit(FIT_V[::-1], frequencies[::-1], ratio, INDUCTANCE)
+    assert backward == pytest.approx(forward, rel=1e-6)
+
+
+def test_large_signal_fit_takes_the_ratio_out():
+    # a ratio left out reads the whole C-V about 6% low
+    truth = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.03, INDUCTANCE)
+    ignored = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.0, INDUCTANCE)
+    assert ignored[0] == pytest.approx(truth[0] / 1.03 ** 2, rel=1e-4)
+
+
+def test_large_signal_fit_rejects_garbled():
+    good = transient_frequencies(FIT_V, 1.03)
+    with pytest.raises(MeasureError):
+        model_fit.large_signal_fit(FIT_V[:4], good[:4], 1.03, INDUCTANCE)
+    with pytest.raises(MeasureError):
+        model_fit.large_signal_fit(FIT_V, good[:4] + [float("nan")], 1.03, INDUCTANCE)
+    with pytest.raises(MeasureError):
+        model_fit.large_signal_fit(FIT_V, good[::-1], 1.03, INDUCTANCE)
+    with pytest.raises(MeasureError):
+        model_fit.large_signal_fit(FIT_V, good, 0.0, INDUCTANCE)
+    with pytest.raises(MeasureError):
+        model_fit.large_signal_fit(FIT_V, good[:4], 1.03, INDUCTANCE)
+
+
+# ---- Figures of the model against the transistors
+def test_worst_error_picks_the_larger_in_both_orders():
+    transistors = {0.45: 24.0e9, 0.9: 24.2e9}
+    high_first = {0.45: 24.0e9 * 1.003, 0.9: 24.2e9 * (1 - 0.001)}
+    low_first = {0.45: 24.0e9 * (1 - 0.001), 0.9: 24.2e9 * 1.003}
+    assert model_fit.worst_error(high_first, transistors) == pytest.approx((0.3, 0.45))
+    assert model_fit.worst_error(low_first, transistors) == pytest.approx((0.3, 0.9))
+
+
+def test_worst_error_rejects_missing_or_garbled():
+    with pytest.raises(MeasureError):
+        model_fit.worst_error({0.45: 24e9}, {0.45: 24e9, 0.9: 24.2e9})
+    with pytest.raises(MeasureError):
+        model_fit.worst_error({0.45: float("nan")}, {0.45: 24e9})
+    with pytest.raises(MeasureError):
+        model_fit.worst_error({}, {})
+
+
+def test_slope_error_known():
+    transistors = {0.725: 24.0e9, 0.775: 24.0e9 + 62e6}
+    model = {0.725: 24.0e9, 0.775: 24.0e9 + 93e6}
+    error, model_slope, transistor_slope = model_fit.slope_error(model, transistors)
+    assert transistor_slope == pytest.approx(1.24e9)
+    assert model_slope == pytest.approx(1.86e9)
+    assert error == pytest.approx(0.5)
+    # a model slope half the transistors' is 50% off too, not -50%
+    half = {0.725: 24.0e9, 0.775: 24.0e9 + 31e6}
+    assert model_fit.slope_error(half, transistors)[0] == pytest.approx(0.5)
+
+
+def test_slope_error_rejects_garbled():
+    rising = {0.725: 24.0e9, 0.775: 24.06e9}
+    with pytest.raises(MeasureError):
+        model_fit.slope_error(rising, {0.725: 24.06e9, 0.775: 24.0e9})
+    with pytest.raises(MeasureError):
+        model_fit.slope_error(rising, {0.725: 24.0e9, 0.8: 24.06e9})
+    with pytest.raises(MeasureError):
+        model_fit.slope_error({0.725: 24.0e9}, {0.725: 24.0e9})
+    with pytest.raises(MeasureError):
+        model_fit.slope_error(rising, {0.725: 24.0e9, 0.775: float("nan")})
+
+
+BAND = (24.00e9, 24.25e9)
+
+
+def test_hold_margin_known_and_sign():
+    held = {-40.0: (23.93e9, 24.47e9), 125.0: (23.743e9, 24.2598e9)}
+    margin, temperature, end = model_fit.hold_margin(held, BAND)
+    assert margin == pytest.approx(9.8e6)
+    assert (temperature, end) == (125.0, "high")
+    missed = {-40.0: (24.0095e9, 24.565e9), 125.0: (23.76e9, 24.279e9)}
+    margin, temperature, end = model_fit.hold_margin(missed, BAND)
+    assert margin == pytest.approx(-9.5e6)
+    assert (temperature, end) == (-40.0, "low")
+
+
+def test_hold_margin_picks_the_worse_temperature_in_both_orders():
+    cold_worse = {-40.0: (23.99e9, 24.26e9), 125.0: (23.97e9, 24.28e9)}
+    hot_worse = {-40.0: (23.97e9, 24.28e9), 125.0: (23.99e9, 24.26e9)}
+    assert model_fit.hold_margin(cold_worse, BAND)[:2] == pytest.approx((10e6, -40.0))
+    assert model_fit.hold_margin(hot_worse, BAND)[:2] == pytest.approx((10e6, 125.0))
+
+
+def test_hold_margin_rejects_garbled():
+    with pytest.raises(MeasureError):
+        model_fit.hold_margin({}, BAND)
+    with pytest.raises(MeasureError):
+        model_fit.hold_margin({-40.0: (24.3e9, 23.9e9)}, BAND)
+    with pytest.raises(MeasureError):
+        model_fit.hold_margin({-40.0: (float("nan"), 24.3e9)}, BAND)
+    with pytest.raises(MeasureError):
+        model_fit.hold_margin({-40.0: (23.9e9, 24.3e9)}, BAND[::-1])

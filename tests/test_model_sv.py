@@ -3,9 +3,9 @@
 # -----------------------------------------------------------------------------
 """Compiles the model's benches with Icarus Verilog in a temporary folder and runs them:
 reset and trim on the tt parameters, refusal of a dead part, the frequency formula at
-every code, X on BAND, VTUNE clamping, the curves bench, a missing parameter file, the
-generated dead-part file and the planted trim fault. Without iverilog, vvp or patch the
-tests fail.
+every code and over VTUNE and temperature, X on BAND, VTUNE clamping, the curves and
+points benches, a missing parameter file, the generated dead-part file and the planted
+trim fault. Without iverilog, vvp or patch the tests fail.
 """
 
 import math
@@ -16,6 +16,10 @@ import subprocess
 import sys
 
 import pytest
+
+from benches.model import point_results
+from meas.model_fit import lagrange
+from meas.waveform import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
@@ -82,6 +86,21 @@ def trim_results(text):
 def formula_hz(values, code):
     """Tank frequency at 0.75 V and T_ROOM_C: ratio(code) / (2 pi sqrt(L C)), dCvar zero there."""
     capacitance = values["C_FIXED_ROOM_F"] + sum(values[f"C_BIT{bit}_ROOM_F"] for bit in range(4) if code >> bit & 1)
+    ratio = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * code / 15
+    return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
+
+
+def model_hz(values, code, vtune, temperature):
+    """The model's settled frequency with DIVEN high, from its equations and a parameter file."""
+    def at(name, t):
+        return lagrange([(values[f"T_{label}_C"], values[name.format(label)]) for label in ("COLD", "ROOM", "HOT")], t)
+
+    corner = values["T_CORNER_C"]
+    capacitance = at("C_FIXED_{}_F", temperature) + sum(at(f"C_BIT{bit}_{{}}_F", temperature) for bit in range(4) if code >> bit & 1)
+    swing = values["VAR_LS_SWING_F"] * at("VAR_SWING_{}_F", temperature) / at("VAR_SWING_{}_F", corner)
+    centre = values["VAR_LS_CENTRE_V"] + at("VAR_CENTRE_{}_V", temperature) - at("VAR_CENTRE_{}_V", corner)
+    width = values["VAR_LS_WIDTH_V"] * at("VAR_WIDTH_{}_V", temperature) / at("VAR_WIDTH_{}_V", corner)
+    capacitance += swing * (math.tanh((vtune - centre) / width) - math.tanh((0.75 - centre) / width))
     ratio = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * code / 15
     return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
 
@@ -206,6 +225,41 @@ def test_curves_tt(tmp_path):
         assert sorted(curve) == [round(0.05 * step, 2) for step in range(31)]
         assert curve[1.5] > curve[0.75] > curve[0.0], f"code {code} does not rise with VTUNE"
         assert curve[0.75] == pytest.approx(formula_hz(values, code), rel=1e-6)
+
+
+# ---- the points bench against the model's equations
+POINTS = [(8, 0.75, 27.0), (8, 0.45, 27.0), (8, 0.9, 27.0), (6, 0.725, 27.0), (6, 0.775, 27.0),
+          (6, 0.3, -40.0), (6, 1.2, -40.0), (6, 0.3, 125.0), (6, 1.2, 125.0), (11, 1.0, 60.0)]
+
+
+def points_output(tmp_path, lines):
+    listing = tmp_path / "points.txt"
+    listing.write_text(lines)
+    return run_bench(tmp_path, TT, [MODEL / "tb_points.sv", MODEL / "vco24_model.sv"], "tb_points", [f"+points={listing}"])
+
+
+def test_points_tt(tmp_path):
+    output = points_output(tmp_path, "".join(f"{code} {vtune} {temperature}\n" for code, vtune, temperature in POINTS))
+    found = point_results(output, POINTS)
+    values = parameters(TT / "vco24_params.svh")
+    for point in POINTS:
+        assert found[point] == pytest.approx(model_hz(values, *point), rel=1e-7), f"at {point}"
+    assert found[(8, 0.75, 27.0)] == pytest.approx(formula_hz(values, 8), rel=1e-7)
+    # the frequency rises with VTUNE at every temperature
+    assert found[(8, 0.9, 27.0)] > found[(8, 0.45, 27.0)]
+    assert found[(6, 1.2, -40.0)] > found[(6, 0.3, -40.0)] and found[(6, 1.2, 125.0)] > found[(6, 0.3, 125.0)]
+    with pytest.raises(MeasureError, match="no frequency at 1 points"):
+        point_results(output, POINTS + [(7, 0.75, 27.0)])
+
+
+def test_points_garbled_fail(tmp_path):
+    output = points_output(tmp_path, "8 0.45 27\n8 abc\n")
+    assert one(r"^tb_points: (PASS.*|FAIL.*)$", output).startswith("FAIL line 2 of")
+    with pytest.raises(MeasureError, match="tb_points: FAIL"):
+        point_results(output, [(8, 0.45, 27.0)])
+    output = run_bench(tmp_path, TT, [MODEL / "tb_points.sv", MODEL / "vco24_model.sv"], "tb_points", ["+points=missing.txt"])
+    assert one(r"^tb_points: (PASS.*|FAIL.*)$", output).startswith("FAIL cannot open")
+    assert one(r"^tb_points: (PASS.*|FAIL.*)$", points_output(tmp_path, "")).startswith("FAIL no points")
 
 
 # ---- (e) no parameter file, no model
