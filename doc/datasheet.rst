@@ -211,10 +211,12 @@ this reason (section 10).
 Figure 2 plots the tank frequency against VTUNE from the model, which the ``model`` bench fits
 to the transistors at every corner, and not from the transistors themselves. It is drawn from
 the bench's curves (``spec/model/<corner>/model_curves.txt``) of the CI run of commit b85a127.
-The model meets the transistors exactly at 0.3, 0.75 and 1.2 V at code 8, where its transients
-were taken. Between and beyond those points the curve follows the small-signal C-V with a
-large-signal share that varies linearly with VTUNE, so the fall above about 1.0 V is a property
-of the fit and not a simulated result.
+The model of that run met the transistors only at 0.3, 0.75 and 1.2 V at code 8, where its
+transients were taken. Between those points it followed the small-signal C-V with a
+large-signal share that varied linearly with VTUNE, so its slope near 0.75 V reads 50 to 65%
+above the transistors' and the fall above about 1.0 V is a property of that fit. The model
+now takes its varactor term from a large-signal C-V fitted to five transients (section 8), and
+the figure will show that fit from the next CI run on.
 
 .. figure:: datasheet_tuning.png
 
@@ -332,6 +334,37 @@ ss_cold  0.181      3        0.367   1.17, 1.52, 1.12    1.0371 to 1.0291  7.26 
 ff_cold  0.130      11       0.216   1.20, 1.62, 1.17    1.0385 to 1.0328  4.58      4.91
 =======  =========  =======  ======  ==================  ================  ========  =========
 
+The varactor term of the model is a large-signal C-V, C = C0 + swing tanh((V - centre) / width),
+fitted to transients at code 8 at 0.3, 0.5, 0.75, 1.0 and 1.2 V at the corner's temperature.
+Each transient frequency is taken back to the capacitance that resonates at it over the
+large-signal ratio of code 8. The fitted C0 is not used, so the model's capacitance at 0.75 V
+remains that of the bank fit.
+Away from the corner's temperature the swing and the width scale, and the centre moves, as
+those of the AC fits at -40, 27 and 125 C do. The model_tuning row judges the model at code 8
+at 0.45 and 0.9 V, two transients that the fit does not take. The model_slope row compares the
+slope from 0.725 to 0.775 V at the code that the trim finds on the model with that of two
+transients at the same code and voltages.
+
+Table 8c gives these figures from ``signoff sim`` of the ``model`` bench alone at tt, ss_hot and
+ff_cold, on the circuit of this datasheet. ss_cold was not run. The hold margin is that of
+table 6, taken on the model at the code that the trim task finds on it at 27 C.
+
+*Table 8c. Model tuning against the transistors*
+
+=======  ==========  =======  ==================  ======  ======  =======  ===========
+Corner   Tuning      Code     Slope at 0.75 V,    Slope   Fitted  Fitted   Hold margin
+         error (%)            transistors and     error   centre  width    on the model
+                              model (GHz/V)       (%)     (V)     (V)      (MHz)
+=======  ==========  =======  ==================  ======  ======  =======  ===========
+tt       0.174       6        1.252, 1.377        9.94    0.752   0.191    +42.8
+ss_hot   0.225       2        1.191, 1.311        10.1    0.723   0.194    -70.0
+ff_cold  0.119       11       1.280, 1.262        1.40    0.784   0.206    -1.0
+=======  ==========  =======  ==================  ======  ======  =======  ===========
+
+The tuning error at 0.45 and 0.9 V is close to the model's error at 0.75 V at code 8, which
+comes from the large-signal ratio taken linear in code. The model's hold margin does not follow
+the transistors' band_hold of table 6 (section 10).
+
 The trim lands on the same code as the transistor search of ``tune`` at every corner (table 5).
 A part built with bit 2 of three units (the planted fault bank_bit_short_unit) moves the bit-2
 error by about -25%; the bank_bit_weight row then reads 22.9 to 23.2% at the four corners and
@@ -431,6 +464,10 @@ The following parts of the behaviour are not simulated or not met.
   circuit) met every row but two. core_vbc_margin_osc reads -0.031 V at x_fast_hot_low (ff
   devices, 1.425 V, 125 C, bcs passives, osc at code 8 and ITRIM 4), and mos_stress misses
   there (-6.3 mV) as at every corner.
+- The model's drift with temperature comes from the AC fits at -40, 27 and 125 C, with the
+  large-signal ratio held at its value at the corner's temperature. At the code trimmed at
+  27 C its frequency rises from -40 to 125 C, where the transistors' falls by 140 to 290 MHz
+  (table 6), so the hold margin on the model (table 8c) does not stand in for band_hold.
 - The transients use gear at a 0.5 ps step, which reads the tank about 0.15% below a 0.25 ps
   step (the model bench's code-8 deck at tt run alone in ngspice, extracted cells). Every
   transient frequency of sections 4 to 8 carries that offset.

@@ -83,6 +83,11 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | itrim_step_min | itrim.step_min_pct | 6% min | 7.44% (ff_cold) |
 | itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
 | mos_stress | osc.mos_stress_margin_v | 0 V min | -7.4 mV (ff_cold), open |
+| model_tuning | model.tuning_err_pct | 0.5% max | 0.225% (ss_hot), model against transistors |
+| model_slope | model.slope_err_pct | 15% max | 10.1% (ss_hot), model against transistors |
+
+The rows model_tuning and model_slope came after that run. Their figures are from `signoff sim`
+of the model bench alone at tt, ss_hot and ff_cold, and ss_cold has not been run for them.
 
 The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`,
 `signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS in the same run). The
@@ -134,7 +139,9 @@ KLU run that needed ngspice's transient operating point ran to its end before th
 turned to nodesets. Later commits deselect that transient, which changes run times only; the
 figures of section 2 are those of the b85a127 run. The 30-minute aim is not met on this machine: the model bench, with a
 transient of the whole circuit at each of the 16 codes, takes about 25 minutes of CPU time a
-corner. The command benches run
+corner. The varactor fit and the slope check add six transients of 1.5 ns, which raised the
+bench's CPU time at tt by 21% (560 s to 680 s) and its wall time by 19% (191 s to 228 s), in
+`signoff sim` of the bench alone with at most three ngspice runs at once, beside other runs. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
