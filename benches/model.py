@@ -5,8 +5,9 @@
 """Fits model/vco24_model.sv to the transistors at the corner, then judges it.
 
 Fit: AC resonances at every code (0.75 V) and over VTUNE at code 8, at -40, 27
-and 125 C; transients at codes 0 and 15 (0.75 V) for the large-signal ratio, and
-at code 8 (0.3, 0.5, 0.75, 1.0 and 1.2 V) for the large-signal C-V of the
+and 125 C; transients at codes 0 and 15 (0.75 V) for the large-signal ratio's line
+in code, at code 8 (0.75 V) at -40, 27 and 125 C for its change with temperature,
+and at code 8 (0.3, 0.5, 0.75, 1.0 and 1.2 V) for the large-signal C-V of the
 varactor. Start-up, VVAR settling, the DIVEN pull and the divider's free-running
 frequency come from short runs of their own. The parameters go to
 vco24_params.svh in the run folder.
@@ -234,12 +235,14 @@ def figures():
     # The runs that the fit needs go first and the judge's runs after them, so that the
     # trim and the two slope transients it sets can start while the judge's still run.
     with concurrent.futures.ThreadPoolExecutor(THREADS) as pool:
-        def transient(code, voltage, name):
-            return pool.submit(tank.transient, code, voltage, name, None, (), None, STOP_NS, WINDOW_NS,
-                               currents if (code, voltage) == (TUNING_CODE, CENTRE_V) else None)
+        def transient(code, voltage, name, temperature=None):
+            rails = currents if (code, voltage, temperature) == (TUNING_CODE, CENTRE_V, None) else None
+            return pool.submit(tank.transient, code, voltage, name, temperature, (), None, STOP_NS, WINDOW_NS, rails)
 
         fits = {name: pool.submit(ac_fit, name, temperature, coil, name == label) for name, temperature in TEMPERATURES.items()}
         anchor_runs = {code: transient(code, CENTRE_V, f"code{code}") for code in (0, TUNING_CODE, CODES - 1)}
+        away_runs = {name: transient(TUNING_CODE, CENTRE_V, f"ratio_{name.lower()}", temperature)
+                     for name, temperature in TEMPERATURES.items() if name != label}
         tuned = {voltage: anchor_runs[TUNING_CODE] if voltage == CENTRE_V
                  else transient(TUNING_CODE, voltage, f"tune_{voltage:.2f}") for voltage in FIT_V}
         divider_off = pool.submit(tank.resonances, [(TUNING_CODE, CENTRE_V)], "divider_off", (".param diven_on=0",))
@@ -253,6 +256,7 @@ def figures():
         settle, vvar_final, vvar_start = vvar.settling(vvar.BAND_HZ / kvco)
         fits = {name: future.result() for name, future in fits.items()}
         anchors = {code: future.result() for code, future in anchor_runs.items()}
+        away = {name: future.result()[0] for name, future in away_runs.items()}
         tuning = {voltage: future.result()[0] for voltage, future in tuned.items()}
         off = divider_off.result()[0][0]
         free_plot = free.result()[0]
@@ -262,8 +266,14 @@ def figures():
 
         # large-signal ratio, linear in code through codes 0 and 15
         own = fits[label]
-        ratio = {code: anchors[code][0] / model_fit.frequency(small_signal_capacitance(own, code), coil) for code in (0, CODES - 1)}
+        ratio = {code: model_fit.large_signal_ratio(anchors[code][0], small_signal_capacitance(own, code), coil)
+                 for code in (0, CODES - 1)}
         ratio_centre = model_fit.ratio_line(ratio[0], ratio[CODES - 1], TUNING_CODE)
+
+        # its change with temperature, from code 8 at each fit temperature
+        centre_hz = away | {label: anchors[TUNING_CODE][0]}
+        ratio_tuning = {name: model_fit.large_signal_ratio(centre_hz[name], small_signal_capacitance(fits[name], TUNING_CODE),
+                                                           coil) for name in TEMPERATURES}
 
         # large-signal C-V at code 8; its offset is the code's capacitance, which the bank fit holds
         _, ls_swing, ls_centre, ls_width = model_fit.large_signal_fit(FIT_V, [tuning[voltage] for voltage in FIT_V],
@@ -292,6 +302,7 @@ def figures():
             values |= {f"VAR_SWING_{name}_F": fit["swing"], f"VAR_CENTRE_{name}_V": fit["centre"], f"VAR_WIDTH_{name}_V": fit["width"]}
         values |= {"VAR_LS_SWING_F": ls_swing, "VAR_LS_CENTRE_V": ls_centre, "VAR_LS_WIDTH_V": ls_width,
                    "RATIO_CODE0": ratio[0], "RATIO_CODE15": ratio[CODES - 1],
+                   **{f"RATIO_CODE{TUNING_CODE}_{name}": value for name, value in ratio_tuning.items()},
                    "AMP_CODE0_V": amplitude_low, "AMP_CODE15_V": amplitude_high, "ICC_MA": currents["icc_ma"],
                    "IDDO_MA": currents["iddo_ma"], "IDDO_DIV_MA": divider_share, "ITRIM_STEP": ITRIM_STEP, "LOOP_GAIN": gain,
                    "T90_NS": bias_ns + grow, "SETTLE_US": settle * 1e6, "VVAR_OFFSET_HZ": offset, "PULL_HZ": pull,
@@ -338,7 +349,9 @@ def figures():
 
     print(f"fit: AC at codes 0 to 15 (0.75 V) and at code {TUNING_CODE} (0 to 1.5 V) at -40, 27 and 125 C; "
           f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} ({', '.join(f'{v:g}' for v in FIT_V)} V) "
-          f"at the corner's {corner_temperature:g} C; every run at the ITRIM of its code")
+          f"at the corner's {corner_temperature:g} C, and at code {TUNING_CODE} (0.75 V) at "
+          f"{' and '.join(f'{temperature:g}' for name, temperature in TEMPERATURES.items() if name != label)} C; "
+          f"every run at the ITRIM of its code")
     print(f"judge: transients of {STOP_NS} ns from a kick at every code at 0.75 V, at code {TUNING_CODE} at "
           f"{' and '.join(f'{v:g}' for v in CHECK_V)} V, and at the trimmed code {trimmed} at "
           f"{' and '.join(f'{v:g}' for v in SLOPE_V)} V, frequency over {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
@@ -356,6 +369,7 @@ def figures():
                     "var_ac_centre_v": own["centre"], "var_ac_width_v": own["width"], "large_signal_slope": large_signal_slope}
     figures_out |= {f"bit{bit}_err_pct": 100 * value for bit, value in enumerate(errors)}
     figures_out |= {"bank_residual_ff": own["residual"] * 1e15, "ratio_code0": ratio[0], "ratio_code15": ratio[CODES - 1],
+                    **{f"ratio_code{TUNING_CODE}_{name.lower()}": value for name, value in ratio_tuning.items()},
                     "t90_estimate_ns": bias_ns + grow,
                     "bias_start_ns": bias_ns, "settle_us": settle * 1e6, "pull_mhz": pull / 1e6, "self_ghz": self_hz / 1e9,
                     "loop_gain": gain, "divider_ma": divider_share, "icc_ma": currents["icc_ma"], "iddo_ma": currents["iddo_ma"]}

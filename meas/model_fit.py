@@ -114,6 +114,15 @@ def large_signal_fit(voltages, frequencies, ratio, inductance):
     return tanh_fit(voltages, capacitance(frequencies / ratio, inductance))
 
 
+def large_signal_ratio(transient_hz, capacitance_f, inductance):
+    """Transient frequency over the frequency at which the fitted small-signal
+    capacitance resonates with inductance."""
+    values = np.array([transient_hz, capacitance_f, inductance], dtype=float)
+    if not np.isfinite(values).all() or not (values > 0).all():
+        raise MeasureError("a large-signal ratio needs a positive transient frequency, capacitance and inductance")
+    return transient_hz / frequency(capacitance_f, inductance)
+
+
 def ratio_line(ratio_low, ratio_high, code):
     """Large-signal ratio at code, on the line through code 0 and code 15."""
     return ratio_low + (ratio_high - ratio_low) * code / (CODES - 1)

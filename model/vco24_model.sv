@@ -95,15 +95,22 @@ module vco24_model (
         c_tank = c + d_cvar(v, t);
     endfunction
 
-    // large-signal ratio, linear in code
-    function automatic real ratio(input logic [3:0] code);
-        ratio = RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0) * $itor(code) / 15.0;
+    // ---- Large-signal ratio
+    // The line in code is fitted at T_CORNER_C. Away from it the line scales as the ratio at code 8 does,
+    // which is fitted at T_COLD_C, T_ROOM_C and T_HOT_C.
+    function automatic real ratio_code8(input real t);
+        ratio_code8 = at_temperature(RATIO_CODE8_COLD, RATIO_CODE8_ROOM, RATIO_CODE8_HOT, t);
+    endfunction
+
+    function automatic real ratio(input logic [3:0] code, input real t);
+        ratio = (RATIO_CODE0 + (RATIO_CODE15 - RATIO_CODE0) * $itor(code) / 15.0)
+              * ratio_code8(t) / ratio_code8(T_CORNER_C);
     endfunction
 
     // f = ratio / (2 pi sqrt(L C))
     // DIVEN low subtracts PULL_HZ, because the fit is made with the divider running.
     function automatic real f_settled(input logic [3:0] code, input real v, input real t, input logic div_on);
-        f_settled = ratio(code) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, v, t)));
+        f_settled = ratio(code, t) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, v, t)));
         if (!div_on) f_settled = f_settled - PULL_HZ;
     endfunction
 

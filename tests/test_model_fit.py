@@ -75,6 +75,21 @@ def test_tanh_fit_known_curve():
         model_fit.tanh_fit(voltages[:4], voltages[:4])
 
 
+def test_large_signal_ratio_known():
+    capacitance = model_fit.capacitance(23.5e9, INDUCTANCE)
+    assert model_fit.large_signal_ratio(24.2e9, capacitance, INDUCTANCE) == pytest.approx(24.2 / 23.5, rel=1e-9)
+    # twice the capacitance is sqrt(2) lower in frequency, so the ratio is sqrt(2) higher
+    assert model_fit.large_signal_ratio(24.2e9, 2 * capacitance, INDUCTANCE) == pytest.approx(math.sqrt(2) * 24.2 / 23.5)
+
+
+def test_large_signal_ratio_rejects_garbled():
+    capacitance = model_fit.capacitance(23.5e9, INDUCTANCE)
+    for arguments in ((float("nan"), capacitance, INDUCTANCE), (0.0, capacitance, INDUCTANCE), (-24.2e9, capacitance, INDUCTANCE),
+                      (24.2e9, 0.0, INDUCTANCE), (24.2e9, float("inf"), INDUCTANCE), (24.2e9, capacitance, -INDUCTANCE)):
+        with pytest.raises(MeasureError):
+            model_fit.large_signal_ratio(*arguments)
+
+
 def test_ratio_line_ends_and_order():
     assert model_fit.ratio_line(1.03, 1.04, 0) == pytest.approx(1.03)
     assert model_fit.ratio_line(1.03, 1.04, 15) == pytest.approx(1.04)

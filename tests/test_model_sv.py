@@ -102,6 +102,7 @@ def model_hz(values, code, vtune, temperature):
     width = values["VAR_LS_WIDTH_V"] * at("VAR_WIDTH_{}_V", temperature) / at("VAR_WIDTH_{}_V", corner)
     capacitance += swing * (math.tanh((vtune - centre) / width) - math.tanh((0.75 - centre) / width))
     ratio = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * code / 15
+    ratio *= at("RATIO_CODE8_{}", temperature) / at("RATIO_CODE8_{}", corner)
     return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
 
 
@@ -229,7 +230,8 @@ def test_curves_tt(tmp_path):
 
 # ---- the points bench against the model's equations
 POINTS = [(8, 0.75, 27.0), (8, 0.45, 27.0), (8, 0.9, 27.0), (6, 0.725, 27.0), (6, 0.775, 27.0),
-          (6, 0.3, -40.0), (6, 1.2, -40.0), (6, 0.3, 125.0), (6, 1.2, 125.0), (11, 1.0, 60.0)]
+          (6, 0.3, -40.0), (6, 1.2, -40.0), (6, 0.3, 125.0), (6, 1.2, 125.0), (11, 1.0, 60.0), (6, 0.75, -40.0),
+          (6, 0.75, 125.0)]
 
 
 def points_output(tmp_path, lines):
@@ -245,6 +247,13 @@ def test_points_tt(tmp_path):
     for point in POINTS:
         assert found[point] == pytest.approx(model_hz(values, *point), rel=1e-7), f"at {point}"
     assert found[(8, 0.75, 27.0)] == pytest.approx(formula_hz(values, 8), rel=1e-7)
+    # at -40 and 125 C the ratio's line scales by the code-8 ratio there over that at 27 C
+    for temperature, label in ((-40.0, "COLD"), (125.0, "HOT")):
+        capacitance = values[f"C_FIXED_{label}_F"] + values[f"C_BIT1_{label}_F"] + values[f"C_BIT2_{label}_F"]
+        line = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * 6 / 15
+        scale = values[f"RATIO_CODE8_{label}"] / values["RATIO_CODE8_ROOM"]
+        expected = line * scale / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
+        assert found[(6, 0.75, temperature)] == pytest.approx(expected, rel=1e-7), f"at {temperature} C"
     # the frequency rises with VTUNE at every temperature
     assert found[(8, 0.9, 27.0)] > found[(8, 0.45, 27.0)]
     assert found[(6, 1.2, -40.0)] > found[(6, 0.3, -40.0)] and found[(6, 1.2, 125.0)] > found[(6, 0.3, 125.0)]
