@@ -346,30 +346,53 @@ Each transient frequency is taken back to the capacitance that resonates at it o
 large-signal ratio of code 8. The fitted C0 is not used, so the model's capacitance at 0.75 V
 remains that of the bank fit.
 Away from the corner's temperature the swing and the width scale, and the centre moves, as
-those of the AC fits at -40, 27 and 125 C do. The model_tuning row judges the model at code 8
-at 0.45 and 0.9 V, two transients that the fit does not take. The model_slope row compares the
-slope from 0.725 to 0.775 V at the code that the trim finds on the model with that of two
-transients at the same code and voltages.
+those of the AC fits at -40, 27 and 125 C do. The large-signal ratio is a line in code through
+codes 0 and 15 at the corner's temperature. Away from it the line scales as the ratio at code 8
+does, which is taken from a transient at 0.75 V against the AC fit at each of -40, 27 and 125 C
+and follows the same quadratic in temperature as the other parameters. The model_tuning row
+judges the model at code 8 at 0.45 and 0.9 V, two transients that the fit does not take. The
+model_slope row compares the slope from 0.725 to 0.775 V at the code that the trim finds on the
+model with that of two transients at the same code and voltages.
 
 Table 8c gives these figures from ``signoff sim`` of the ``model`` bench alone at tt, ss_hot and
-ff_cold, on the circuit of this datasheet. ss_cold was not run. The hold margin is that of
-table 6, taken on the model at the code that the trim task finds on it at 27 C.
+ff_cold, on the circuit of this datasheet. ss_cold was not run.
 
 *Table 8c. Model tuning against the transistors*
 
-=======  ==========  =======  ==================  ======  ======  =======  ===========
-Corner   Tuning      Code     Slope at 0.75 V,    Slope   Fitted  Fitted   Hold margin
-         error (%)            transistors and     error   centre  width    on the model
-                              model (GHz/V)       (%)     (V)     (V)      (MHz)
-=======  ==========  =======  ==================  ======  ======  =======  ===========
-tt       0.174       6        1.252, 1.377        9.94    0.752   0.191    +42.8
-ss_hot   0.225       2        1.191, 1.311        10.1    0.723   0.194    -70.0
-ff_cold  0.119       11       1.280, 1.262        1.40    0.784   0.206    -1.0
-=======  ==========  =======  ==================  ======  ======  =======  ===========
+=======  ==========  =======  ==================  ======  ======  =======
+Corner   Tuning      Code     Slope at 0.75 V,    Slope   Fitted  Fitted
+         error (%)            transistors and     error   centre  width
+                              model (GHz/V)       (%)     (V)     (V)
+=======  ==========  =======  ==================  ======  ======  =======
+tt       0.174       6        1.252, 1.377        9.94    0.752   0.191
+ss_hot   0.225       2        1.191, 1.311        10.1    0.723   0.194
+ff_cold  0.119       11       1.280, 1.262        1.40    0.784   0.206
+=======  ==========  =======  ==================  ======  ======  =======
 
 The tuning error at 0.45 and 0.9 V is close to the model's error at 0.75 V at code 8, which
-comes from the large-signal ratio taken linear in code. The model's hold margin does not follow
-the transistors' band_hold of table 6 (section 10).
+comes from the large-signal ratio taken linear in code.
+
+Table 8d gives the model's tuning range from 0.3 to 1.2 V at the code that the trim task finds
+on it at 27 C, with the model at -40 C and at 125 C, and the margin as table 6 defines it. The
+figures come from ``signoff sim`` of the ``model`` bench alone at tt and ss_hot, with the
+ratio's temperature term. ss_cold and ff_cold were not run with it.
+
+*Table 8d. Tuning range on the model at the code trimmed on it at 27 C*
+
+=======  ====  =================  =================  ===========
+Corner   Code  -40 C (GHz)        125 C (GHz)        Margin
+                                                     (MHz)
+=======  ====  =================  =================  ===========
+tt       6     23.900 to 24.426   23.719 to 24.213   -37.3
+ss_hot   2     23.977 to 24.508   23.743 to 24.251   +1.2
+=======  ====  =================  =================  ===========
+
+The model's range falls from -40 to 125 C as the transistors' does in table 6, by 181 and
+213 MHz at the two ends at tt against 187 and 215 MHz. Every end lies below the transistors',
+by 24 to 44 MHz at tt and by 17 to 57 MHz at ss_hot. At tt this is the model's error at code 6
+at 27 C (-34 MHz), which comes from the large-signal ratio taken linear in code. At ss_hot the
+model's range at -40 C is also about 25 MHz narrower than the transistors'. The margin on the
+model misses band_hold by 42 MHz at tt and by 11 MHz at ss_hot (section 10).
 
 The trim lands on the same code as the transistor search of ``tune`` at every corner (table 5).
 A part built with bit 2 of three units (the planted fault bank_bit_short_unit) moves the bit-2
@@ -470,10 +493,11 @@ The following parts of the behaviour are not simulated or not met.
   circuit) met every row but two. core_vbc_margin_osc reads -0.031 V at x_fast_hot_low (ff
   devices, 1.425 V, 125 C, bcs passives, osc at code 8 and ITRIM 4), and mos_stress misses
   there (-6.3 mV) as at every corner.
-- The model's drift with temperature comes from the AC fits at -40, 27 and 125 C, with the
-  large-signal ratio held at its value at the corner's temperature. At the code trimmed at
-  27 C its frequency rises from -40 to 125 C, where the transistors' falls by 140 to 290 MHz
-  (table 6), so the hold margin on the model (table 8c) does not stand in for band_hold.
+- The model's drift with temperature comes from the AC fits and from transients at code 8 at
+  -40, 27 and 125 C, which scale the large-signal ratio's line in code. Its range at the code
+  trimmed at 27 C falls with temperature as the transistors' does, but lies up to 44 MHz (tt)
+  and 57 MHz (ss_hot) below the transistors' (table 8d). The hold margin on the model therefore
+  does not stand in for band_hold.
 - The transients use gear at a 0.5 ps step, which reads the tank about 0.15% below a 0.25 ps
   step (the model bench's code-8 deck at tt run alone in ngspice, extracted cells). Every
   transient frequency of sections 4 to 8 carries that offset.

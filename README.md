@@ -147,7 +147,11 @@ figures of section 2 are those of the b85a127 run. The 30-minute aim is not met 
 transient of the whole circuit at each of the 16 codes, takes about 25 minutes of CPU time a
 corner. The varactor fit and the slope check add six transients of 1.5 ns, which raised the
 bench's CPU time at tt by 21% (560 s to 680 s) and its wall time by 19% (191 s to 228 s), in
-`signoff sim` of the bench alone with at most three ngspice runs at once, beside other runs. The command benches run
+`signoff sim` of the bench alone with at most three ngspice runs at once, beside other runs. The
+large-signal ratio's temperature term adds two more, at code 8 at the two fit temperatures other
+than the corner's. With them the bench took 721 s of CPU time and 245 s of wall time at tt,
+against 698 s and 242 s without, in `signoff sim` of the bench alone on three cores (`taskset`),
+beside other runs. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
