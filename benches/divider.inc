@@ -25,7 +25,7 @@ XBT1     itrim1   trim1_in  vdrive 0  sg13g2_buf_1
 XBT2     itrim2   trim2_in  vdrive 0  sg13g2_buf_1
 
 * bias block
-XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar nbuf ncas ndivin ndiv vcc vddo 0  bias
+XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar vcomp nbuf ncas ndivin ndiv vcc vddo 0  bias
 
 * The core stands in as a resistor that draws the 8 mA tail at 0.38 V.
 RTAIL    vcc      tail  140

@@ -16,7 +16,13 @@ RLOOP    vtune_src vtune 1k
 VVARREF  vvar_src  0 {0.77*vdd}
 RVVAR    vvar_src  vvar  10k
 
-XDUT     tp tn vtune vvar vcc 0  varactor
+* VCOMP stand-in: VCC less the Vbe of the bias block's diode at its current,
+* so that it follows temperature and process as VCOMP does
+XQCOMP   vcc vcc vcomp_src 0  npn13G2  Nx=4
+ICOMP    vcomp_src 0 14u
+RVCOMP   vcomp_src vcomp  10k
+
+XDUT     tp tn vtune vvar vcomp vcc 0  varactor
 
 .control
 let points = vector(3)

@@ -39,10 +39,8 @@ XRHL  LOW     VSS     VSS     rppd    w=0.5u    l=12u         $ 6 kOhm, LOW at 0
 * source and drain never takes the gate-to-drain voltage above VCC.
 XCLOW LOW     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
 
-* Centring capacitor of about two band steps, so that every corner trims two codes
-* or more from each end. Two MIMs in anti-parallel give TP and TN the same plate.
-XCCA  TP      TN      cap_cmim        w=1.8u    l=1.8u        $ 5.3 fF
-XCCB  TN      TP      cap_cmim        w=1.8u    l=1.8u        $ 5.3 fF
+* The bank holds no centring capacitor. The varactor's compensation segment and
+* larger coupling caps take the mean capacitance that the earlier 2 x 5.3 fF pair gave.
 
 * bit drivers
 XD0   BAND0   G0      S0      HOLD    LOW     VCC     VSS     band_driver

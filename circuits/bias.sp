@@ -2,7 +2,7 @@
 * bias.sp   Reference mirrors, core tail, VB, VVAR and rails
 * ------------------------------------------------------------------------------
 
-.subckt bias IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV
+.subckt bias IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NCAS NDIVIN NDIV
 + VCC VDDO VSS
 
 * ------------------------------------------------------------------------------
@@ -169,6 +169,27 @@ xrrefb    replica_gate  VSS           VSS  rppd  w=1u     l=35.6u              $
 xrvvf     replica_source VVAR         VSS  rppd  w=0.5u   l=1557u              $ 800 kOhm
 xcvvf     VVAR          VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 6.4 us
 xmvvpre   VVAR          enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
+
+* ------------------------------------------------------------------------------
+* VCOMP
+* ------------------------------------------------------------------------------
+
+* VCOMP is VCC less the Vbe of a diode, so it rises by about 1.3 mV/C and
+* takes the compensation segment from inversion towards depletion as the tank
+* slows with temperature. Its VCC dependence is an offset that the 27 C trim
+* absorbs.
+xqcs      comp_sink     IREF          cs_emitter    VSS  npn13G2  Nx=1         $ about 15 uA, set by its emitter resistor
+xrcs      cs_emitter    VSS           VSS  rppd  w=1u     l=36u                $ 10 kOhm; the low density gives the diode 1.3 mV/C
+xmcssw    comp_diode    enable_int    comp_sink     VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmcshold  comp_sink     enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xqcd      VCC           VCC           comp_diode    VSS  npn13G2  Nx=4         $ VCOMP 0.80 V at tt; at Nx = 20 the tank kick stalled the transient
+xccd      comp_diode    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF, absorbs the switch gate kick at EN, which took the switch 8 mV past VCC
+
+* Low-pass against 1 MHz noise on the segment gates, as for VVAR. VCOMP is held
+* at VCC while EN is low, where the segment gates then sit with VVAR.
+xrcf      comp_diode    VCOMP         VSS  rppd  w=0.5u   l=778u               $ 400 kOhm
+xccf      VCOMP         VSS           cap_cmim  w=73u   l=73u                  $ 8 pF, 3.2 us
+xmcpre    VCOMP         enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
 * ------------------------------------------------------------------------------
 * Rails for the buffer and the divider

@@ -11,11 +11,11 @@
 * because 46 um of bar between the core and the varactor let the tank ring at
 * about 3 f0 beside the carrier.
 XIND    COILP   COILN   VCC                       ind_tank
-XWCP    COILP   VARP                              tank_wire  len=21   $ varactor top edge to its caps
-XWCN    COILN   VARN                              tank_wire  len=21   $ as XWCP
+XWCP    COILP   VARP                              tank_wire  len=15   $ varactor top edge to its caps, 14 um since its bias resistors lie along the well
+XWCN    COILN   VARN                              tank_wire  len=15   $ as XWCP
 XWVP    VARP    TP                                tank_wire  len=25   $ varactor caps to its bottom edge 14.5 um, core top edge to the middle of C1 10 um
 XWVN    VARN    TN                                tank_wire  len=25   $ as XWVP
-XVAR    VARP    VARN    VTUNE   VVAR    VCC     VSS       varactor
+XVAR    VARP    VARN    VTUNE   VVAR    VCOMP   VCC     VSS       varactor
 XCORE   TP      TN      TAIL    VB      VSS       vco_core
 XWBP    TP      BANKP                             tank_wire  len=58   $ core lower pair rows to bottom edge 18.5, pad 4, feed 19.7, bar 6.4, columns 9.1 um
 XWBN    TN      BANKN                             tank_wire  len=54   $ as XWBP with feed 15.7 um
@@ -23,7 +23,7 @@ XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC V
 XARRAY  BANKP   BANKN   G0 G1 G2 G3 S0 S1 S2 S3 VSS     band_array
 
 * bias
-XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR NBUF NCAS NDIVIN NDIV VCC VDDO VSS  bias
+XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NCAS NDIVIN NDIV VCC VDDO VSS  bias
 
 * output buffer and test divider
 XBUF    TP      TN      OUTP    OUTN    NBUF    NCAS    VDDO    VSS   buffer
@@ -38,6 +38,7 @@ XWCKN   CLOCKN  VSS     cparasitic  c=4f
 XWTAIL  TAIL    VSS     cparasitic  c=8f
 XWVB    VB      VSS     cparasitic  c=10f
 XWVVAR  VVAR    VSS     cparasitic  c=10f
+XWVCOMP VCOMP   VSS     cparasitic  c=10f
 XWNBUF  NBUF    VSS     cparasitic  c=20f
 XWNCAS  NCAS    VSS     cparasitic  c=10f
 XWNDI   NDIVIN  VSS     cparasitic  c=20f

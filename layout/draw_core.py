@@ -24,9 +24,11 @@ CORE_BASE_R   = (1.0, 11.0)        # vco_core XRB1, XRB2  w, l
 BANK_CAP      = 3.3                # band_unit XCUP, XCUN
 BANK_SWITCH   = (10.0, 0.13, 2)    # band_unit XMSW  w, l, ng
 BANK_BIAS_R   = (0.5, 9.36, 7)     # band_unit XRSP, XRSN  w, l, b
-VAR_HALF      = (24.0, 0.2, 24)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
-VAR_CAP       = 17.0               # varactor XCCP, XCCN
+VAR_HALF      = (26.0, 0.2, 26)    # varactor XMVPA, XMVPB, XMVNA, XMVNB  w, l, ng
+SEG_END       = (1.0, 0.9, 1)      # varactor XMCPA, XMCPB, XMCNA, XMCNB, a quarter each row end  w, l, ng
+VAR_CAP       = (34.0, 21.0)       # varactor XCCP, XCCN  w, l
 VAR_BIAS_R    = (0.5, 6.0)         # varactor XRGP, XRGN  w, l
+VAR_BUS_GAP   = 1.54               # diffusion bus beyond the row ends
 
 # ---- Band array plan: bit of each unit, row 0 at the bottom
 BANK_PLAN = [
@@ -429,12 +431,16 @@ def draw_vco_core():
 # -----------------------------------------------------------------------------
 # Varactor
 # -----------------------------------------------------------------------------
-# Halves P, N, N, P from the top in one NWell, diffusions out to their own
-# side, gates to VTUNE on the axis. Coupling caps and bias resistors outside.
+# Rows P, N, N, P from the top in one NWell, diffusions out to their own side.
+# Each row holds a tuning half in the middle, gates to VTUNE on the axis, and a
+# compensation quarter at each end, gates to VCOMP on a line of its own each
+# side, so that both segments share the rows' common centroid. Coupling caps
+# and bias resistors outside.
 VAR_ROWS      = ["SP", "SN", "SN", "SP"]
 VAR_PITCH     = 3.6
-VAR_BUS_X     = 8.65          # Metal5 diffusion buses, one each side
-VAR_RING      = (VAR_BUS_X + VAR_CAP + 3.35, -19.0, 13.0)   # ring 1.4 um clear of the MIMs
+SEG_GAP       = 1.0           # active of a compensation quarter to the tuning half
+VCOMP_Y       = -7.0          # Metal4 bar joining the two VCOMP lines, below the rows
+VAR_BIAS_GAP  = 1.8           # well edge to the bias resistors' axis
 
 
 def draw_varactor():
@@ -442,76 +448,108 @@ def draw_varactor():
     width, length, fingers = VAR_HALF
     device = mos("pmos", width, length, fingers)
     half = extent(device, "Activ")[0].width() / 2
+    segment = mos("pmos", *SEG_END)
+    seg_width = extent(segment, "Activ")[0].width()
+    outer = half + SEG_GAP + seg_width
+    seg_x = half + SEG_GAP + seg_width / 2
+    bus_x = outer + VAR_BUS_GAP
+    cap_w, cap_l = VAR_CAP
+    well_bottom = (1.5 - 3) * VAR_PITCH - 0.5 - 3.0
+    resistor_y = well_bottom - VAR_BIAS_GAP
+    ring = (bus_x + cap_w + 3.35, min(-cap_l / 2 - 2.4, resistor_y - 2.3), max(13.0, cap_l / 2 + 2.4))
 
-    # halves: diffusion strips joined below, gate fingers joined above
+    # rows: diffusion strips joined below, gate fingers joined above
     row_y = [(1.5 - row) * VAR_PITCH - 0.5 for row in range(4)]
     for net, y in zip(VAR_ROWS, row_y):
-        trans = place(top, device, -half, y)
-        strips = extent(device, "Metal1", trans)
+        placed = [(device, place(top, device, -half, y), 0.0)]
+        for side in (-1, 1):
+            left = side * seg_x - seg_width / 2
+            placed.append((segment, place(top, segment, left, y), side * seg_x))
+        strips = sorted((strip for cell, trans, _ in placed for strip in extent(cell, "Metal1", trans)),
+                        key=lambda box: box.left)
         for strip in strips:
             rect(top, "Metal1", strip.left, y - 0.56, strip.right, strip.bottom)
         side = -1 if net == "SP" else 1
-        rect(top, "Metal1", side * (VAR_BUS_X + 0.35), y - 0.76, -side * strips[-1].right, y - 0.50)
-        via(top, "Metal1", "Metal5", side * VAR_BUS_X, y - 0.63)
-        gates = extent(device, "GatPoly", trans)
-        poly_top = max(box.top for box in gates)
-        rect(top, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
-        for gate in gates[2::4]:
-            via(top, "GatPoly", "Metal1", gate.center().x, poly_top + 0.15, columns=2, rows=1)
-        rect(top, "Metal1", gates[0].left, poly_top + 0.02, gates[-1].right, poly_top + 0.28)
-        rect(top, "Metal1", -0.35, poly_top + 0.02, 0.35, poly_top + 0.7)
-        via(top, "Metal1", "Metal3", 0.0, poly_top + 0.7)
+        rect(top, "Metal1", side * (bus_x + 0.35), y - 0.76, -side * strips[-1].right, y - 0.50)
+        via(top, "Metal1", "Metal5", side * bus_x, y - 0.63)
+        for cell, trans, x in placed:
+            gates = extent(cell, "GatPoly", trans)
+            poly_top = max(box.top for box in gates)
+            rect(top, "GatPoly", gates[0].left, poly_top, gates[-1].right, poly_top + 0.3)
+            contacts = gates[2::4] if cell is device else gates
+            for gate in contacts:
+                via(top, "GatPoly", "Metal1", gate.center().x, poly_top + 0.15, columns=2 if cell is device else 1, rows=1)
+            rect(top, "Metal1", gates[0].left, poly_top + 0.02, gates[-1].right, poly_top + 0.28)
+            rect(top, "Metal1", x - 0.35, poly_top + 0.02, x + 0.35, poly_top + 0.7)
+            via(top, "Metal1", "Metal3", x, poly_top + 0.7)
 
     # VTUNE down the axis
-    rect(top, "Metal3", -0.3, VAR_RING[1] - 1.0, 0.3, row_y[0] + 2.0)
-    label(top, "Metal3", "VTUNE", 0.0, VAR_RING[1] - 0.5)
+    rect(top, "Metal3", -0.3, ring[1] - 1.0, 0.3, row_y[0] + 2.0)
+    label(top, "Metal3", "VTUNE", 0.0, ring[1] - 0.5)
+
+    # VCOMP: a Metal3 line over each end, joined on Metal4 below the rows and
+    # taken to the bottom edge on Metal2, left of the axis as VVAR is right
+    for side in (-1, 1):
+        rect(top, "Metal3", side * seg_x - 0.3, VCOMP_Y - 0.3, side * seg_x + 0.3, row_y[0] + 2.0)
+        via(top, "Metal3", "Metal4", side * seg_x, VCOMP_Y)
+    rect(top, "Metal4", -seg_x - 0.3, VCOMP_Y - 0.3, seg_x + 0.3, VCOMP_Y + 0.3)
+    via(top, "Metal2", "Metal4", -2.0, VCOMP_Y)
+    rect(top, "Metal2", -2.15, ring[1] - 1.0, -1.85, VCOMP_Y)
+    label(top, "Metal2", "VCOMP", -2.0, ring[1] - 0.5)
 
     # NWell with a tie above and below, joined on Metal2 at both sides
-    well_x = half + 1.2
+    well_x = outer + 1.2
     well_top, well_bottom = row_y[0] + 4.2, row_y[3] - 3.0
     rect(top, "NWell", -well_x, well_bottom, well_x, well_top)
-    tie = pcell("ntap1", w=2 * half + 1.2, l=1.0)
+    tie = pcell("ntap1", w=2 * outer + 1.2, l=1.0)
     for y in (well_top - 1.6, well_bottom + 0.6):
-        place(top, tie, -half - 0.6, y)
+        place(top, tie, -outer - 0.6, y)
         for side in (-1, 1):
-            via(top, "Metal1", "Metal2", side * (half + 0.3), y + 0.5, rows=1)
+            via(top, "Metal1", "Metal2", side * (outer + 0.3), y + 0.5, rows=1)
     for side in (-1, 1):
-        rect(top, "Metal2", side * (half + 0.15), well_bottom + 1.1, side * (half + 0.45), well_top - 1.1)
+        rect(top, "Metal2", side * (outer + 0.15), well_bottom + 1.1, side * (outer + 0.45), well_top - 1.1)
     label(top, "Metal1", "VCC", 0.0, well_top - 1.1)
 
-    # bias resistors under the diffusion buses, VVAR bar between their far ends
+    # Bias resistors lie along the bottom of the well, outer ends under the
+    # diffusion buses, so that the cell is no taller than its caps need: the
+    # cell's height is a tank wire of the macro.
     bias_w, bias_l = VAR_BIAS_R
     resistor = pcell("rppd", w=bias_w, l=bias_l, b="0")
-    res_y = well_bottom - 1.0 - bias_l
+    head = extent(resistor, "Metal1")[0].center().y
+    inner = []
     for side in (-1, 1):
-        trans = place(top, resistor, side * VAR_BUS_X - bias_w / 2, res_y)
-        low, high = extent(resistor, "Metal1", trans)
-        via(top, "Metal1", "Metal5", side * VAR_BUS_X, high.center().y)
-        rect(top, "Metal5", side * VAR_BUS_X - 0.35, high.center().y, side * VAR_BUS_X + 0.35, row_y[0] - 0.3)
-        label(top, "Metal5", "SP" if side < 0 else "SN", side * VAR_BUS_X, high.center().y + 1.0)
-    rect(top, "Metal1", -VAR_BUS_X - 0.3, low.bottom, VAR_BUS_X + 0.3, low.top)
-    via(top, "Metal1", "Metal2", 2.0, low.center().y, rows=1)
-    rect(top, "Metal2", 1.85, VAR_RING[1] - 1.0, 2.15, low.center().y)
-    label(top, "Metal2", "VVAR", 2.0, VAR_RING[1] - 0.5)
+        x = -bus_x - head + bias_l if side < 0 else bus_x + head
+        trans = db.DTrans(db.DTrans.R90, x, resistor_y)
+        top.insert(db.DCellInstArray(resistor.cell_index(), trans))
+        heads = extent(resistor, "Metal1", trans)
+        far, near = (heads[0], heads[1]) if side < 0 else (heads[1], heads[0])
+        inner.append(near)
+        via(top, "Metal1", "Metal5", side * bus_x, far.center().y)
+        rect(top, "Metal5", side * bus_x - 0.35, far.center().y, side * bus_x + 0.35, row_y[0] - 0.3)
+        label(top, "Metal5", "SP" if side < 0 else "SN", side * bus_x, far.center().y + 1.0)
+    bar_y = inner[0].center().y
+    rect(top, "Metal1", inner[0].left, bar_y - 0.15, inner[1].right, bar_y + 0.15)
+    via(top, "Metal1", "Metal2", 2.0, bar_y, rows=1)
+    rect(top, "Metal2", 1.85, ring[1] - 1.0, 2.15, bar_y)
+    label(top, "Metal2", "VVAR", 2.0, ring[1] - 0.5)
 
     # coupling caps: bottom plate on the diffusion bus, top plate up to TP and TN
-    cap = pcell("cmim", w=VAR_CAP, l=VAR_CAP)
+    cap = pcell("cmim", w=cap_w, l=cap_l)
     for side, name in ((-1, "TP"), (1, "TN")):
-        inner = VAR_BUS_X + 0.35 + 0.6
-        left = -inner - VAR_CAP if side < 0 else inner
-        bottom = -VAR_CAP / 2
-        place(top, cap, left, bottom)
-        middle = left + VAR_CAP / 2
+        inner = bus_x + 0.35 + 0.6
+        left = -inner - cap_w if side < 0 else inner
+        place(top, cap, left, -cap_l / 2)
+        middle = left + cap_w / 2
         for dx in (-4.0, -2.0, 0.0, 2.0, 4.0):
             for dy in (-4.0, -2.0, 0.0, 2.0, 4.0):
                 cut(top, "TopVia2", middle + dx, dy, 0.9)
-        rect(top, "TopMetal2", middle - 4.95, -4.95, middle + 4.95, VAR_RING[2] + 1.5)
-        label(top, "TopMetal2", name, middle, VAR_RING[2] + 1.0)
+        rect(top, "TopMetal2", middle - 4.95, -4.95, middle + 4.95, ring[2] + 1.5)
+        label(top, "TopMetal2", name, middle, ring[2] + 1.0)
 
         # through-bar in line with the core's collector bus, which abuts from above
-        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), VAR_RING[1] - 1.0, side * max(COLLECTOR_X + 1.25, abs(middle) - 3.0), VAR_RING[2] + 1.5)
+        rect(top, "TopMetal2", side * (COLLECTOR_X - 1.25), ring[1] - 1.0, side * max(COLLECTOR_X + 1.25, abs(middle) - 3.0), ring[2] + 1.5)
 
-    substrate_ring(top, -VAR_RING[0], VAR_RING[1], VAR_RING[0], VAR_RING[2])
+    substrate_ring(top, -ring[0], ring[1], ring[0], ring[2])
     return top
 
 
