@@ -152,3 +152,23 @@ def settle_into(time, values, start, final, tolerance):
     before, after = abs(values[index] - final) - tolerance, abs(values[index + 1] - final) - tolerance
     crossing = time[index] + before / (before - after) * (time[index + 1] - time[index])
     return max(crossing - start, 0.0)
+
+
+def settle_together(time, waves, finals, slopes, start, band):
+    """Time from start until several bias nodes hold a frequency within band for good.
+
+    Each node's error is its distance from its final value times its slope (Hz/V), and
+    the errors add whatever their signs, so the band holds in the worst case.
+    """
+    if not (len(waves) == len(finals) == len(slopes) > 0):
+        raise MeasureError("waves, finals and slopes must be equal, non-empty lists")
+    slopes = np.asarray(slopes, dtype=float)
+    if not np.all(np.isfinite(slopes)) or np.any(slopes == 0):
+        raise MeasureError(f"every slope must be finite and non-zero, not {slopes.tolist()}")
+    error = np.zeros(len(time))
+    for wave, final, slope in zip(waves, finals, slopes):
+        _, values, _, _ = _window(time, wave, start, None)
+        if not np.isfinite(final):
+            raise MeasureError("a final value is not finite")
+        error = error + np.abs(slope * (values - final))
+    return settle_into(time, error, start, 0.0, band)

@@ -161,3 +161,33 @@ def test_hysteresis_edges_in_both_directions():
     assert np.all(np.diff(rise) == pytest.approx(1e-9, rel=1e-6))
     with pytest.raises(MeasureError):
         waveform.crossings(time, values, 0.0, "rise", hysteresis=-0.1)
+
+
+def test_settle_together_known():
+    time, vvar = decay(2e-6, 40e-6, 10e-9, initial=1.5, final=1.15)
+    _, vcomp = decay(2e-6, 40e-6, 10e-9, initial=1.5, final=0.8)
+    alone = waveform.settle_together(time, [vvar], [1.15], [-2e9], 1e-6, 1e6)
+    assert alone == pytest.approx(2e-6 * np.log(0.35 * 2e9 / 1e6), rel=1e-3)
+    both = waveform.settle_together(time, [vvar, vcomp], [1.15, 0.8], [-2e9, 1e9], 1e-6, 1e6)
+    assert both == pytest.approx(2e-6 * np.log((0.35 * 2e9 + 0.7 * 1e9) / 1e6), rel=1e-3)
+
+
+def test_settle_together_errors_add_in_either_order():
+    time, slow = decay(6.4e-6, 100e-6, 10e-9, initial=1.5, final=1.15)
+    _, fast = decay(4e-6, 100e-6, 10e-9, initial=1.5, final=0.8)
+    one = waveform.settle_together(time, [slow, fast], [1.15, 0.8], [1e9, 3e9], 1e-6, 1e6)
+    other = waveform.settle_together(time, [fast, slow], [0.8, 1.15], [3e9, 1e9], 1e-6, 1e6)
+    assert one == pytest.approx(other, rel=1e-9)
+    assert one > waveform.settle_into(time, slow, 1e-6, 1.15, 1e-3)
+
+
+def test_settle_together_refuses_bad_input():
+    time, values = decay(2e-6, 40e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        waveform.settle_together(time, [values], [1.15, 0.8], [1e9], 1e-6, 1e6)
+    with pytest.raises(MeasureError):
+        waveform.settle_together(time, [values], [1.15], [0.0], 1e-6, 1e6)
+    with pytest.raises(MeasureError):
+        waveform.settle_together(time, [values[:-1]], [1.15], [1e9], 1e-6, 1e6)
+    with pytest.raises(MeasureError):
+        waveform.settle_together(time, [values], [float("nan")], [1e9], 1e-6, 1e6)
