@@ -21,8 +21,8 @@ order in which they are stacked, with the length of tank wire between them.
 ::
 
    VCC 1.5 V --+-- ind_tank    103 pH, Q 12, centre tap on VCC
-               |      |            21 um of tank wire a side
-               |   varactor    PMOS pair, gates on VTUNE, diffusions AC-coupled and biased from VVAR
+               |      |            15 um of tank wire a side
+               |   varactor    PMOS pair on VTUNE and compensation segment on VCOMP, diffusions AC-coupled and biased from VVAR
                |      |            25 um a side
                |   vco_core    Q1, Q2 npn13G2, base dividers C1 and C2          TP, TN
                |      |            58 um (TP) and 54 um (TN)
@@ -30,7 +30,7 @@ order in which they are stacked, with the length of tank wire between them.
                |
                |   buffer      TP, TN -> followers -> cascoded pair -------------> OUTP, OUTN   (VDDO)
                |   div_in      TP, TN -> followers -> div16, 4 CML toggle stages -> DIVP, DIVN   (VDDO)
-   IREF 100 uA --> bias        tail mirror (ITRIM[2:0], EN), VB, VVAR, buffer and divider tails (DIVEN)
+   IREF 100 uA --> bias        tail mirror (ITRIM[2:0], EN), VB, VVAR, VCOMP, buffer and divider tails (DIVEN)
 
 The macro holds no synthesised logic. EN, DIVEN, BAND and ITRIM are decoded by transistor
 inverters inside the bias block and the band bank, and the band trim runs on the tester
@@ -54,7 +54,7 @@ VCC               supply     VCC     Core, tank centre tap, varactor well, band 
 VDDO              supply     VDDO    Buffer, divider input followers and div16
 VSS               ground             Common ground
 IREF              input      analog  100 uA reference current sunk by the macro, steered to VSS while EN is low
-EN                input      VCC     Macro on when high. When low, every current is off and VVAR is held at VCC
+EN                input      VCC     Macro on when high. When low, every current is off and VVAR and VCOMP are held at VCC
 VTUNE             input      analog  Varactor gates, 0.3 to 1.2 V from the PLL loop filter. The frequency rises with VTUNE
 BAND0 to BAND3    input      VCC     Band code, BAND3 the most significant bit. Bit k switches 2^k bank units. A higher code lowers the frequency
 ITRIM0 to ITRIM2  input      VCC     Core tail current in binary slices, set with BAND (table 8b)

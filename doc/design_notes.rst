@@ -371,3 +371,36 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        read the mean tail node 0.443 V against 0.494 V at 0.5 ps, the forward-Vbc margin
        0.115 V against 0.053 V and the tank 0.26% lower (signoff sim of osc at tt).
      - Rejected: every bench keeps 0.5 ps.
+   * - A transient of the whole circuit at tt code 6 read 26.65 GHz with the schematic
+       varactor, core and band array, against 24.125 GHz in tune on their layouts, so a
+       code search on the schematic lands about nine codes away from the drawn part's.
+     - The schematic cells leave out the drawn diffusion area of the varactor (about
+       27 um^2 a side to the NWell), the wiring of every drawn cell and the array's bars.
+     - The varactor's sizes were set on its drawn and extracted cell, which
+       ``layout/draw_core.py`` draws from the same sizes as ``circuits/varactor.sp``.
+       The core and the band array stay as drawn.
+   * - tune at tt stopped in its first transient with "Timestep too small" at 7.5 ps, at
+       the end of the tank kick, on the VCOMP diode (npn13G2, Nx = 20, 100 uA).
+     - The 20-emitter diode on VCC stalls the step control at the kick's edge. The same
+       deck runs through with Nx = 4, and so does every later tune run with Nx = 4 at
+       about 4 uA per emitter, so the emitter count and not the density is at fault.
+     - The diode has Nx = 4, and a 10 kOhm emitter resistor on its IREF sink cuts its
+       current to about 15 uA, which gives the low density and 1.3 mV/C.
+   * - The first cut of the compensation (8 fingers of 0.5 um on the 48-finger pair,
+       21 um coupling caps, VCOMP 0.75 V at tt) held f(0.75 V) within -6 and -23 MHz of
+       its 27 C value at tt, but moved the tt trim from code 6 to code 3; ss would trim
+       below code 2.
+     - A segment in inversion adds most of its own capacitance at 27 C, and the
+       larger coupling caps add to it, about 2.7 band codes in all.
+     - The bias resistors lie along the bottom of the well, so the varactor cell is 6 um
+       shorter on the coil side (tank wire 21 to 15 um). The band bank's 2 x 5.3 fF
+       centring pair is removed, the segment is 4 fingers of 0.9 um and VCOMP sits
+       about 50 mV higher. tt trims code 8, ss codes 4 and ff_cold code 12.
+   * - The varactor's c_ratio fell to 1.341 at ss_hot with VCOMP stood in by VCC - 0.7 V,
+       then to 1.362 at ff_cold with a stand-in that follows temperature.
+     - The segment's capacitance does not move with VTUNE, so it lowers the ratio of the
+       differential capacitance between 0.3 and 1.2 V.
+     - The coupling caps are 34 x 21 um and the segment channels 0.9 um. The bench's
+       VCOMP stand-in is VCC less the Vbe of the bias block's diode at its current, so
+       that it follows temperature as VCOMP does. c_ratio reads 1.383 at ss_cold, its
+       worst corner (signoff run of signoff/varactor.toml).

@@ -84,3 +84,15 @@ sim of tune at each corner, extracted cells. With ITRIM set with the band code (
 table 8b) the same runs read -9.5 MHz at ss_hot and ss_cold (24.009 GHz at -40 C), -4.5 MHz
 at ff_cold, whose code 11 keeps ITRIM 4, and +4.8 MHz at tt. The row stays open with those
 figures.
+
+The change that holds the band is a larger varactor with a compensation segment. The
+coupling caps are 34 x 21 um, the tuning pair has 52 fingers a side, and four 0.9 um
+fingers a side with their gates on VCOMP (VCC less the Vbe of a diode on an IREF sink,
+about 1.3 mV/C) sit on the same diffusions. The bias resistors lie along the well, which
+shortens the coil-side tank wire from 21 to 15 um, and the band bank's centring pair is
+removed. tune then reads a margin of 180.3 MHz at tt (code 7), 189.0 MHz at ss_hot and
+ss_cold (code 3) and 160.1 MHz at ff_cold (code 12), with 0.3 to 1.2 V spanning 705 to
+707 MHz at 27 C at those codes. At tt, f(0.75 V) at code 7 moves by -28 MHz at -40 C and
++0.5 MHz at 125 C against 27 C. The tune figures come from ``signoff sim`` of tune at each
+corner on the extracted core, varactor and array; the 27 C ranges and the f(0.75 V) drift
+come from transients of the same decks at 27 C, -40 C and 125 C outside the benches.

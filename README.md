@@ -4,7 +4,9 @@ vco24 is a 24 GHz LC VCO hard macro on IHP SG13G2 for industrial and automotive 
 the 24.00 to 24.25 GHz band. A cross-coupled npn13G2 pair drives each base from the
 opposite collector through a capacitive divider (n = 1 + C2/C1), so the base bias is set
 apart from the collectors. The tank is a lumped inductor with a Q of 12, an inversion-mode
-PMOS varactor and a 4-bit binary MIM band bank. An rppd-degenerated npn13G2 mirror with a
+PMOS varactor and a 4-bit binary MIM band bank. A compensation segment on the varactor's
+diffusions has its gates on VCOMP, VCC less the Vbe of a diode, which rises with temperature
+and cancels the tank's drift, so that a part trimmed at 27 C keeps its band from -40 to 125 C. An rppd-degenerated npn13G2 mirror with a
 3-bit trim sets the tail current from a 100 uA reference. An emitter-follower buffer drives
 100 Ohm differential, and a static CML divide-by-16 gives the test output that a production
 tester counts to set the band. The tester sets the tail trim ITRIM with the band code, one
@@ -15,8 +17,8 @@ swing at the low codes near its value at the centre code.
 
 ```
  VCC 1.5 V --+-- ind_tank (103 pH, Q 12, centre tap on VCC)
-             |      |tank_wire 21 um          tank_wire 21 um|
-             |   varactor   PMOS pair, gates on VTUNE, diffusions -Cc- tank, biased from VVAR
+             |      |tank_wire 15 um          tank_wire 15 um|
+             |   varactor   PMOS pair on VTUNE, segment on VCOMP, diffusions -Cc- tank, biased from VVAR
              |      |tank_wire 25 um          tank_wire 25 um|
              |     TP o-------------------------------------o TN             VDDO 2.5 V
              |   vco_core   Q1, Q2 npn13G2 (two halves each), C1 TP->B2, TN->B1, C2 to VSS
@@ -24,7 +26,7 @@ swing at the low codes near its value at the centre code.
              |   band_array 15 units and 20 dummies   band_bank  drivers, BAND[3:0] |
              |   buffer     TP, TN -Cc-> followers -> cascoded pair -> OUTP/OUTN ------+
              |   div_in     TP, TN -Cc-> followers -> div16 (4 CML T flip-flops) ------+-> DIVP/DIVN
- IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN), VB, VVAR, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
+ IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN), VB, VVAR, VCOMP, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
 ```
 
 The core, the varactor and the band's unit array are drawn by `layout/draw_core.py` and
@@ -103,8 +105,9 @@ dead-part refusal and the planted trim fault in CI. The datasheet is `doc/datash
 ## 3 Stability and start-up
 
 The macro holds no feedback amplifier and no self-biased block. Every bias current is a
-mirror of the IREF pin, VB is a diode on a resistor fed from that mirror, and VVAR comes
-from a replica fed from it, so no stability row and no self-bias start-up row applies.
+mirror of the IREF pin, VB is a diode on a resistor fed from that mirror, VVAR comes
+from a replica fed from it and VCOMP from a diode on an IREF sink, so no stability row and
+no self-bias start-up row applies.
 The oscillator's own start-up is the specification's `startup` row (osc.t90_ns, from
 seeded noise after EN).
 
