@@ -118,7 +118,7 @@ out), and names the case of section 2 under which an open finding was repaired.
      - The tune bench holds the code found at 27 C and measures the tuning range at -40 C
        and 125 C. The project's row band_hold bounds its margin.
      - tune prints hold_margin_mhz and the band ends at both temperatures.
-     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure. With the drawn tank the row is open (section 3).
+     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure. With the drawn tank the row is open (section 4).
    * - R2-2
      - The wiring between the inductor and the core, varactor and bank adds about 15 pH to
        a tank of 100 to 160 pH, which no capacitive wire estimate shows.
@@ -136,7 +136,7 @@ The first circuit was reviewed from its netlists, from the osc waveforms at tt a
 of a clean-clone CI run, and by working concrete cases of the next stage's plan through
 it (R3-1 to R3-14). The table keeps each case with its severity, the fix, and the run or
 row of this project that shows it. The status column gives the figures of the runs named
-in section 3.
+in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,82 @@ in section 3.
      - trim_landing at every corner; tests/test_model_sv.py.
      - Met. trim_err_steps 0.381 at worst (ss_hot), on the code that tune finds by transients at every corner.
 
-3 Runs
+3 Review of the drawn circuit
+----------------------------
+
+The drawn circuit was reviewed from the bench logs of a clean-clone CI run at each corner,
+from nine transients of the whole circuit at code 6 at tt over VTUNE compared with the model
+of the same run, and by working concrete cases of the plan for tuning range and temperature
+through it (R4-1 to R4-6). The status column gives the figures of the runs named in section
+4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 25 8 22 18 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R4-1
+     - pnoise at ss_hot stopped at code 3, 1.176 V and 24.02 GHz, one code above tune's
+       code, and its FM term took a slope of 0.44 GHz/V where the target's is about
+       1.25 GHz/V.
+     - serious
+     - pnoise places the oscillator within 0.1% of 24.125 GHz by transients, moves to the
+       next code where 0.3 or 1.2 V falls short, and fails otherwise.
+     - pnoise prints freq_ghz and code at every corner; tests/test_search.py (placement on
+       curves with a known answer, the next code in both directions, a target out of reach).
+     - @R41@
+   * - R4-2
+     - The model's slope near 0.75 V was 1.84 to 2.05 GHz/V at code 6 (tt) against
+       1.24 GHz/V in the transistors, and negative from 0.3 to 0.45 V.
+     - serious
+     - The model's varactor term is a large-signal C-V fitted to five transients at code 8
+       (0.3 to 1.2 V), and the large-signal ratio gets a temperature term from code 8 at
+       -40, 27 and 125 C.
+     - model prints tuning_err_pct (code 8 at 0.45 and 0.9 V) and slope_err_pct (0.725 to
+       0.775 V at the trimmed code); rows model_tuning (0.5%) and model_slope (15%).
+     - @R42@
+   * - R4-3
+     - The mismatch and crossing records predated four circuit changes, and 23 mismatch
+       samples at the outer corners were not judged.
+     - serious
+     - Both records run again on the circuit, every sample judged.
+     - ``make mismatch``, ``make crossings``.
+     - Run on 2026-12-23 on the circuit before the compensation segment, every sample
+       judged (section 4). Not run again on the present circuit, so the pending list
+       keeps it.
+   * - R4-4
+     - The README gave a CI wall time from an older commit, and said nothing of
+       ``make sim`` ending in make's Error 1 while a row of osc is open.
+     - minor
+     - README figures from the final clean-clone run, and a paragraph on ``make sim``.
+     - README sections 2 and 4.
+     - @R44@
+   * - R4-5
+     - A VVAR temperature slope only slides the C-V step, whose ends are flat, so it can
+       not hold f(0.3 V) and f(1.2 V), and band_hold stays near -14 MHz at ss.
+     - serious
+     - A larger tuning varactor (coupling caps 34 x 21 um, 52 fingers a side) and a
+       compensation segment (four 0.9 um fingers a side on the same diffusions) whose
+       gates sit on VCOMP, VCC less the Vbe of a diode on an IREF sink, filtered through
+       400 kOhm and 8 pF. The band bank's centring pair is removed.
+     - tune prints hold_margin_mhz at every corner (row band_hold); vvar settle_us judges
+       VVAR and VCOMP together.
+     - @R45@
+   * - R4-6
+     - Taps hung from VVAR can not stagger the C-V upward, and downward they leave 0.35
+       step above 0.75 V at ss_hot.
+     - serious
+     - No linearisation. tune prints the large-signal slope at 0.4, 0.75 and 1.1 V at the
+       trimmed code, and no row bounds it.
+     - tune slope_0v4_mhz_v, slope_0v75_mhz_v and slope_1v1_mhz_v; cv rows.
+     - @R46@
+
+4 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
