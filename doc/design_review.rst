@@ -118,7 +118,7 @@ out), and names the case of section 2 under which an open finding was repaired.
      - The tune bench holds the code found at 27 C and measures the tuning range at -40 C
        and 125 C. The project's row band_hold bounds its margin.
      - tune prints hold_margin_mhz and the band ends at both temperatures.
-     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure. With the drawn tank the row is open (section 4).
+     - hold_margin_mhz 86 (tt), 131 (ss_hot and ss_cold), 58 MHz (ff_cold), with the divider on. The shift from DIVEN is not in this figure. With the drawn tank the row was open until the compensation segment (R4-5).
    * - R2-2
      - The wiring between the inductor and the core, varactor and bank adds about 15 pH to
        a tank of 100 to 160 pH, which no capacitive wire estimate shows.
@@ -281,7 +281,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        next code where 0.3 or 1.2 V falls short, and fails otherwise.
      - pnoise prints freq_ghz and code at every corner; tests/test_search.py (placement on
        curves with a known answer, the next code in both directions, a target out of reach).
-     - @R41@
+     - Met. pnoise places code 7 at 24.148 GHz (tt), code 4 at 24.144 GHz (ss_hot), code 3 at 24.104 GHz (ss_cold) and code 11 at 24.118 GHz (ff_cold), each within 0.1%, with Kvco of 0.79 to 1.71 GHz/V and -96.4 dBc/Hz at worst (ss_cold).
    * - R4-2
      - The model's slope near 0.75 V was 1.84 to 2.05 GHz/V at code 6 (tt) against
        1.24 GHz/V in the transistors, and negative from 0.3 to 0.45 V.
@@ -291,7 +291,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        -40, 27 and 125 C.
      - model prints tuning_err_pct (code 8 at 0.45 and 0.9 V) and slope_err_pct (0.725 to
        0.775 V at the trimmed code); rows model_tuning (0.5%) and model_slope (15%).
-     - @R42@
+     - Open. tuning_err_pct 0.262% at worst (ss_hot). slope_err_pct 14.6% (tt), 8.3% (ss_hot), 1.2% (ff_cold) and 24.0% (ss_cold), so model_slope is open at ss_cold on the circuit with the compensation segment.
    * - R4-3
      - The mismatch and crossing records predated four circuit changes, and 23 mismatch
        samples at the outer corners were not judged.
@@ -307,7 +307,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - minor
      - README figures from the final clean-clone run, and a paragraph on ``make sim``.
      - README sections 2 and 4.
-     - @R44@
+     - Done. README sections 2 and 4 carry the figures and wall time of the final clean-clone run.
    * - R4-5
      - A VVAR temperature slope only slides the C-V step, whose ends are flat, so it can
        not hold f(0.3 V) and f(1.2 V), and band_hold stays near -14 MHz at ss.
@@ -318,7 +318,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        400 kOhm and 8 pF. The band bank's centring pair is removed.
      - tune prints hold_margin_mhz at every corner (row band_hold); vvar settle_us judges
        VVAR and VCOMP together.
-     - @R45@
+     - Met. hold_margin_mhz 180.3 (tt, code 7), 189.0 (ss_hot and ss_cold, code 3) and 160.1 MHz (ff_cold, code 12). vvar settle_us 71.2 us at worst (ss_hot). spare_codes 3 at worst, cv 1.106 step at worst, loop_gain 2.08 to 4.75.
    * - R4-6
      - Taps hung from VVAR can not stagger the C-V upward, and downward they leave 0.35
        step above 0.75 V at ss_hot.
@@ -326,25 +326,26 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - No linearisation. tune prints the large-signal slope at 0.4, 0.75 and 1.1 V at the
        trimmed code, and no row bounds it.
      - tune slope_0v4_mhz_v, slope_0v75_mhz_v and slope_1v1_mhz_v; cv rows.
-     - @R46@
+     - Printed. At tt 232, 1538 and 191 MHz/V at 0.4, 0.75 and 1.1 V; over the corners 1538 to 1689 MHz/V at 0.75 V and 72 to 318 MHz/V at the ends.
 
 4 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
-(commit b85a127), which runs ``signoff run`` on every configuration: the core, the varactor and
-the band array extracted (capacitance only) and every other block as its schematic, at tt,
-ss_hot, ss_cold and ff_cold, and with mismatch at tt where a row has samples. The drawn
-cells passed DRC and LVS in the same run.
+(commit b85a127), and that of section 3 from the same in a clean clone of commit fae9624.
+Each runs ``signoff run`` on every configuration: the core, the varactor and the band array
+extracted (capacitance only) and every other block as its schematic, at tt, ss_hot, ss_cold
+and ff_cold, and with mismatch at tt where a row has samples. The drawn cells passed DRC and
+LVS in the same runs.
 
 The crossing record (doc/crossings.rst, ``make crossings``, run on 2026-12-23 on the circuit
-of this commit) holds every block's shortest bench at the four crossings. Every row is met
+before the compensation segment) holds every block's shortest bench at the four crossings. Every row is met
 there but two of the osc bench at the fast, hot, low-supply crossing: core_vbc_margin_osc
 (-0.031 V at code 8 and ITRIM 4) and mos_stress (-6.3 mV, the open row of the four corners).
 Both stay in ``signoff/pending``.
 
 The mismatch record at the outer corners (doc/mismatch.rst, ``make mismatch``, run on
-2026-12-23 on the same circuit) judged every sample. steps met its rows over 30 samples at
+2026-12-23 on the same circuit, before the compensation segment) judged every sample. steps met its rows over 30 samples at
 ss_hot and at ff_cold (step ratios 0.810 to 1.320 at the worst), out met its rows over 20
 samples at each corner (hd2_rej_db 31.4 dB at ss_hot sample 9 at the worst), and divrange
 met its rows over 20 samples at ss_cold (ratio 15.995 to 16.004). Every sample found its

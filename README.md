@@ -42,54 +42,56 @@ and the band array are their extracted layouts (capacitance only) and every othe
 its schematic. The model rows come from the model bench, which fits the real-number model to
 those transistors at each corner. signoff's own table labels each row "on the schematic",
 because it takes the figures of command benches as printed. The figures are those of the run
-of commit b85a127, which ended SIGNOFF OPEN with band_hold and mos_stress open.
+of commit fae9624, which ended SIGNOFF OPEN with model_slope and mos_stress open.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
 | function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
-| function | osc.div_ratio | 15.98 to 16.02 | 15.9978 (ss_cold) |
-| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.759 (tt) to 0.817 V (ss_hot) |
-| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.813 (tt) |
-| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.323 (tt) |
-| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.7 dBc/Hz (tt), Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.7 dBc/Hz (tt), Leeson estimate |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.9981 (ss_cold) |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.701 (ss_cold) to 0.789 V (ff_cold) |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.821 (tt sample 17) |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.330 (tt sample 24) |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.4 dBc/Hz (ss_cold), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.4 dBc/Hz (ss_cold), Leeson estimate |
 | startup | osc.t90_ns | 20 ns max | 11.9 ns (ss_hot) |
 | vce_peak | osc.vce_peak_v | 1.6 V max | 1.488 V (tt) |
-| output_power | out.pout_dbm | -6 dBm min | -4.38 dBm (ss_hot) |
-| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 35.9 dB (tt) |
+| output_power | out.pout_dbm | -6 dBm min | -4.48 dBm (ss_hot) |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 32.9 dB (tt sample 13) |
 | power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
-| model_frequency | model.freq_err_pct | 0.5% max | 0.216% (ss_hot), model against transistors |
-| trim_landing | model.trim_err_steps | 0.5 step max | 0.381 step (ss_hot), on the model |
+| model_frequency | model.freq_err_pct | 0.5% max | 0.252% (ss_hot), model against transistors |
+| trim_landing | model.trim_err_steps | 0.5 step max | 0.436 step (ff_cold), on the model |
 
 The project's own rows follow from the design review (`doc/design_review.rst`).
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
-| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 0.764 (ff_cold) |
-| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 0.949 (ss_hot) |
-| spare_codes | tune.spare_codes | 2 min | 2 (ss_hot) |
-| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.62% (ff_cold), with ITRIM changing between codes |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | -9.5 MHz (ss_hot and ss_cold), open |
-| vvar_settling | vvar.settle_us | 100 us max | 53.4 us (ss_hot) |
-| divider_pull | vvar.pull_steps | 0.2 step max | 0.006 (ss_hot) |
+| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.106 (ff_cold) |
+| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.299 (ss_hot) |
+| spare_codes | tune.spare_codes | 2 min | 3 (ss_hot, ss_cold and ff_cold) |
+| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.68% (ff_cold), with ITRIM changing between codes |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 160.1 MHz (ff_cold) |
+| vvar_settling | vvar.settle_us | 100 us max | 71.2 us (ss_hot), VVAR and VCOMP together |
+| divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
 | divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
-| divider_range_high | divrange.ratio_max | 16.02 max | 16.004 (ss_hot) |
+| divider_range_high | divrange.ratio_max | 16.02 max | 16.005 (ss_hot) |
 | collector_current | osc.ic_peak_ma | 1.2 mA max | 1.03 mA (ff_cold) |
-| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.016 V (ss_hot) |
-| core_vce | tune.core_vce_min_v | 0.3 V min | 0.587 V (ss_hot) |
-| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.401 V (ss_cold) |
-| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.038 V (ff_cold) |
-| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.625 V (ff_cold) |
-| tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.335 V (ss_cold) |
-| loop_gain | steps.loop_gain | 2 to 5 | 2.11 (ss_hot) to 4.91 (ff_cold) |
+| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.047 V (ss_cold) |
+| core_vce | tune.core_vce_min_v | 0.3 V min | 0.614 V (ss_cold) |
+| tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.398 V (ss_cold) |
+| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.061 V (ff_cold) |
+| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.638 V (tt) |
+| tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.338 V (ss_cold) |
+| loop_gain | steps.loop_gain | 2 to 5 | 2.08 (ss_hot) to 4.75 (ff_cold) |
 | itrim_step_min | itrim.step_min_pct | 6% min | 7.44% (ff_cold) |
 | itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
-| mos_stress | osc.mos_stress_margin_v | 0 V min | -7.4 mV (ff_cold), open |
-| model_tuning | model.tuning_err_pct | 0.5% max | 0.225% (ss_hot), model against transistors |
-| model_slope | model.slope_err_pct | 15% max | 10.1% (ss_hot), model against transistors |
+| mos_stress | osc.mos_stress_margin_v | 0 V min | -6.2 mV (ff_cold), open |
+| model_tuning | model.tuning_err_pct | 0.5% max | 0.262% (ss_hot), model against transistors |
+| model_slope | model.slope_err_pct | 15% max | 24.0% (ss_cold), open, model against transistors |
 
-The rows model_tuning and model_slope came after that run. Their figures are from `signoff sim`
-of the model bench alone at tt, ss_hot and ff_cold, and ss_cold has not been run for them.
+At the code trimmed at 27 C, 0.3 to 1.2 V spans 23.794 to 24.508 GHz at -40 C and 23.820 to
+24.514 GHz at 125 C at tt (code 7). tune also prints the large-signal tuning slope at that
+code, which no row bounds: 232, 1538 and 191 MHz/V at 0.4, 0.75 and 1.1 V at tt, and 72 to
+318 MHz/V at 0.4 and 1.1 V and 1538 to 1689 MHz/V at 0.75 V over the corners.
 
 The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`,
 `signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS in the same run). The
@@ -98,6 +100,11 @@ bank unit wired to the neighbouring bit fails LVS of the band array, bit 2 built
 units fails bank_bit_weight, and the trim's comparison reversed fails its own test. The
 phase-noise figure is a Leeson estimate from .noise at the operating point, the loaded tank
 Q and the simulated amplitude, with the FM and tail terms added. Flicker noise is left out.
+
+The mismatch record at the outer corners (`doc/mismatch.rst`) and the crossing record
+(`doc/crossings.rst`) were made on 2026-12-23 on the circuit before the larger varactor and
+its compensation segment, with every sample judged, and have not been run again since. Both
+are on the pending list.
 
 The macro holds no synthesised logic. EN, DIVEN, BAND and ITRIM are decoded by transistor
 inverters inside the bias block and the band bank, and the band trim runs on the tester, so
@@ -140,21 +147,10 @@ complete.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The clean-clone run of commit b85a127 with an empty HOME took 61 min 43 s of wall time on a
-machine with 8 cores at 2.0 GHz, against 71 min 7 s for commit c1bbe5c. The tank runs now
-start from their operating point and settle within a nanosecond, so they are shorter
-(`doc/design_notes.rst`); the time that this saved went to the ff_cold runs, where a first
-KLU run that needed ngspice's transient operating point ran to its end before the bench
-turned to nodesets. Later commits deselect that transient, which changes run times only; the
-figures of section 2 are those of the b85a127 run. The 30-minute aim is not met on this machine: the model bench, with a
-transient of the whole circuit at each of the 16 codes, takes about 25 minutes of CPU time a
-corner. The varactor fit and the slope check add six transients of 1.5 ns, which raised the
-bench's CPU time at tt by 21% (560 s to 680 s) and its wall time by 19% (191 s to 228 s), in
-`signoff sim` of the bench alone with at most three ngspice runs at once, beside other runs. The
-large-signal ratio's temperature term adds two more, at code 8 at the two fit temperatures other
-than the corner's. With them the bench took 721 s of CPU time and 245 s of wall time at tt,
-against 698 s and 242 s without, in `signoff sim` of the bench alone on three cores (`taskset`),
-beside other runs. The command benches run
+The clean-clone run of commit fae9624 with an empty HOME took 29 min 13 s of wall time on a
+machine with 8 cores at 2.4 GHz, within the 30-minute aim. `signoff run` of vco24 takes most
+of it, and the model bench (16 judge transients, the varactor fit and the slope check) and
+pnoise (its placement by transients) end last. The command benches run
 ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
 (`benches/ngspice.py`).
 
