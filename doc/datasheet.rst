@@ -421,7 +421,9 @@ band_array  123.06 x 139.53   17171       1483      155 devices,         step_ra
                                                     11 ports
 ==========  ================  ==========  ========  ===================  ========================================
 
-Table 9 gives the pins as ``layout/draw_core.py`` labels them, in um from each cell's origin.
+Table 9 gives the pins as ``layout/draw_core.py`` labels them, in um from each cell's origin. The varactor's positions are those of
+the cell before the compensation segment, which added the VCOMP label and moved the others,
+and have not been read again.
 B1 and B2 in the core and SP and SN in the varactor are labelled too, as inner nets for probing.
 
 *Table 9. Pin labels*
