@@ -5,8 +5,8 @@
 """Places vco24 within 0.1% of 24.125 GHz by transients and estimates its phase noise.
 
 The figure is a Leeson estimate from .noise, the loaded tank Q and the simulated
-amplitude, plus the FM term of the varactor gate and VTUNE noise and the tail
-noise at twice the carrier. Flicker noise is left out.
+amplitude, plus the FM term of the noise on VTUNE, VCOMP and the varactor
+diffusions and the tail noise at twice the carrier. Flicker noise is left out.
 """
 
 import concurrent.futures
@@ -17,7 +17,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import tank  # noqa: E402
+from benches import ngspice, tank  # noqa: E402
 from benches.tank import CENTRE_V, CODES, GRID, TARGET  # noqa: E402
 from meas import noise_factor, phase_noise, report, resonance, search  # noqa: E402
 
@@ -26,13 +26,53 @@ OFFSET = 1e6
 # block are active; every other noise source is a tank loss.
 ACTIVE = ("q.xdut.xcore.", "r.xdut.xcore.xq", "n.xdut.xcore.xrb", "q.xdut.xbias.", "r.xdut.xbias.", "n.xdut.xbias.")
 TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
-GATE = "xdut.xvar.sp"
+
+# ---- Frequency deviation
+# The tank moves with VTUNE, with VCOMP on the segment gates and with the diffusions
+# that the tuning pair and the segment share, each side holding half of them. Four
+# noiseless sources outside the macro sum these voltages, weighted by their
+# large-signal slopes, so that one .noise run gives the frequency deviation in MHz
+# with the shared noise correlated. The diffusion slope is taken against VVAR, which
+# sets both diffusions. It is steeper than the two gate slopes together, because the
+# diffusions' junctions to the NWell tune the tank as well.
+COMP = "xdut.vcomp"
+DIFFUSION_BIAS = "xdut.vvar"
+SIDES = ("xdut.xvar.sp", "xdut.xvar.sn")
+DEVIATION = "fm"
+HOLD_SPAN_V = 0.05
 
 # ---- Placement
 TOLERANCE = 1e-3 * TARGET
 PLACE_RANGE_V = (0.3, 1.2)
 KVCO_SPAN_V = 0.025
 TRANSIENTS = 10
+
+
+def deviation_sources(kvco, kvcomp, kdiffusion):
+    """Deck lines of v(fm), the tank's frequency deviation in MHz, from slopes in Hz/V."""
+    terms = [("vtune", kvco), (COMP, kvcomp), *((side, kdiffusion / 2) for side in SIDES)]
+    nodes = [*(f"{DEVIATION}{index}" for index in range(1, len(terms))), DEVIATION]
+    return [f"EFM{index + 1} {node} {below} {control} 0 {slope / 1e6:.9g}"
+            for index, (node, below, (control, slope)) in enumerate(zip(nodes, ["0", *nodes], terms))]
+
+
+def bias_noise(body):
+    """(VCOMP, VVAR, VCOMP's noise at the offset in V/rtHz) at the placed point."""
+    control = ["op", f"print v({COMP})", f"print v({DIFFUSION_BIAS})",
+               f"noise v({COMP}) IPROBE lin 1 {OFFSET:.6e} {OFFSET:.6e} 1", "setplot noise1", "print all"]
+    return bias_figures(ngspice.run("noise_vcomp", [tank.PROBE, *body], control, solver="sparse"))
+
+
+def bias_figures(output):
+    """(VCOMP, VVAR, VCOMP's noise density) from the log of bias_noise's run."""
+    return (ngspice.printed(output, f"v({COMP})"), ngspice.printed(output, f"v({DIFFUSION_BIAS})"),
+            tank.noise_density(output, "onoise_spectrum"))
+
+
+def held_resonance(code, vtune, node, volts, name):
+    """AC resonance at one point with a node of the macro held by a source."""
+    (f0, *_), = tank.resonances([(code, vtune)], name, (f"VHOLD {node} 0 {volts:.6f}",))
+    return f0
 
 
 def figures():
@@ -65,21 +105,42 @@ def figures():
     # is the secant of the placed transient and one 25 mV away at the same code,
     # because the swing smooths the C-V step and the AC slope overstates it.
     first, _ = search.band_code(lambda one: tank.LARGE_SIGNAL_RATIO * codes[one], TARGET, CODES)
-    code, vtune, frequency, kvco, _ = search.placement(measure, TARGET, first, start, slope, TOLERANCE, TRANSIENTS,
-                                                       CODES, *PLACE_RANGE_V, KVCO_SPAN_V)
+    code, vtune, frequency, kvco, points = search.placement(measure, TARGET, first, start, slope, TOLERANCE,
+                                                            TRANSIENTS, CODES, *PLACE_RANGE_V, KVCO_SPAN_V)
     amplitude = amplitudes[(code, vtune)]
+    other = points[-1][1]
 
     # the sweeps and noise runs at the placed point are independent, so they run side by side
     body = [f".param band={code} vtune={vtune:.6f} itrim={tank.ITRIM_OF_CODE[code]}"]
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        placed = pool.submit(tank.resonances, [(code, vtune)], "placed")
+        placed = pool.submit(tank.resonances, [(code, vtune), (code, other)], "placed")
         alone = pool.submit(tank.core_admittance, "core", body)
-        gate = pool.submit(tank.noise, "noise_gate", f"v({GATE},vtune)", "IPROBE", OFFSET, [tank.PROBE, *body])
-        (f0, total, sweep, admittance), = placed.result()
+        bias = pool.submit(bias_noise, body)
+        vcomp, vvar, comp_density = bias.result()
+        levels = {(node, sign): volts + sign * HOLD_SPAN_V / 2
+                  for node, volts in ((COMP, vcomp), (DIFFUSION_BIAS, vvar)) for sign in (-1, 1)}
+        held = {key: pool.submit(held_resonance, code, vtune, key[0], level, f"hold{index}")
+                for index, (key, level) in enumerate(levels.items())}
+        (f0, total, sweep, admittance), (f0_other, *_) = placed.result()
         tank_run = pool.submit(tank.noise, "noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
         tail_run = pool.submit(tank.noise, "noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
+        kvco_ac = search.secant_slope((vtune, f0), (other, f0_other))
+        kvcomp_ac, kdiffusion_ac = (search.secant_slope(*((levels[(node, sign)], held[(node, sign)].result())
+                                                          for sign in (-1, 1)))
+                                    for node in (COMP, DIFFUSION_BIAS))
+        if not (kvco_ac > 0 and kvcomp_ac > 0 and kdiffusion_ac < 0):
+            raise search.MeasureError(f"the AC resonance at code {code}, {vtune:.3f} V does not rise with VTUNE "
+                                      f"({kvco_ac:.4g} Hz/V) and VCOMP ({kvcomp_ac:.4g} Hz/V) and fall with VVAR "
+                                      f"({kdiffusion_ac:.4g} Hz/V)")
+
+        # The swing smooths every C-V step, so the AC slopes against VCOMP and VVAR are
+        # scaled by the transient over the AC Kvco of the same two VTUNE points.
+        kvcomp = phase_noise.large_signal_slope(kvcomp_ac, kvco, kvco_ac)
+        kdiffusion = phase_noise.large_signal_slope(kdiffusion_ac, kvco, kvco_ac)
+        deviation = pool.submit(tank.noise, "noise_fm", f"v({DEVIATION})", "IPROBE", OFFSET,
+                                [tank.PROBE, *body, *deviation_sources(kvco, kvcomp, kdiffusion)])
         core_sweep, core = alone.result()
-        tank_noise, gate_noise, tail_noise = tank_run.result(), gate.result(), tail_run.result()
+        tank_noise, deviation_noise, tail_noise = tank_run.result(), deviation.result(), tail_run.result()
     if len(core_sweep) != len(sweep) or abs(core_sweep - sweep).max() > 1.0:
         raise search.MeasureError("the core and tank sweeps have different frequency grids")
     passive = admittance - core.real
@@ -87,15 +148,19 @@ def figures():
     q_loaded = resonance.loaded_q(sweep, passive, f0)
 
     factor = noise_factor.noise_factor(noise_factor.parse_contributions(tank_noise), ACTIVE)
-    gate_density = tank.noise_density(gate_noise, "onoise_spectrum")
+    deviation_density = 1e6 * tank.noise_density(deviation_noise, "onoise_spectrum")
     tail_current = tank.noise_density(tail_noise, "inoise_spectrum") / math.pi
 
     leeson = phase_noise.leeson_dbc(factor, amplitude, 1 / load, frequency, q_loaded, OFFSET, temperature)
-    fm = phase_noise.fm_dbc(kvco, gate_density, OFFSET)
+    fm = phase_noise.deviation_dbc(deviation_density, OFFSET)
+    fm_vcomp = phase_noise.fm_dbc(kvcomp, comp_density, OFFSET)
     tank_current = 4 * phase_noise.BOLTZMANN * (temperature + 273.15) * load
     tail = leeson - 10 * math.log10(factor) + 10 * math.log10(tail_current ** 2 / tank_current)
     print("pnoise: Leeson estimate from .noise at the operating point; flicker noise is left out")
     return {"pn_dbc": phase_noise.sum_dbc(leeson, fm, tail), "leeson_dbc": leeson, "fm_dbc": fm, "tail_dbc": tail,
+            "fm_vcomp_dbc": fm_vcomp, "kvcomp_mhz_v": kvcomp / 1e6, "kvvar_mhz_v": kdiffusion / 1e6,
+            "kvco_ac_mhz_v": kvco_ac / 1e6, "kvcomp_ac_mhz_v": kvcomp_ac / 1e6, "kvvar_ac_mhz_v": kdiffusion_ac / 1e6,
+            "vcomp_v": vcomp, "vvar_v": vvar, "vcomp_noise_nv": comp_density * 1e9,
             "q_loaded": q_loaded, "nf_db": 10 * math.log10(factor), "amp_v": amplitude, "r_load_ohm": 1 / load,
             "kvco_mhz_v": kvco / 1e6, "vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9,
             "transients": len(runs)}

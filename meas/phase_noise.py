@@ -40,9 +40,26 @@ def fm_dbc(kvco_hz_per_v, vn_v_per_rthz, offset):
     _check_positive(offset=offset)
     if kvco_hz_per_v is None or vn_v_per_rthz is None or vn_v_per_rthz < 0:
         raise ValueError("Kvco and a non-negative noise density are needed")
-    if vn_v_per_rthz == 0 or kvco_hz_per_v == 0:
+    return deviation_dbc(abs(kvco_hz_per_v) * vn_v_per_rthz, offset)
+
+
+def deviation_dbc(deviation_hz_per_rthz, offset):
+    """FM term in dBc/Hz from the density of the frequency deviation: (fn / df)^2 / 2."""
+    _check_positive(offset=offset)
+    if deviation_hz_per_rthz is None or not math.isfinite(deviation_hz_per_rthz) or deviation_hz_per_rthz < 0:
+        raise ValueError(f"the deviation density must be a non-negative finite number, got {deviation_hz_per_rthz!r}")
+    if deviation_hz_per_rthz == 0:
         return -math.inf
-    return 10 * math.log10((kvco_hz_per_v * vn_v_per_rthz / offset) ** 2 / 2)
+    return 10 * math.log10((deviation_hz_per_rthz / offset) ** 2 / 2)
+
+
+def large_signal_slope(ac_slope, kvco, kvco_ac):
+    """AC slope of the tank against a bias node, scaled by the ratio of the transient
+    Kvco to the AC Kvco taken at the same code and VTUNE points."""
+    _check_positive(kvco=kvco, kvco_ac=kvco_ac)
+    if ac_slope is None or not math.isfinite(ac_slope):
+        raise ValueError(f"the AC slope must be a finite number, got {ac_slope!r}")
+    return ac_slope * kvco / kvco_ac
 
 
 def sum_dbc(*terms):
