@@ -35,11 +35,14 @@ TAIL_PROBE = "ITAILPROBE 0 xdut.tail dc 0 ac 1"
 # with the shared noise correlated. The diffusion slope is taken against VVAR, which
 # sets both diffusions. It is steeper than the two gate slopes together, because the
 # diffusions' junctions to the NWell tune the tank as well.
+# The slopes against VCOMP and VVAR come from transients with the node held 25 mV
+# above its operating point, against the placed transient, because the swing smooths
+# each C-V curve by its own amount and the tuning pair's ratio of transient to AC
+# slope does not carry over to the segment or the junctions.
 COMP = "xdut.vcomp"
 DIFFUSION_BIAS = "xdut.vvar"
 SIDES = ("xdut.xvar.sp", "xdut.xvar.sn")
 DEVIATION = "fm"
-HOLD_SPAN_V = 0.05
 
 # ---- Placement
 TOLERANCE = 1e-3 * TARGET
@@ -69,10 +72,10 @@ def bias_figures(output):
             tank.noise_density(output, "onoise_spectrum"))
 
 
-def held_resonance(code, vtune, node, volts, name):
-    """AC resonance at one point with a node of the macro held by a source."""
-    (f0, *_), = tank.resonances([(code, vtune)], name, (f"VHOLD {node} 0 {volts:.6f}",))
-    return f0
+def held_transient(code, vtune, node, volts, name):
+    """Transient frequency at one point with a node of the macro held by a source."""
+    frequency, _ = tank.transient(code, vtune, name, extra=(f"VHOLD {node} 0 {volts:.6f}",))
+    return frequency
 
 
 def figures():
@@ -105,38 +108,27 @@ def figures():
     # is the secant of the placed transient and one 25 mV away at the same code,
     # because the swing smooths the C-V step and the AC slope overstates it.
     first, _ = search.band_code(lambda one: tank.LARGE_SIGNAL_RATIO * codes[one], TARGET, CODES)
-    code, vtune, frequency, kvco, points = search.placement(measure, TARGET, first, start, slope, TOLERANCE,
-                                                            TRANSIENTS, CODES, *PLACE_RANGE_V, KVCO_SPAN_V)
+    code, vtune, frequency, kvco, _ = search.placement(measure, TARGET, first, start, slope, TOLERANCE, TRANSIENTS,
+                                                       CODES, *PLACE_RANGE_V, KVCO_SPAN_V)
     amplitude = amplitudes[(code, vtune)]
-    other = points[-1][1]
 
     # the sweeps and noise runs at the placed point are independent, so they run side by side
     body = [f".param band={code} vtune={vtune:.6f} itrim={tank.ITRIM_OF_CODE[code]}"]
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        placed = pool.submit(tank.resonances, [(code, vtune), (code, other)], "placed")
-        alone = pool.submit(tank.core_admittance, "core", body)
         bias = pool.submit(bias_noise, body)
+        placed = pool.submit(tank.resonances, [(code, vtune)], "placed")
+        alone = pool.submit(tank.core_admittance, "core", body)
         vcomp, vvar, comp_density = bias.result()
-        levels = {(node, sign): volts + sign * HOLD_SPAN_V / 2
-                  for node, volts in ((COMP, vcomp), (DIFFUSION_BIAS, vvar)) for sign in (-1, 1)}
-        held = {key: pool.submit(held_resonance, code, vtune, key[0], level, f"hold{index}")
-                for index, (key, level) in enumerate(levels.items())}
-        (f0, total, sweep, admittance), (f0_other, *_) = placed.result()
+        held = {node: pool.submit(held_transient, code, vtune, node, volts + KVCO_SPAN_V, f"hold_{node.split('.')[-1]}")
+                for node, volts in ((COMP, vcomp), (DIFFUSION_BIAS, vvar))}
+        (f0, total, sweep, admittance), = placed.result()
         tank_run = pool.submit(tank.noise, "noise_tank", "v(xdut.tp,xdut.tn)", "IPROBE", f0, [tank.PROBE, *body])
         tail_run = pool.submit(tank.noise, "noise_tail", "v(xdut.tail)", "ITAILPROBE", 2 * f0, [TAIL_PROBE, *body])
-        kvco_ac = search.secant_slope((vtune, f0), (other, f0_other))
-        kvcomp_ac, kdiffusion_ac = (search.secant_slope(*((levels[(node, sign)], held[(node, sign)].result())
-                                                          for sign in (-1, 1)))
-                                    for node in (COMP, DIFFUSION_BIAS))
-        if not (kvco_ac > 0 and kvcomp_ac > 0 and kdiffusion_ac < 0):
-            raise search.MeasureError(f"the AC resonance at code {code}, {vtune:.3f} V does not rise with VTUNE "
-                                      f"({kvco_ac:.4g} Hz/V) and VCOMP ({kvcomp_ac:.4g} Hz/V) and fall with VVAR "
-                                      f"({kdiffusion_ac:.4g} Hz/V)")
-
-        # The swing smooths every C-V step, so the AC slopes against VCOMP and VVAR are
-        # scaled by the transient over the AC Kvco of the same two VTUNE points.
-        kvcomp = phase_noise.large_signal_slope(kvcomp_ac, kvco, kvco_ac)
-        kdiffusion = phase_noise.large_signal_slope(kdiffusion_ac, kvco, kvco_ac)
+        kvcomp, kdiffusion = (search.secant_slope((volts, frequency), (volts + KVCO_SPAN_V, held[node].result()))
+                              for node, volts in ((COMP, vcomp), (DIFFUSION_BIAS, vvar)))
+        if not (kvcomp > 0 and kdiffusion < 0):
+            raise search.MeasureError(f"the tank at code {code}, {vtune:.3f} V does not rise with VCOMP "
+                                      f"({kvcomp:.4g} Hz/V) and fall with VVAR ({kdiffusion:.4g} Hz/V)")
         deviation = pool.submit(tank.noise, "noise_fm", f"v({DEVIATION})", "IPROBE", OFFSET,
                                 [tank.PROBE, *body, *deviation_sources(kvco, kvcomp, kdiffusion)])
         core_sweep, core = alone.result()
@@ -158,9 +150,7 @@ def figures():
     tail = leeson - 10 * math.log10(factor) + 10 * math.log10(tail_current ** 2 / tank_current)
     print("pnoise: Leeson estimate from .noise at the operating point; flicker noise is left out")
     return {"pn_dbc": phase_noise.sum_dbc(leeson, fm, tail), "leeson_dbc": leeson, "fm_dbc": fm, "tail_dbc": tail,
-            "fm_vcomp_dbc": fm_vcomp, "kvcomp_mhz_v": kvcomp / 1e6, "kvvar_mhz_v": kdiffusion / 1e6,
-            "kvco_ac_mhz_v": kvco_ac / 1e6, "kvcomp_ac_mhz_v": kvcomp_ac / 1e6, "kvvar_ac_mhz_v": kdiffusion_ac / 1e6,
-            "vcomp_v": vcomp, "vvar_v": vvar, "vcomp_noise_nv": comp_density * 1e9,
+            "fm_vcomp_dbc": fm_vcomp, "kvcomp_mhz_v": kvcomp / 1e6, "kvvar_mhz_v": kdiffusion / 1e6, "vcomp_v": vcomp, "vvar_v": vvar, "vcomp_noise_nv": comp_density * 1e9,
             "q_loaded": q_loaded, "nf_db": 10 * math.log10(factor), "amp_v": amplitude, "r_load_ohm": 1 / load,
             "kvco_mhz_v": kvco / 1e6, "vtune_v": vtune, "code": code, "freq_ghz": frequency / 1e9,
             "transients": len(runs)}

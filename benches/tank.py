@@ -90,10 +90,11 @@ def resonances(points, name, extra=(), temperature=None):
 
 
 def transient(band, vtune, name, temperature=None, parameters=(), stress=None, stop_ns=TRANSIENT_NS, window_ns=WINDOW_NS,
-              currents=None):
+              currents=None, extra=()):
     """(frequency, differential peak amplitude) of the tank after a kick from its operating point.
 
-    parameters are more (name, value) pairs of the fixture, such as DIVEN's level.
+    parameters are more (name, value) pairs of the fixture, such as DIVEN's level, and
+    extra more deck lines, such as a source that holds a node of the macro.
     stop_ns and window_ns set the run's length and the window of its figures. With a
     dict as currents, it is filled with the mean rail currents in that window. With a
     dict as stress, the run also saves the pair's bases, the tail node and the
@@ -105,7 +106,7 @@ def transient(band, vtune, name, temperature=None, parameters=(), stress=None, s
     settings = [f"alterparam band={band}", f"alterparam vtune={vtune:.6f}", f"alterparam itrim={ITRIM_OF_CODE[band]}",
                 *(f"alterparam {key}={value}" for key, value in parameters), "reset"]
     control = [*settings, f"tran 0.5p {stop_ns}n 0 0.5p", "set filetype=binary", f"write {name}.raw {vectors}"]
-    body = [KICK, f".save {vectors}", *at_temperature(temperature)]
+    body = [KICK, f".save {vectors}", *extra, *at_temperature(temperature)]
     ngspice.run(name, body, control, operating_point=[*settings, "tran 0.5p 0.5p"])
     plot = rawfile.last(ngspice.folder() / f"{name}.raw", "transient")
     time = rawfile.vector(plot, "time")

@@ -53,15 +53,6 @@ def deviation_dbc(deviation_hz_per_rthz, offset):
     return 10 * math.log10((deviation_hz_per_rthz / offset) ** 2 / 2)
 
 
-def large_signal_slope(ac_slope, kvco, kvco_ac):
-    """AC slope of the tank against a bias node, scaled by the ratio of the transient
-    Kvco to the AC Kvco taken at the same code and VTUNE points."""
-    _check_positive(kvco=kvco, kvco_ac=kvco_ac)
-    if ac_slope is None or not math.isfinite(ac_slope):
-        raise ValueError(f"the AC slope must be a finite number, got {ac_slope!r}")
-    return ac_slope * kvco / kvco_ac
-
-
 def sum_dbc(*terms):
     """Power sum of terms given in dBc/Hz."""
     if not terms:

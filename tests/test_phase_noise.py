@@ -39,13 +39,6 @@ def test_deviation_known():
     assert phase_noise.fm_dbc(1e9, 1e-8, 1e6) == pytest.approx(phase_noise.deviation_dbc(10.0, 1e6))
 
 
-def test_large_signal_slope_known():
-    # 1.7 GHz/V AC against a bias node, 1.5 GHz/V transient over 2.5 GHz/V AC Kvco
-    assert phase_noise.large_signal_slope(1.7e9, 1.5e9, 2.5e9) == pytest.approx(1.02e9)
-    assert phase_noise.large_signal_slope(1.7e9, 2.5e9, 1.5e9) == pytest.approx(2.8333e9, rel=1e-4)
-    assert phase_noise.large_signal_slope(-4.0e9, 1.5e9, 2.5e9) == pytest.approx(-2.4e9)
-
-
 def test_sum_order_free():
     assert phase_noise.sum_dbc(-100, -110) == pytest.approx(phase_noise.sum_dbc(-110, -100))
     assert phase_noise.sum_dbc(-100, -100) == pytest.approx(-96.9897, abs=1e-3)
@@ -63,8 +56,3 @@ def test_bad_inputs_fail():
             phase_noise.deviation_dbc(density, 1e6)
     with pytest.raises(ValueError):
         phase_noise.fm_dbc(float("nan"), 1e-8, 1e6)
-    for kvco, kvco_ac in ((-1.5e9, 2.5e9), (1.5e9, -2.5e9), (1.5e9, 0.0), (None, 2.5e9)):
-        with pytest.raises(ValueError):
-            phase_noise.large_signal_slope(1.7e9, kvco, kvco_ac)
-    with pytest.raises(ValueError):
-        phase_noise.large_signal_slope(float("nan"), 1.5e9, 2.5e9)
