@@ -127,9 +127,12 @@ transients. It then sums three terms at 1 MHz offset:
 
 - the Leeson term, with the noise factor F from .noise at the operating point, the loaded Q from
   the tank admittance with the core off, the load resistance and the simulated amplitude,
-- the FM term, from the 1 MHz noise on the varactor gates and VTUNE (the VVAR filter, the gate
-  resistors and the 1 kOhm VTUNE source) times the large-signal tuning slope, taken from the
-  placed transient and one 25 mV away at the same code,
+- the FM term, from one .noise run whose output is the tank's frequency deviation. Noiseless
+  sources outside the macro weight VTUNE by the large-signal tuning slope (the placed transient
+  and one 25 mV away at the same code), VCOMP by the compensation segment's slope and each
+  diffusion by half the slope against VVAR. The last two come from transients at the placed
+  point with VCOMP or VVAR held 25 mV above its operating point. The term holds the noise of
+  the VVAR and VCOMP filters, the diffusion resistors and the 1 kOhm VTUNE source,
 - the tail term, from the tail noise near 2 f0, which the switching pair mixes down to the
   carrier.
 
@@ -153,8 +156,25 @@ inside its stretch goal of -95 dBc/Hz. The three terms lie within about 1 dB of 
 and ss_cold, where the placed point sits on the steep part of the tuning curve and Kvco is 1.5
 to 1.7 GHz/V. The larger varactor raised that slope from about 1.25 GHz/V, and the FM term at
 tt rose from -102.7 to -101.3 dBc/Hz, so the sum at tt moved from -96.7 to -96.4 dBc/Hz against
-the run of commit b85a127, whose placement was by AC. The noise of VCOMP on the compensation
-segment is not in the FM term (section 10).
+the run of commit b85a127, whose placement was by AC.
+
+Table 4 predates the VCOMP and diffusion weights of the FM term. Table 4a gives the terms with
+them, from one signoff sim of pnoise at each corner named (extracted core, varactor and array,
+every other block as its schematic). ss_hot was not run again.
+
+*Table 4a. FM term with VCOMP at 1 MHz offset*
+
+=======  ====  =====  =======  =======  =======  ========  ========  ========
+Corner   Code  VTUNE  Kvco     K VCOMP  K VVAR   FM        VCOMP     Sum
+               (V)    (MHz/V)  (MHz/V)  (MHz/V)  (dBc/Hz)  (dBc/Hz)  (dBc/Hz)
+=======  ====  =====  =======  =======  =======  ========  ========  ========
+tt       7     0.734  1541     912      -3104    -99.2     -111.8    -95.6
+ss_cold  3     0.689  1709     864      -3107    -100.2    -114.5    -96.0
+ff_cold  11    0.667  1527     924      -2792    -100.9    -111.4    -96.2
+=======  ====  =====  =======  =======  =======  ========  ========  ========
+
+The VCOMP column is VCOMP's own noise through the segment, which the FM column already holds.
+The worst of these sums is -95.6 dBc/Hz at tt, 5.6 dB inside the specification's -90 dBc/Hz.
 
 .. figure:: datasheet_phase_noise.png
 
@@ -492,9 +512,8 @@ The following parts of the behaviour are not simulated or not met.
   -40, 27 and 125 C, which scale the large-signal ratio's line in code. Its hold margin (table
   8d) lies within 35 MHz of the transistors' at every corner, and does not stand in
   for band_hold.
-- The FM term of the phase-noise estimate leaves out the 1 MHz noise of VCOMP on the
-  compensation segment, and VVAR sits at about 1.26 V at ss_cold, above the VCC - 0.2 V
-  ceiling that the plan sets for a diffusion bias. Both are listed in ``signoff/pending``.
+- VVAR sits at about 1.26 V at ss_cold, above the VCC - 0.2 V ceiling that the plan sets for a
+  diffusion bias. It is listed in ``signoff/pending``.
 - The transients use gear at a 0.5 ps step, which reads the tank about 0.15% below a 0.25 ps
   step (the model bench's code-8 deck at tt run alone in ngspice, extracted cells). Every
   transient frequency of sections 4 to 8 carries that offset.

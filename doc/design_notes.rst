@@ -418,3 +418,25 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        VCOMP stand-in is VCC less the Vbe of the bias block's diode at its current, so
        that it follows temperature as VCOMP does. c_ratio reads 1.383 at ss_cold, its
        worst corner (signoff run of signoff/varactor.toml).
+   * - pnoise's FM term took the noise of VTUNE against the SP diffusion, times Kvco, and
+       left out the 1 MHz noise of VCOMP on the compensation segment.
+     - The term was set up before the segment, whose gates sit on VCOMP and whose
+       diffusions are the tuning pair's. The diffusions also tune the tank through their
+       junctions to the NWell. In transients at tt (code 7, 0.734 V) the tank moves by
+       -3104 MHz/V with VVAR against 1541 MHz/V with VTUNE and 912 MHz/V with VCOMP.
+     - Four noiseless sources outside the macro sum VTUNE, VCOMP, SP and SN, weighted by
+       these large-signal slopes with half the VVAR slope on each diffusion, and one .noise
+       run gives the frequency deviation. The slopes against VCOMP and VVAR come from two
+       transients with the node held 25 mV above its operating point, which run beside the
+       noise runs and add about 25 s to the bench at tt. At tt the FM term is -99.2 dBc/Hz
+       against -101.3 dBc/Hz from the former output at the same point, and VCOMP alone
+       gives -111.8 dBc/Hz. The sums are -95.6 dBc/Hz at tt, -96.0 at ss_cold and
+       -96.2 at ff_cold (signoff sim of pnoise at each, extracted core, varactor and
+       array). ss_hot was not run again.
+   * - AC slopes against VCOMP and VVAR, scaled by the transient over the AC Kvco at the
+       placed point, gave a VCOMP slope of 255 MHz/V at ss_cold and 2023 MHz/V at ff_cold,
+       where held transients read 864 and 924 MHz/V.
+     - The swing smooths each C-V curve by its own amount. At ss_cold the segment sits in
+       inversion, where its AC slope is small and the swing reaches its step. At ff_cold
+       the placed point lies off the tuning pair's AC step, so the ratio read 1.8.
+     - The slopes are taken from held transients, as above.
