@@ -5,11 +5,12 @@
 * ------------------------------------------------------------------------------
 * Bit driver
 * ------------------------------------------------------------------------------
-* GATE follows BIT between GATELOW and GATEHIGH. BIAS is its complement between
-* HOLD and LOW.
+* GATE follows BIT between GATELOW and GATEHIGH, and so does BITB, whose
+* share of the gate line's ripple would otherwise cross a rail. BIAS is the
+* complement of GATE between HOLD and LOW.
 .subckt band_driver BIT GATE BIAS HOLD LOW GATEHIGH GATELOW VCC VSS
-XMN1  BITB    BIT     VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
-XMP1  BITB    BIT     VCC     VCC     sg13_lv_pmos  w=1u    l=0.13u
+XMN1  BITB    BIT     GATELOW VSS     sg13_lv_nmos  w=0.5u  l=0.13u
+XMP1  BITB    BIT     GATEHIGH VCC    sg13_lv_pmos  w=1u    l=0.13u
 XMN2  GATE    BITB    GATELOW VSS     sg13_lv_nmos  w=1u    l=0.13u
 XMP2  GATE    BITB    GATEHIGH VCC    sg13_lv_pmos  w=2u    l=0.13u
 XMN3  BIAS    GATE    LOW     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
@@ -27,9 +28,9 @@ XCG   GATE    VSS     cap_cmim        w=12u     l=12u         $ 0.2 pF
 * hold divider, open and discharged while EN is low
 XREN  EN      ENS     VSS     rppd    w=0.5u    l=38.6u       $ 20 kOhm, slows the EN edge to 1 ns
 XCEN  ENS     VSS     cap_cmim        w=6u      l=6u          $ 54 fF, keeps the kick on ENB within the rails
-XMEN  ENB     ENS     VSS     VSS     sg13_lv_nmos  w=0.5u  l=0.13u
+XMEN  ENB     ENS     VSS     VSS     sg13_lv_nmos  w=2u    l=0.13u   $ ENB falls in about 1 ns into XCENB
 XMEP  ENB     ENS     VCC     VCC     sg13_lv_pmos  w=1u    l=0.13u
-XCENB ENB     VSS     cap_cmim        w=8u      l=8u          $ 0.1 pF
+XCENB ENB     VSS     cap_cmim        w=16u     l=16u         $ 0.4 pF, holds the input edge's kick on ENB to 0.5 mV
 XMHS  HTOP    ENB     VCC     VCC     sg13_lv_pmos  w=2u    l=0.13u   $ drop small beside the divider
 XCHT  HTOP    VSS     cap_cmim        w=6u      l=6u          $ 54 fF, absorbs the switch gate kick
 XRHT  HTOP    HOLD    VSS     rppd    w=0.5u    l=80u         $ with XRHB, HOLD at 0.46 VCC and 20 uA
@@ -38,7 +39,7 @@ XRHL  LOW     VSS     VSS     rppd    w=0.5u    l=12u         $ 6 kOhm, LOW at 0
 
 * ENB slews through the threshold of XMHS and kicks HTOP below VSS through its
 * gate overlap. The clamp holds HTOP until XMHS has taken over.
-XMHL  HTOP    ENB     VSS     VSS     sg13_lv_nmos  w=1u    l=0.13u
+XMHL  HTOP    ENB     VSS     VSS     sg13_lv_nmos  w=2u    l=0.13u
 
 * An on switch sits at LOW, not VSS, so the tank's common-mode ripple on its
 * source and drain never takes the gate-to-drain voltage above VCC.

@@ -197,11 +197,13 @@ xmcpre    VCOMP         enable_int    VCC           VCC  sg13_lv_pmos  w=1u     
 
 * The rail clamps let go about 2 ns after EN rises. Released at once, the
 * rails float while the master gate falls, and its coupling through the
-* large mirror PMOS pulls them below VSS.
+* large mirror PMOS pulls them below VSS. The kick that gets past a clamp
+* scales with its on-resistance, so the clamps are wide and the hold caps
+* small enough to keep the release time with the larger clamp gates.
 xrhold    enable_bar    rail_hold     VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
-xchold    rail_hold     VSS           cap_cmim  w=8.5u  l=8.5u                 $ 0.11 pF, 2 ns with xrhold
+xchold    rail_hold     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF, 2 ns with xrhold and the clamp gates
 xrdhold   divider_off   divider_hold  VSS  rppd  w=0.5u   l=38.6u
-xcdhold   divider_hold  VSS           cap_cmim  w=8.5u  l=8.5u
+xcdhold   divider_hold  VSS           cap_cmim  w=7.5u  l=7.5u                 $ 85 fF, one clamp gate on this line
 
 * NBUF, 2 units
 xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
@@ -209,7 +211,7 @@ xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
 xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
 xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u              $ half the kick of 10 um
 xcnbuf    NBUF          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF, holds off the master gate kick after the clamp lets go
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
@@ -221,7 +223,7 @@ xcncas    NCAS          VSS           cap_cmim  w=26u   l=26u                  $
 xmndivin  NDIVIN        master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, up to 8 units
 xqndivin  NDIVIN        NDIVIN        ndivin_e      VSS  npn13G2  Nx=1
 xrndivin  ndivin_e      VSS           VSS  rppd  w=4u     l=1.27u
-xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xmndivinoff NDIVIN      rail_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
 xcndivin  NDIVIN        VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 * NDIV, 2 units, gated by DIVEN
@@ -233,7 +235,7 @@ xqndiv1   NDIV          NDIV          ndiv_e1       VSS  npn13G2  Nx=1
 xqndiv2   NDIV          NDIV          ndiv_e2       VSS  npn13G2  Nx=1
 xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
-xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=10u    l=0.13u
+xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
 xcndiv    NDIV          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 .ends bias

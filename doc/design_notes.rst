@@ -131,6 +131,14 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        them below it.
      - An on switch is biased at LOW (about 0.12 V), a tap of the hold divider, and each
        gate line carries 0.2 pF against the ripple it picks up from the switches.
+   * - The bit-3 gate line of the bank rose 5.6 mV above VCC at tt and 6.2 mV at ff_cold
+       (osc, build/st_base_tt and the CI run of fae9624).
+     - The line was held at VCC by a 2 um PMOS. The switch gates pick up 2 f0 ripple
+       from the tank, and the channels, still settling towards LOW, pull the line up
+       through their gate capacitance.
+     - The bit drivers run between two gate rails held about 1% of VCC inside the
+       supplies by an rppd chain that is open while EN is low. Ripple and offset now
+       stay inside the rails (osc, build/st_a3_tt).
    * - The osc bench's post script stopped with "no vector v(xdut.xvar.sp)".
      - The probe list was generated before a circuit change and named nets that the run
        no longer had.
