@@ -418,3 +418,12 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        VCOMP stand-in is VCC less the Vbe of the bias block's diode at its current, so
        that it follows temperature as VCOMP does. c_ratio reads 1.383 at ss_cold, its
        worst corner (signoff run of signoff/varactor.toml).
+   * - VVAR read 1.259 V at ss_cold, above the VCC - 0.2 V ceiling for a diffusion bias
+       (1.225 V at the 1.425 V supply).
+     - The replica puts the diffusions a source-gate voltage above the 0.76 V gate
+       reference, and the sg13_lv PMOS needs about 0.49 V at its C-V centre when slow
+       and cold.
+     - Not mended. A reference of 0.74 V at tt met the ceiling (1.212 V) but moved the
+       C-V step down, and tuning_above_centre fell to 0.494 at ss_cold and 0.698 at
+       ss_hot (cv). The reference stays at 0.80 V and the item stays open
+       (doc/attempts/diffusion_bias.rst).
