@@ -33,7 +33,9 @@ OUTPUTS = {
     "startup": "datasheet_startup.png",
     "phase_noise": "datasheet_phase_noise.png",
     "tuning": "datasheet_tuning.png",
+    "temperature": "datasheet_temperature.png",
 }
+HOLD_TEMPERATURES = (-40.0, 27.0, 125.0)
 
 
 class DatasheetError(ValueError):
@@ -114,6 +116,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*)(?: sample (?P<sample>\d+))?$")
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 CURVE_LINE = re.compile(r"^curve code=(?P<code>\d+) vtune=(?P<vtune>\S+) hz=(?P<hz>\S+)$")
+HELD_LINE = re.compile(r"^held code=(?P<code>\d+) vtune=(?P<vtune>\S+) temp=(?P<temp>\S+) hz=(?P<hz>\S+)$")
 
 
 def read_text(path):
@@ -194,6 +197,32 @@ def read_curves(path):
     if not curves:
         raise DatasheetError(f"{path}: no curves")
     return {code: sorted(points) for code, points in curves.items()}
+
+
+def read_held(path):
+    """(code, {temperature: [(vtune, hz)] sorted by vtune}) from a model bench's
+    model_held.txt, one trimmed code at each temperature of HOLD_TEMPERATURES."""
+    curves, codes = {}, set()
+    for line, text in enumerate(read_text(path).splitlines(), start=1):
+        text = text.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = HELD_LINE.match(text)
+        if not match:
+            raise DatasheetError(f"{path}:{line}: unreadable line {text!r}")
+        where = f"{path}:{line}"
+        code, temperature = int(match["code"]), number(match["temp"], where)
+        vtune, hz = number(match["vtune"], where), number(match["hz"], where)
+        if code not in CODES or hz <= 0:
+            raise DatasheetError(f"{where}: code {code} or frequency {hz} out of range")
+        codes.add(code)
+        curves.setdefault(temperature, []).append((vtune, hz))
+    if len(codes) != 1:
+        raise DatasheetError(f"{path}: {len(codes)} codes; the held curves are of one trimmed code")
+    short = [f"{temperature:g} C" for temperature in HOLD_TEMPERATURES if len(curves.get(temperature, [])) < 2]
+    if short or set(curves) - set(HOLD_TEMPERATURES):
+        raise DatasheetError(f"{path}: need two points or more at each of -40, 27 and 125 C, and no other")
+    return codes.pop(), {temperature: sorted(points) for temperature, points in curves.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -443,6 +472,23 @@ def plot_tuning(curves, path):
     save(drawing, path)
 
 
+def plot_temperature(held, path):
+    code, curves = held
+    drawing, axis = new_figure()
+    for index, temperature in enumerate(HOLD_TEMPERATURES):
+        vtune, hz = zip(*curves[temperature])
+        axis.plot(vtune, [value / 1e9 for value in hz], color=f"C{index}", linewidth=0.9, label=f"{temperature:g} C")
+    axis.axhspan(*BAND_GHZ, color="C3", alpha=0.25, linewidth=0)
+    axis.axvspan(0.0, 0.3, color="grey", alpha=0.15, linewidth=0)
+    axis.axvspan(1.2, 1.5, color="grey", alpha=0.15, linewidth=0)
+    axis.set_xlabel("VTUNE (V)")
+    axis.set_ylabel("Tank frequency, model (GHz)")
+    axis.set_title(f"Code {code}, trimmed at 27 C, tt (model bench)")
+    axis.legend(loc="upper left")
+    axis.grid(True, linewidth=0.3)
+    save(drawing, path)
+
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -474,10 +520,13 @@ def main():
                                    for corner in CORNERS}
         if "tuning" in arguments.only:
             made["tuning"] = tuning_curves(run)
+        if "temperature" in arguments.only:
+            made["temperature"] = read_held(run / "spec" / "model" / "tt" / "model_held.txt")
     except (DatasheetError, rawfile.RawError, waveform.MeasureError) as error:
         sys.exit(f"datasheet: {error}")
 
-    writers = {"startup": plot_startup, "phase_noise": plot_phase_noise, "tuning": plot_tuning}
+    writers = {"startup": plot_startup, "phase_noise": plot_phase_noise, "tuning": plot_tuning,
+               "temperature": plot_temperature}
     arguments.out.mkdir(parents=True, exist_ok=True)
     for name, content in made.items():
         path = arguments.out / OUTPUTS[name]

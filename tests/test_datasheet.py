@@ -137,6 +137,35 @@ def test_missing_or_short_curves_fail(tmp_path):
         datasheet.tuning_curves(tmp_path)
 
 
+# ---- Model curves of the trimmed code over temperature
+def test_held_curves_known_answer():
+    code, curves = datasheet.read_held(CASES / "model_held.txt")
+    assert code == 7
+    assert sorted(curves) == [-40.0, 27.0, 125.0]
+    assert curves[27.0] == [(0.3, 2.378e10), (0.75, 2.4125e10), (1.2, 2.447e10)]
+    assert curves[-40.0] == [(0.3, 2.3766e10), (1.2, 2.4457e10)]
+    assert curves[125.0][-1] == (1.2, 2.4488e10)
+
+
+@pytest.mark.parametrize("line", ["held code=7 vtune=0.75 temp=27", "held code=7 vtune=0.75 temp=hot hz=2.4e10",
+                                  "held code=7 vtune=0.75 temp=27 hz=-2.4e10", "curve code=7 vtune=0.75 hz=2.4e10"])
+def test_garbled_held_line_fails(line, tmp_path):
+    path = copy_with(tmp_path, "model_held.txt", ["held code=7 vtune=0.3 temp=27 hz=2.4e10", line])
+    with pytest.raises(DatasheetError, match="model_held.txt:2"):
+        datasheet.read_held(path)
+
+
+def test_held_curves_of_two_codes_or_a_missing_temperature_fail(tmp_path):
+    lines = (CASES / "model_held.txt").read_text().splitlines()
+    with pytest.raises(DatasheetError, match="2 codes"):
+        datasheet.read_held(copy_with(tmp_path, "two.txt", lines + ["held code=8 vtune=0.75 temp=27 hz=2.4e10"]))
+    without_hot = [line for line in lines if "temp=125" not in line]
+    with pytest.raises(DatasheetError, match="-40, 27 and 125 C"):
+        datasheet.read_held(copy_with(tmp_path, "cold.txt", without_hot))
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_held(tmp_path / "absent.txt")
+
+
 # ---- Phase-noise terms
 def test_noise_terms_known_answer():
     terms = datasheet.noise_terms(CASES / "pnoise_command.log")
