@@ -448,3 +448,12 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        inversion, where its AC slope is small and the swing reaches its step. At ff_cold
        the placed point lies off the tuning pair's AC step, so the ratio read 1.8.
      - The slopes are taken from held transients, as above.
+   * - VVAR read 1.259 V at ss_cold, above the VCC - 0.2 V ceiling for a diffusion bias
+       (1.225 V at the 1.425 V supply).
+     - The replica puts the diffusions a source-gate voltage above the 0.76 V gate
+       reference, and the sg13_lv PMOS needs about 0.49 V at its C-V centre when slow
+       and cold.
+     - Not mended. A reference of 0.74 V at tt met the ceiling (1.212 V) but moved the
+       C-V step down, and tuning_above_centre fell to 0.494 at ss_cold and 0.698 at
+       ss_hot (cv). The reference stays at 0.80 V and the item stays open
+       (doc/attempts/diffusion_bias.rst).
