@@ -8,9 +8,10 @@ Fit: AC resonances at every code (0.75 V) and over VTUNE at code 8, at -40, 27
 and 125 C; transients at codes 0 and 15 (0.75 V) for the large-signal ratio's line
 in code, at code 8 (0.75 V) at -40, 27 and 125 C for its change with temperature,
 and at code 8 (0.3, 0.5, 0.75, 1.0 and 1.2 V) for the large-signal C-V of the
-varactor. Start-up, VVAR settling, the DIVEN pull and the divider's free-running
-frequency come from short runs of their own. The parameters go to
-vco24_params.svh in the run folder.
+varactor, the AC step swept by the tank's swing. The swings of codes 0, 8 and 15
+scale that sweep to the other codes. Start-up, VVAR settling, the DIVEN pull and
+the divider's free-running frequency come from short runs of their own. The
+parameters go to vco24_params.svh in the run folder.
 
 Judge: a transient at every code at 0.75 V and at code 8 at 0.45 and 0.9 V
 against the model's frequency there, and the tuning slope at the trimmed code
@@ -202,12 +203,13 @@ def point_key(code, vtune, temperature):
 
 
 def point_results(text, points):
-    """{(code, vtune, temperature): model frequency} at each point asked for, from tb_points' output."""
+    """{(code, vtune, temperature): model frequency} at each point asked for, from tb_points' output; the
+    ITRIM of each point is that of its code."""
     verdict = re.findall(r"^tb_points: (PASS.*|FAIL.*)$", text, re.M)
     if len(verdict) != 1 or not verdict[0].startswith("PASS"):
         raise waveform.MeasureError(f"tb_points: {verdict[-1] if verdict else 'no verdict printed'}")
     found = {point_key(*values[:3]): float(values[3])
-             for values in re.findall(r"^point code=(\d+) vtune=(\S+) temp=(\S+) hz=(\S+)$", text, re.M)}
+             for values in re.findall(r"^point code=(\d+) itrim=\d vtune=(\S+) temp=(\S+) hz=(\S+)$", text, re.M)}
     missing = [point for point in points if point_key(*point) not in found]
     if missing:
         raise waveform.MeasureError(f"tb_points printed no frequency at {len(missing)} points, first {missing[0]}")
@@ -215,9 +217,10 @@ def point_results(text, points):
 
 
 def model_points(folder, points):
-    """Model frequency at each (code, vtune, temperature), DIVEN high and VVAR settled."""
+    """Model frequency at each (code, vtune, temperature), at the code's ITRIM, DIVEN high and VVAR settled."""
     listing = folder / "model_points.txt"
-    listing.write_text("".join(f"{code} {vtune:.4f} {temperature:.2f}\n" for code, vtune, temperature in points))
+    listing.write_text("".join(f"{code} {vtune:.4f} {temperature:.2f} {tank.ITRIM_OF_CODE[code]}\n"
+                               for code, vtune, temperature in points))
     output = run_icarus(folder, "tb_points", ["tb_points.sv", "vco24_model.sv"], [f"+points={listing}"])
     return point_results(output, points)
 
@@ -256,7 +259,7 @@ def figures():
         settle, vvar_final, vvar_start = vvar.settling(vvar.BAND_HZ / kvco)
         fits = {name: future.result() for name, future in fits.items()}
         anchors = {code: future.result() for code, future in anchor_runs.items()}
-        away = {name: future.result()[0] for name, future in away_runs.items()}
+        away = {name: future.result() for name, future in away_runs.items()}
         tuning = {voltage: future.result()[0] for voltage, future in tuned.items()}
         off = divider_off.result()[0][0]
         free_plot = free.result()[0]
@@ -271,22 +274,23 @@ def figures():
         ratio_centre = model_fit.ratio_line(ratio[0], ratio[CODES - 1], TUNING_CODE)
 
         # its change with temperature, from code 8 at each fit temperature
-        centre_hz = away | {label: anchors[TUNING_CODE][0]}
+        centre_hz = {name: found[0] for name, found in away.items()} | {label: anchors[TUNING_CODE][0]}
         ratio_tuning = {name: model_fit.large_signal_ratio(centre_hz[name], small_signal_capacitance(fits[name], TUNING_CODE),
                                                            coil) for name in TEMPERATURES}
 
         # large-signal C-V at code 8; its offset is the code's capacitance, which the bank fit holds
-        _, ls_swing, ls_centre, ls_width = model_fit.large_signal_fit(FIT_V, [tuning[voltage] for voltage in FIT_V],
-                                                                      ratio_centre, coil)
+        _, ls_swing, ls_centre, ls_peak = model_fit.swept_fit(FIT_V, [tuning[voltage] for voltage in FIT_V], ratio_centre,
+                                                              coil, own["width"])
 
         # large-signal over AC tuning slope at 0.75 V, for the VVAR offset
-        large_signal_slope = (ratio_centre * model_fit.tanh_slope(ls_swing, ls_centre, ls_width, CENTRE_V)
+        large_signal_slope = (ratio_centre * model_fit.swept_slope(ls_swing, ls_centre, own["width"], ls_peak, CENTRE_V)
                               / model_fit.tanh_slope(own["swing"], own["centre"], own["width"], CENTRE_V))
 
         # start-up, settling, pull and the free-running divider
         # the transients ran at the ITRIM of their codes; the model scales from ITRIM 4
         amplitude_low, amplitude_high = (anchors[code][1] / (1 + ITRIM_STEP * (tank.ITRIM_OF_CODE[code] - 4))
                                          for code in (0, CODES - 1))
+        amplitude_centre = {name: found[1] for name, found in away.items()} | {label: anchors[TUNING_CODE][1]}
         grow = growth_ns(own["centre_sweep"], anchors[TUNING_CODE][1], corner_temperature)
         time, divided = divrange.output(free_plot)
         self_hz = 16 * waveform.frequency(time, divided, *(edge * 1e-9 for edge in divrange.WINDOW_NS))
@@ -300,10 +304,12 @@ def figures():
             values[f"C_FIXED_{name}_F"] = fit["fixed"]
             values |= {f"C_BIT{bit}_{name}_F": weight for bit, weight in enumerate(fit["weights"])}
             values |= {f"VAR_SWING_{name}_F": fit["swing"], f"VAR_CENTRE_{name}_V": fit["centre"], f"VAR_WIDTH_{name}_V": fit["width"]}
-        values |= {"VAR_LS_SWING_F": ls_swing, "VAR_LS_CENTRE_V": ls_centre, "VAR_LS_WIDTH_V": ls_width,
+        values |= {"VAR_LS_SWING_F": ls_swing, "VAR_LS_CENTRE_V": ls_centre, "VAR_LS_PEAK_V": ls_peak,
                    "RATIO_CODE0": ratio[0], "RATIO_CODE15": ratio[CODES - 1],
                    **{f"RATIO_CODE{TUNING_CODE}_{name}": value for name, value in ratio_tuning.items()},
-                   "AMP_CODE0_V": amplitude_low, "AMP_CODE15_V": amplitude_high, "ICC_MA": currents["icc_ma"],
+                   "AMP_CODE0_V": amplitude_low, "AMP_CODE15_V": amplitude_high,
+                   **{f"AMP_CODE{TUNING_CODE}_{name}_V": amplitude_centre[name] for name in TEMPERATURES},
+                   "ICC_MA": currents["icc_ma"],
                    "IDDO_MA": currents["iddo_ma"], "IDDO_DIV_MA": divider_share, "ITRIM_STEP": ITRIM_STEP, "LOOP_GAIN": gain,
                    "T90_NS": bias_ns + grow, "SETTLE_US": settle * 1e6, "VVAR_OFFSET_HZ": offset, "PULL_HZ": pull,
                    "SELF_HZ": self_hz}
@@ -325,7 +331,8 @@ def figures():
         tuning_points = [(TUNING_CODE, voltage, corner_temperature) for voltage in FIT_V + CHECK_V]
         slope_points = [(trimmed, voltage, corner_temperature) for voltage in SLOPE_V]
         at = model_points(folder, hold_points + tuning_points + slope_points)
-        curves = run_icarus(folder, "tb_curves", ["tb_curves.sv", "vco24_model.sv"], [f"+temp={corner_temperature:g}"])
+        curves = run_icarus(folder, "tb_curves", ["tb_curves.sv", "vco24_model.sv"],
+                            [f"+temp={corner_temperature:g}", "+itrims=" + "".join(map(str, tank.ITRIM_OF_CODE))])
         (folder / "model_curves.txt").write_text("".join(line + "\n" for line in curves.splitlines() if line.startswith("curve ")))
         held = [f"hold code={code} vtune={voltage:.2f} temp={temperature:g} hz={at[(code, voltage, temperature)]:.9e}\n"
                 for code, voltage, temperature in hold_points]
@@ -365,7 +372,7 @@ def figures():
     figures_out |= {f"model_f_{'cold' if temperature < TRIM_TEMPERATURE else 'hot'}_{end}_ghz": ends_hz[temperature][index] / 1e9
                     for temperature in HOLD_TEMPERATURES for index, end in enumerate(("low", "high"))}
     figures_out |= {"fit_err_pct": fit_error, "fit_err_v": fit_v, "var_ls_swing_ff": ls_swing * 1e15,
-                    "var_ls_centre_v": ls_centre, "var_ls_width_v": ls_width, "var_ac_swing_ff": own["swing"] * 1e15,
+                    "var_ls_centre_v": ls_centre, "var_ls_peak_v": ls_peak, "var_ac_swing_ff": own["swing"] * 1e15,
                     "var_ac_centre_v": own["centre"], "var_ac_width_v": own["width"], "large_signal_slope": large_signal_slope}
     figures_out |= {f"bit{bit}_err_pct": 100 * value for bit, value in enumerate(errors)}
     figures_out |= {"bank_residual_ff": own["residual"] * 1e15, "ratio_code0": ratio[0], "ratio_code15": ratio[CODES - 1],

@@ -418,3 +418,15 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        VCOMP stand-in is VCC less the Vbe of the bias block's diode at its current, so
        that it follows temperature as VCOMP does. c_ratio reads 1.383 at ss_cold, its
        worst corner (signoff run of signoff/varactor.toml).
+   * - The model's tuning slope from 0.725 to 0.775 V at the trimmed code read 24.0% above
+       the transistors at ss_cold and 14.6% at tt (model_slope, CI run of commit fae9624).
+     - The varactor term was a tanh with a width of its own, fitted to five code-8
+       transients 0.25 V apart, which leave the slope at 0.75 V free. The tank's swing
+       sweeps the varactor's narrow AC step, so the large-signal curve is flatter at its
+       centre than that tanh, and its slope falls as the swing grows from code to code.
+     - The varactor term is the AC step averaged over one cycle of the swing
+       (``swept_fit`` in meas/model_fit.py), and the peak of that sweep follows the model's
+       swing at each code and ITRIM, quadratic in code through codes 0, 8 and 15.
+       model_slope reads 1.8% at tt, 4.6% at ss_hot, 4.1% at ss_cold and 3.0% at
+       ff_cold (signoff sim of the model bench at each corner, extracted cells). The
+       attempt is recorded in doc/attempts/model_slope.rst.

@@ -98,20 +98,66 @@ def tanh_slope(swing, centre, width, voltage):
     return swing / width / math.cosh((voltage - centre) / width) ** 2
 
 
-def large_signal_fit(voltages, frequencies, ratio, inductance):
-    """(offset, swing, centre, width) of the varactor's large-signal C-V at one code.
+# ---- Large-signal C-V: the AC step swept by the tank's swing
+SWEEP_NODES = 32
 
-    frequencies are transient frequencies at the voltages. Each is taken back to the
-    capacitance that resonates at frequency / ratio, ratio being the code's
-    large-signal ratio, and tanh_fit fits those capacitances.
+
+def sweep_nodes(count=SWEEP_NODES):
+    """(x, weight) of the mean over one cycle of a swing V + peak x, x = cos(phase).
+
+    Each phase is weighted by sin^2, as the charge's fundamental, which sets the
+    frequency, weighs it. In x that is the semicircle 2/pi sqrt(1 - x^2), taken by
+    Gauss-Chebyshev quadrature of the second kind; the weights sum to 1.
+    """
+    angle = np.arange(1, count + 1) * math.pi / (count + 1)
+    return np.cos(angle), 2 / (count + 1) * np.sin(angle) ** 2
+
+
+def swept_tanh(voltage, centre, width, peak):
+    """Mean of tanh((V + peak x - centre) / width) over one cycle of the swing."""
+    x, weight = sweep_nodes()
+    voltage = np.asarray(voltage, dtype=float)
+    return np.tanh((voltage[..., None] + peak * x - centre) / width) @ weight
+
+
+def swept_slope(swing, centre, width, peak, voltage):
+    """d/dV of swing * swept_tanh at voltage."""
+    x, weight = sweep_nodes()
+    return float(swing / width * (weight @ np.cosh((voltage + peak * x - centre) / width) ** -2))
+
+
+def swept_fit(voltages, frequencies, ratio, inductance, width, rounds=4, points=41):
+    """(offset, swing, centre, peak) of the varactor's large-signal C-V at one code.
+
+    C(V) = offset + swing * swept_tanh(V, centre, width, peak), width being the AC
+    fit's. frequencies are transient frequencies at the voltages, each taken back to
+    the capacitance that resonates at frequency / ratio. centre and peak come from
+    a grid that narrows around the best point each round; offset and swing are
+    linear, so each grid point takes them by least squares.
     """
     voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
-    if voltages.shape != frequencies.shape or not ratio > 0:
-        raise MeasureError("large_signal_fit needs one frequency per voltage and a positive ratio")
+    if voltages.shape != frequencies.shape or len(voltages) < 5 or not ratio > 0 or not width > 0:
+        raise MeasureError("swept_fit needs five or more voltages, one frequency each, a positive ratio and width")
     order = np.argsort(voltages)
-    if not frequencies[order[-1]] > frequencies[order[0]]:
+    if not np.isfinite(frequencies).all() or not frequencies[order[-1]] > frequencies[order[0]]:
         raise MeasureError("the transient frequency does not rise from the lowest to the highest VTUNE")
-    return tanh_fit(voltages, capacitance(frequencies / ratio, inductance))
+    values = capacitance(frequencies / ratio, inductance)
+    centres = np.linspace(voltages.min(), voltages.max(), points)
+    peaks = np.geomspace(0.01, 1.0, points)
+    best = None
+    for _ in range(rounds):
+        for centre in centres:
+            for peak in peaks:
+                design = np.column_stack([np.ones_like(voltages), swept_tanh(voltages, centre, width, peak)])
+                (offset, swing), *_ = np.linalg.lstsq(design, values, rcond=None)
+                error = float(np.sum((design @ (offset, swing) - values) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, float(offset), float(swing), float(centre), float(peak))
+        _, _, _, centre, peak = best
+        centre_span = (centres[-1] - centres[0]) / 8
+        centres = np.linspace(centre - centre_span, centre + centre_span, points)
+        peaks = np.geomspace(peak / 1.5, peak * 1.5, points)
+    return best[1:]
 
 
 def large_signal_ratio(transient_hz, capacitance_f, inductance):

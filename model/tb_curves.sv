@@ -25,7 +25,12 @@ module tb_curves;
     );
 
     // ---- Sweep
+    // +itrims gives the tester's ITRIM of codes 0 to 15 as 16 digits, because the swing at
+    // each code, and with it the varactor's large-signal slope, follows ITRIM.
     real   temp_c;
+    string itrims;
+    byte   digit;
+    int    trims[CODES];
     int    points = 0;
     string fault  = "";
 
@@ -34,14 +39,24 @@ module tb_curves;
         temperature = temp_c;
         $display("tb_curves: corner %s, %.1f C", CORNER, temp_c);
 
+        // ITRIM table
+        if (!$value$plusargs("itrims=%s", itrims) || itrims.len() != CODES) fault = "no +itrims of 16 digits given";
+        else
+            for (int code = 0; code < CODES; code++) begin
+                digit       = itrims[code];
+                trims[code] = digit - 8'd48;
+                if (trims[code] < 0 || trims[code] > 7) fault = $sformatf("+itrims=%s is not 16 digits of 0 to 7", itrims);
+            end
+
         // power-up and VVAR settling
         #1000 en = 1'b1;
         #(dut.settle_wait_us() * 1.0e6);
 
         // every code and VTUNE step, each frequency finite and positive
-        for (int code = 0; code < CODES; code++)
+        for (int code = 0; code < CODES && fault == ""; code++)
             for (int step = 0; step < STEPS; step++) begin
                 band  = code;
+                itrim = trims[code];
                 vtune = step * STEP_V;
                 #1000;
                 $display("curve code=%0d vtune=%.2f hz=%.12e", code, vtune, freq_hz);

@@ -22,10 +22,10 @@ module tb_points;
     );
 
     // ---- Points
-    // Each line of the +points file holds a band code, VTUNE in V and the temperature in C.
+    // Each line of the +points file holds a band code, VTUNE in V, the temperature in C and ITRIM.
     string path, line;
     string fault  = "";
-    int    file, found, code;
+    int    file, found, code, trim;
     int    lines  = 0;
     int    points = 0;
     real   volts, celsius;
@@ -46,16 +46,17 @@ module tb_points;
         // every point, each frequency finite and positive
         while (fault == "" && $fgets(line, file) != 0) begin
             lines = lines + 1;
-            found = $sscanf(line, "%d %f %f", code, volts, celsius);
-            if (found != 3 || code < 0 || code > 15) begin
-                fault = $sformatf("line %0d of %s is not a code, a voltage and a temperature", lines, path);
+            found = $sscanf(line, "%d %f %f %d", code, volts, celsius, trim);
+            if (found != 4 || code < 0 || code > 15 || trim < 0 || trim > 7) begin
+                fault = $sformatf("line %0d of %s is not a code, a voltage, a temperature and an ITRIM", lines, path);
                 break;
             end
             band        = code;
+            itrim       = trim;
             vtune       = volts;
             temperature = celsius;
             #1000;
-            $display("point code=%0d vtune=%.4f temp=%.2f hz=%.12e", code, volts, celsius, freq_hz);
+            $display("point code=%0d itrim=%0d vtune=%.4f temp=%.2f hz=%.12e", code, trim, volts, celsius, freq_hz);
             if (freq_hz != freq_hz || !(freq_hz > 0.0))
                 fault = $sformatf("freq_hz %g at code %0d, %.3f V, %.1f C", freq_hz, code, volts, celsius);
             points = points + 1;

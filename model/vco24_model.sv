@@ -58,12 +58,40 @@ module vco24_model (
         endcase
     endfunction
 
+    // ---- Swing
+    // differential peak swing at ITRIM 4, quadratic in code through codes 0, 8 and 15
+    function automatic real amp_code8(input real t);
+        amp_code8 = at_temperature(AMP_CODE8_COLD_V, AMP_CODE8_ROOM_V, AMP_CODE8_HOT_V, t);
+    endfunction
+
+    function automatic real amp_in_code(input logic [3:0] code);
+        real k, middle;
+        k      = $itor(code);
+        middle = amp_code8(T_CORNER_C);
+        amp_in_code = AMP_CODE0_V  * (k - 8.0) * (k - 15.0) / 120.0
+                    - middle       *  k        * (k - 15.0) / 56.0
+                    + AMP_CODE15_V *  k        * (k - 8.0)  / 105.0;
+    endfunction
+
+    // tail current relative to code 4
+    function automatic real itrim_scale(input logic [2:0] code);
+        itrim_scale = 1.0 + ITRIM_STEP * ($itor(code) - 4.0);
+    endfunction
+
+    // Away from T_CORNER_C the swing scales as that of code 8 does.
+    function automatic real amplitude(input logic [3:0] code, input logic [2:0] trim, input real t);
+        amplitude = amp_in_code(code) * itrim_scale(trim) * amp_code8(t) / amp_code8(T_CORNER_C);
+    endfunction
+
     // ---- Varactor
-    // The large-signal C-V (VAR_LS_*) is fitted to transients at code 8 and T_CORNER_C.
-    // Away from T_CORNER_C its swing and width scale, and its centre moves, as those of the AC fits do.
+    // The large-signal C-V is the AC tanh step swept by the swing, and VAR_LS_* are fitted
+    // to transients at code 8, ITRIM 4 and T_CORNER_C. The width is the AC fit's at T.
+    // The sweep's peak follows the swing, because the varactor hangs on the tank.
     // swing(T)  = VAR_LS_SWING_F * swing_ac(T) / swing_ac(T_CORNER_C)
     // centre(T) = VAR_LS_CENTRE_V + centre_ac(T) - centre_ac(T_CORNER_C)
-    // width(T)  = VAR_LS_WIDTH_V * width_ac(T) / width_ac(T_CORNER_C)
+    // peak      = VAR_LS_PEAK_V * amplitude(code, ITRIM, T) / amplitude(8, 4, T_CORNER_C)
+    localparam int SWEEP_NODES = 32;
+
     function automatic real swing_ac(input real t);
         swing_ac = at_temperature(VAR_SWING_COLD_F, VAR_SWING_ROOM_F, VAR_SWING_HOT_F, t);
     endfunction
@@ -76,23 +104,37 @@ module vco24_model (
         width_ac = at_temperature(VAR_WIDTH_COLD_V, VAR_WIDTH_ROOM_V, VAR_WIDTH_HOT_V, t);
     endfunction
 
-    // dCvar = swing(T) * (tanh((V - centre(T)) / width(T)) - tanh((0.75 - centre(T)) / width(T)))
-    function automatic real d_cvar(input real v, input real t);
-        real swing, centre, width;
+    // Mean of tanh((v + peak cos(phase) - centre) / width) over one cycle, each phase weighted by
+    // sin^2 as the charge's fundamental weighs it (Gauss-Chebyshev nodes of the second kind).
+    function automatic real swept_tanh(input real v, input real centre, input real width, input real peak);
+        real angle, weight, sum;
+        sum = 0.0;
+        for (int k = 1; k <= SWEEP_NODES; k++) begin
+            angle  = PI * k / (SWEEP_NODES + 1.0);
+            weight = $sin(angle) * $sin(angle);
+            sum    = sum + weight * $tanh((v + peak * $cos(angle) - centre) / width);
+        end
+        swept_tanh = 2.0 * sum / (SWEEP_NODES + 1.0);
+    endfunction
+
+    // dCvar = swing(T) * (swept_tanh(V) - swept_tanh(0.75 V))
+    function automatic real d_cvar(input logic [3:0] code, input logic [2:0] trim, input real v, input real t);
+        real swing, centre, width, peak;
         swing  = VAR_LS_SWING_F * swing_ac(t) / swing_ac(T_CORNER_C);
         centre = VAR_LS_CENTRE_V + centre_ac(t) - centre_ac(T_CORNER_C);
-        width  = VAR_LS_WIDTH_V * width_ac(t) / width_ac(T_CORNER_C);
-        d_cvar = swing * ($tanh((v - centre) / width) - $tanh((V_CENTRE_TUNE - centre) / width));
+        width  = width_ac(t);
+        peak   = VAR_LS_PEAK_V * amplitude(code, trim, t) / amplitude(4'd8, 3'd4, T_CORNER_C);
+        d_cvar = swing * (swept_tanh(v, centre, width, peak) - swept_tanh(V_CENTRE_TUNE, centre, width, peak));
     endfunction
 
     // ---- Tank
     // C = C_FIXED + sum of the selected C_BITk + dCvar
-    function automatic real c_tank(input logic [3:0] code, input real v, input real t);
+    function automatic real c_tank(input logic [3:0] code, input logic [2:0] trim, input real v, input real t);
         real c;
         c = c_fixed(t);
         for (int k = 0; k < 4; k++)
             if (code[k]) c = c + c_bit(k, t);
-        c_tank = c + d_cvar(v, t);
+        c_tank = c + d_cvar(code, trim, v, t);
     endfunction
 
     // ---- Large-signal ratio
@@ -109,8 +151,9 @@ module vco24_model (
 
     // f = ratio / (2 pi sqrt(L C))
     // DIVEN low subtracts PULL_HZ, because the fit is made with the divider running.
-    function automatic real f_settled(input logic [3:0] code, input real v, input real t, input logic div_on);
-        f_settled = ratio(code, t) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, v, t)));
+    function automatic real f_settled(input logic [3:0] code, input logic [2:0] trim, input real v, input real t,
+                                      input logic div_on);
+        f_settled = ratio(code, t) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, trim, v, t)));
         if (!div_on) f_settled = f_settled - PULL_HZ;
     endfunction
 
@@ -137,17 +180,6 @@ module vco24_model (
             wait_us = TAU_PS * 1.0e-6 * $ln(OFFSET_MAG_HZ / 1.0e3);
             settle_wait_us = (wait_us < 10.0 * SETTLE_US) ? wait_us : 10.0 * SETTLE_US;
         end
-    endfunction
-
-    // ---- ITRIM
-    // tail current relative to code 4
-    function automatic real itrim_scale(input logic [2:0] code);
-        itrim_scale = 1.0 + ITRIM_STEP * ($itor(code) - 4.0);
-    endfunction
-
-    // swing, linear in band code, scaled by ITRIM
-    function automatic real amplitude(input logic [3:0] code, input logic [2:0] trim);
-        amplitude = (AMP_CODE0_V + (AMP_CODE15_V - AMP_CODE0_V) * $itor(code) / 15.0) * itrim_scale(trim);
     endfunction
 
     // ---- State
@@ -242,11 +274,11 @@ module vco24_model (
             // ICC_MA is the fitted value at ITRIM 4 and is not scaled by ITRIM.
             icc_ma  = ICC_MA;
             iddo_ma = diven ? IDDO_MA : IDDO_MA - IDDO_DIV_MA;
-            tank_hz = f_settled(band, vtune_clamped(), temperature, diven) + vvar_offset_hz($realtime - t_en_rise);
+            tank_hz = f_settled(band, itrim, vtune_clamped(), temperature, diven) + vvar_offset_hz($realtime - t_en_rise);
 
             if (oscillating()) begin
                 freq_hz = tank_hz;
-                amp_v   = amplitude(band, itrim);
+                amp_v   = amplitude(band, itrim, temperature);
             end else begin
                 freq_hz = 0.0;
                 amp_v   = 0.0;

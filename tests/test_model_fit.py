@@ -118,51 +118,97 @@ def test_tanh_slope_known():
     assert model_fit.tanh_slope(-10e-15, 0.75, 0.2, 0.95) == pytest.approx(-50e-15 / math.cosh(1.0) ** 2)
 
 
-# ---- Large-signal C-V from five transients
-LARGE_SIGNAL = (415e-15, -10e-15, 0.76, 0.21)
+# ---- Large-signal C-V from five transients: the AC step swept by the swing
+AC_WIDTH = 0.1
+LARGE_SIGNAL = (415e-15, -12e-15, 0.74, 0.25)          # offset, swing, centre, peak
 FIT_V = [0.3, 0.5, 0.75, 1.0, 1.2]
 
 
+def swept_curve(voltages, offset, swing, centre, peak, width=AC_WIDTH):
+    return offset + swing * model_fit.swept_tanh(voltages, centre, width, peak)
+
+
 def transient_frequencies(voltages, ratio, truth=LARGE_SIGNAL):
-    return [ratio * model_fit.frequency(c, INDUCTANCE) for c in model_fit.tanh_curve(voltages, *truth)]
+    return [ratio * model_fit.frequency(c, INDUCTANCE) for c in swept_curve(voltages, *truth)]
 
 
-def test_large_signal_fit_known_curve():
+def test_sweep_weights_are_a_semicircle():
+    x, weight = model_fit.sweep_nodes()
+    assert weight.sum() == pytest.approx(1.0, rel=1e-12)
+    assert weight @ x == pytest.approx(0.0, abs=1e-12)
+    # mean of x^2 over the semicircle 2/pi sqrt(1 - x^2) is 1/4 (1/2 for a uniform phase)
+    assert weight @ x ** 2 == pytest.approx(0.25, rel=1e-9)
+
+
+def dense_sweep(voltage, centre, width, peak, steps=200001):
+    """The same mean by the trapezoidal rule over the phase, for a known answer."""
+    phase = np.linspace(0.0, math.pi, steps)
+    values = np.tanh((voltage + peak * np.cos(phase) - centre) / width) * 2 / math.pi * np.sin(phase) ** 2
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(phase)))
+
+
+def test_swept_tanh_known():
+    voltages = np.array([0.3, 0.74, 0.9])
+    # no swing leaves the AC tanh
+    assert model_fit.swept_tanh(voltages, 0.74, AC_WIDTH, 0.0) == pytest.approx(np.tanh((voltages - 0.74) / AC_WIDTH))
+    for voltage in (0.5, 0.7, 0.74, 0.8, 1.0):
+        assert model_fit.swept_tanh(voltage, 0.74, 0.05, 0.35) == pytest.approx(dense_sweep(voltage, 0.74, 0.05, 0.35),
+                                                                                abs=1e-6)
+    # a step of 2 much narrower than the swing: slope near 4/(pi peak) at the centre, flat beyond the peak
+    assert model_fit.swept_slope(1.0, 0.74, 0.02, 0.25, 0.74) == pytest.approx(4 / (math.pi * 0.25), rel=0.02)
+    assert model_fit.swept_tanh(1.2, 0.74, 0.05, 0.25) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_swept_slope_against_a_difference():
+    swing, centre, peak = -12e-15, 0.74, 0.25
+    for voltage in (0.6, 0.75, 0.95):
+        difference = swing * (model_fit.swept_tanh(voltage + 1e-5, centre, AC_WIDTH, peak)
+                              - model_fit.swept_tanh(voltage - 1e-5, centre, AC_WIDTH, peak)) / 2e-5
+        assert model_fit.swept_slope(swing, centre, AC_WIDTH, peak, voltage) == pytest.approx(difference, rel=1e-6)
+    # a larger swing spreads the step and lowers the slope at its centre
+    assert abs(model_fit.swept_slope(swing, centre, AC_WIDTH, 2 * peak, centre)) < 0.6 * abs(
+        model_fit.swept_slope(swing, centre, AC_WIDTH, peak, centre))
+
+
+def test_swept_fit_known_curve():
     ratio = 1.03
-    offset, swing, centre, width = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, ratio), ratio, INDUCTANCE)
+    offset, swing, centre, peak = model_fit.swept_fit(FIT_V, transient_frequencies(FIT_V, ratio), ratio, INDUCTANCE,
+                                                      AC_WIDTH)
     assert offset == pytest.approx(LARGE_SIGNAL[0], rel=1e-4)
     assert swing == pytest.approx(LARGE_SIGNAL[1], rel=1e-2)
     assert centre == pytest.approx(LARGE_SIGNAL[2], abs=5e-3)
-    assert width == pytest.approx(LARGE_SIGNAL[3], rel=1e-2)
+    assert peak == pytest.approx(LARGE_SIGNAL[3], rel=2e-2)
 
 
-def test_large_signal_fit_in_any_order():
+def test_swept_fit_in_any_order():
     ratio = 1.03
     frequencies = transient_frequencies(FIT_V, ratio)
-    forward = model_fit.large_signal_fit(FIT_V, frequencies, ratio, INDUCTANCE)
-    backward = model_fit.large_signal_fit(FIT_V[::-1], frequencies[::-1], ratio, INDUCTANCE)
+    forward = model_fit.swept_fit(FIT_V, frequencies, ratio, INDUCTANCE, AC_WIDTH)
+    backward = model_fit.swept_fit(FIT_V[::-1], frequencies[::-1], ratio, INDUCTANCE, AC_WIDTH)
     assert backward == pytest.approx(forward, rel=1e-6)
 
 
-def test_large_signal_fit_takes_the_ratio_out():
+def test_swept_fit_takes_the_ratio_out():
     # a ratio left out reads the whole C-V about 6% low
-    truth = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.03, INDUCTANCE)
-    ignored = model_fit.large_signal_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.0, INDUCTANCE)
+    truth = model_fit.swept_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.03, INDUCTANCE, AC_WIDTH)
+    ignored = model_fit.swept_fit(FIT_V, transient_frequencies(FIT_V, 1.03), 1.0, INDUCTANCE, AC_WIDTH)
     assert ignored[0] == pytest.approx(truth[0] / 1.03 ** 2, rel=1e-4)
 
 
-def test_large_signal_fit_rejects_garbled():
+def test_swept_fit_rejects_garbled():
     good = transient_frequencies(FIT_V, 1.03)
     with pytest.raises(MeasureError):
-        model_fit.large_signal_fit(FIT_V[:4], good[:4], 1.03, INDUCTANCE)
+        model_fit.swept_fit(FIT_V[:4], good[:4], 1.03, INDUCTANCE, AC_WIDTH)
     with pytest.raises(MeasureError):
-        model_fit.large_signal_fit(FIT_V, good[:4] + [float("nan")], 1.03, INDUCTANCE)
+        model_fit.swept_fit(FIT_V, good[:4] + [float("nan")], 1.03, INDUCTANCE, AC_WIDTH)
     with pytest.raises(MeasureError):
-        model_fit.large_signal_fit(FIT_V, good[::-1], 1.03, INDUCTANCE)
+        model_fit.swept_fit(FIT_V, good[::-1], 1.03, INDUCTANCE, AC_WIDTH)
     with pytest.raises(MeasureError):
-        model_fit.large_signal_fit(FIT_V, good, 0.0, INDUCTANCE)
+        model_fit.swept_fit(FIT_V, good, 0.0, INDUCTANCE, AC_WIDTH)
     with pytest.raises(MeasureError):
-        model_fit.large_signal_fit(FIT_V, good[:4], 1.03, INDUCTANCE)
+        model_fit.swept_fit(FIT_V, good, 1.03, INDUCTANCE, 0.0)
+    with pytest.raises(MeasureError):
+        model_fit.swept_fit(FIT_V, good[:4], 1.03, INDUCTANCE, AC_WIDTH)
 
 
 # ---- Figures of the model against the transistors

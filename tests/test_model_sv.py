@@ -18,7 +18,8 @@ import sys
 import pytest
 
 from benches.model import point_results
-from meas.model_fit import lagrange
+from benches.tank import ITRIM_OF_CODE
+from meas.model_fit import lagrange, swept_tanh
 from meas.waveform import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -90,17 +91,33 @@ def formula_hz(values, code):
     return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
 
 
-def model_hz(values, code, vtune, temperature):
-    """The model's settled frequency with DIVEN high, from its equations and a parameter file."""
-    def at(name, t):
-        return lagrange([(values[f"T_{label}_C"], values[name.format(label)]) for label in ("COLD", "ROOM", "HOT")], t)
+def at_temperature(values, name, t):
+    return lagrange([(values[f"T_{label}_C"], values[name.format(label)]) for label in ("COLD", "ROOM", "HOT")], t)
 
+
+def amplitude(values, code, trim, temperature):
+    """Swing at code and ITRIM: quadratic in code through codes 0, 8 and 15, scaled by ITRIM and by code 8's
+    swing over temperature."""
+    corner = values["T_CORNER_C"]
+    middle = at_temperature(values, "AMP_CODE8_{}_V", corner)
+    in_code = lagrange([(0, values["AMP_CODE0_V"]), (8, middle), (15, values["AMP_CODE15_V"])], code)
+    return in_code * (1 + values["ITRIM_STEP"] * (trim - 4)) * at_temperature(values, "AMP_CODE8_{}_V", temperature) / middle
+
+
+def model_hz(values, code, vtune, temperature, trim=None):
+    """The model's settled frequency with DIVEN high, from its equations and a parameter file; ITRIM is
+    that of the code unless given."""
+    def at(name, t):
+        return at_temperature(values, name, t)
+
+    trim = ITRIM_OF_CODE[code] if trim is None else trim
     corner = values["T_CORNER_C"]
     capacitance = at("C_FIXED_{}_F", temperature) + sum(at(f"C_BIT{bit}_{{}}_F", temperature) for bit in range(4) if code >> bit & 1)
     swing = values["VAR_LS_SWING_F"] * at("VAR_SWING_{}_F", temperature) / at("VAR_SWING_{}_F", corner)
     centre = values["VAR_LS_CENTRE_V"] + at("VAR_CENTRE_{}_V", temperature) - at("VAR_CENTRE_{}_V", corner)
-    width = values["VAR_LS_WIDTH_V"] * at("VAR_WIDTH_{}_V", temperature) / at("VAR_WIDTH_{}_V", corner)
-    capacitance += swing * (math.tanh((vtune - centre) / width) - math.tanh((0.75 - centre) / width))
+    width = at("VAR_WIDTH_{}_V", temperature)
+    peak = values["VAR_LS_PEAK_V"] * amplitude(values, code, trim, temperature) / amplitude(values, 8, 4, corner)
+    capacitance += swing * (swept_tanh(vtune, centre, width, peak) - swept_tanh(0.75, centre, width, peak))
     ratio = values["RATIO_CODE0"] + (values["RATIO_CODE15"] - values["RATIO_CODE0"]) * code / 15
     ratio *= at("RATIO_CODE8_{}", temperature) / at("RATIO_CODE8_{}", corner)
     return ratio / (2 * math.pi * math.sqrt(values["L_TANK_H"] * capacitance))
@@ -214,7 +231,8 @@ def test_vtune_clamped(tmp_path):
 
 # ---- the curves bench
 def test_curves_tt(tmp_path):
-    output = run_bench(tmp_path, TT, [MODEL / "tb_curves.sv", MODEL / "vco24_model.sv"], "tb_curves", ["+temp=27"])
+    table = "+itrims=" + "".join(map(str, ITRIM_OF_CODE))
+    output = run_bench(tmp_path, TT, [MODEL / "tb_curves.sv", MODEL / "vco24_model.sv"], "tb_curves", ["+temp=27", table])
     assert one(r"^tb_curves: (PASS.*|FAIL.*)$", output) == "PASS 496 points"
     points = re.findall(r"^curve code=(\d+) vtune=(\S+) hz=(\S+)$", output, re.M)
     assert len(points) == CODES * 31
@@ -226,12 +244,26 @@ def test_curves_tt(tmp_path):
         assert sorted(curve) == [round(0.05 * step, 2) for step in range(31)]
         assert curve[1.5] > curve[0.75] > curve[0.0], f"code {code} does not rise with VTUNE"
         assert curve[0.75] == pytest.approx(formula_hz(values, code), rel=1e-6)
+        for vtune in (0.3, 0.7, 1.2):
+            assert curve[vtune] == pytest.approx(model_hz(values, code, vtune, 27.0), rel=1e-7), f"code {code}, {vtune} V"
+
+
+def test_curves_need_the_itrim_table(tmp_path):
+    sources = [MODEL / "tb_curves.sv", MODEL / "vco24_model.sv"]
+    for plusargs in (["+temp=27"], ["+temp=27", "+itrims=112233344444444"], ["+temp=27", "+itrims=11223334444444x4"]):
+        output = run_bench(tmp_path, TT, sources, "tb_curves", plusargs)
+        assert one(r"^tb_curves: (PASS.*|FAIL.*)$", output).startswith("FAIL"), plusargs
+        assert not re.findall(r"^curve ", output, re.M)
 
 
 # ---- the points bench against the model's equations
 POINTS = [(8, 0.75, 27.0), (8, 0.45, 27.0), (8, 0.9, 27.0), (6, 0.725, 27.0), (6, 0.775, 27.0),
           (6, 0.3, -40.0), (6, 1.2, -40.0), (6, 0.3, 125.0), (6, 1.2, 125.0), (11, 1.0, 60.0), (6, 0.75, -40.0),
           (6, 0.75, 125.0)]
+
+
+def point_lines(points):
+    return "".join(f"{code} {vtune} {temperature} {ITRIM_OF_CODE[code]}\n" for code, vtune, temperature in points)
 
 
 def points_output(tmp_path, lines):
@@ -241,7 +273,7 @@ def points_output(tmp_path, lines):
 
 
 def test_points_tt(tmp_path):
-    output = points_output(tmp_path, "".join(f"{code} {vtune} {temperature}\n" for code, vtune, temperature in POINTS))
+    output = points_output(tmp_path, point_lines(POINTS))
     found = point_results(output, POINTS)
     values = parameters(TT / "vco24_params.svh")
     for point in POINTS:
@@ -261,14 +293,32 @@ def test_points_tt(tmp_path):
         point_results(output, POINTS + [(7, 0.75, 27.0)])
 
 
+def test_points_slope_follows_the_swing(tmp_path):
+    # code 3 at its own ITRIM 2 and at ITRIM 4, where the swing is larger and spreads the varactor's step
+    voltages = (0.725, 0.75, 0.775)
+    output = points_output(tmp_path, "".join(f"3 {vtune} 27 {trim}\n" for trim in (2, 4) for vtune in voltages))
+    assert one(r"^tb_points: (PASS.*|FAIL.*)$", output) == "PASS 6 points"
+    found = [float(hz) for hz in re.findall(r"^point code=3 itrim=\d vtune=\S+ temp=\S+ hz=(\S+)$", output, re.M)]
+    values = parameters(TT / "vco24_params.svh")
+    expected = [model_hz(values, 3, vtune, 27.0, trim) for trim in (2, 4) for vtune in voltages]
+    assert found == pytest.approx(expected, rel=1e-7)
+    own, wider = (found[2] - found[0]) / 0.05, (found[5] - found[3]) / 0.05
+    assert 0 < wider < own
+    # at 0.75 V the bank alone sets the frequency, whatever the swing
+    assert found[1] == pytest.approx(formula_hz(values, 3), rel=1e-7)
+    assert found[4] == pytest.approx(formula_hz(values, 3), rel=1e-7)
+
+
 def test_points_garbled_fail(tmp_path):
-    output = points_output(tmp_path, "8 0.45 27\n8 abc\n")
+    output = points_output(tmp_path, "8 0.45 27 4\n8 abc\n")
     assert one(r"^tb_points: (PASS.*|FAIL.*)$", output).startswith("FAIL line 2 of")
     with pytest.raises(MeasureError, match="tb_points: FAIL"):
         point_results(output, [(8, 0.45, 27.0)])
     output = run_bench(tmp_path, TT, [MODEL / "tb_points.sv", MODEL / "vco24_model.sv"], "tb_points", ["+points=missing.txt"])
     assert one(r"^tb_points: (PASS.*|FAIL.*)$", output).startswith("FAIL cannot open")
     assert one(r"^tb_points: (PASS.*|FAIL.*)$", points_output(tmp_path, "")).startswith("FAIL no points")
+    # a line without its ITRIM
+    assert one(r"^tb_points: (PASS.*|FAIL.*)$", points_output(tmp_path, "8 0.45 27\n")).startswith("FAIL line 1 of")
 
 
 # ---- (e) no parameter file, no model
