@@ -17,7 +17,8 @@ Judge: a transient at every code at 0.75 V and at code 8 at 0.45 and 0.9 V
 against the model's frequency there, and the tuning slope at the trimmed code
 from two transients 50 mV apart around 0.75 V. The model's own bench then runs in
 Icarus with the trim task, and a part trimmed on the model at 27 C is held from
--40 to 125 C for the band-hold margin that the model predicts.
+-40 to 125 C for the band-hold margin that the model predicts. Its curve over
+VTUNE at -40, 27 and 125 C goes to model_held.txt for the datasheet.
 """
 
 import concurrent.futures
@@ -53,6 +54,8 @@ TRIM_TEMPERATURE = 27.0
 HOLD_TEMPERATURES = (-40.0, 125.0)
 HOLD_SWEEP = [-40.0 + 5.0 * step for step in range(34)]
 HOLD_RANGE_V = (0.3, 1.2)
+HELD_TEMPERATURES = (-40.0, 27.0, 125.0)
+HELD_GRID = [round(0.05 * step, 2) for step in range(31)]
 BAND_EDGES = (24.00e9, 24.25e9)
 MODEL = ngspice.ROOT / "model"
 SOURCES = ["tb_model.sv", "vco24_model.sv", "trim_band.sv"]
@@ -330,13 +333,17 @@ def figures():
         hold_points = [(code_27c, voltage, temperature) for temperature in HOLD_SWEEP for voltage in HOLD_RANGE_V]
         tuning_points = [(TUNING_CODE, voltage, corner_temperature) for voltage in FIT_V + CHECK_V]
         slope_points = [(trimmed, voltage, corner_temperature) for voltage in SLOPE_V]
-        at = model_points(folder, hold_points + tuning_points + slope_points)
+        held_points = [(code_27c, voltage, temperature) for temperature in HELD_TEMPERATURES for voltage in HELD_GRID]
+        at = model_points(folder, hold_points + tuning_points + slope_points + held_points)
         curves = run_icarus(folder, "tb_curves", ["tb_curves.sv", "vco24_model.sv"],
                             [f"+temp={corner_temperature:g}", "+itrims=" + "".join(map(str, tank.ITRIM_OF_CODE))])
         (folder / "model_curves.txt").write_text("".join(line + "\n" for line in curves.splitlines() if line.startswith("curve ")))
         held = [f"hold code={code} vtune={voltage:.2f} temp={temperature:g} hz={at[(code, voltage, temperature)]:.9e}\n"
                 for code, voltage, temperature in hold_points]
         (folder / "model_hold.txt").write_text("".join(held))
+        (folder / "model_held.txt").write_text("".join(
+            f"held code={code} vtune={voltage:.2f} temp={temperature:g} hz={at[(code, voltage, temperature)]:.9e}\n"
+            for code, voltage, temperature in held_points))
 
         transistors = {code: future.result() for code, future in judged.items()}
         checks = {voltage: future.result()[0] for voltage, future in checked.items()}
@@ -353,6 +360,7 @@ def figures():
     ends_hz = {temperature: tuple(at[(code_27c, voltage, temperature)] for voltage in HOLD_RANGE_V)
                for temperature in HOLD_TEMPERATURES}
     margin, margin_temperature, margin_end = model_fit.hold_margin(ends_hz, BAND_EDGES)
+    centre_hz = {temperature: at[(code_27c, CENTRE_V, temperature)] for temperature in HELD_TEMPERATURES}
 
     print(f"fit: AC at codes 0 to 15 (0.75 V) and at code {TUNING_CODE} (0 to 1.5 V) at -40, 27 and 125 C; "
           f"transients at codes 0 and 15 (0.75 V) and code {TUNING_CODE} ({', '.join(f'{v:g}' for v in FIT_V)} V) "
@@ -368,7 +376,9 @@ def figures():
     figures_out = {"freq_err_pct": error, "freq_err_code": code, "tuning_err_pct": tuning_error, "tuning_err_v": tuning_v,
                    "slope_err_pct": 100 * slope_error, "slope_ghz_per_v": transistor_slope / 1e9,
                    "model_slope_ghz_per_v": model_slope / 1e9, "trim_err_steps": trim["trim_err_steps"],
-                   "trim_code": trimmed, "model_code_27c": code_27c, "model_hold_margin_mhz": margin / 1e6}
+                   "trim_code": trimmed, "model_code_27c": code_27c, "model_hold_margin_mhz": margin / 1e6,
+                   "model_drift_cold_mhz": (centre_hz[-40.0] - centre_hz[27.0]) / 1e6,
+                   "model_drift_hot_mhz": (centre_hz[125.0] - centre_hz[27.0]) / 1e6}
     figures_out |= {f"model_f_{'cold' if temperature < TRIM_TEMPERATURE else 'hot'}_{end}_ghz": ends_hz[temperature][index] / 1e9
                     for temperature in HOLD_TEMPERATURES for index, end in enumerate(("low", "high"))}
     figures_out |= {"fit_err_pct": fit_error, "fit_err_v": fit_v, "var_ls_swing_ff": ls_swing * 1e15,

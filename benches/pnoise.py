@@ -47,6 +47,7 @@ DEVIATION = "fm"
 # ---- Placement
 TOLERANCE = 1e-3 * TARGET
 PLACE_RANGE_V = (0.3, 1.2)
+PLACE_GRID = [volts for volts in GRID if PLACE_RANGE_V[0] - 1e-9 <= volts <= PLACE_RANGE_V[1] + 1e-9]
 KVCO_SPAN_V = 0.025
 TRANSIENTS = 10
 
@@ -86,18 +87,18 @@ def figures():
     def curve(code):
         """AC tuning curve of a code, scaled to the transient frequency."""
         if code not in curves:
-            found = tank.resonances([(code, volts) for volts in GRID], f"tuning{code}")
+            found = tank.resonances([(code, volts) for volts in PLACE_GRID], f"tuning{code}")
             curves[code] = [tank.LARGE_SIGNAL_RATIO * f0 for f0, *_ in found]
         return curves[code]
 
     def start(code):
         try:
-            return search.interpolate_inverse(GRID, curve(code), TARGET)
+            return search.interpolate_inverse(PLACE_GRID, curve(code), TARGET)
         except search.MeasureError:
             return PLACE_RANGE_V[1] if max(curve(code)) < TARGET else PLACE_RANGE_V[0]
 
     def slope(code, vtune):
-        return tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve(code), vtune)
+        return tank.LARGE_SIGNAL_SLOPE * search.slope_at(PLACE_GRID, curve(code), vtune)
 
     def measure(code, vtune):
         runs.append((code, vtune))
