@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # benches/steps_post.py   Band steps and loop gain from the AC sweeps
 # -----------------------------------------------------------------------------
-"""Figures of steps.raw (benches/steps.py): one sweep of the tank port per band code with
-the core on, then the centre code with the core off (VB shorted to VSS). The loop gain is
+"""Figures of the AC sweeps of benches/steps.py: one sweep of the tank port per
+band code with the core on, then the centre code with the core off (VB shorted to VSS). The loop gain is
 taken on the macro's own core as 1 - Re(Y_on)/Re(Y_off) at the core-on resonance."""
 
 import pathlib
@@ -11,20 +11,15 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.tank import CODES, admittance as tank_admittance  # noqa: E402
-from meas import model_fit, rawfile, resonance, waveform  # noqa: E402
+from meas import model_fit, resonance, waveform  # noqa: E402
 
 CENTRE = CODES // 2
-
-
-def figures(folder):
-    plots = [vectors for name, vectors in rawfile.read(pathlib.Path(folder) / "steps.raw") if name.lower().startswith("ac")]
-    return figures_of(plots)
 
 
 def figures_of(plots):
     """Figures from CODES sweeps with the core on, one per code, then the centre code with the core off."""
     if len(plots) != CODES + 1:
-        raise waveform.MeasureError(f"steps.raw holds {len(plots)} sweeps; need {CODES + 1}")
+        raise waveform.MeasureError(f"the steps runs hold {len(plots)} sweeps; need {CODES + 1}")
     found = [resonance.resonance(plot["frequency"], tank_admittance(plot)) for plot in plots[:CODES]]
     frequencies = [frequency for frequency, _ in found]
     ratio_min, ratio_max, mean_step = resonance.step_ratios(frequencies)

@@ -469,3 +469,16 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        model_slope reads 1.8% at tt, 4.6% at ss_hot, 4.1% at ss_cold and 3.0% at
        ff_cold (signoff sim of the model bench at each corner, extracted cells). The
        attempt is recorded in doc/attempts/model_slope.rst.
+   * - make mismatch on the present circuit lost the operating point in 17 of 30 steps
+       samples at ff_cold, under KLU, with nodesets and under Sparse alike.
+     - KLU alone finds no operating point for ff devices at -40 C, so the bench's one run of
+       17 sweeps took nodesets from code 0. From them KLU lost a later code's operating
+       point (a NaN in the HBT self-heating at the first step), at no fixed code: in the 17
+       samples it failed at codes 10 to 15, and with the codes split in two runs of eight,
+       samples 12 and 13 failed at code 6. A run of the core-off sweep on its own changed
+       nothing (17 of 30 again).
+     - The codes run in two runs of eight and the core-off sweep in a third. A run that
+       loses its operating point is run again a code at a time, each code from its own
+       operating point with every solver tried afresh (benches/steps.py). Samples 3, 12
+       and 13 at ff_cold, run alone with the header and cells of make mismatch, then gave
+       every figure.
