@@ -76,7 +76,11 @@ SOLVERS = {"sparse": [], "klu": [".option klu"], "power_up": [".option klu"]}
 # A failed operating point costs up to three minutes, so once KLU alone has failed in
 # a bench's run at one temperature, later runs of that bench at that temperature go
 # straight to the nodesets, and the solver that last found an operating point for
-# them is tried first.
+# them is tried first. A run that loses its operating point with nodesets falls back
+# to Sparse alone by itself; later runs still take nodesets, because a run of several
+# points (the AC guide of tune, pnoise and model) loses one far more often than a
+# single point, and Sparse alone at ff_cold took those benches from about 11 to 25
+# minutes.
 KLU = {}
 OPERATING_POINT_ORDER = ["sparse", "klu"]
 # the coil's nodes carry only the inductor's branch rows, where KLU takes no nodeset
@@ -94,7 +98,7 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
     """
     place = folder()
     head = [f"vco24 {name}", *header_lines(fixture), *corner_parameters()]
-    klu = KLU.setdefault(temperature_of(body), {"alone": True, "nodesets": True})
+    klu = KLU.setdefault(temperature_of(body), {"alone": True})
 
     def execute_fresh(lines):
         for file in appended:
@@ -107,7 +111,7 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
             return checked(place / f"{name}.sp", output, code)
         (place / f"{name}.log").rename(place / f"{name}.klu.log")
         klu["alone"] = False
-    if solver == "klu" and klu["nodesets"] and operating_point is not None:
+    if solver == "klu" and operating_point is not None:
         nodesets = settled_nodes(place, f"{name}_op", head + list(body), operating_point)
         if nodesets is None:
             raise SimulationError(f"neither KLU nor Sparse finds the operating point of {place / name}.sp; "
@@ -116,7 +120,6 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
         (place / f"{name}.log").rename(place / f"{name}.nodeset.log")
-        klu["nodesets"] = False
     output, code = execute_fresh(head + list(body))
     if OPERATING_POINT.search(output):
         raise SimulationError(f"ngspice found no operating point of {place / name}.sp in its last attempt, under "

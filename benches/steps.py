@@ -34,8 +34,7 @@ def figures():
     # core. A separate copy of the core would draw mismatch of its own. Under mismatch
     # at ff_cold, nodesets taken at the first code of a run lose the operating point at
     # a later code in about half the samples, at no fixed code. A run that loses it is
-    # run again a code at a time, each from its own operating point, with every solver
-    # tried afresh.
+    # run again a code at a time, each from its own operating point.
     plots = []
     for name, core_off_ohm, codes in RUNS:
         try:
@@ -44,7 +43,6 @@ def figures():
             if len(codes) == 1:
                 raise
             for code in codes:
-                ngspice.KLU.clear()
                 plots += sweeps(f"{name}_code{code}", core_off_ohm, [code])
     return steps_post.figures_of(plots)
 

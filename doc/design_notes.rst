@@ -479,6 +479,16 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        nothing (17 of 30 again).
      - The codes run in two runs of eight and the core-off sweep in a third. A run that
        loses its operating point is run again a code at a time, each code from its own
-       operating point with every solver tried afresh (benches/steps.py). Samples 3, 12
+       operating point (benches/steps.py). Samples 3, 12
        and 13 at ff_cold, run alone with the header and cells of make mismatch, then gave
        every figure.
+   * - The clean-clone CI run of commit b53dcbd took 40 min 36 s, against an aim of 30.
+     - At ff_cold a run of several points in each command bench (the AC guide of tune,
+       pnoise and model, a group of steps codes) lost its operating point under KLU with
+       nodesets, and every later run of that bench then went to Sparse alone. Under the
+       load of CI that took tune and pnoise at ff_cold to 25 minutes and model to 21.
+     - A run that loses the point with nodesets falls back to Sparse by itself, and later
+       runs still take nodesets (benches/ngspice.py). Run four at a time beside a mismatch
+       run, tune, pnoise and model at ff_cold then took 14.3, 14.1 and 13.2 minutes and
+       steps 6.3. The benches are listed tune, pnoise, model and osc first, so that the
+       longest start first.
