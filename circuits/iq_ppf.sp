@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* iq_ppf.sp   Two-stage RC polyphase filter, I and Q from the tank
+* ------------------------------------------------------------------------------
+
+* Phase k of a stage takes its resistor from input k and its capacitor from
+* input k-1, so the sequence whose phase advances with k passes and the other
+* is nulled at the stage pole. The differential input drives phases 0 and 1
+* from INP and phases 2 and 3 from INN. Phase 3 lags phase 0, so it is QP.
+* The poles sit about 10% either side of 24.125 GHz, wide enough for the
+* +24% to -20% spread of rppd with MIM and for the whole band.
+.subckt iq_ppf INP INN IP IN QP QN VSS
+
+* ------------------------------------------------------------------------------
+* Stage 1, pole near 21.9 GHz
+* ------------------------------------------------------------------------------
+
+XR10  INP     MID0    VSS     rppd      w=2u      l=0.5u      $ 100 Ohm, low against the follower drive
+XR11  INP     MID1    VSS     rppd      w=2u      l=0.5u
+XR12  INN     MID2    VSS     rppd      w=2u      l=0.5u
+XR13  INN     MID3    VSS     rppd      w=2u      l=0.5u
+XC10  INN     MID0    cap_cmim        w=6.9u    l=6.9u      $ 72 fF, RC for 21.9 GHz
+XC11  INP     MID1    cap_cmim        w=6.9u    l=6.9u
+XC12  INP     MID2    cap_cmim        w=6.9u    l=6.9u
+XC13  INN     MID3    cap_cmim        w=6.9u    l=6.9u
+
+* ------------------------------------------------------------------------------
+* Stage 2, pole near 26.5 GHz
+* ------------------------------------------------------------------------------
+
+XR20  MID0    IP      VSS     rppd      w=1u      l=0.5u      $ 200 Ohm, so stage 2 loads stage 1 lightly
+XR21  MID1    QN      VSS     rppd      w=1u      l=0.5u
+XR22  MID2    IN      VSS     rppd      w=1u      l=0.5u
+XR23  MID3    QP      VSS     rppd      w=1u      l=0.5u
+XC20  MID3    IP      cap_cmim        w=4.4u    l=4.4u      $ 30 fF, RC for 26.5 GHz
+XC21  MID0    QN      cap_cmim        w=4.4u    l=4.4u
+XC22  MID1    IN      cap_cmim        w=4.4u    l=4.4u
+XC23  MID2    QP      cap_cmim        w=4.4u    l=4.4u
+
+* wire loads, estimates
+XWM0  MID0    VSS     cparasitic      c=2f
+XWM1  MID1    VSS     cparasitic      c=2f
+XWM2  MID2    VSS     cparasitic      c=2f
+XWM3  MID3    VSS     cparasitic      c=2f
+.ends iq_ppf
