@@ -9,15 +9,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import cv_post, ngspice, tank  # noqa: E402
+from benches import cv_post, tank  # noqa: E402
 from meas import report  # noqa: E402
 
 POINTS = [(7, 0.75), (9, 0.75), (8, 0.3), (8, 0.75), (8, 1.2)]
 
 
 def figures():
-    tank.resonances(POINTS, "cv")
-    return cv_post.figures(ngspice.folder())
+    return cv_post.figures([f0 for f0, *_ in tank.resonances(POINTS, "cv")])
 
 
 if __name__ == "__main__":

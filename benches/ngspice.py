@@ -25,6 +25,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class OperatingPointLost(SimulationError):
+    """A run of several points lost an operating point under KLU with nodesets."""
+
+
 def folder():
     place = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
     place.mkdir(parents=True, exist_ok=True)
@@ -76,36 +80,40 @@ SOLVERS = {"sparse": [], "klu": [".option klu"], "power_up": [".option klu"]}
 # A failed operating point costs up to three minutes, so once KLU alone has failed in
 # a bench's run at one temperature, later runs of that bench at that temperature go
 # straight to the nodesets, and the solver that last found an operating point for
-# them is tried first. A run that loses its operating point with nodesets falls back
-# to Sparse alone by itself; later runs still take nodesets, because a run of several
-# points (the AC guide of tune, pnoise and model) loses one far more often than a
-# single point, and Sparse alone at ff_cold took those benches from about 11 to 25
-# minutes.
+# them is tried first. A run with nodesets to fall back on skips KLU alone for ff
+# devices below 0 C, where it has failed in every such run. A run that loses its operating point with nodesets
+# falls back to Sparse alone by itself, and later runs still take nodesets. A run of
+# several points that asks for it (split) raises OperatingPointLost there instead,
+# so that its caller can run the points in smaller groups, each from its own
+# operating point: Sparse alone over the 16 codes of an AC guide took six minutes at
+# ff_cold under the load of CI.
 KLU = {}
 OPERATING_POINT_ORDER = ["sparse", "klu"]
 # the coil's nodes carry only the inductor's branch rows, where KLU takes no nodeset
 NODESET_SKIP = ("v(xdut.coilp)", "v(xdut.coiln)")
 
 
-def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None, appended=()):
+def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None, appended=(), split=False):
     """Write NAME.sp with the body and control lines, run it, and return its log text.
 
     fixture is the deck of sources and loads around the cells; with none, the
     body brings its own. solver "klu" falls back as described above; operating_point
     holds the control lines (alterparam ..., reset, a one-step tran) that reach the
     run's own operating point, for the nodesets. appended names the files that the
-    run writes with appendwrite, which each attempt starts afresh.
+    run writes with appendwrite, which each attempt starts afresh. split raises
+    OperatingPointLost where the nodesets fail, in place of the run under Sparse.
     """
     place = folder()
     head = [f"vco24 {name}", *header_lines(fixture), *corner_parameters()]
     klu = KLU.setdefault(temperature_of(body), {"alone": True})
+    alone = klu["alone"] and not (operating_point is not None and fast_and_cold(body))
 
     def execute_fresh(lines):
         for file in appended:
             (place / file).unlink(missing_ok=True)
         return execute(place, name, lines, control)
 
-    if solver == "klu" and klu["alone"]:
+    if solver == "klu" and alone:
         output, code = execute_fresh(head + [".option klu", *body])
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
@@ -120,11 +128,23 @@ def run(name, body, control, fixture=FIXTURE, solver="klu", operating_point=None
         if not OPERATING_POINT.search(output):
             return checked(place / f"{name}.sp", output, code)
         (place / f"{name}.log").rename(place / f"{name}.nodeset.log")
+        if split:
+            raise OperatingPointLost(f"KLU with nodesets lost an operating point of {place / name}.sp; "
+                                     f"see {name}.nodeset.log")
     output, code = execute_fresh(head + list(body))
     if OPERATING_POINT.search(output):
         raise SimulationError(f"ngspice found no operating point of {place / name}.sp in its last attempt, under "
                               f"Sparse; see {name}.log")
     return checked(place / f"{name}.sp", output, code)
+
+
+def fast_and_cold(body):
+    """True for ff MOS devices below 0 C, where KLU alone finds no operating point."""
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER", ""))
+    text = header.read_text(errors="replace") if header.is_file() else ""
+    temperature = temperature_of(body) or next((line.split()[1] for line in text.splitlines()
+                                                if line.lower().startswith(".temp") and len(line.split()) > 1), "27")
+    return re.search(r"\bmos_ff", text) is not None and float(temperature) < 0
 
 
 def temperature_of(body):

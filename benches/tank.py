@@ -70,14 +70,22 @@ def set_point(band, vtune=None):
 
 
 def resonances(points, name, extra=(), temperature=None):
-    """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run."""
+    """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run.
+
+    A run that loses an operating point under KLU with nodesets is run again in two
+    halves, each from its own first point, down to single points under Sparse."""
     control = ["set filetype=binary", "set appendwrite"]
     for band, vtune in points:
         control += [*set_point(band, vtune), SWEEP, f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
     first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}",
              f"alterparam itrim={ITRIM_OF_CODE[points[0][0]]}", "reset", "tran 0.5p 0.5p"]
-    ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
-                operating_point=first, appended=[f"{name}.raw"])
+    try:
+        ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
+                    operating_point=first, appended=[f"{name}.raw"], split=len(points) > 1)
+    except ngspice.OperatingPointLost:
+        half = len(points) // 2
+        return (resonances(points[:half], f"{name}a", extra, temperature)
+                + resonances(points[half:], f"{name}b", extra, temperature))
     plots = [vectors for title, vectors in rawfile.read(ngspice.folder() / f"{name}.raw") if title.lower().startswith("ac")]
     if len(plots) != len(points):
         raise waveform.MeasureError(f"{name}.raw holds {len(plots)} sweeps for {len(points)} points")

@@ -477,11 +477,12 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        samples it failed at codes 10 to 15, and with the codes split in two runs of eight,
        samples 12 and 13 failed at code 6. A run of the core-off sweep on its own changed
        nothing (17 of 30 again).
-     - The codes run in two runs of eight and the core-off sweep in a third. A run that
-       loses its operating point is run again a code at a time, each code from its own
-       operating point (benches/steps.py). Samples 3, 12
-       and 13 at ff_cold, run alone with the header and cells of make mismatch, then gave
-       every figure.
+     - A run of several codes that loses its operating point under KLU with nodesets is
+       run again in two halves, each from its own first code, down to single codes under
+       Sparse, and the core-off sweep runs on its own (benches/steps.py; tank.resonances
+       does the same for the AC guides). Samples 3, 12 and 13 at ff_cold, run alone with
+       the header and cells of make mismatch and the codes run one at a time once lost,
+       then gave every figure.
    * - The clean-clone CI run of commit b53dcbd took 40 min 36 s, against an aim of 30.
      - At ff_cold a run of several points in each command bench (the AC guide of tune,
        pnoise and model, a group of steps codes) lost its operating point under KLU with
@@ -490,5 +491,9 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
      - A run that loses the point with nodesets falls back to Sparse by itself, and later
        runs still take nodesets (benches/ngspice.py). Run four at a time beside a mismatch
        run, tune, pnoise and model at ff_cold then took 14.3, 14.1 and 13.2 minutes and
-       steps 6.3. The benches are listed tune, pnoise, model and osc first, so that the
-       longest start first.
+       steps 6.3, and the clean-clone CI run of commit 36ab6b3 took 39 min 28 s. In that
+       run the AC guides of several codes still went to Sparse alone at ff_cold (six
+       minutes in pnoise), and each ff_cold bench lost up to two minutes to KLU alone
+       first. A run of several points now goes on in halves where it loses the point
+       (tank.resonances, benches/steps.py), and a run with nodesets to fall back on
+       skips KLU alone for ff devices below 0 C.

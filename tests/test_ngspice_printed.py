@@ -28,3 +28,28 @@ def test_operating_point_loss_is_recognised():
                  "Error: The operating point could not be simulated successfully."):
         assert ngspice.OPERATING_POINT.search(f"Using KLU as Direct Linear Solver\n{line}\n")
     assert not ngspice.OPERATING_POINT.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def header(tmp_path, monkeypatch, devices, temperature):
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib /kit/cornerMOSlv.lib {devices}\n.temp {temperature}\n.param vdd=1.5\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+
+
+@pytest.mark.parametrize("devices, temperature, body, expected", [
+    ("mos_ff", -40, [], True),
+    ("mos_ff_mismatch", -40, [], True),
+    ("mos_tt", -40, [], False),
+    ("mos_ss", -40, [], False),
+    ("mos_ff", 27, [], False),
+    ("mos_ff", -40, [".temp 125"], False),
+    ("mos_ff", 27, [".temp -40"], True),
+])
+def test_fast_and_cold(tmp_path, monkeypatch, devices, temperature, body, expected):
+    header(tmp_path, monkeypatch, devices, temperature)
+    assert ngspice.fast_and_cold(body) is expected
+
+
+def test_fast_and_cold_without_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert ngspice.fast_and_cold([]) is False
