@@ -281,33 +281,39 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        next code where 0.3 or 1.2 V falls short, and fails otherwise.
      - pnoise prints freq_ghz and code at every corner; tests/test_search.py (placement on
        curves with a known answer, the next code in both directions, a target out of reach).
-     - Met. pnoise places code 7 at 24.148 GHz (tt), code 4 at 24.144 GHz (ss_hot), code 3 at 24.104 GHz (ss_cold) and code 11 at 24.118 GHz (ff_cold), each within 0.1%, with Kvco of 0.79 to 1.71 GHz/V and -96.4 dBc/Hz at worst (ss_cold).
+     - Met. pnoise places code 7 at 24.148 GHz (tt), code 4 at 24.144 GHz (ss_hot), code 3 at 24.104 GHz (ss_cold) and code 11 at 24.118 GHz (ff_cold), each within 0.1%, with Kvco of 0.80 to 1.71 GHz/V and -95.2 dBc/Hz at worst (ss_hot), the FM term holding VCOMP and the diffusions.
    * - R4-2
      - The model's slope near 0.75 V was 1.84 to 2.05 GHz/V at code 6 (tt) against
        1.24 GHz/V in the transistors, and negative from 0.3 to 0.45 V.
      - serious
-     - The model's varactor term is a large-signal C-V fitted to five transients at code 8
-       (0.3 to 1.2 V), and the large-signal ratio gets a temperature term from code 8 at
-       -40, 27 and 125 C.
+     - The model's varactor term is the AC C-V step averaged over the tank's swing, its
+       swing, centre and peak fitted to five transients at code 8 (0.3 to 1.2 V), the peak
+       following the amplitude with code, ITRIM and temperature.
      - model prints tuning_err_pct (code 8 at 0.45 and 0.9 V) and slope_err_pct (0.725 to
        0.775 V at the trimmed code); rows model_tuning (0.5%) and model_slope (15%).
-     - Open. tuning_err_pct 0.262% at worst (ss_hot). slope_err_pct 14.6% (tt), 8.3% (ss_hot), 1.2% (ff_cold) and 24.0% (ss_cold), so model_slope is open at ss_cold on the circuit with the compensation segment.
+     - Met. tuning_err_pct 0.265% at worst (ss_hot). slope_err_pct 1.90% (tt), 4.81% (ss_hot), 4.30% (ss_cold) and 3.10% (ff_cold). The model bench also trims the model at 27 C and prints its hold margin, 183 to 207 MHz against 160 to 189 MHz in the transistors.
    * - R4-3
      - The mismatch and crossing records predated four circuit changes, and 23 mismatch
        samples at the outer corners were not judged.
      - serious
      - Both records run again on the circuit, every sample judged.
      - ``make mismatch``, ``make crossings``.
-     - Run on 2026-12-23 on the circuit before the compensation segment, every sample
-       judged (section 4). Not run again on the present circuit, so the pending list
-       keeps it.
+     - Both run again on 2026-12-23 on the present circuit. Every sample of steps at
+       ss_hot, out at ss_hot and ff_cold and divrange at ss_cold was judged and met. steps at
+       ff_cold lost 17 of 30 samples. The bench now goes on in halves where it loses the
+       operating point, and a rerun stopped after 6 samples gave every figure. The
+       crossings met every row but core_vbc_margin_osc and mos_stress at x_fast_hot_low.
+       Both open items are in signoff/pending.
    * - R4-4
      - The README gave a CI wall time from an older commit, and said nothing of
        ``make sim`` ending in make's Error 1 while a row of osc is open.
      - minor
      - README figures from the final clean-clone run, and a paragraph on ``make sim``.
      - README sections 2 and 4.
-     - Done. README sections 2 and 4 carry the figures and wall time of the final clean-clone run.
+     - Partly done. README sections 2 and 4 carry the figures and the wall time of the
+       clean-clone run of commit 36ab6b3 (39 min 28 s, over the 30-minute aim) and the
+       paragraph on make sim. A clean-clone run of the faster benches of commit 12c117b on
+       an idle machine has not been made.
    * - R4-5
      - A VVAR temperature slope only slides the C-V step, whose ends are flat, so it can
        not hold f(0.3 V) and f(1.2 V), and band_hold stays near -14 MHz at ss.
@@ -318,7 +324,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        400 kOhm and 8 pF. The band bank's centring pair is removed.
      - tune prints hold_margin_mhz at every corner (row band_hold); vvar settle_us judges
        VVAR and VCOMP together.
-     - Met. hold_margin_mhz 180.3 (tt, code 7), 189.0 (ss_hot and ss_cold, code 3) and 160.1 MHz (ff_cold, code 12). vvar settle_us 71.2 us at worst (ss_hot). spare_codes 3 at worst, cv 1.106 step at worst, loop_gain 2.08 to 4.75.
+     - Met. hold_margin_mhz 180.0 (tt, code 7), 189.2 (ss_hot and ss_cold, code 3) and 159.6 MHz (ff_cold, code 12). vvar settle_us 71.2 us at worst (ss_hot). spare_codes 3 at worst, cv 1.107 step at worst, loop_gain 2.07 to 4.74. The diffusion ceiling is not met: VVAR reads 1.259 V at ss_cold, 34 mV above VCC - 0.2 V, and a lower gate reference took tuning_above_centre below 0.7 step (doc/attempts/diffusion_bias.rst); it stays in signoff/pending.
    * - R4-6
      - Taps hung from VVAR can not stagger the C-V upward, and downward they leave 0.35
        step above 0.75 V at ss_hot.
@@ -326,13 +332,13 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - No linearisation. tune prints the large-signal slope at 0.4, 0.75 and 1.1 V at the
        trimmed code, and no row bounds it.
      - tune slope_0v4_mhz_v, slope_0v75_mhz_v and slope_1v1_mhz_v; cv rows.
-     - Printed. At tt 232, 1538 and 191 MHz/V at 0.4, 0.75 and 1.1 V; over the corners 1538 to 1689 MHz/V at 0.75 V and 72 to 318 MHz/V at the ends.
+     - Printed. At tt 232, 1540 and 189 MHz/V at 0.4, 0.75 and 1.1 V; over the corners 1540 to 1692 MHz/V at 0.75 V and 73 to 318 MHz/V at the ends (datasheet, table 6a).
 
 4 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
-(commit b85a127), and that of section 3 from the same in a clean clone of commit fae9624.
+(commit b85a127), and that of section 3 from the same in a clean clone of commit 36ab6b3.
 Each runs ``signoff run`` on every configuration: the core, the varactor and the band array
 extracted (capacitance only) and every other block as its schematic, at tt, ss_hot, ss_cold
 and ff_cold, and with mismatch at tt where a row has samples. The drawn cells passed DRC and

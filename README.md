@@ -42,56 +42,58 @@ and the band array are their extracted layouts (capacitance only) and every othe
 its schematic. The model rows come from the model bench, which fits the real-number model to
 those transistors at each corner. signoff's own table labels each row "on the schematic",
 because it takes the figures of command benches as printed. The figures are those of the run
-of commit fae9624, which ended SIGNOFF OPEN with model_slope and mos_stress open.
+of commit 36ab6b3, which ended SIGNOFF OPEN with mos_stress open.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
 | function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
-| function | osc.div_ratio | 15.98 to 16.02 | 15.9981 (ss_cold) |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.9973 (ss_cold) |
 | band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.701 (ss_cold) to 0.789 V (ff_cold) |
-| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.821 (tt sample 17) |
-| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.330 (tt sample 24) |
-| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -96.4 dBc/Hz (ss_cold), Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -96.4 dBc/Hz (ss_cold), Leeson estimate |
+| band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.824 (tt sample 5) |
+| band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.328 (tt sample 2) |
+| phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate |
 | startup | osc.t90_ns | 20 ns max | 11.9 ns (ss_hot) |
-| vce_peak | osc.vce_peak_v | 1.6 V max | 1.488 V (tt) |
-| output_power | out.pout_dbm | -6 dBm min | -4.48 dBm (ss_hot) |
-| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 32.9 dB (tt sample 13) |
-| power | osc.power_mw | 140 mW max | 82.8 mW (tt) |
+| vce_peak | osc.vce_peak_v | 1.6 V max | 1.484 V (tt) |
+| output_power | out.pout_dbm | -6 dBm min | -4.49 dBm (ss_hot) |
+| hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 33.8 dB (tt sample 14) |
+| power | osc.power_mw | 140 mW max | 82.7 mW (tt) |
 | model_frequency | model.freq_err_pct | 0.5% max | 0.252% (ss_hot), model against transistors |
-| trim_landing | model.trim_err_steps | 0.5 step max | 0.436 step (ff_cold), on the model |
+| trim_landing | model.trim_err_steps | 0.5 step max | 0.437 step (ff_cold), on the model |
 
 The project's own rows follow from the design review (`doc/design_review.rst`).
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
-| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.106 (ff_cold) |
-| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.299 (ss_hot) |
+| tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.107 (ff_cold) |
+| tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.301 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 3 (ss_hot, ss_cold and ff_cold) |
 | bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.68% (ff_cold), with ITRIM changing between codes |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | 160.1 MHz (ff_cold) |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 159.6 MHz (ff_cold) |
 | vvar_settling | vvar.settle_us | 100 us max | 71.2 us (ss_hot), VVAR and VCOMP together |
 | divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
 | divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
-| divider_range_high | divrange.ratio_max | 16.02 max | 16.005 (ss_hot) |
+| divider_range_high | divrange.ratio_max | 16.02 max | 16.004 (ss_hot) |
 | collector_current | osc.ic_peak_ma | 1.2 mA max | 1.03 mA (ff_cold) |
-| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.047 V (ss_cold) |
-| core_vce | tune.core_vce_min_v | 0.3 V min | 0.614 V (ss_cold) |
+| core_vbc_margin | tune.core_vbc_margin_v | 0 V min | 0.048 V (ss_cold) |
+| core_vce | tune.core_vce_min_v | 0.3 V min | 0.615 V (ss_cold) |
 | tail_vce | tune.tail_vce_min_v | 0.3 V min | 0.398 V (ss_cold) |
-| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.061 V (ff_cold) |
-| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.638 V (tt) |
+| core_vbc_margin_osc | osc.core_vbc_margin_v | 0 V min | 0.062 V (ff_cold) |
+| core_vce_osc | osc.core_vce_min_v | 0.3 V min | 0.639 V (tt) |
 | tail_vce_osc | osc.tail_vce_min_v | 0.3 V min | 0.338 V (ss_cold) |
-| loop_gain | steps.loop_gain | 2 to 5 | 2.08 (ss_hot) to 4.75 (ff_cold) |
+| loop_gain | steps.loop_gain | 2 to 5 | 2.07 (ss_hot) to 4.74 (ff_cold) |
 | itrim_step_min | itrim.step_min_pct | 6% min | 7.44% (ff_cold) |
 | itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
-| mos_stress | osc.mos_stress_margin_v | 0 V min | -6.2 mV (ff_cold), open |
-| model_tuning | model.tuning_err_pct | 0.5% max | 0.262% (ss_hot), model against transistors |
-| model_slope | model.slope_err_pct | 15% max | 24.0% (ss_cold), open, model against transistors |
+| mos_stress | osc.mos_stress_margin_v | 0 V min | -5.1 mV (ff_cold), open after three attempts |
+| model_tuning | model.tuning_err_pct | 0.5% max | 0.265% (ss_hot), model against transistors |
+| model_slope | model.slope_err_pct | 15% max | 4.81% (ss_hot), model against transistors |
 
-At the code trimmed at 27 C, 0.3 to 1.2 V spans 23.794 to 24.508 GHz at -40 C and 23.820 to
-24.514 GHz at 125 C at tt (code 7). tune also prints the large-signal tuning slope at that
-code, which no row bounds: 232, 1538 and 191 MHz/V at 0.4, 0.75 and 1.1 V at tt, and 72 to
-318 MHz/V at 0.4 and 1.1 V and 1538 to 1689 MHz/V at 0.75 V over the corners.
+At the code trimmed at 27 C, 0.3 to 1.2 V spans 23.793 to 24.508 GHz at -40 C and 23.820 to
+24.515 GHz at 125 C at tt (code 7). tune also prints the large-signal tuning slope at that
+code, which no row bounds: 232, 1540 and 189 MHz/V at 0.4, 0.75 and 1.1 V at tt, and 73 to
+318 MHz/V at 0.4 and 1.1 V and 1540 to 1692 MHz/V at 0.75 V over the corners. The model bench
+trims the model at 27 C and prints the band-hold margin that it predicts: 183 to 207 MHz over
+the corners, against 160 to 189 MHz in the transistors.
 
 The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`,
 `signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS in the same run). The
@@ -102,9 +104,12 @@ phase-noise figure is a Leeson estimate from .noise at the operating point, the 
 Q and the simulated amplitude, with the FM and tail terms added. Flicker noise is left out.
 
 The mismatch record at the outer corners (`doc/mismatch.rst`) and the crossing record
-(`doc/crossings.rst`) were made on 2026-12-23 on the circuit before the larger varactor and
-its compensation segment, with every sample judged, and have not been run again since. Both
-are on the pending list.
+(`doc/crossings.rst`) were made on 2026-12-23 on the present circuit. Every crossing row was met but
+core_vbc_margin_osc and mos_stress at the fast, hot, low-supply crossing, and every mismatch
+row at ss_hot and ss_cold and out at ff_cold. steps at ff_cold lost the operating point in 17 of
+30 samples, which were not judged. The steps bench now goes on in halves where it loses the
+point, and a rerun stopped after 6 samples gave every figure (band steps 0.833 to 1.322,
+samples 3 and 4 among them, which the record lost). Both items are on the pending list.
 
 The macro holds no synthesised logic. EN, DIVEN, BAND and ITRIM are decoded by transistor
 inverters inside the bias block and the band bank, and the band trim runs on the tester, so
@@ -147,12 +152,18 @@ complete.
 
 `.ci/run` installs the Python packages into `build/venv`, then runs the same steps as
 `make check` and prints `signoff/pending`, the list of what is not met or not built yet.
-The clean-clone run of commit fae9624 with an empty HOME took 29 min 13 s of wall time on a
-machine with 8 cores at 2.4 GHz, within the 30-minute aim. `signoff run` of vco24 takes most
-of it, and the model bench (16 judge transients, the varactor fit and the slope check) and
-pnoise (its placement by transients) end last. The command benches run
-ngspice with KLU and fall back to Sparse 1.3 where KLU loses the operating point
-(`benches/ngspice.py`).
+The clean-clone run of commit 36ab6b3 with an empty HOME took 39 min 28 s of wall time on a
+machine with 8 cores at 2.4 GHz, over the 30-minute aim. Its ff_cold benches spent most of
+that time finding operating points (tune, pnoise and model 16 to 20 minutes each). Commit
+12c117b runs a lost AC run in halves and skips KLU alone for ff devices below 0 C, which took
+tune and pnoise at ff_cold to 11.8 and 11.6 minutes and cv to 1.9 minutes when run by
+themselves beside other jobs. A clean-clone run of that commit on an idle machine has not been
+made yet. `signoff run` of vco24 takes most of it, and the
+model bench (16 judge transients, the varactor fit and the slope check) and pnoise (its
+placement by transients) at ff_cold end last. The command benches run ngspice with KLU and
+fall back to nodesets and then to Sparse 1.3 where KLU loses the operating point
+(`benches/ngspice.py`). A run of several AC points that loses it goes on in halves, each from
+its own operating point (`benches/tank.py`).
 
 ## 5 Tools
 
