@@ -7,6 +7,6 @@ VCORE_CM  core_cm  0        {vdd}
 VCORE_P   core_tp  core_cm  dc 0 ac 0.5
 VCORE_N   core_tn  core_cm  dc 0 ac 0.5 180
 IREF_CORE 0        core_iref  100u
-XCORE_BIAS core_iref en diven itrim0 itrim1 itrim2 core_tail core_vb core_vvar
-+          core_vcomp core_nbuf core_ncas core_ndivin core_ndiv vcc vddo 0  bias
+XCORE_BIAS core_iref en diven iqen itrim0 itrim1 itrim2 core_tail core_vb core_vvar
++          core_vcomp core_nbuf core_npair core_ncas core_ndivin core_ndiv core_niqin core_niq vcc vddo 0  bias
 XCORE_ALONE core_tp core_tn core_tail core_vb 0  vco_core

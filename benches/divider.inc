@@ -12,20 +12,23 @@ VDDO     vddo     0  {vddo}
 VDRIVE   vdrive   0  {vdd}
 IREF     0        iref  100u
 
-* control inputs through standard-cell buffers, EN and DIVEN high, ITRIM 4
+* control inputs through standard-cell buffers, EN and DIVEN high, IQEN low,
+* ITRIM 4
 VENIN    en_in    0  {vdd}
 VDIVIN   diven_in 0  {vdd}
+VIQIN    iqen_in  0  0
 VT0      trim0_in 0  0
 VT1      trim1_in 0  0
 VT2      trim2_in 0  {vdd}
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
 XBDIV    diven    diven_in  vdrive 0  sg13g2_buf_1
+XBIQ     iqen     iqen_in   vdrive 0  sg13g2_buf_1
 XBT0     itrim0   trim0_in  vdrive 0  sg13g2_buf_1
 XBT1     itrim1   trim1_in  vdrive 0  sg13g2_buf_1
 XBT2     itrim2   trim2_in  vdrive 0  sg13g2_buf_1
 
 * bias block
-XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar vcomp nbuf ncas ndivin ndiv vcc vddo 0  bias
+XBIAS    iref en diven iqen itrim0 itrim1 itrim2 tail vb vvar vcomp nbuf npair ncas ndivin ndiv niqin niq vcc vddo 0  bias
 
 * The core stands in as a resistor that draws the 8 mA tail at 0.38 V.
 RTAIL    vcc      tail  140

@@ -13,8 +13,10 @@ VDDO     vddo     0  {vddo}
 VDRIVE   vdrive   0  {vdd}
 VENIN    en_in    0  {vdd}
 VDIVIN   diven_in 0  {vdd}
+VIQIN    iqen_in  0  0
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
 XBDIV    diven    diven_in  vdrive 0  sg13g2_buf_1
+XBIQ     iqen     iqen_in   vdrive 0  sg13g2_buf_1
 VT0      trim0_in 0  {vdd*(itrim-2*floor(itrim/2))}
 VT1      trim1_in 0  {vdd*(floor(itrim/2)-2*floor(itrim/4))}
 VT2      trim2_in 0  {vdd*floor(itrim/4)}

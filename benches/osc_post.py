@@ -14,11 +14,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import probes, tank  # noqa: E402
 from meas import core_stress, rawfile, report, waveform  # noqa: E402
 
-# Windows of the deck's timeline, in seconds
+# Windows of the deck's timeline, in seconds, each with the DIVEN and IQEN levels it holds
 EN_LOW = (0.5e-9, 1.0e-9)
-DIVIDER_ON = (13e-9, 18e-9)
-FINAL = (15e-9, 18e-9)
-DIVIDER_OFF = (21e-9, 24e-9)
+DIVIDER_ON = (13e-9, 18e-9)               # DIVEN high, IQEN low
+FINAL = (15e-9, 18e-9)                    # DIVEN high, IQEN low
+QUADRATURE = (21.5e-9, 24e-9)             # DIVEN high, IQEN high
+QUADRATURE_DIVIDER_OFF = (27e-9, 30e-9)   # DIVEN low, IQEN high
+DIVIDER_OFF = (33.5e-9, 36e-9)            # DIVEN low, IQEN low
+SETTLED = (FINAL, QUADRATURE, QUADRATURE_DIVIDER_OFF, DIVIDER_OFF)
 CONDUCTING_VBE = 0.7
 
 
@@ -59,16 +62,22 @@ def stress(plot, devices, extracted=probes.EXTRACTED):
     return worst
 
 
-def core_figures(plot, start, stop):
-    """Headroom of the core pair and its tail at the bench's own code (meas.core_stress)."""
+def core_figures(plot, windows):
+    """Headroom of the core pair and its tail at the bench's own code (meas.core_stress),
+    the worst of the windows; core_vbe_v is that of the window with the least margin."""
     def volts(net):
         return rawfile.vector(plot, f"v({net})")
 
-    found = core_stress.core_stress(rawfile.vector(plot, "time"), volts("xdut.tp"), volts("xdut.tn"),
-                                    *(volts(net) for net in tank.CORE_NODES), [volts(net) for net in tank.TAIL_EMITTERS],
-                                    start, stop)
-    return {name: found[name] for name in ("core_vbc_peak_v", "core_vce_min_v", "tail_vce_min_v", "core_vbc_margin_v",
-                                           "core_vbe_v")}
+    found = [core_stress.core_stress(rawfile.vector(plot, "time"), volts("xdut.tp"), volts("xdut.tn"),
+                                     *(volts(net) for net in tank.CORE_NODES),
+                                     [volts(net) for net in tank.TAIL_EMITTERS], start, stop)
+             for start, stop in windows]
+    least_margin = min(found, key=lambda one: one["core_vbc_margin_v"])
+    return {"core_vbc_peak_v": max(one["core_vbc_peak_v"] for one in found),
+            "core_vce_min_v": min(one["core_vce_min_v"] for one in found),
+            "tail_vce_min_v": min(one["tail_vce_min_v"] for one in found),
+            "core_vbc_margin_v": least_margin["core_vbc_margin_v"],
+            "core_vbe_v": least_margin["core_vbe_v"]}
 
 
 def supply_volts(name):
@@ -95,6 +104,7 @@ def figures(folder, deck):
     middle = sum(DIVIDER_ON) / 2
     drift = waveform.frequency(time, tank, middle, DIVIDER_ON[1]) - waveform.frequency(time, tank, DIVIDER_ON[0], middle)
     power = vdd * waveform.mean_in(time, supply, *DIVIDER_ON) + vddo * waveform.mean_in(time, supply_out, *DIVIDER_ON)
+    power_all_on = vdd * waveform.mean_in(time, supply, *QUADRATURE) + vddo * waveform.mean_in(time, supply_out, *QUADRATURE)
     worst = stress(plot, probes.circuit_devices(deck))
 
     values = {
@@ -107,14 +117,16 @@ def figures(folder, deck):
         "mos_stress_margin_v": vdd - worst["mos_stress"][0],
         "ic_peak_ma": worst["ic_peak"][0] * 1e3,
         "power_mw": power * 1e3,
+        "power_all_on_mw": power_all_on * 1e3,
         "drift_mhz": drift / 1e6,
         "freq_ghz": f_tank / 1e9,
+        "freq_iq_ghz": waveform.frequency(time, tank, *QUADRATURE) / 1e9,
         "freq_off_ghz": waveform.frequency(time, tank, *DIVIDER_OFF) / 1e9,
         "amp_v": amplitude,
         "tail_v": waveform.mean_in(time, rawfile.vector(plot, "v(xdut.tail)"), *DIVIDER_ON),
         "icc_off_ua": waveform.mean_in(time, supply, *EN_LOW) * 1e6,
         "iddo_off_ua": waveform.mean_in(time, supply_out, *EN_LOW) * 1e6,
     }
-    values |= core_figures(plot, *FINAL)
+    values |= core_figures(plot, SETTLED)
     places = {name: worst[name][1] for name in worst}
     return values, places

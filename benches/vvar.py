@@ -42,12 +42,13 @@ IREF     0        iref  100u
 VENIN    en_in    0  pwl(0 {vdd*en_level} %(enable)s {vdd*en_level} %(edge)s {vdd})
 XBEN     en       en_in     vdrive 0  sg13g2_buf_1
 XBDIV    diven    vdrive    vdrive 0  sg13g2_buf_1
+XBIQ     iqen     0         vdrive 0  sg13g2_buf_1
 XBT0     itrim0   0         vdrive 0  sg13g2_buf_1
 XBT1     itrim1   0         vdrive 0  sg13g2_buf_1
 XBT2     itrim2   vdrive    vdrive 0  sg13g2_buf_1
 VTUNE    vtune_src 0  0.75
 RLOOP    vtune_src vtune  1k
-XBIAS    iref en diven itrim0 itrim1 itrim2 tail vb vvar vcomp nbuf ncas ndivin ndiv vcc vddo 0  bias
+XBIAS    iref en diven iqen itrim0 itrim1 itrim2 tail vb vvar vcomp nbuf npair ncas ndivin ndiv niqin niq vcc vddo 0  bias
 XCORE    vcc vcc tail vb 0  vco_core
 XVAR     vcc vcc vtune vvar vcomp vcc 0  varactor
 """

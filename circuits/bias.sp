@@ -2,8 +2,8 @@
 * bias.sp   Reference mirrors, core tail, VB, VVAR and rails
 * ------------------------------------------------------------------------------
 
-.subckt bias IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NCAS NDIVIN NDIV
-+ VCC VDDO VSS
+.subckt bias IREF EN DIVEN IQEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NPAIR NCAS
++ NDIVIN NDIV NIQIN NIQ VCC VDDO VSS
 
 * ------------------------------------------------------------------------------
 * Control logic
@@ -15,6 +15,8 @@ xrenin    EN            en_slow       VSS  rppd  w=0.5u   l=38.6u              $
 xcenin    en_slow       VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
 xrdvin    DIVEN         diven_slow    VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
 xcdvin    diven_slow    VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
+xriqin    IQEN          iqen_slow     VSS  rppd  w=0.5u   l=38.6u              $ 20 kOhm
+xciqin    iqen_slow     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF
 
 * enable inverters
 xmen1p    enable_bar    en_slow       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
@@ -30,12 +32,32 @@ xmdv2n    divider_mid   diven_slow    VSS           VSS  sg13_lv_nmos  w=2u     
 xmdv3p    divider_on    divider_off   VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmdv3n    divider_on    divider_off   VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 
+* quadrature enable from EN and IQEN
+xmiq1p    iq_off        enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmiq2p    iq_off        iqen_slow     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmiq1n    iq_off        enable_int    iq_mid        VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmiq2n    iq_mid        iqen_slow     VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmiq3p    iq_on         iq_off        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmiq3n    iq_on         iq_off        VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
+* buffer pair enable, EN high and IQEN low
+xmpr1p    pair_mid      iqen_slow     VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
+xmpr2p    pair_on       enable_bar    pair_mid      VCC  sg13_lv_pmos  w=4u     l=0.13u
+xmpr1n    pair_on       iqen_slow     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmpr2n    pair_on       enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmpr3p    pair_off      pair_on       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpr3n    pair_off      pair_on       VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+
 * The control nets fan out to many gates whose drains swing. These caps hold
 * each net within a few millivolts of its rail while a neighbour switches.
 xcenb     enable_bar    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
 xceni     enable_int    VSS           cap_cmim  w=18u   l=18u                  $ 0.5 pF, edges of about 1 ns
 xcdvoff   divider_off   VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 xcdvon    divider_on    VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xciqoff   iq_off        VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xciqon    iq_on         VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcproff   pair_off      VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
+xcpron    pair_on       VSS           cap_cmim  w=8u    l=8u                   $ 0.1 pF
 
 * trim inverters
 xmt0ap    trim_bar0     ITRIM0        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
@@ -192,7 +214,7 @@ xccf      VCOMP         VSS           cap_cmim  w=73u   l=73u                  $
 xmcpre    VCOMP         enable_int    VCC           VCC  sg13_lv_pmos  w=1u     l=0.13u
 
 * ------------------------------------------------------------------------------
-* Rails for the buffer and the divider
+* Rails for the buffer, the divider and the quadrature outputs
 * ------------------------------------------------------------------------------
 
 * The rail clamps let go about 2 ns after EN rises. Released at once, the
@@ -204,15 +226,29 @@ xrhold    enable_bar    rail_hold     VSS  rppd  w=0.5u   l=38.6u              $
 xchold    rail_hold     VSS           cap_cmim  w=6u    l=6u                   $ 54 fF, 2 ns with xrhold and the clamp gates
 xrdhold   divider_off   divider_hold  VSS  rppd  w=0.5u   l=38.6u
 xcdhold   divider_hold  VSS           cap_cmim  w=7.5u  l=7.5u                 $ 85 fF, one clamp gate on this line
+xrphold   pair_off      pair_hold     VSS  rppd  w=0.5u   l=38.6u
+xcphold   pair_hold     VSS           cap_cmim  w=7.5u  l=7.5u                 $ 85 fF
+xriqhold  iq_off        iq_hold       VSS  rppd  w=0.5u   l=38.6u
+xciqhold  iq_hold       VSS           cap_cmim  w=7.5u  l=7.5u                 $ 85 fF
 
-* NBUF, 2 units
-xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, up to 40 units
+* NBUF, 1 unit, the buffer's follower sinks
+xmnbuf    NBUF          master_gate   VCC           VCC  sg13_lv_pmos  w=50u    l=0.5u  ng=5   $ 0.5 mA, 8 units
 xqnbuf1   NBUF          NBUF          nbuf_e1       VSS  npn13G2  Nx=1
-xqnbuf2   NBUF          NBUF          nbuf_e2       VSS  npn13G2  Nx=1
 xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
-xrnbuf2   nbuf_e2       VSS           VSS  rppd  w=4u     l=1.27u
 xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u              $ half the kick of 10 um
 xcnbuf    NBUF          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF, holds off the master gate kick after the clamp lets go
+
+* NPAIR, 2 units, the buffer's pair tail, gated by EN and IQEN low
+xmnpair   NPAIR         gate_pair     VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, 21 units
+xmgpn     master_gate   pair_on       gate_pair     VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmgpp     master_gate   pair_off      gate_pair     VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmgpoff   gate_pair     pair_on       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xqnpair1  NPAIR         NPAIR         npair_e1      VSS  npn13G2  Nx=1
+xqnpair2  NPAIR         NPAIR         npair_e2      VSS  npn13G2  Nx=1
+xrnpair1  npair_e1      VSS           VSS  rppd  w=4u     l=1.27u              $ 100 Ohm unit
+xrnpair2  npair_e2      VSS           VSS  rppd  w=4u     l=1.27u
+xmnpairoff NPAIR        pair_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
+xcnpair   NPAIR         VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 * NCAS stays at VCC in every mode, so the cascodes on it hold their emitters
 * below VCC even with every current off.
@@ -237,5 +273,28 @@ xrndiv1   ndiv_e1       VSS           VSS  rppd  w=4u     l=1.27u
 xrndiv2   ndiv_e2       VSS           VSS  rppd  w=4u     l=1.27u
 xmndivoff NDIV          divider_hold  VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
 xcndiv    NDIV          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
+
+* NIQIN, 2 units, the quadrature followers on the tank
+xmniqin   NIQIN         master_gate   VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, 12 units
+xqniqin1  NIQIN         NIQIN         niqin_e1      VSS  npn13G2  Nx=1
+xqniqin2  NIQIN         NIQIN         niqin_e2      VSS  npn13G2  Nx=1
+xrniqin1  niqin_e1      VSS           VSS  rppd  w=4u     l=1.27u
+xrniqin2  niqin_e2      VSS           VSS  rppd  w=4u     l=1.27u
+xmniqinoff NIQIN        rail_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
+xcniqin   NIQIN         VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
+
+* NIQ, 3 units, both quadrature drivers, gated by EN and IQEN
+xmniq     NIQ           gate_iq       VCC           VCC  sg13_lv_pmos  w=150u   l=0.5u  ng=15  $ 1.5 mA, 44 units
+xmgqn     master_gate   iq_on         gate_iq       VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmgqp     master_gate   iq_off        gate_iq       VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmgqoff   gate_iq       iq_on         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xqniq1    NIQ           NIQ           niq_e1        VSS  npn13G2  Nx=1
+xqniq2    NIQ           NIQ           niq_e2        VSS  npn13G2  Nx=1
+xqniq3    NIQ           NIQ           niq_e3        VSS  npn13G2  Nx=1
+xrniq1    niq_e1        VSS           VSS  rppd  w=4u     l=1.27u
+xrniq2    niq_e2        VSS           VSS  rppd  w=4u     l=1.27u
+xrniq3    niq_e3        VSS           VSS  rppd  w=4u     l=1.27u
+xmniqoff  NIQ           iq_hold       VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u
+xcniq     NIQ           VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF
 
 .ends bias

@@ -2,7 +2,10 @@
 * buffer.sp   AC-coupled followers into a cascoded 100 Ohm CML driver
 * ------------------------------------------------------------------------------
 
-.subckt buffer TP TN OUTP OUTN NBUF NCAS VDDO VSS
+.subckt buffer TP TN OUTP OUTN NBUF NPAIR NCAS VDDO VSS
+
+* NBUF biases the follower sinks whenever EN is high and NPAIR the pair's
+* tail only while IQEN is low, so the tank sees the followers in both modes.
 
 * ------------------------------------------------------------------------------
 * Input followers
@@ -60,19 +63,19 @@ xqkp      OUTP          cascode_base  collect_p     VSS  npn13G2  Nx=14        $
 xqkn      OUTN          cascode_base  collect_n     VSS  npn13G2  Nx=14
 
 * The base current drop lowers the cascode base most when hot, where the
-* cascode has the least Vce. No current flows here with NBUF off.
+* cascode has the least Vce. No current flows here with NPAIR off.
 xrkb      VDDO          cascode_base  VSS  rppd  w=0.5u   l=7.5u               $ 4 kOhm
 xckb      cascode_base  VDDO          cap_cmim  w=26u   l=26u                  $ 1 pF
 
 * tail, 21 units
-xqt1      pair_tail     NBUF          tail_e1       VSS  npn13G2  Nx=7         $ 10.5 mA in all, -2 dBm with cascode Vbc below 0.5 V
-xqt2      pair_tail     NBUF          tail_e2       VSS  npn13G2  Nx=7
-xqt3      pair_tail     NBUF          tail_e3       VSS  npn13G2  Nx=7
+xqt1      pair_tail     NPAIR         tail_e1       VSS  npn13G2  Nx=7         $ 10.5 mA in all, -2 dBm with cascode Vbc below 0.5 V
+xqt2      pair_tail     NPAIR         tail_e2       VSS  npn13G2  Nx=7
+xqt3      pair_tail     NPAIR         tail_e3       VSS  npn13G2  Nx=7
 xrt1      tail_e1       VSS           VSS  rppd  w=20u    l=0.79u              $ 14.3 Ohm, unit 100 Ohm / 7
 xrt2      tail_e2       VSS           VSS  rppd  w=20u    l=0.79u
 xrt3      tail_e3       VSS           VSS  rppd  w=20u    l=0.79u
 
-* The snubber holds the tail node down while NBUF rises through the tail
+* The snubber holds the tail node down while NPAIR rises through the tail
 * Cbc. Its resistor keeps the 2f0 current of the tail node out of the cap,
 * where pair mismatch would turn it into second harmonic.
 xrpt      pair_tail     snubber       VSS  rppd  w=2u     l=3.6u               $ 500 Ohm

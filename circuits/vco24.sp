@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt vco24 VCC VDDO VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 ITRIM0 ITRIM1 ITRIM2
-+ DIVEN OUTP OUTN DIVP DIVN
++ DIVEN OUTP OUTN DIVP DIVN IQEN OUTIP OUTIN OUTQP OUTQN
 
 * tank and core, stacked: inductor, varactor (flipped, caps towards the core),
 * core, band array. Each wire is the run that the capacitance-only extraction
@@ -23,12 +23,19 @@ XBANK   BANKP   BANKN   BAND0 BAND1 BAND2 BAND3 EN G0 G1 G2 G3 S0 S1 S2 S3 VCC V
 XARRAY  BANKP   BANKN   G0 G1 G2 G3 S0 S1 S2 S3 VSS     band_array
 
 * bias
-XBIAS   IREF EN DIVEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NCAS NDIVIN NDIV VCC VDDO VSS  bias
+XBIAS   IREF EN DIVEN IQEN ITRIM0 ITRIM1 ITRIM2 TAIL VB VVAR VCOMP NBUF NPAIR NCAS NDIVIN NDIV
++       NIQIN NIQ VCC VDDO VSS  bias
 
 * output buffer and test divider
-XBUF    TP      TN      OUTP    OUTN    NBUF    NCAS    VDDO    VSS   buffer
+XBUF    TP      TN      OUTP    OUTN    NBUF    NPAIR   NCAS    VDDO    VSS   buffer
 XDIVIN  TP      TN      CLOCKP  CLOCKN  NDIVIN  VCC     VDDO    VSS   div_in
 XDIV    CLOCKP  CLOCKN  DIVP    DIVN    NDIV    VCC     VDDO    VSS   div16
+
+* quadrature outputs
+XIQIN   TP      TN      IQINP   IQINN   NIQIN   VCC     VDDO    VSS   iq_in
+XIQPPF  IQINP   IQINN   IP      IN      QP      QN      VSS           iq_ppf
+XIQOUTI IP      IN      OUTIP   OUTIN   NIQ     VCC     VDDO    VSS   iq_out
+XIQOUTQ QP      QN      OUTQP   OUTQN   NIQ     VCC     VDDO    VSS   iq_out
 
 * wire loads between blocks, estimates
 XWTP    TP      VSS     cparasitic  c=6f
@@ -43,4 +50,15 @@ XWNBUF  NBUF    VSS     cparasitic  c=20f
 XWNCAS  NCAS    VSS     cparasitic  c=10f
 XWNDI   NDIVIN  VSS     cparasitic  c=20f
 XWNDIV  NDIV    VSS     cparasitic  c=40f
+XWITP   TP      VSS     cparasitic  c=3f
+XWITN   TN      VSS     cparasitic  c=3f
+XWIQP   IQINP   VSS     cparasitic  c=6f
+XWIQN   IQINN   VSS     cparasitic  c=6f
+XWIP    IP      VSS     cparasitic  c=4f
+XWIN    IN      VSS     cparasitic  c=4f
+XWQP    QP      VSS     cparasitic  c=4f
+XWQN    QN      VSS     cparasitic  c=4f
+XWNPAIR NPAIR   VSS     cparasitic  c=20f
+XWNIQIN NIQIN   VSS     cparasitic  c=20f
+XWNIQ   NIQ     VSS     cparasitic  c=40f
 .ends vco24
