@@ -4,8 +4,8 @@
 # -----------------------------------------------------------------------------
 """Runs the whole-circuit transient and prints the osc figures (benches/osc_post.py).
 
-EN rises at 1 ns, IQEN rises at 18 ns, DIVEN falls at 24 ns and IQEN falls
-again at 30 ns, so that the stress figures cover every state of DIVEN and
+EN rises at 1 ns, IQEN rises at 18 ns, DIVEN falls at 26 ns and IQEN falls
+again at 32 ns, so that the stress figures cover every state of DIVEN and
 IQEN. The core must start from seeded tank noise, never from an imbalance;
 the noise's size comes from a .noise run at the enabled operating point, in a
 run of its own because KLU has no noise analysis.
@@ -21,10 +21,10 @@ from meas import report  # noqa: E402
 
 F_NOISE = 24.125e9
 NOISE_STEP_S = 10e-12
-TIMELINE = ".param en_time=1n diven_stop=24n"
-STOP_NS = 36
+TIMELINE = ".param en_time=1n diven_stop=26n"
+STOP_NS = 38
 # The fixture's IQEN source gives one edge, so the run sets its own two.
-IQEN_EDGES_NS = (18, 30)
+IQEN_EDGES_NS = (18, 32)
 SAVES = ["save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(outp) v(outn) v(en) v(diven) v(iqen)",
          "save v(outip) v(outin) v(outqp) v(outqn)",
          "save v(xdut.tail) i(vcc) i(vddo)",

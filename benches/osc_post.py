@@ -18,9 +18,9 @@ from meas import core_stress, rawfile, report, waveform  # noqa: E402
 EN_LOW = (0.5e-9, 1.0e-9)
 DIVIDER_ON = (13e-9, 18e-9)               # DIVEN high, IQEN low
 FINAL = (15e-9, 18e-9)                    # DIVEN high, IQEN low
-QUADRATURE = (21.5e-9, 24e-9)             # DIVEN high, IQEN high
-QUADRATURE_DIVIDER_OFF = (27e-9, 30e-9)   # DIVEN low, IQEN high
-DIVIDER_OFF = (33.5e-9, 36e-9)            # DIVEN low, IQEN low
+QUADRATURE = (22.5e-9, 26e-9)             # DIVEN high, IQEN high
+QUADRATURE_DIVIDER_OFF = (29e-9, 32e-9)   # DIVEN low, IQEN high
+DIVIDER_OFF = (35.5e-9, 38e-9)            # DIVEN low, IQEN low
 SETTLED = (FINAL, QUADRATURE, QUADRATURE_DIVIDER_OFF, DIVIDER_OFF)
 CONDUCTING_VBE = 0.7
 

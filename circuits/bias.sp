@@ -40,13 +40,17 @@ xmiq2n    iq_mid        iqen_slow     VSS           VSS  sg13_lv_nmos  w=2u     
 xmiq3p    iq_on         iq_off        VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xmiq3n    iq_on         iq_off        VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 
-* buffer pair enable, EN high and IQEN low
-xmpr1p    pair_mid      iqen_slow     VCC           VCC  sg13_lv_pmos  w=4u     l=0.13u
-xmpr2p    pair_on       enable_bar    pair_mid      VCC  sg13_lv_pmos  w=4u     l=0.13u
-xmpr1n    pair_on       iqen_slow     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-xmpr2n    pair_on       enable_bar    VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
-xmpr3p    pair_off      pair_on       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
-xmpr3n    pair_off      pair_on       VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+* Buffer pair enable, EN high and IQEN low. It is a NAND on enable_int, as
+* the divider's is, because pair_on rising with enable_bar, before the master
+* gate had left VCC, kicked gate_pair 8.5 mV above VCC.
+xmib1p    iqen_bar      iqen_slow     VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmib1n    iqen_bar      iqen_slow     VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
+xmpr1p    pair_off      enable_int    VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpr2p    pair_off      iqen_bar      VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpr1n    pair_off      enable_int    pair_mid      VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmpr2n    pair_mid      iqen_bar      VSS           VSS  sg13_lv_nmos  w=2u     l=0.13u
+xmpr3p    pair_on       pair_off      VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmpr3n    pair_on       pair_off      VSS           VSS  sg13_lv_nmos  w=1u     l=0.13u
 
 * The control nets fan out to many gates whose drains swing. These caps hold
 * each net within a few millivolts of its rail while a neighbour switches.
@@ -238,10 +242,12 @@ xrnbuf1   nbuf_e1       VSS           VSS  rppd  w=4u     l=1.27u              $
 xmnbufoff NBUF          rail_hold     VSS           VSS  sg13_lv_nmos  w=20u    l=0.13u              $ half the kick of 10 um
 xcnbuf    NBUF          VSS           cap_cmim  w=17u   l=17u                  $ 0.43 pF, holds off the master gate kick after the clamp lets go
 
-* NPAIR, 2 units, the buffer's pair tail, gated by EN and IQEN low
+* NPAIR, 2 units, the buffer's pair tail, gated by EN and IQEN low. The
+* switches are wider than the divider's, so that the mirror gate settles within
+* about 1 ns of an IQEN edge.
 xmnpair   NPAIR         gate_pair     VCC           VCC  sg13_lv_pmos  w=100u   l=0.5u  ng=10  $ 1 mA, 21 units
-xmgpn     master_gate   pair_on       gate_pair     VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmgpp     master_gate   pair_off      gate_pair     VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmgpn     master_gate   pair_on       gate_pair     VSS  sg13_lv_nmos  w=8u     l=0.13u
+xmgpp     master_gate   pair_off      gate_pair     VCC  sg13_lv_pmos  w=8u     l=0.13u
 xmgpoff   gate_pair     pair_on       VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xqnpair1  NPAIR         NPAIR         npair_e1      VSS  npn13G2  Nx=1
 xqnpair2  NPAIR         NPAIR         npair_e2      VSS  npn13G2  Nx=1
@@ -285,8 +291,8 @@ xcniqin   NIQIN         VSS           cap_cmim  w=17u   l=17u                  $
 
 * NIQ, 3 units, both quadrature drivers, gated by EN and IQEN
 xmniq     NIQ           gate_iq       VCC           VCC  sg13_lv_pmos  w=150u   l=0.5u  ng=15  $ 1.5 mA, 44 units
-xmgqn     master_gate   iq_on         gate_iq       VSS  sg13_lv_nmos  w=2u     l=0.13u
-xmgqp     master_gate   iq_off        gate_iq       VCC  sg13_lv_pmos  w=2u     l=0.13u
+xmgqn     master_gate   iq_on         gate_iq       VSS  sg13_lv_nmos  w=8u     l=0.13u
+xmgqp     master_gate   iq_off        gate_iq       VCC  sg13_lv_pmos  w=8u     l=0.13u
 xmgqoff   gate_iq       iq_on         VCC           VCC  sg13_lv_pmos  w=2u     l=0.13u
 xqniq1    NIQ           NIQ           niq_e1        VSS  npn13G2  Nx=1
 xqniq2    NIQ           NIQ           niq_e2        VSS  npn13G2  Nx=1

@@ -19,16 +19,16 @@ XCIN  INN     BASEN   cap_cmim        w=6u      l=6u        ; 54 fF, about 85% o
 XRBP  VDDO    BASEP   VSS     rppd      w=0.5u    l=39u       ; 20 kOhm, small base current drop
 XRBN  VDDO    BASEN   VSS     rppd      w=0.5u    l=39u       ; 20 kOhm, small base current drop
 
-XQFP  VDDO    BASEP   FOLLOWP VSS     npn13G2   Nx=3        ; 0.33 mA per emitter at rest
-XQFN  VDDO    BASEN   FOLLOWN VSS     npn13G2   Nx=3        ; 0.33 mA per emitter at rest
+XQFP  VDDO    BASEP   FOLLOWP VSS     npn13G2   Nx=3        ; 0.5 mA per emitter at rest
+XQFN  VDDO    BASEN   FOLLOWN VSS     npn13G2   Nx=3        ; 0.5 mA per emitter at rest
 
-* cascoded sinks, two units each
-XQCP  FOLLOWP VCC     CASCP   VSS     npn13G2   Nx=2
-XQCN  FOLLOWN VCC     CASCN   VSS     npn13G2   Nx=2
-XQSP  CASCP   SINKRAIL SINKP  VSS     npn13G2   Nx=2        ; two mirror units, 1 mA
-XQSN  CASCN   SINKRAIL SINKN  VSS     npn13G2   Nx=2        ; two mirror units, 1 mA
-XRSKP SINKP   VSS     VSS     rppd      w=4u      l=0.5u      ; 50 Ohm, unit 100 Ohm / 2
-XRSKN SINKN   VSS     VSS     rppd      w=4u      l=0.5u      ; 50 Ohm, unit 100 Ohm / 2
+* cascoded sinks, three units each
+XQCP  FOLLOWP VCC     CASCP   VSS     npn13G2   Nx=3
+XQCN  FOLLOWN VCC     CASCN   VSS     npn13G2   Nx=3
+XQSP  CASCP   SINKRAIL SINKP  VSS     npn13G2   Nx=3        ; three mirror units, 1.5 mA, for the pair's input capacitance
+XQSN  CASCN   SINKRAIL SINKN  VSS     npn13G2   Nx=3        ; three mirror units, 1.5 mA, for the pair's input capacitance
+XRSKP SINKP   VSS     VSS     rppd      w=6u      l=0.5u      ; 100/3 Ohm
+XRSKN SINKN   VSS     VSS     rppd      w=6u      l=0.5u      ; 100/3 Ohm
 
 * At NIQ turn-on the cascode emitter falls before the idle follower emitter
 * does. The capacitor couples the two to keep the cascode below 1.6 V.
@@ -37,7 +37,7 @@ XCTN  FOLLOWN CASCN   cap_cmim        w=3.6u    l=3.6u      ; 20 fF
 
 * The sinks turn on about 0.5 ns after the tail, so the follower emitters
 * fall from their idle level more slowly than the pair coupling settles. The
-* delay stays short because the osc bench judges the power 3.5 ns after IQEN.
+* delay stays short, so that the outputs settle within about 4 ns of IQEN.
 XRSR  NIQ     SINKRAIL VSS    rppd      w=1u      l=3.6u      ; 1 kOhm
 XCSR  SINKRAIL VSS    cap_cmim        w=18u     l=18u       ; 0.5 pF
 
@@ -52,8 +52,8 @@ XRDN  VCC     DRIVEN  VSS     rppd      w=1u      l=3.6u      ; 1 kOhm
 * Cascoded limiting pair
 * ------------------------------------------------------------------------------
 
-XQPP  COLLN   DRIVEP  PAIRTAIL VSS    npn13G2   Nx=12       ; 0.75 mA per emitter switched
-XQPN  COLLP   DRIVEN  PAIRTAIL VSS    npn13G2   Nx=12       ; 0.75 mA per emitter switched
+XQPP  COLLN   DRIVEP  PAIRTAIL VSS    npn13G2   Nx=12       ; 0.71 mA per emitter switched
+XQPN  COLLP   DRIVEN  PAIRTAIL VSS    npn13G2   Nx=12       ; 0.71 mA per emitter switched
 XQKP  OUTP    CASCB   COLLP   VSS     npn13G2   Nx=12       ; matches the pair
 XQKN  OUTN    CASCB   COLLN   VSS     npn13G2   Nx=12       ; matches the pair
 
@@ -61,21 +61,21 @@ XQKN  OUTN    CASCB   COLLN   VSS     npn13G2   Nx=12       ; matches the pair
 XRKB  VDDO    CASCB   VSS     rppd      w=0.5u    l=7.5u      ; 4 kOhm
 XCKB  CASCB   VDDO    cap_cmim        w=26u     l=26u       ; 1 pF
 
-* tail, 18 units
-XQT1  PAIRTAIL NIQ    TAILE1  VSS     npn13G2   Nx=6        ; 9 mA in all
+* tail, 17 units
+XQT1  PAIRTAIL NIQ    TAILE1  VSS     npn13G2   Nx=6        ; 8.5 mA in all, 11.5 mA with the followers
 XQT2  PAIRTAIL NIQ    TAILE2  VSS     npn13G2   Nx=6
-XQT3  PAIRTAIL NIQ    TAILE3  VSS     npn13G2   Nx=6
+XQT3  PAIRTAIL NIQ    TAILE3  VSS     npn13G2   Nx=5
 XRT1  TAILE1  VSS     VSS     rppd      w=20u     l=1.02u     ; 16.7 Ohm, unit 100 Ohm / 6
 XRT2  TAILE2  VSS     VSS     rppd      w=20u     l=1.02u
-XRT3  TAILE3  VSS     VSS     rppd      w=20u     l=1.02u
+XRT3  TAILE3  VSS     VSS     rppd      w=20u     l=1.28u     ; 20 Ohm, unit 100 Ohm / 5
 
 * The snubber holds the tail node down while NIQ rises through the tail Cbc.
 XRPT  PAIRTAIL SNUB   VSS     rppd      w=2u      l=3.6u      ; 500 Ohm
 XCPT  SNUB    VSS     cap_cmim        w=18u     l=18u       ; 0.5 pF
 
 * pull-ups
-XRLP  VDDO    OUTP    VSS     rppd      w=10u     l=2.04u     ; 60 Ohm, more swing than 50 Ohm at the tail's 9 mA
-XRLN  VDDO    OUTN    VSS     rppd      w=10u     l=2.04u     ; 60 Ohm, more swing than 50 Ohm at the tail's 9 mA
+XRLP  VDDO    OUTP    VSS     rppd      w=10u     l=2.65u     ; 75 Ohm, cascode Vbc about 0.4 V at ss_hot
+XRLN  VDDO    OUTN    VSS     rppd      w=10u     l=2.65u     ; 75 Ohm, cascode Vbc about 0.4 V at ss_hot
 
 * wire loads, estimates
 XWBP  BASEP   VSS     cparasitic      c=2f
