@@ -42,7 +42,7 @@ bench, which is the self-checking testbench around the model.
 -------
 
 Table 1 lists the pins of the ``vco24`` subcircuit in the order of ``circuits/vco24.sp``.
-Control inputs take CMOS levels of the VCC domain. EN and DIVEN enter the bias block through
+Control inputs take CMOS levels of the VCC domain. EN, DIVEN and IQEN enter the bias block through
 20 kOhm and 54 fF, which slows their edges to about 1 ns.
 
 *Table 1. Pins*
@@ -51,7 +51,7 @@ Control inputs take CMOS levels of the VCC domain. EN and DIVEN enter the bias b
 Pin               Direction  Domain  Function
 ================  =========  ======  ==============================================================
 VCC               supply     VCC     Core, tank centre tap, varactor well, band bank, bias, and the clock bias of div_in and div16
-VDDO              supply     VDDO    Buffer, divider input followers and div16
+VDDO              supply     VDDO    Buffer, divider input followers, div16 and the quadrature chain
 VSS               ground             Common ground
 IREF              input      analog  100 uA reference current sunk by the macro, steered to VSS while EN is low
 EN                input      VCC     Macro on when high. When low, every current is off and VVAR and VCOMP are held at VCC
@@ -61,6 +61,9 @@ ITRIM0 to ITRIM2  input      VCC     Core tail current in binary slices, set wit
 DIVEN             input      VCC     Divide-by-16 on when high, with EN high. The divider's input followers stay biased whenever EN is high
 OUTP, OUTN        output     VDDO    Buffered tank output into 100 Ohm differential
 DIVP, DIVN        output     VDDO    Tank frequency divided by 16, into 100 Ohm differential
+IQEN              input      VCC     Quadrature outputs on when high, with EN high. OUTP and OUTN then stop and their followers stay biased
+OUTIP, OUTIN      output     VDDO    In-phase output into 100 Ohm differential
+OUTQP, OUTQN      output     VDDO    Quadrature output, lagging OUTIP by 90 degrees, into 100 Ohm differential
 ================  =========  ======  ==============================================================
 
 3 Operating conditions

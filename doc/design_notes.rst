@@ -492,3 +492,28 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        run, tune, pnoise and model at ff_cold then took 14.3, 14.1 and 13.2 minutes and
        steps 6.3. The benches are listed tune, pnoise, model and osc first, so that the
        longest start first.
+   * - iq_in showed +2.4 kOhm a side and 10.6 fF at the tank (AC of iq_in, iq_ppf and iq_out
+       at tt, in a deck of their own).
+     - The 200 Ohm series base resistor cancelled more than the follower's negative input
+       resistance.
+     - The resistor is 67 Ohm. The tank then sees 9.9 fF and +238 kOhm at tt, and 8.6 to
+       11.4 fF with 27 kOhm or more, of either sign, at the rppd and MIM corners.
+   * - With the first cut of iq_ppf (100 Ohm and 72 fF at its inputs) each follower drove
+       about 25 Ohm, and its input capacitance left 49% of the tank swing at the base for
+       10.2 fF of tank load, with 20 fF of coupling (the same AC deck, tt).
+     - The filter's low input impedance raises the follower's input capacitance, which the
+       coupling capacitor divides against.
+     - The filter runs at twice the impedance with the same poles (200 Ohm and 36 fF, then
+       400 Ohm and 15 fF). With 24 fF of coupling the base then gets 60% of the swing at
+       the same 10.2 fF.
+   * - osc at tt read mos_stress -8.6 mV at the NPAIR mirror PMOS, its gate 8.5 mV above VCC
+       at 4.2 ns.
+     - pair_on came from a NOR on enable_bar and rose before the master gate left VCC, so
+       the switches kicked gate_pair while it sat at VCC.
+     - pair_off is a NAND on enable_int and an inverted IQEN, as the divider's enable is.
+   * - osc at tt read power_all_on_mw 75.5 mW, below power_mw, with the I/Q outputs at
+       -42 dBm from 21.5 to 24 ns.
+     - The 2 um switches took about 5 ns to bring the 150 um NIQ mirror gate to the master
+       gate after IQEN, so the drivers were still off in the window.
+     - The NIQ and NPAIR gate switches are 8 um, and the IQEN-high window starts 4.5 ns
+       after the edge.

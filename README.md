@@ -26,7 +26,9 @@ swing at the low codes near its value at the centre code.
              |   band_array 15 units and 20 dummies   band_bank  drivers, BAND[3:0] |
              |   buffer     TP, TN -Cc-> followers -> cascoded pair -> OUTP/OUTN ------+
              |   div_in     TP, TN -Cc-> followers -> div16 (4 CML T flip-flops) ------+-> DIVP/DIVN
- IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN), VB, VVAR, VCOMP, NBUF, NCAS, NDIVIN, NDIV (DIVEN)
+             |   iq_in      TP, TN -Cc-> followers -> iq_ppf (two RC stages) -> iq_out I, Q ---> OUTIP/OUTIN, OUTQP/OUTQN
+ IREF 100 uA -> bias  tail mirror (ITRIM[2:0], EN), VB, VVAR, VCOMP, NBUF, NPAIR, NCAS, NDIVIN, NDIV (DIVEN),
+                      NIQIN, NIQ (IQEN)
 ```
 
 The core, the varactor and the band's unit array are drawn by `layout/draw_core.py` and
