@@ -5,7 +5,7 @@ PYTHON  ?= python3
 KLAYOUT ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 CONFIG  := signoff/vco24.toml
 CORNER  ?= tt
-DRAWN   := vco_core varactor band_array
+DRAWN   := vco_core varactor band_array iq_ppf
 RUN     ?= build/signoff/vco24
 ONLY    ?=
 
@@ -21,6 +21,7 @@ probes: layout
 # ---- Drawn cells; the kit's PCells compile into build/, never into the kit
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/draw_core.py
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/draw_ppf.py
 
 layout-png: layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/plot_layout.py $(DRAWN)

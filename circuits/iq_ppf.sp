@@ -8,6 +8,8 @@
 * from INP and phases 2 and 3 from INN. Phase 3 lags phase 0, so it is QP.
 * The poles sit about 10% either side of 24.125 GHz, wide enough for the
 * +24% to -20% spread of rppd with MIM and for the whole band.
+* layout/draw_ppf.py draws the ring from the device lines below, sizes and net
+* names alike, and stops on any other wiring.
 .subckt iq_ppf INP INN IP IN QP QN VSS
 
 * ------------------------------------------------------------------------------
@@ -35,10 +37,4 @@ XC20  MID3    IP      cap_cmim        w=4.4u    l=4.4u      $ 30 fF, RC for 26.5
 XC21  MID0    QN      cap_cmim        w=4.4u    l=4.4u
 XC22  MID1    IN      cap_cmim        w=4.4u    l=4.4u
 XC23  MID2    QP      cap_cmim        w=4.4u    l=4.4u
-
-* wire loads, estimates
-XWM0  MID0    VSS     cparasitic      c=2f
-XWM1  MID1    VSS     cparasitic      c=2f
-XWM2  MID2    VSS     cparasitic      c=2f
-XWM3  MID3    VSS     cparasitic      c=2f
 .ends iq_ppf

@@ -492,3 +492,10 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        run, tune, pnoise and model at ff_cold then took 14.3, 14.1 and 13.2 minutes and
        steps 6.3. The benches are listed tune, pnoise, model and osc first, so that the
        longest start first.
+   * - The first signoff run of signoff/iq_ppf.toml ended with an error on the phase_error
+       row before any simulation.
+     - signoff refuses a row whose corners set a supply that its deck never uses, and the
+       filter bench feeds no supply, since the filter and its follower stand-ins are
+       passive.
+     - The row states in its reason that the corners act on the filter through the rppd
+       and MIM spread and the temperature alone.

@@ -32,6 +32,10 @@ swing at the low codes near its value at the centre code.
 The core, the varactor and the band's unit array are drawn by `layout/draw_core.py` and
 stacked as inductor, varactor, core and array. The tank wires are the runs of that stack
 that the capacitance-only extraction leaves without inductance, at 0.5 pH/um a side.
+The polyphase filter of the quadrature outputs (iq_ppf) is drawn by `layout/draw_ppf.py`,
+which takes every size and net name from `circuits/iq_ppf.sp`. Each phase is the same
+drawing turned by a quarter, so the four resistors and four capacitors of each stage share
+one centroid.
 
 ## 2 Results
 
@@ -129,7 +133,7 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 | Command | What it does |
 |---|---|
-| `make all` | draws the core, varactor and band array, extracts them and writes the probe list |
+| `make all` | draws the core, varactor, band array and polyphase filter, extracts them and writes the probe list |
 | `make sim` | simulates the whole circuit at tt (the osc bench) and prints its figures |
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 | `make sweep-n` | the recorded sweep of the divider ratio n (`doc/sweep_n.rst`) |
@@ -171,7 +175,7 @@ model and the trim task.
 | `circuits/` | one subcircuit a file, and the top level `vco24.sp` |
 | `benches/` | ngspice decks and the scripts that read their results |
 | `meas/` | measurement code: raw files, crossings, harmonics, resonance, searches, phase noise |
-| `layout/` | the script that draws the core, varactor and band array, and their pictures |
+| `layout/` | the scripts that draw the core, varactor, band array and polyphase filter, and their pictures |
 | `model/` | the real-number SystemVerilog model, the tester's trim task and their benches |
 | `sweeps/` | the n sweep, the crossing corners and the recorded runs |
 | `signoff/` | sign-off configurations (vco24 and one for each drawn cell), locked limits and the pending list |
