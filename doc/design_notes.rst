@@ -499,3 +499,16 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        passive.
      - The row states in its reason that the corners act on the filter through the rppd
        and MIM spread and the temperature alone.
+   * - With the filter at twice the impedance, DRC of iq_ppf found TV2.c at the eight
+       top-plate landings.
+     - The landings were placed from the MIM edge, but the cmim PCell centres its TopVia1
+       array and insets its TopMetal1 by that margin, 0.56 um at 4.9 um, so the TopVia2
+       sat 0.40 um inside the plate.
+     - layout/draw_ppf.py places each landing inside the TopMetal1 that the PCell drew and
+       stops when a plate is too small for it.
+   * - The phase-error row with both iq_out drivers as the load failed in signoff run of
+       signoff/iq_ppf.toml although it met 3 degrees.
+     - signoff holds a row whose bench holds an undrawn cell to the schematic, and iq_out
+       has no layout yet.
+     - The binding row loads the filter with 10 fF stand-ins. The row with the drivers is
+       a stretch row until iq_out is drawn.

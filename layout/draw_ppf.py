@@ -179,17 +179,22 @@ def draw_iq_ppf():
 
     # radial plan along the axis of phase 0
     inner = tm1_half + TM1_SPACE + MARGIN                      # stage 1 MIMs off the axes
-    node_a = max(2 * tm2_half + TM2_SPACE + MARGIN, inner + landing)
+    first_plate = plate_window(devices, 1, landing)
+    node_a = max(2 * tm2_half + TM2_SPACE + MARGIN, inner + first_plate[0])
     first_outer = inner + first_cap + MIM_PLATE                # stage 1 plates' outer edge
     heads = {k: resistor(devices[f"XR1{k}"][1], devices[f"XR1{k}"][2]) for k in range(PHASES)}
     first_length = max(outer.center().x - near.center().x for _, _, near, outer in heads.values())
     node_m = max(node_a + 2 * tm2_half + TM2_SPACE + MARGIN, node_a + first_length + HEAD_GAP)
     second = {k: resistor(devices[f"XR2{k}"][1], devices[f"XR2{k}"][2]) for k in range(PHASES)}
     second_length = max(outer.center().x - near.center().x for _, _, near, outer in second.values())
-    node_o = max(first_outer + M5_SPACE + STRAP / 2, node_m + second_length + HEAD_GAP)
-    second_inner = first_outer + M5_SPACE + MIM_PLATE          # stage 2 MIMs below the stage 1 plates
-    run_m = node_o + second_cap / 2 + (second_inner - node_o) / 2
-    reach = max(node_o, second_inner) + second_cap + MIM_PLATE
+    node_o = max(first_outer + M5_SPACE + MIM_PLATE, node_m + second_length + HEAD_GAP)
+
+    # stage 2 MIMs as far below the axis as node O lies out along it, so that
+    # M lands on the diagonal
+    second_inner = node_o
+    second_plate = plate_window(devices, 2, landing)
+    run_m = node_o + (second_plate[0] + second_plate[1]) / 2
+    reach = node_o + second_cap + MIM_PLATE
     check_landings(devices, inner, node_a, node_o, second_inner, run_m, landing)
     ring = reach + RING_GAP
     edge = ring + RING + 0.5
@@ -210,14 +215,29 @@ def draw_iq_ppf():
     return top
 
 
-def check_landings(devices, inner, node_a, node_o, second_inner, run_m, landing):
-    """Each top plate's TopVia2 must lie inside its MIM with the TopMetal1 around it."""
+def plate_window(devices, stage, landing):
+    """Offsets from any edge of a MIM at which a TopVia2 sits inside every top plate of a stage."""
+    low, high = 0.0, float("inf")
     for k in range(PHASES):
-        for name, left, low, x, y in ((f"XC1{k}", inner, inner, node_a, node_a),
+        w, l = devices[f"XC{stage}{k}"][1:]
+        plate = core.extent(core.pcell("cmim", w=w, l=l), "TopMetal1")[0]
+        inset = max(plate.left, plate.bottom, w - plate.right, l - plate.top)
+        low = max(low, inset + landing)
+        high = min(high, min(w, l) - inset - landing)
+    return low, high
+
+
+def check_landings(devices, inner, node_a, node_o, second_inner, run_m, landing):
+    """Each top plate's TopVia2 must lie inside its TopMetal1 by the enclosure rule."""
+    for k in range(PHASES):
+        for name, left, top, x, y in ((f"XC1{k}", inner, inner, node_a, node_a),
                                       (f"XC2{k}", node_o, second_inner, run_m, run_m)):
             w, l = devices[name][1:]
-            if not (left + landing <= x <= left + w - landing and low + landing <= y <= low + l - landing):
-                raise SystemExit(f"draw_ppf: {name} ({w} x {l} um) is too small for its TopVia2 at {x:.2f}, {y:.2f}")
+            plate = core.extent(core.pcell("cmim", w=w, l=l), "TopMetal1")[0]
+            across, down = x - left, l - (y - top)
+            if not (plate.left + landing - 1e-6 <= across <= plate.right - landing + 1e-6
+                    and plate.bottom + landing - 1e-6 <= down <= plate.top - landing + 1e-6):
+                raise SystemExit(f"draw_ppf: {name} ({w} x {l} um) is too small for its TopVia2 at {x:.2f}, {-y:.2f}")
 
 
 def draw_phase(quarter, devices, k, first, second, node_a, node_m, node_o,
