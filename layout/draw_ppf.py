@@ -27,6 +27,8 @@ HEAD_GAP  = 0.5                  # Metal1 between the heads of the two resistors
 
 # ---- Wires (um)
 STRAP     = 0.6                  # Metal5 straps to the bottom plates
+FEED      = 1.0                  # Metal3 input feeds
+FEED_GAP  = 0.8
 STUB      = 1.0                  # Metal5 output stubs
 RING      = 1.0                  # substrate ring width
 RING_GAP  = 1.5                  # plates to the ring
@@ -208,8 +210,16 @@ def draw_iq_ppf():
         # input joins on phases 1 and 3, down to the capacitor clockwise
         if k % 2:
             quarter.rect("TopMetal2", node_a - tm2_half, -node_a - tm2_half, node_a + tm2_half, 0.0)
-        if k % 2 == 0:
-            quarter.label("TopMetal2", nets["input"][k], node_a, 0.0)
+
+    # Input feeds to the west edge, a pair on Metal3 under the filter from the
+    # nodes A of phases 1 and 2. The lines run side by side past the same plates
+    # and straps, so that a differential input couples little into them.
+    upper, lower = node_a, node_a - FEED - FEED_GAP
+    core.rect(top, "Metal3", -edge, upper - FEED / 2, FEED / 2, upper + FEED / 2)
+    core.rect(top, "Metal3", -node_a - FEED / 2, 0.0, -node_a + FEED / 2, lower + FEED / 2)
+    core.rect(top, "Metal3", -edge, lower - FEED / 2, -node_a + FEED / 2, lower + FEED / 2)
+    core.label(top, "Metal3", nets["input"][1], -edge + FEED / 2, upper)
+    core.label(top, "Metal3", nets["input"][2], -edge + FEED / 2, lower)
 
     core.substrate_ring(top, -ring - RING, -ring - RING, ring + RING, ring + RING, width=RING)
     return top

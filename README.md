@@ -35,7 +35,8 @@ that the capacitance-only extraction leaves without inductance, at 0.5 pH/um a s
 The polyphase filter of the quadrature outputs (iq_ppf) is drawn by `layout/draw_ppf.py`,
 which takes every size and net name from `circuits/iq_ppf.sp`. Each phase is the same
 drawing turned by a quarter, so the four resistors and four capacitors of each stage share
-one centroid.
+one centroid. INP and INN enter at the west edge as a pair on Metal3, and each output leaves
+on Metal5 at the edge of its own phase (IP east, QN north, IN west, QP south).
 
 ## 2 Results
 
