@@ -9,7 +9,8 @@ transient frequency, taken again at each code that a transient lands on, then th
 tuning voltage by transient frequency within 5 MHz. Every transient has IQEN high
 and saves the four outputs, and the last one, at the placed point, gives the I/Q
 figures (meas.iq). The IQEN pull is the tank resonance at the placed point with
-IQEN low and high (AC), in local band steps at that point.
+IQEN low and high (AC), in local band steps, the mean of the resonance steps to the
+neighbouring codes at 0.75 V.
 """
 
 import concurrent.futures
@@ -19,7 +20,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import ngspice, tank  # noqa: E402
-from benches.tank import CENTRE_V, CODES, GRID, RANGE_V, TARGET  # noqa: E402
+from benches.tank import CENTRE_V, CODES, RANGE_V, TARGET  # noqa: E402
 from meas import iq, rawfile, report, search, spectrum, waveform  # noqa: E402
 
 TOLERANCE = 5e6
@@ -29,6 +30,11 @@ VOLTAGE_STEPS = 5
 STOP_NS = 2.0
 WINDOW_NS = (1.0, 2.0)
 LOAD_OHM = 100.0
+# The resonances of every code at every corner lie inside 20 to 27 GHz, where a third of
+# the tank bench's sweep keeps its 0.2 GHz grid; each AC sweep of the whole circuit
+# with the iq chain takes about 14 s at tt.
+SWEEP = "ac lin 36 20e9 27e9"
+SLOPE_V = (0.7, 0.8)
 IQ_ON = ("iqen_start", 1), ("iqen_end", 1)
 IQ_ON_DECK = ".param iqen_start=1 iqen_end=1"
 OUTPUTS = ("outip", "outin", "outqp", "outqn")
@@ -58,8 +64,9 @@ def transient(code, vtune, name, currents=None):
 
 
 def place():
-    """(code, vtune, tank frequency, plot of the placed run, transient count)."""
-    found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes", (IQ_ON_DECK,))
+    """(code, vtune, tank frequency, plot of the placed run, transient count, local band
+    step in Hz)."""
+    found = tank.resonances([(code, CENTRE_V) for code in range(CODES)], "codes", (IQ_ON_DECK,), sweep=SWEEP)
     ac = {code: found[code][0] for code in range(CODES)}
     done = {}
 
@@ -81,28 +88,26 @@ def place():
     else:
         raise search.MeasureError(f"the code search did not settle in {REFINEMENTS} transients")
 
-    # tuning voltage, the first step on the AC slope scaled to the large-signal one
+    # Tuning voltage. The first step takes the AC slope across 0.7 to 0.8 V, scaled to the
+    # large-signal one; later steps take secants of the transients.
     scale = done[(code, CENTRE_V)][0] / ac[code]
-    curve = [scale * f0 for f0, *_ in tank.resonances([(code, volts) for volts in GRID], "tuning", (IQ_ON_DECK,))]
-
-    def slope(voltage):
-        return tank.LARGE_SIGNAL_SLOPE * search.slope_at(GRID, curve, voltage)
-
-    vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage), slope, TARGET, CENTRE_V,
-                                                   TOLERANCE, VOLTAGE_STEPS, *RANGE_V)
-    return code, vtune, frequency, done[(code, vtune)][1], len(done)
+    (low, *_), (high, *_) = tank.resonances([(code, volts) for volts in SLOPE_V], "slope", (IQ_ON_DECK,), sweep=SWEEP)
+    slope = tank.LARGE_SIGNAL_SLOPE * scale * search.secant_slope((SLOPE_V[0], low), (SLOPE_V[1], high))
+    vtune, frequency, _ = search.corrected_voltage(lambda voltage: tran(code, voltage), lambda voltage: slope, TARGET,
+                                                   CENTRE_V, TOLERANCE, VOLTAGE_STEPS, *RANGE_V)
+    sides = [ac[one] for one in (code - 1, code + 1) if 0 <= one < CODES]
+    step = abs(sides[0] - sides[-1]) / (2 if len(sides) == 2 else 1)
+    return code, vtune, frequency, done[(code, vtune)][1], len(done), step
 
 
 def pull(code, vtune):
-    """(tank frequency moved by IQEN high in Hz, local band step in Hz) at the placed point (AC)."""
-    neighbours = [one for one in (code - 1, code + 1) if 0 <= one < CODES]
+    """Tank frequency moved by IQEN high at the placed point, in Hz (AC)."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        low = pool.submit(tank.resonances, [(code, vtune)] + [(one, vtune) for one in neighbours], "pull_low")
-        high = pool.submit(tank.resonances, [(code, vtune)], "pull_high", (IQ_ON_DECK,))
-        (off, *_), *sides = low.result()
+        low = pool.submit(tank.resonances, [(code, vtune)], "pull_low", sweep=SWEEP)
+        high = pool.submit(tank.resonances, [(code, vtune)], "pull_high", (IQ_ON_DECK,), sweep=SWEEP)
+        (off, *_), = low.result()
         (on, *_), = high.result()
-    step = abs(sides[0][0] - sides[-1][0]) / (2 if len(sides) == 2 else 1)
-    return on - off, step
+    return on - off
 
 
 def outputs(plot):
@@ -114,9 +119,9 @@ def outputs(plot):
 
 
 def figures():
-    code, vtune, frequency, plot, transients = place()
+    code, vtune, frequency, plot, transients, step = place()
     found = outputs(plot)
-    moved, step = pull(code, vtune)
+    moved = pull(code, vtune)
     power_i, power_q = (spectrum.power_dbm(found[name], LOAD_OHM) for name in ("amp_i_v", "amp_q_v"))
     return {"iq_phase_err_deg": abs(found["phase_err_deg"]), "iq_phase_lag_deg": found["lag_deg"],
             "iq_amp_err_db": found["amp_err_db"], "iq_image_rej_db": found["image_rej_db"],

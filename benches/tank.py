@@ -69,11 +69,11 @@ def set_point(band, vtune=None):
     return lines + ([] if vtune is None else [f"alter @vtune[dc] = {vtune:.6f}"])
 
 
-def resonances(points, name, extra=(), temperature=None):
+def resonances(points, name, extra=(), temperature=None, sweep=SWEEP):
     """[(f0, Y at f0, frequency, Y)] for each (band, vtune) point, in one ngspice run."""
     control = ["set filetype=binary", "set appendwrite"]
     for band, vtune in points:
-        control += [*set_point(band, vtune), SWEEP, f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
+        control += [*set_point(band, vtune), sweep, f"write {name}.raw v(xdut.tp) v(xdut.tn)"]
     first = [f"alterparam band={points[0][0]}", f"alterparam vtune={points[0][1]:.6f}",
              f"alterparam itrim={ITRIM_OF_CODE[points[0][0]]}", "reset", "tran 0.5p 0.5p"]
     ngspice.run(name, [PROBE, ".save v(xdut.tp) v(xdut.tn)", *extra, *at_temperature(temperature)], control,
