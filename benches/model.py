@@ -10,8 +10,11 @@ in code, at code 8 (0.75 V) at -40, 27 and 125 C for its change with temperature
 and at code 8 (0.3, 0.5, 0.75, 1.0 and 1.2 V) for the large-signal C-V of the
 varactor, the AC step swept by the tank's swing. The swings of codes 0, 8 and 15
 scale that sweep to the other codes. Start-up, VVAR settling, the DIVEN pull and
-the divider's free-running frequency come from short runs of their own. The
-parameters go to vco24_params.svh in the run folder.
+the divider's free-running frequency come from short runs of their own. The I/Q
+outputs' phase error and amplitudes and the rail currents with IQEN high come from
+a transient at code 8 (0.75 V) with IQEN high as the iq bench runs it, and the IQEN
+pull from the resonance there. The parameters go to vco24_params.svh in the run
+folder.
 
 Judge: a transient at every code at 0.75 V and at code 8 at 0.45 and 0.9 V
 against the model's frequency there, and the tuning slope at the trimmed code
@@ -33,7 +36,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches import divrange, ngspice, tank, vvar  # noqa: E402
+from benches import divrange, iq, ngspice, tank, vvar  # noqa: E402
 from benches.tank import CENTRE_V, CODES, GRID  # noqa: E402
 from meas import model_fit, rawfile, report, resonance, waveform  # noqa: E402
 
@@ -252,6 +255,9 @@ def figures():
         tuned = {voltage: anchor_runs[TUNING_CODE] if voltage == CENTRE_V
                  else transient(TUNING_CODE, voltage, f"tune_{voltage:.2f}") for voltage in FIT_V}
         divider_off = pool.submit(tank.resonances, [(TUNING_CODE, CENTRE_V)], "divider_off", (".param diven_on=0",))
+        iq_currents = {}
+        iq_run = pool.submit(iq.transient, TUNING_CODE, CENTRE_V, "iq_on", iq_currents)
+        iq_resonance = pool.submit(tank.resonances, [(TUNING_CODE, CENTRE_V)], "iq_pull", (iq.IQ_ON_DECK,))
         free = pool.submit(divrange.divider_runs, [(20e9, 0.0)])
         start = pool.submit(bias_start_ns)
         gain = pool.submit(loop_gain)
@@ -265,6 +271,8 @@ def figures():
         away = {name: future.result() for name, future in away_runs.items()}
         tuning = {voltage: future.result()[0] for voltage, future in tuned.items()}
         off = divider_off.result()[0][0]
+        quadrature = iq.outputs(iq_run.result()[1])
+        iq_on = iq_resonance.result()[0][0]
         free_plot = free.result()[0]
         bias_ns = start.result()
         gain = gain.result()
@@ -299,6 +307,7 @@ def figures():
         self_hz = 16 * waveform.frequency(time, divided, *(edge * 1e-9 for edge in divrange.WINDOW_NS))
         on = own["centre_sweep"][0]
         pull = ratio_centre * (on - off)
+        iq_pull = ratio_centre * (iq_on - on)
         offset = -kvco * (vvar_start - vvar_final) * large_signal_slope
 
         values = {"VCC_V": ngspice.supply_vdd(), "L_TANK_H": coil, "T_CORNER_C": corner_temperature}
@@ -315,7 +324,9 @@ def figures():
                    "ICC_MA": currents["icc_ma"],
                    "IDDO_MA": currents["iddo_ma"], "IDDO_DIV_MA": divider_share, "ITRIM_STEP": ITRIM_STEP, "LOOP_GAIN": gain,
                    "T90_NS": bias_ns + grow, "SETTLE_US": settle * 1e6, "VVAR_OFFSET_HZ": offset, "PULL_HZ": pull,
-                   "SELF_HZ": self_hz}
+                   "SELF_HZ": self_hz, "IQ_PHASE_ERR_DEG": quadrature["phase_err_deg"], "IQ_AMP_I_V": quadrature["amp_i_v"],
+                   "IQ_AMP_Q_V": quadrature["amp_q_v"], "IQ_ICC_MA": iq_currents["icc_ma"], "IQ_IDDO_MA": iq_currents["iddo_ma"],
+                   "IQ_PULL_HZ": iq_pull}
         (folder / "vco24_params.svh").write_text(parameter_file(corner, values))
 
         # trim on the model, then the slope transients at the trimmed code
@@ -389,7 +400,9 @@ def figures():
                     **{f"ratio_code{TUNING_CODE}_{name.lower()}": value for name, value in ratio_tuning.items()},
                     "t90_estimate_ns": bias_ns + grow,
                     "bias_start_ns": bias_ns, "settle_us": settle * 1e6, "pull_mhz": pull / 1e6, "self_ghz": self_hz / 1e9,
-                    "loop_gain": gain, "divider_ma": divider_share, "icc_ma": currents["icc_ma"], "iddo_ma": currents["iddo_ma"]}
+                    "loop_gain": gain, "divider_ma": divider_share, "icc_ma": currents["icc_ma"], "iddo_ma": currents["iddo_ma"],
+                    "iq_phase_err_deg": quadrature["phase_err_deg"], "iq_amp_err_db": quadrature["amp_err_db"],
+                    "iq_pull_mhz": iq_pull / 1e6, "iq_iddo_ma": iq_currents["iddo_ma"]}
     figures_out |= {f"f{code}_ghz": transistors[code][0] / 1e9 for code in range(CODES)}
     figures_out |= {f"model_f{code}_ghz": model[code] / 1e9 for code in range(CODES)}
     figures_out |= {f"f_tune_{voltage:.2f}_ghz".replace(".", "p"): hz / 1e9 for voltage, hz in (tuning | checks).items()}

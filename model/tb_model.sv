@@ -11,9 +11,10 @@ module tb_model;
     localparam int  CODES     = 16;
 
     // ---- Pins
-    // the testbench drives them during reset and the table, the tester during the trim
+    // the testbench drives them during reset and the table, the tester during the trim;
+    // IQEN is the testbench's throughout
     logic       tester_owns = 1'b0;
-    logic       bench_en, bench_diven;
+    logic       bench_en, bench_diven, bench_iqen;
     logic [3:0] bench_band;
     logic [2:0] bench_itrim;
     real        bench_vtune = 0.0;
@@ -22,22 +23,24 @@ module tb_model;
     logic [2:0] tester_itrim;
     real        tester_vtune;
 
-    logic       en, diven;
+    logic       en, diven, iqen;
     logic [3:0] band;
     logic [2:0] itrim;
     real        vtune, temperature;
-    real        freq_hz, amp_v, icc_ma, iddo_ma;
+    real        freq_hz, amp_v, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg;
     logic       divp, divn;
 
     assign en    = tester_owns ? tester_en    : bench_en;
     assign diven = tester_owns ? tester_diven : bench_diven;
+    assign iqen  = bench_iqen;
     assign band  = tester_owns ? tester_band  : bench_band;
     assign itrim = tester_owns ? tester_itrim : bench_itrim;
     always @(tester_owns, tester_vtune, bench_vtune) vtune = tester_owns ? tester_vtune : bench_vtune;
 
     vco24_model dut (
-        .en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
-        .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .divp(divp), .divn(divn)
+        .en(en), .diven(diven), .iqen(iqen), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
+        .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .iq_amp_i_v(iq_amp_i_v),
+        .iq_amp_q_v(iq_amp_q_v), .iq_lag_deg(iq_lag_deg), .divp(divp), .divn(divn)
     );
 
     trim_band #(.TARGET_HZ(TARGET_HZ), .GATE_US(GATE_US), .SETTLE_US(SETTLE_US)) tester (
@@ -66,6 +69,14 @@ module tb_model;
         magnitude = (x < 0.0) ? -x : x;
     endfunction
 
+    function automatic string iq_outputs();
+        iq_outputs = $sformatf("iq_amp_i_v=%g iq_amp_q_v=%g iq_lag_deg=%g", iq_amp_i_v, iq_amp_q_v, iq_lag_deg);
+    endfunction
+
+    function automatic bit iq_off();
+        iq_off = iq_amp_i_v == 0.0 && iq_amp_q_v == 0.0 && iq_lag_deg == 0.0;
+    endfunction
+
     function automatic string ghz(input real hz);
         ghz = $sformatf("%.4f GHz", hz * 1.0e-9);
     endfunction
@@ -74,11 +85,12 @@ module tb_model;
     bit watching = 1'b0;
 
     // Test each output apart, because Icarus 13 misreads $isunknown of some concatenations of nets.
-    always @(divp, divn, freq_hz, amp_v, icc_ma, iddo_ma, watching)
+    always @(divp, divn, freq_hz, amp_v, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg, watching)
         if (watching && ((divp !== 1'b0 && divp !== 1'b1) || (divn !== 1'b0 && divn !== 1'b1)
-                         || freq_hz != freq_hz || amp_v != amp_v || icc_ma != icc_ma || iddo_ma != iddo_ma))
-            fail($sformatf("unknown output at %.3f ns: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
-                           $realtime * 1.0e-3, divp, divn, freq_hz, amp_v, icc_ma, iddo_ma));
+                         || freq_hz != freq_hz || amp_v != amp_v || icc_ma != icc_ma || iddo_ma != iddo_ma
+                         || iq_amp_i_v != iq_amp_i_v || iq_amp_q_v != iq_amp_q_v || iq_lag_deg != iq_lag_deg))
+            fail($sformatf("unknown output at %.3f ns: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g %s",
+                           $realtime * 1.0e-3, divp, divn, freq_hz, amp_v, icc_ma, iddo_ma, iq_outputs()));
 
     // ---- DIVP counter
     int edges     = 0;
@@ -103,33 +115,48 @@ module tb_model;
     task automatic reset_test;
         real hz;
 
-        // undriven pins, then EN low
+        // undriven pins, then EN low with DIVEN and IQEN high, which EN holds off
         #1000;
         bench_en    = 1'b0;
         bench_diven = 1'b1;
+        bench_iqen  = 1'b1;
         bench_band  = 4'b0111;
         bench_itrim = 3'd4;
         bench_vtune = 0.75;
         #1 watching = 1'b1;                    // pins reach the model after 1 ps
         repeat (20) begin
             #1000;
-            if (divp !== 1'b0 || divn !== 1'b1 || freq_hz != 0.0 || amp_v != 0.0 || icc_ma != 0.0 || iddo_ma != 0.0)
-                fail($sformatf("EN low: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
-                               divp, divn, freq_hz, amp_v, icc_ma, iddo_ma));
+            if (divp !== 1'b0 || divn !== 1'b1 || freq_hz != 0.0 || amp_v != 0.0 || icc_ma != 0.0 || iddo_ma != 0.0
+                || !iq_off())
+                fail($sformatf("EN low: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g %s",
+                               divp, divn, freq_hz, amp_v, icc_ma, iddo_ma, iq_outputs()));
         end
 
-        // EN high, start-up
+        // EN high with IQEN high, start-up
         bench_en = 1'b1;
         #(T90_NS * 1.0e3 + 1000.0);
-        if (icc_ma != ICC_MA || iddo_ma != IDDO_MA)
-            fail($sformatf("EN high: icc_ma=%g iddo_ma=%g, not %g and %g", icc_ma, iddo_ma, ICC_MA, IDDO_MA));
+        if (icc_ma != IQ_ICC_MA || iddo_ma != IQ_IDDO_MA)
+            fail($sformatf("EN and IQEN high: icc_ma=%g iddo_ma=%g, not %g and %g", icc_ma, iddo_ma, IQ_ICC_MA,
+                           IQ_IDDO_MA));
         if (!dead_expected && !(freq_hz > 0.0 && amp_v > 0.0))
             fail($sformatf("no oscillation %.0f ns after EN: freq_hz=%g amp_v=%g", T90_NS + 1.0, freq_hz, amp_v));
-        if (dead_expected && (freq_hz != 0.0 || amp_v != 0.0))
-            fail($sformatf("the dead tank oscillates: freq_hz=%g amp_v=%g", freq_hz, amp_v));
+        if (!dead_expected && (iq_amp_i_v != IQ_AMP_I_V || iq_amp_q_v != IQ_AMP_Q_V
+                               || iq_lag_deg != 90.0 + IQ_PHASE_ERR_DEG))
+            fail($sformatf("IQEN high: %s, not %g V, %g V and %g degrees", iq_outputs(), IQ_AMP_I_V, IQ_AMP_Q_V,
+                           90.0 + IQ_PHASE_ERR_DEG));
+        if (dead_expected && (freq_hz != 0.0 || amp_v != 0.0 || !iq_off()))
+            fail($sformatf("the dead tank oscillates: freq_hz=%g amp_v=%g %s", freq_hz, amp_v, iq_outputs()));
+
+        // IQEN low: the I/Q outputs off, the rails back to their own currents
+        bench_iqen = 1'b0;
+        #1000;
+        if (icc_ma != ICC_MA || iddo_ma != IDDO_MA)
+            fail($sformatf("EN high, IQEN low: icc_ma=%g iddo_ma=%g, not %g and %g", icc_ma, iddo_ma, ICC_MA, IDDO_MA));
+        if (!iq_off())
+            fail($sformatf("IQEN low: %s", iq_outputs()));
 
         count_divp(hz);
-        $display("reset: EN low then high, DIVP %s after start-up", ghz(hz / 16.0));
+        $display("reset: EN low then high, IQEN high then low, DIVP %s after start-up", ghz(hz / 16.0));
     endtask
 
     // ---- Frequency table

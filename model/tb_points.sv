@@ -9,16 +9,18 @@ module tb_points;
     // ---- Model
     logic       en          = 1'b0;
     logic       diven       = 1'b1;
+    logic       iqen        = 1'b0;
     logic [3:0] band        = 4'd8;
     logic [2:0] itrim       = 3'd4;
     real        vtune       = 0.75;
     real        temperature = T_CORNER_C;
-    real        freq_hz, amp_v, icc_ma, iddo_ma;
+    real        freq_hz, amp_v, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg;
     logic       divp, divn;
 
     vco24_model dut (
-        .en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
-        .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .divp(divp), .divn(divn)
+        .en(en), .diven(diven), .iqen(iqen), .band(band), .itrim(itrim), .vtune(vtune), .temperature(temperature),
+        .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma), .iddo_ma(iddo_ma), .iq_amp_i_v(iq_amp_i_v),
+        .iq_amp_q_v(iq_amp_q_v), .iq_lag_deg(iq_lag_deg), .divp(divp), .divn(divn)
     );
 
     // ---- Points

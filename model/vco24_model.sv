@@ -6,6 +6,7 @@
 module vco24_model (
     input  logic       en,
     input  logic       diven,
+    input  logic       iqen,
     input  logic [3:0] band,
     input  logic [2:0] itrim,
     input  real        vtune,
@@ -14,6 +15,9 @@ module vco24_model (
     output real        amp_v,
     output real        icc_ma,
     output real        iddo_ma,
+    output real        iq_amp_i_v,
+    output real        iq_amp_q_v,
+    output real        iq_lag_deg,
     output logic       divp,
     output logic       divn
 );
@@ -150,11 +154,13 @@ module vco24_model (
     endfunction
 
     // f = ratio / (2 pi sqrt(L C))
-    // DIVEN low subtracts PULL_HZ, because the fit is made with the divider running.
+    // DIVEN low subtracts PULL_HZ, because the fit is made with the divider running,
+    // and IQEN high adds IQ_PULL_HZ, because it is made with the I/Q outputs off.
     function automatic real f_settled(input logic [3:0] code, input logic [2:0] trim, input real v, input real t,
-                                      input logic div_on);
+                                      input logic div_on, input logic iq_on);
         f_settled = ratio(code, t) / (2.0 * PI * $sqrt(L_TANK_H * c_tank(code, trim, v, t)));
         if (!div_on) f_settled = f_settled - PULL_HZ;
+        if (iq_on)   f_settled = f_settled + IQ_PULL_HZ;
     endfunction
 
     // ---- VVAR settling
@@ -192,11 +198,11 @@ module vco24_model (
     integer     wake_tag  = 0;                     // written T90_NS after each start
     logic [1:0] div_mode  = DIV_BAD;
     real        tank_hz   = 0.0;                   // read by the divider
-    bit         warned_en, warned_diven, warned_band, warned_itrim, warned_vtune_nan, warned_temp, warned_vtune_range;
+    bit         warned_en, warned_diven, warned_iqen, warned_band, warned_itrim, warned_vtune_nan, warned_temp, warned_vtune_range;
 
     // Test each signal apart, because Icarus 13 misreads $isunknown of some concatenations of nets.
     function automatic bit inputs_known();
-        inputs_known = !$isunknown(en) && !$isunknown(diven) && !$isunknown(band) && !$isunknown(itrim)
+        inputs_known = !$isunknown(en) && !$isunknown(diven) && !$isunknown(iqen) && !$isunknown(band) && !$isunknown(itrim)
                     && vtune == vtune && temperature == temperature;
     endfunction
 
@@ -226,6 +232,11 @@ module vco24_model (
             if (!warned_diven) $warning("vco24_model: DIVEN is %b; the outputs are unknown", diven);
             warned_diven = 1'b1;
         end else warned_diven = 1'b0;
+
+        if ($isunknown(iqen)) begin
+            if (!warned_iqen) $warning("vco24_model: IQEN is %b; the outputs are unknown", iqen);
+            warned_iqen = 1'b1;
+        end else warned_iqen = 1'b0;
 
         if ($isunknown(band)) begin
             if (!warned_band) $warning("vco24_model: BAND is %b; the outputs are unknown", band);
@@ -258,23 +269,30 @@ module vco24_model (
     task update;
         if (!inputs_known()) begin
             // unknown input, X on DIVP and DIVN, NaN on the real outputs
-            freq_hz  = nan_value;
-            amp_v    = nan_value;
-            icc_ma   = nan_value;
-            iddo_ma  = nan_value;
-            div_mode = DIV_BAD;
+            freq_hz    = nan_value;
+            amp_v      = nan_value;
+            icc_ma     = nan_value;
+            iddo_ma    = nan_value;
+            iq_amp_i_v = nan_value;
+            iq_amp_q_v = nan_value;
+            iq_lag_deg = nan_value;
+            div_mode   = DIV_BAD;
         end else if (!en) begin
-            // powered down
-            freq_hz  = 0.0;
-            amp_v    = 0.0;
-            icc_ma   = 0.0;
-            iddo_ma  = 0.0;
-            div_mode = DIV_OFF;
+            // powered down, DIVEN and IQEN held
+            freq_hz    = 0.0;
+            amp_v      = 0.0;
+            icc_ma     = 0.0;
+            iddo_ma    = 0.0;
+            iq_amp_i_v = 0.0;
+            iq_amp_q_v = 0.0;
+            iq_lag_deg = 0.0;
+            div_mode   = DIV_OFF;
         end else begin
-            // ICC_MA is the fitted value at ITRIM 4 and is not scaled by ITRIM.
-            icc_ma  = ICC_MA;
-            iddo_ma = diven ? IDDO_MA : IDDO_MA - IDDO_DIV_MA;
-            tank_hz = f_settled(band, itrim, vtune_clamped(), temperature, diven) + vvar_offset_hz($realtime - t_en_rise);
+            // ICC_MA and IQ_ICC_MA are fitted at ITRIM 4 and are not scaled by ITRIM.
+            icc_ma  = iqen ? IQ_ICC_MA : ICC_MA;
+            iddo_ma = (iqen ? IQ_IDDO_MA : IDDO_MA) - (diven ? 0.0 : IDDO_DIV_MA);
+            tank_hz = f_settled(band, itrim, vtune_clamped(), temperature, diven, iqen)
+                    + vvar_offset_hz($realtime - t_en_rise);
 
             if (oscillating()) begin
                 freq_hz = tank_hz;
@@ -282,6 +300,17 @@ module vco24_model (
             end else begin
                 freq_hz = 0.0;
                 amp_v   = 0.0;
+            end
+
+            // I/Q outputs: fitted at code 8 and 0.75 V, the drivers limiting
+            if (oscillating() && iqen) begin
+                iq_amp_i_v = IQ_AMP_I_V;
+                iq_amp_q_v = IQ_AMP_Q_V;
+                iq_lag_deg = 90.0 + IQ_PHASE_ERR_DEG;
+            end else begin
+                iq_amp_i_v = 0.0;
+                iq_amp_q_v = 0.0;
+                iq_lag_deg = 0.0;
             end
 
             div_mode = !diven ? DIV_OFF : oscillating() ? DIV_TANK : DIV_SELF;
@@ -312,7 +341,7 @@ module vco24_model (
     endtask
 
     initial #0 inputs_changed();
-    always @(en, diven, band, itrim, vtune, temperature) inputs_changed();
+    always @(en, diven, iqen, band, itrim, vtune, temperature) inputs_changed();
     always @(wake_tag) update();
     always #(TICK_PS) if (settling()) update();
 

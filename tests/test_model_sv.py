@@ -162,14 +162,15 @@ XBAND_BENCH = """
 `timescale 1ps/1fs
 module tb_xband;
     `include "vco24_params.svh"
-    logic       en = 1'b0, diven = 1'b1;
+    logic       en = 1'b0, diven = 1'b1, iqen = 1'b0;
     logic [3:0] band = 4'd7;
     logic [2:0] itrim = 3'd4;
-    real        vtune = 0.75, temperature = T_ROOM_C, freq_hz, amp_v, icc_ma, iddo_ma;
+    real        vtune = 0.75, temperature = T_ROOM_C, freq_hz, amp_v, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg;
     logic       divp, divn;
-    vco24_model dut (.en(en), .diven(diven), .band(band), .itrim(itrim), .vtune(vtune),
+    vco24_model dut (.en(en), .diven(diven), .iqen(iqen), .band(band), .itrim(itrim), .vtune(vtune),
                      .temperature(temperature), .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma),
-                     .iddo_ma(iddo_ma), .divp(divp), .divn(divn));
+                     .iddo_ma(iddo_ma), .iq_amp_i_v(iq_amp_i_v), .iq_amp_q_v(iq_amp_q_v),
+                     .iq_lag_deg(iq_lag_deg), .divp(divp), .divn(divn));
     task show(input string label);
         $display("%s: divp=%b divn=%b freq_hz=%g amp_v=%g icc_ma=%g iddo_ma=%g",
                  label, divp, divn, freq_hz, amp_v, icc_ma, iddo_ma);
@@ -227,6 +228,64 @@ def test_vtune_clamped(tmp_path):
     assert high == pytest.approx(top, rel=1e-7)
     warnings = re.findall(r"^WARNING: .*VTUNE (\S+) V lies outside", output, re.M)
     assert warnings == ["1.800", "-0.200"]
+
+
+
+IQEN_BENCH = """
+`timescale 1ps/1fs
+module tb_iqen;
+    `include "vco24_params.svh"
+    logic       en = 1'b0, diven = 1'b1, iqen = 1'b1;
+    logic [3:0] band = 4'd8;
+    logic [2:0] itrim = 3'd4;
+    real        vtune = 0.75, temperature = T_ROOM_C, freq_hz, amp_v, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg;
+    logic       divp, divn;
+    vco24_model dut (.en(en), .diven(diven), .iqen(iqen), .band(band), .itrim(itrim), .vtune(vtune),
+                     .temperature(temperature), .freq_hz(freq_hz), .amp_v(amp_v), .icc_ma(icc_ma),
+                     .iddo_ma(iddo_ma), .iq_amp_i_v(iq_amp_i_v), .iq_amp_q_v(iq_amp_q_v),
+                     .iq_lag_deg(iq_lag_deg), .divp(divp), .divn(divn));
+    task show(input string label);
+        $display("%s: divp=%b freq_hz=%.12e icc_ma=%g iddo_ma=%g iq_amp_i_v=%g iq_amp_q_v=%g iq_lag_deg=%g",
+                 label, divp, freq_hz, icc_ma, iddo_ma, iq_amp_i_v, iq_amp_q_v, iq_lag_deg);
+    endtask
+    initial begin
+        #1000 show("held");
+        en = 1'b1;
+        #(dut.settle_wait_us() * 1.0e6) show("on");
+        iqen = 1'bx;
+        #1 show("xiqen");
+        iqen = 1'b0;
+        #1 show("off");
+        $finish;
+    end
+endmodule
+"""
+
+
+def words(line):
+    return {word.split("=")[0]: word.split("=")[1] for word in line.split()}
+
+
+# ---- IQEN: held by EN, the fitted I/Q outputs when high, unknown outputs on X
+def test_iqen(tmp_path):
+    bench = tmp_path / "tb_iqen.sv"
+    bench.write_text(IQEN_BENCH)
+    output = run_bench(tmp_path, TT, [bench, MODEL / "vco24_model.sv"], "tb_iqen")
+    values = parameters(TT / "vco24_params.svh")
+    held = words(one(r"^held: (.*)$", output))
+    assert all(float(held[name]) == 0.0 for name in held if name != "divp") and held["divp"] == "0"
+    on, off = words(one(r"^on: (.*)$", output)), words(one(r"^off: (.*)$", output))
+    assert float(on["iq_amp_i_v"]) == pytest.approx(values["IQ_AMP_I_V"], rel=1e-5)
+    assert float(on["iq_amp_q_v"]) == pytest.approx(values["IQ_AMP_Q_V"], rel=1e-5)
+    assert float(on["iq_lag_deg"]) == pytest.approx(90.0 + values["IQ_PHASE_ERR_DEG"], rel=1e-5)
+    assert float(on["iddo_ma"]) == pytest.approx(values["IQ_IDDO_MA"], rel=1e-5)
+    assert float(off["iddo_ma"]) == pytest.approx(values["IDDO_MA"], rel=1e-5)
+    assert float(on["freq_hz"]) - float(off["freq_hz"]) == pytest.approx(values["IQ_PULL_HZ"], rel=1e-3, abs=1.0)
+    assert all(float(off[name]) == 0.0 for name in ("iq_amp_i_v", "iq_amp_q_v", "iq_lag_deg"))
+    unknown = words(one(r"^xiqen: (.*)$", output))
+    assert unknown.pop("divp") == "x"
+    assert all(value.lower() in ("nan", "-nan") for value in unknown.values()), unknown
+    assert len(re.findall(r"^WARNING: .*IQEN is x", output, re.M)) == 1
 
 
 # ---- the curves bench
