@@ -492,3 +492,11 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        run, tune, pnoise and model at ff_cold then took 14.3, 14.1 and 13.2 minutes and
        steps 6.3. The benches are listed tune, pnoise, model and osc first, so that the
        longest start first.
+   * - The first iq bench took 11.6 minutes at tt (``signoff sim signoff/vco24.toml iq
+       --corner tt``, schematic, on the first cut of the iq chain).
+     - Each AC sweep of the whole circuit with the iq chain took about 14 s, and the bench
+       ran the tank bench's 101-point sweep at all 16 codes and at 16 tuning voltages,
+       then at three codes for the band step.
+     - The iq bench sweeps 36 points over 20 to 27 GHz, on the same 0.2 GHz grid, takes its
+       first tuning step from two voltages, and takes the band step from the run of the
+       codes.
