@@ -21,8 +21,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import ngspice  # noqa: E402
 from meas import iq, rawfile, report, waveform  # noqa: E402
 
-# the tank's loaded differential resistance at resonance, steps.r_load_ohm at tt
-R_TANK_OHM = 190.0
+# the tank's loaded differential resistance at resonance: steps.r_load_ohm at tt, code 8,
+# with the iq chain on the tank (signoff sim signoff/vco24.toml steps --corner tt)
+R_TANK_OHM = 184.8
 SWEEP = "ac lin 3 24.0e9 24.25e9"
 CENTRE_HZ = 24.125e9
 OUTPUTS = "v(outip) v(outin) v(outqp) v(outqn)"
