@@ -312,8 +312,9 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - README sections 2 and 4.
      - Partly done. README sections 2 and 4 carry the figures and the wall time of the
        clean-clone run of commit 36ab6b3 (39 min 28 s, over the 30-minute aim) and the
-       paragraph on make sim. A clean-clone run of the faster benches of commit 12c117b on
-       an idle machine has not been made.
+       paragraph on make sim. A clean-clone run of commit 74c195a with the faster benches,
+       on an otherwise idle machine, was still in signoff run of vco24 at 31 minutes, so
+       the wall-time aim stays open in signoff/pending.
    * - R4-5
      - A VVAR temperature slope only slides the C-V step, whose ends are flat, so it can
        not hold f(0.3 V) and f(1.2 V), and band_hold stays near -14 MHz at ss.
