@@ -313,7 +313,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - Partly done. README sections 2 and 4 carry the figures and the wall time of the
        clean-clone run of commit 36ab6b3 (39 min 28 s, over the 30-minute aim) and the
        paragraph on make sim. A clean-clone run of commit 74c195a with the faster benches,
-       on an otherwise idle machine, was still in signoff run of vco24 at 31 minutes, so
+       on an otherwise idle machine, ended green in 40 min 39 s, so
        the wall-time aim stays open in signoff/pending.
    * - R4-5
      - A VVAR temperature slope only slides the C-V step, whose ends are flat, so it can

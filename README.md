@@ -158,7 +158,7 @@ that time finding operating points (tune, pnoise and model 16 to 20 minutes each
 12c117b runs a lost AC run in halves and skips KLU alone for ff devices below 0 C, which took
 tune and pnoise at ff_cold to 11.8 and 11.6 minutes and cv to 1.9 minutes when run by
 themselves beside other jobs. A clean-clone run of commit 74c195a, which holds those benches,
-on an otherwise idle machine was still in `signoff run` of vco24 at 31 minutes, so the aim is
+on an otherwise idle machine ended green in 40 min 39 s, so the aim is
 not met yet. model starts about 12 minutes into that run and takes about 11 at each corner. `signoff run` of vco24 takes most of it, and the
 model bench (16 judge transients, the varactor fit and the slope check) and pnoise (its
 placement by transients) at ff_cold end last. The command benches run ngspice with KLU and
