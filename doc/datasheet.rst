@@ -82,6 +82,9 @@ OUTP, OUTN load          100              Ohm differential
 DIVP, DIVN load          100              Ohm differential
 ===============  ======  =======  ======  =================
 
+VCC is applied before or together with VDDO and removed after or together with it, because
+VDDO alone puts more than 1.6 V across the buffer pair.
+
 Every row is judged at the four corners of table 3. The resistor, MIM and HBT models take the
 corner's own case.
 
@@ -136,6 +139,11 @@ transients. It then sums three terms at 1 MHz offset:
 - the tail term, from the tail noise near 2 f0, which the switching pair mixes down to the
   carrier.
 
+F is the tank noise over the .noise of every element outside the core and the bias block,
+loads included, and not over 4kT/R_p. The Leeson term therefore leaves out the noise that the
+buffer and divider inputs, the band switches and the varactor add beyond the thermal noise of
+R_p.
+
 Flicker noise of the HBTs and MOS devices is left out. Table 4 gives the terms at each corner
 from the CI run of commit 36ab6b3 (``spec/pnoise/<corner>/command.log``). K VCOMP is the
 slope against VCOMP, from the held transient.
@@ -152,9 +160,12 @@ ss_cold  3     0.689  24.104  0.571      10.81  215.4  9.10   1712     865      
 ff_cold  11    0.667  24.118  0.604      9.88   193.7  9.69   1529     925      -100.2    -100.9    -101.9    -96.2
 =======  ====  =====  ======  =========  =====  =====  =====  =======  =======  ========  ========  ========  ========
 
-The worst sum is -95.2 dBc/Hz at ss_hot, 5.2 dB inside the specification's -90 dBc/Hz and
-0.2 dB inside its stretch goal of -95 dBc/Hz. The FM term now holds VCOMP and the diffusions
-as well as VTUNE. VCOMP's own noise through the segment gives -111.4 to -114.5 dBc/Hz of it.
+ss_hot is placed at code 4, one code above the code that the trim sets there (table 5), where
+table 6a gives about twice the slope.
+
+The worst sum is -95.2 dBc/Hz at ss_hot, 5.2 dB inside the specification's -90 dBc/Hz. The
+stretch goal of -95 dBc/Hz is not shown to be met. The FM term now holds VCOMP and the
+diffusions as well as VTUNE. VCOMP's own noise through the segment gives -111.4 to -114.5 dBc/Hz of it.
 The larger varactor raised the slope at the placed point from about 1.25 GHz/V to 1.5 to
 1.7 GHz/V at tt, ss_cold and ff_cold, and the FM term at tt rose from -102.7 to -99.1 dBc/Hz.
 That costs about 1.1 dB of the sum at tt, which moved from -96.7 dBc/Hz in the run of commit
@@ -212,8 +223,11 @@ ss_cold  3     23.811 to 24.523   23.774 to 24.466   +189.2
 ff_cold  12    23.767 to 24.476   23.840 to 24.539   +159.6
 =======  ====  =================  =================  ===========
 
-The compensation segment holds the range within about 75 MHz over temperature at every corner,
-and the range of about 700 MHz covers the band with 159 MHz or more to spare.
+The compensation segment holds the range within about 75 MHz over temperature at every corner.
+Table 6 keeps VCC at the supply used for the trim. A change of VCC after the trim moves VCOMP,
+which is VCC less a Vbe, and takes part of the margin. That case is not in the table. The band
+ends carry the 0.15% offset of section 10, so the margin at the lower band edge is about 36 MHz
+smaller than listed.
 
 The tuning is steep near 0.75 V and flat towards both ends, because the PMOS varactors are
 biased below VCC and their C-V step cannot be spread over 0.3 to 1.2 V. Table 6a gives the
@@ -361,6 +375,9 @@ ss_hot   0.252      3        0.049   1.08, 1.45, 1.12    1.0212 to 1.0141  8.62 
 ss_cold  0.232      3        0.213   1.18, 1.56, 1.17    1.0386 to 1.0286  7.27      3.39
 ff_cold  0.221      12       0.437   1.22, 1.68, 1.23    1.0432 to 1.0344  4.59      4.74
 =======  =========  =======  ======  ==================  ================  ========  =========
+
+The error is taken against the transients of section 10, so the model shares their 0.15%
+offset against a converged time step.
 
 The varactor term of the model is the AC C-V step, a tanh of the AC width, averaged over one
 cycle of the tank's swing, each phase weighted as the fundamental of the charge weighs it. Its
@@ -535,9 +552,9 @@ The following parts of the behaviour are not simulated or not met.
   transient frequency of sections 4 to 8 carries that offset.
 
 Table 10 gives the row that stays open in ``signoff/pending``, with its figures from the CI run
-of commit 36ab6b3. band_hold is met with 159 MHz or more to spare (table 6), and model_slope
-with 4.8% at the worst (table 8c). The three recorded attempts on mos_stress are in
-``doc/attempts/mos_stress.rst``.
+of commit 36ab6b3. band_hold is met with 159 MHz or more to spare at the supply of the trim
+(table 6), and model_slope with 4.8% at the worst (table 8c). The three recorded attempts on
+mos_stress are in ``doc/attempts/mos_stress.rst``.
 
 *Table 10. Open rows*
 

@@ -52,7 +52,7 @@ of commit 36ab6b3, which ended SIGNOFF OPEN with mos_stress open.
 | band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.824 (tt sample 5) |
 | band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.328 (tt sample 2) |
 | phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate |
-| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate |
+| phase_noise_stretch | pnoise.pn_dbc | -95 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate; not shown to be met, section 5 of the datasheet |
 | startup | osc.t90_ns | 20 ns max | 11.9 ns (ss_hot) |
 | vce_peak | osc.vce_peak_v | 1.6 V max | 1.484 V (tt) |
 | output_power | out.pout_dbm | -6 dBm min | -4.49 dBm (ss_hot) |
@@ -69,7 +69,7 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.301 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 3 (ss_hot, ss_cold and ff_cold) |
 | bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.68% (ff_cold), with ITRIM changing between codes |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | 159.6 MHz (ff_cold) |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 159.6 MHz (ff_cold), at the supply of the trim |
 | vvar_settling | vvar.settle_us | 100 us max | 71.2 us (ss_hot), VVAR and VCOMP together |
 | divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
 | divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
