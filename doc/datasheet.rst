@@ -165,8 +165,8 @@ table 6a gives about twice the slope.
 
 The worst sum is -95.2 dBc/Hz at ss_hot, 5.2 dB inside the specification's -90 dBc/Hz. The
 stretch goal of -95 dBc/Hz is not shown to be met. The FM term now holds VCOMP and the
-diffusions as well as VTUNE. VCOMP's own noise through the segment gives -111.4 to -114.5 dBc/Hz of it.
-The larger varactor raised the slope at the placed point from about 1.25 GHz/V to 1.5 to
+diffusions as well as VTUNE. VCOMP's own noise through the segment gives -111.4 to -114.5 dBc/Hz
+of it. The larger varactor raised the slope at the placed point from about 1.25 GHz/V to 1.5 to
 1.7 GHz/V at tt, ss_cold and ff_cold, and the FM term at tt rose from -102.7 to -99.1 dBc/Hz.
 That costs about 1.1 dB of the sum at tt, which moved from -96.7 dBc/Hz in the run of commit
 b85a127 (AC placement, VTUNE alone in the FM term) to -95.6 dBc/Hz.
