@@ -18,9 +18,12 @@ probes: layout
 	signoff extract $(CONFIG) $(DRAWN)
 	$(PYTHON) benches/probes.py --deck benches/fixture.inc --save build/probes/osc_save.inc
 
-# ---- Drawn cells; the kit's PCells compile into build/, never into the kit
+# ---- Drawn cells; the kit's PCells compile into build/, never into the kit.
+# Then every via cut must lie inside both its metals, which the kit deck's
+# enclosure rules don't catch for a cut wholly outside one of them.
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/draw_core.py
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/check_cuts.py $(DRAWN:%=build/gds/%.gds)
 
 layout-png: layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT) layout/plot_layout.py $(DRAWN)

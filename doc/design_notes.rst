@@ -497,3 +497,12 @@ the fix that was made. The runs are schematic runs at tt unless a corner is name
        first. A run of several points now goes on in halves where it loses the point
        (tank.resonances, benches/steps.py), and a run with nodesets to fall back on
        skips KLU alone for ff devices below 0 C.
+   * - In band_array, two TopVia2 cuts on the TN bar, at (32, 117.8) and (96, 117.8) um,
+       had no TopMetal2 above them, against the kit's rule that a TopVia2 lies wholly
+       inside TopMetal2 (TV2.d). The kit's KLayout deck, which signoff runs, passed them.
+     - Each TN column drew a TopVia2 at the TN bar, but only the TN feed column has
+       TopMetal2 there. The deck takes TV2.d as an enclosure check, which flags a cut
+       that crosses the metal's edge but not one wholly outside it.
+     - The bar rises to TopMetal2 under the TN feed alone. ``layout/check_cuts.py`` runs
+       in ``make layout`` and fails where any part of a via cut of a drawn cell lies
+       outside either of its metals.

@@ -299,18 +299,20 @@ def draw_band_array():
     tp_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 1]
     tn_columns = [boundary * UNIT_PITCH for boundary in range(1, columns) if boundary % 2 == 0]
     half = COLUMN_WIDTH / 2
+    tp_feed, tn_feed = FEED * UNIT_PITCH, (FEED + 1) * UNIT_PITCH
+    axis = (tp_feed + tn_feed) / 2
     for x in tp_columns:
         rect(top, "TopMetal2", x - half, low, x + half, tp_bar + 2.0)
     for x in tn_columns:
         rect(top, "TopMetal2", x - half, low, x + half, tp_bar - 2.0)
         rect(top, "TopMetal1", x - half, tp_bar - 3.9, x + half, tn_bar + 2.0)
         cut(top, "TopVia2", x, tp_bar - 2.95, 0.9)
-        cut(top, "TopVia2", x, tn_bar + 1.0, 0.9)
+    # the TN bar rises to TopMetal2 only under the TN feed: a TopVia2 elsewhere
+    # on the bar would have no TopMetal2 above it
+    cut(top, "TopVia2", tn_feed, tn_bar + 1.0, 0.9)
     rect(top, "TopMetal2", tp_columns[0] - half, tp_bar, tp_columns[-1] + half, tp_bar + 2.0)
     rect(top, "TopMetal1", tn_columns[0] - half, tn_bar, tn_columns[-1] + half, tn_bar + 2.0)
 
-    tp_feed, tn_feed = FEED * UNIT_PITCH, (FEED + 1) * UNIT_PITCH
-    axis = (tp_feed + tn_feed) / 2
     rect(top, "TopMetal2", tp_feed - half, tp_bar, tp_feed + half, pad + 2.0)
     rect(top, "TopMetal2", tn_feed - half, tn_bar, tn_feed + half, pad + 2.0)
     rect(top, "TopMetal2", axis - FEED_PAD_X, pad, tp_feed + half, pad + 2.0)

@@ -134,7 +134,7 @@ The commands below do everything on a fresh machine with the tools of section 5.
 
 | Command | What it does |
 |---|---|
-| `make all` | draws the core, varactor and band array, extracts them and writes the probe list |
+| `make all` | draws the core, varactor and band array, checks that each via cut lies inside both its metals, extracts them and writes the probe list |
 | `make sim` | simulates the whole circuit at tt (the osc bench) and prints its figures |
 | `make check` | what CI runs: the measurement tests (`pytest`), then `signoff run` on every configuration in `signoff/` |
 | `make sweep-n` | the recorded sweep of the divider ratio n (`doc/sweep_n.rst`) |
@@ -173,8 +173,9 @@ the specification (`signoff/vco24.limits.toml`, a copy of the locked limits) at 
 ss_hot, ss_cold and ff_cold corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice
 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
-numpy, pytest and matplotlib (`requirements.txt`), and Icarus Verilog (`iverilog`, `vvp`) for the
-model and the trim task.
+numpy, pytest and matplotlib (`requirements.txt`) and KLayout's `klayout` module (the tests of
+`layout/check_cuts.py`), and Icarus Verilog (`iverilog`, `vvp`) for the model and the trim task.
+The layouts are drawn and checked with the Python of `$PYTHON_EXE`, which has the module.
 
 ## 6 Layout of the repository
 
@@ -183,7 +184,7 @@ model and the trim task.
 | `circuits/` | one subcircuit a file, and the top level `vco24.sp` |
 | `benches/` | ngspice decks and the scripts that read their results |
 | `meas/` | measurement code: raw files, crossings, harmonics, resonance, searches, phase noise |
-| `layout/` | the script that draws the core, varactor and band array, and their pictures |
+| `layout/` | the script that draws the core, varactor and band array, the check that every via cut lies inside both its metals, and their pictures |
 | `model/` | the real-number SystemVerilog model, the tester's trim task and their benches |
 | `sweeps/` | the n sweep, the crossing corners and the recorded runs |
 | `signoff/` | sign-off configurations (vco24 and one for each drawn cell), locked limits and the pending list |
