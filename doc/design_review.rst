@@ -281,7 +281,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        next code where 0.3 or 1.2 V falls short, and fails otherwise.
      - pnoise prints freq_ghz and code at every corner; tests/test_search.py (placement on
        curves with a known answer, the next code in both directions, a target out of reach).
-     - Met. pnoise places code 7 at 24.148 GHz (tt), code 4 at 24.144 GHz (ss_hot), code 3 at 24.104 GHz (ss_cold) and code 11 at 24.118 GHz (ff_cold), each within 0.1%, with Kvco of 0.80 to 1.71 GHz/V and -95.2 dBc/Hz at worst (ss_hot), the FM term holding VCOMP and the diffusions.
+     - Met. pnoise places code 7 at 24.111 GHz (tt), code 4 at 24.144 GHz (ss_hot), code 3 at 24.103 GHz (ss_cold) and code 11 at 24.117 GHz (ff_cold), each within 0.1%, with Kvco of 0.84 to 1.71 GHz/V and -95.2 dBc/Hz at worst (ss_hot), the FM term holding VCOMP and the diffusions.
    * - R4-2
      - The model's slope near 0.75 V was 1.84 to 2.05 GHz/V at code 6 (tt) against
        1.24 GHz/V in the transistors, and negative from 0.3 to 0.45 V.
@@ -291,14 +291,14 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        following the amplitude with code, ITRIM and temperature.
      - model prints tuning_err_pct (code 8 at 0.45 and 0.9 V) and slope_err_pct (0.725 to
        0.775 V at the trimmed code); rows model_tuning (0.5%) and model_slope (15%).
-     - Met. tuning_err_pct 0.265% at worst (ss_hot). slope_err_pct 1.90% (tt), 4.81% (ss_hot), 4.30% (ss_cold) and 3.10% (ff_cold). The model bench also trims the model at 27 C and prints its hold margin, 183 to 207 MHz against 160 to 189 MHz in the transistors.
+     - Met. tuning_err_pct 0.265% at worst (ss_hot). slope_err_pct 1.85% (tt), 4.80% (ss_hot), 4.26% (ss_cold) and 3.11% (ff_cold). The model bench also trims the model at 27 C and prints its hold margin, 191 to 215 MHz against 152 to 182 MHz in the transistors.
    * - R4-3
      - The mismatch and crossing records predated four circuit changes, and 23 mismatch
        samples at the outer corners were not judged.
      - serious
      - Both records run again on the circuit, every sample judged.
      - ``make mismatch``, ``make crossings``.
-     - Both run again on 2026-12-23 on the present circuit. Every sample of steps at
+     - Both run again on 2026-12-23 on the circuits as committed then. Every sample of steps at
        ss_hot, out at ss_hot and ff_cold and divrange at ss_cold was judged and met. steps at
        ff_cold lost 17 of 30 samples. The bench now goes on in halves where it loses the
        operating point, and a rerun stopped after 6 samples gave every figure. The
@@ -310,8 +310,8 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - minor
      - README figures from the final clean-clone run, and a paragraph on ``make sim``.
      - README sections 2 and 4.
-     - Partly done. README sections 2 and 4 carry the figures and the wall time of the
-       clean-clone run of commit 36ab6b3 (39 min 28 s, over the 30-minute aim) and the
+     - Partly done. README section 2 carries the figures of the clean-clone run of commit
+       7318fe2, and section 4 its wall time (46 min 47 s, over the 30-minute aim) and the
        paragraph on make sim. A clean-clone run of commit 74c195a with the faster benches,
        on an otherwise idle machine, ended green in 40 min 39 s, so
        the wall-time aim stays open in signoff/pending.
@@ -325,7 +325,7 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
        400 kOhm and 8 pF. The band bank's centring pair is removed.
      - tune prints hold_margin_mhz at every corner (row band_hold); vvar settle_us judges
        VVAR and VCOMP together.
-     - Met. hold_margin_mhz 180.0 (tt, code 7), 189.2 (ss_hot and ss_cold, code 3) and 159.6 MHz (ff_cold, code 12). vvar settle_us 71.2 us at worst (ss_hot). spare_codes 3 at worst, cv 1.107 step at worst, loop_gain 2.07 to 4.74. The diffusion ceiling is not met: VVAR reads 1.259 V at ss_cold, 34 mV above VCC - 0.2 V, and a lower gate reference took tuning_above_centre below 0.7 step (doc/attempts/diffusion_bias.rst); it stays in signoff/pending.
+     - Met. hold_margin_mhz 172.4 (tt, code 7), 182.0 (ss_hot and ss_cold, code 3) and 151.8 MHz (ff_cold, code 12). vvar settle_us 71.2 us at worst (ss_hot). spare_codes 3 at worst, cv 1.107 step at worst, loop_gain 2.07 to 4.74. The diffusion ceiling is not met: VVAR reads 1.259 V at ss_cold, 34 mV above VCC - 0.2 V, and a lower gate reference took tuning_above_centre below 0.7 step (doc/attempts/diffusion_bias.rst); it stays in signoff/pending.
    * - R4-6
      - Taps hung from VVAR can not stagger the C-V upward, and downward they leave 0.35
        step above 0.75 V at ss_hot.
@@ -333,17 +333,17 @@ through it (R4-1 to R4-6). The status column gives the figures of the runs named
      - No linearisation. tune prints the large-signal slope at 0.4, 0.75 and 1.1 V at the
        trimmed code, and no row bounds it.
      - tune slope_0v4_mhz_v, slope_0v75_mhz_v and slope_1v1_mhz_v; cv rows.
-     - Printed. At tt 232, 1540 and 189 MHz/V at 0.4, 0.75 and 1.1 V; over the corners 1540 to 1692 MHz/V at 0.75 V and 73 to 318 MHz/V at the ends (datasheet, table 6a).
+     - Printed. At tt 232, 1541 and 189 MHz/V at 0.4, 0.75 and 1.1 V; over the corners 1541 to 1693 MHz/V at 0.75 V and 73 to 318 MHz/V at the ends (datasheet, table 6a).
 
 4 Runs
 ------
 
 The status column of section 2 comes from ``.ci/run`` in a clean clone with an empty HOME
-(commit b85a127), and that of section 3 from the same in a clean clone of commit 36ab6b3.
+(commit b85a127), and that of section 3 from the same in a clean clone of commit 7318fe2.
 Each runs ``signoff run`` on every configuration: the core, the varactor and the band array
 extracted (capacitance only) and every other block as its schematic, at tt, ss_hot, ss_cold
-and ff_cold, and with mismatch at tt where a row has samples. The drawn cells passed DRC and
-LVS in the same runs.
+and ff_cold, and with mismatch at tt where a row has samples. The drawn cells passed the kit's
+KLayout DRC deck and LVS in the same runs.
 
 The crossing record (doc/crossings.rst, ``make crossings``, run on 2026-12-23 on the circuit
 before the compensation segment) holds every block's shortest bench at the four crossings. Every row is met

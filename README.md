@@ -42,13 +42,13 @@ and the band array are their extracted layouts (capacitance only) and every othe
 its schematic. The model rows come from the model bench, which fits the real-number model to
 those transistors at each corner. signoff's own table labels each row "on the schematic",
 because it takes the figures of command benches as printed. The figures are those of the run
-of commit 36ab6b3, which ended SIGNOFF OPEN with mos_stress open.
+of commit 7318fe2, which ended SIGNOFF OPEN with mos_stress open.
 
 | Row | Figure | Limit | Worst (corner) |
 |---|---|---|---|
 | function_tt | osc.div_ratio | 15.98 to 16.02 | 16.000 (tt) |
-| function | osc.div_ratio | 15.98 to 16.02 | 15.9973 (ss_cold) |
-| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.701 (ss_cold) to 0.789 V (ff_cold) |
+| function | osc.div_ratio | 15.98 to 16.02 | 15.9990 (ss_cold) |
+| band_cover | tune.vtune_v | 0.3 to 1.2 V | 0.697 (ss_cold) to 0.785 V (ff_cold) |
 | band_step_min | steps.ratio_min | 0.5 min, 30 samples | 0.824 (tt sample 5) |
 | band_step_max | steps.ratio_max | 1.6 max, 30 samples | 1.328 (tt sample 2) |
 | phase_noise | pnoise.pn_dbc | -90 dBc/Hz max | -95.2 dBc/Hz (ss_hot), Leeson estimate |
@@ -58,8 +58,8 @@ of commit 36ab6b3, which ended SIGNOFF OPEN with mos_stress open.
 | output_power | out.pout_dbm | -6 dBm min | -4.49 dBm (ss_hot) |
 | hd2_rejection | out.hd2_rej_db | 25 dB min, 20 samples | 33.8 dB (tt sample 14) |
 | power | osc.power_mw | 140 mW max | 82.7 mW (tt) |
-| model_frequency | model.freq_err_pct | 0.5% max | 0.252% (ss_hot), model against transistors |
-| trim_landing | model.trim_err_steps | 0.5 step max | 0.437 step (ff_cold), on the model |
+| model_frequency | model.freq_err_pct | 0.5% max | 0.253% (ss_hot), model against transistors |
+| trim_landing | model.trim_err_steps | 0.5 step max | 0.395 step (ff_cold), on the model |
 
 The project's own rows follow from the design review (`doc/design_review.rst`).
 
@@ -68,8 +68,8 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | tuning_below_centre | cv.tune_low_steps | 0.7 step min | 1.107 (ff_cold) |
 | tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.301 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 3 (ss_hot, ss_cold and ff_cold) |
-| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.68% (ff_cold), with ITRIM changing between codes |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | 159.6 MHz (ff_cold), at the supply of the trim |
+| bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.67% (ff_cold), with ITRIM changing between codes |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 151.8 MHz (ff_cold), at the supply of the trim |
 | vvar_settling | vvar.settle_us | 100 us max | 71.2 us (ss_hot), VVAR and VCOMP together |
 | divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
 | divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
@@ -86,17 +86,19 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | itrim_step_max | itrim.step_max_pct | 10% max | 8.25% (ff_cold) |
 | mos_stress | osc.mos_stress_margin_v | 0 V min | -5.1 mV (ff_cold), open after three attempts |
 | model_tuning | model.tuning_err_pct | 0.5% max | 0.265% (ss_hot), model against transistors |
-| model_slope | model.slope_err_pct | 15% max | 4.81% (ss_hot), model against transistors |
+| model_slope | model.slope_err_pct | 15% max | 4.80% (ss_hot), model against transistors |
 
-At the code trimmed at 27 C, 0.3 to 1.2 V spans 23.793 to 24.508 GHz at -40 C and 23.820 to
-24.515 GHz at 125 C at tt (code 7). tune also prints the large-signal tuning slope at that
-code, which no row bounds: 232, 1540 and 189 MHz/V at 0.4, 0.75 and 1.1 V at tt, and 73 to
-318 MHz/V at 0.4 and 1.1 V and 1540 to 1692 MHz/V at 0.75 V over the corners. The model bench
-trims the model at 27 C and prints the band-hold margin that it predicts: 183 to 207 MHz over
-the corners, against 160 to 189 MHz in the transistors.
+At the code trimmed at 27 C, 0.3 to 1.2 V spans 23.801 to 24.516 GHz at -40 C and 23.828 to
+24.523 GHz at 125 C at tt (code 7). tune also prints the large-signal tuning slope at that
+code, which no row bounds: 232, 1541 and 189 MHz/V at 0.4, 0.75 and 1.1 V at tt, and 73 to
+318 MHz/V at 0.4 and 1.1 V and 1541 to 1693 MHz/V at 0.75 V over the corners. The model bench
+trims the model at 27 C and prints the band-hold margin that it predicts: 191 to 215 MHz over
+the corners, against 152 to 182 MHz in the transistors.
 
-The drawn cells pass DRC and LVS in their own configurations (`signoff/band_array.toml`,
-`signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS in the same run). The
+The drawn cells pass the kit's KLayout DRC deck and LVS in their own configurations
+(`signoff/band_array.toml`, `signoff/varactor.toml` and `signoff/vco_core.toml` SIGNOFF PASS
+in the same run), and `make all` finds every via cut of them inside both its metals
+(`layout/check_cuts.py`), which the deck does not judge for a cut wholly outside a metal. The
 planted faults were caught: the VVAR reference wired to VCC fails tuning_below_centre, a
 bank unit wired to the neighbouring bit fails LVS of the band array, bit 2 built from three
 units fails bank_bit_weight, and the trim's comparison reversed fails its own test. The
@@ -104,7 +106,7 @@ phase-noise figure is a Leeson estimate from .noise at the operating point, the 
 Q and the simulated amplitude, with the FM and tail terms added. Flicker noise is left out.
 
 The mismatch record at the outer corners (`doc/mismatch.rst`) and the crossing record
-(`doc/crossings.rst`) were made on 2026-12-23 on the present circuit. Every crossing row was met but
+(`doc/crossings.rst`) were made on 2026-12-23 on the circuits as committed then. Every crossing row was met but
 core_vbc_margin_osc and mos_stress at the fast, hot, low-supply crossing, and every mismatch
 row at ss_hot and ss_cold and out at ff_cold. steps at ff_cold lost the operating point in 17 of
 30 samples, which were not judged. The steps bench now goes on in halves where it loses the
@@ -158,8 +160,8 @@ that time finding operating points (tune, pnoise and model 16 to 20 minutes each
 12c117b runs a lost AC run in halves and skips KLU alone for ff devices below 0 C, which took
 tune and pnoise at ff_cold to 11.8 and 11.6 minutes and cv to 1.9 minutes when run by
 themselves beside other jobs. A clean-clone run of commit 74c195a, which holds those benches,
-on an otherwise idle machine ended green in 40 min 39 s, so the aim is
-not met yet. model starts about 12 minutes into that run and takes about 11 at each corner. `signoff run` of vco24 takes most of it, and the
+on an otherwise idle machine ended green in 40 min 39 s, and one of commit 7318fe2, run the
+same way, in 46 min 47 s, so the aim is not met yet. model starts about 12 minutes into that run and takes about 11 at each corner. `signoff run` of vco24 takes most of it, and the
 model bench (16 judge transients, the varactor fit and the slope check) and pnoise (its
 placement by transients) at ff_cold end last. The command benches run ngspice with KLU and
 fall back to nodesets and then to Sparse 1.3 where KLU loses the operating point
