@@ -9,21 +9,13 @@
 # a drawn GDS and fails on a missing or unreadable file, or one with no cuts.
 #
 #   check_cuts.py build/gds/band_array.gds [...]   exit 1 on any stray cut
+import pathlib
 import sys
 
 import klayout.db as db
 
-# cut: (layer, metal below, metal above), GDS layer/datatype of IHP SG13G2
-CUTS = {
-    "Via1":    ((19, 0), (8, 0), (10, 0)),
-    "Via2":    ((29, 0), (10, 0), (30, 0)),
-    "Via3":    ((49, 0), (30, 0), (50, 0)),
-    "Via4":    ((66, 0), (50, 0), (67, 0)),
-    "TopVia1": ((125, 0), (67, 0), (126, 0)),
-    "TopVia2": ((133, 0), (126, 0), (134, 0)),
-}
-METAL = {(8, 0): "Metal1", (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4",
-         (67, 0): "Metal5", (126, 0): "TopMetal1", (134, 0): "TopMetal2"}
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from layers import CUTS, LAYER   # noqa: E402
 
 
 class CutError(Exception):
@@ -42,20 +34,20 @@ def stray_cuts(path):
         raise CutError(f"{path}: {len(tops)} top cells, one expected")
     top = tops[0]
 
-    def region(spec):
-        index = layout.find_layer(*spec)
+    def region(name):
+        index = layout.find_layer(*LAYER[name])
         if index is None:
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
     found, judged = [], 0
-    for name, (cut, below, above) in CUTS.items():
-        cuts = region(cut)
+    for name, metals in CUTS.items():
+        cuts = region(name)
         judged += cuts.count()
-        for metal in (below, above):
+        for metal in metals:
             for part in (cuts - region(metal)).each():
                 centre = part.bbox().center()
-                found.append((name, METAL[metal], round(centre.x * layout.dbu, 3),
+                found.append((name, metal, round(centre.x * layout.dbu, 3),
                               round(centre.y * layout.dbu, 3)))
     if judged == 0:
         raise CutError(f"{path}: no via cuts to judge")

@@ -11,6 +11,7 @@ sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
+from layers import LAYER, TEXT   # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gds"
@@ -36,16 +37,6 @@ BANK_PLAN = [
     "21012",
     "33233",
 ]
-
-# ---- Layers
-LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "EmWind": (33, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25),
-        "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 layout = db.Layout()
 layout.dbu = 0.001

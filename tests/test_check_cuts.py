@@ -6,9 +6,7 @@ import pytest
 
 from layout import check_cuts
 from layout.check_cuts import CutError
-
-LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+from layout.layers import LAYER
 
 
 def write(path, shapes, child_shapes=(), child_at=(0.0, 0.0)):
@@ -23,7 +21,7 @@ def write(path, shapes, child_shapes=(), child_at=(0.0, 0.0)):
             cell = layout.create_cell("child")
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(*child_at)))
         for name, x1, y1, x2, y2 in boxes:
-            cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
+            cell.shapes(layout.layer(*LAYER[name])).insert(db.DBox(x1, y1, x2, y2))
     layout.write(str(path))
     return path
 

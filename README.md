@@ -186,7 +186,7 @@ The layouts are drawn and checked with the Python of `$PYTHON_EXE`, which has th
 | `circuits/` | one subcircuit a file, and the top level `vco24.sp` |
 | `benches/` | ngspice decks and the scripts that read their results |
 | `meas/` | measurement code: raw files, crossings, harmonics, resonance, searches, phase noise |
-| `layout/` | the script that draws the core, varactor and band array, the check that every via cut lies inside both its metals, and their pictures |
+| `layout/` | the script that draws the core, varactor and band array, the check that every via cut lies inside both its metals, the layer table that both use, and their pictures |
 | `model/` | the real-number SystemVerilog model, the tester's trim task and their benches |
 | `sweeps/` | the n sweep, the crossing corners and the recorded runs |
 | `signoff/` | sign-off configurations (vco24 and one for each drawn cell), locked limits and the pending list |
