@@ -227,7 +227,9 @@ The compensation segment holds the range within about 75 MHz over temperature at
 Table 6 keeps VCC at the supply used for the trim. A change of VCC after the trim moves VCOMP,
 which is VCC less a Vbe, and takes part of the margin. That case is not in the table. The band
 ends carry the 0.15% offset of section 10, so the margin at the lower band edge is about 36 MHz
-smaller than listed.
+smaller than listed. At ss, 24.125 GHz lies near the midpoint of codes 3 and 4 at 0.75 V, so
+without that offset the trim keeps code 4. Its margin is set by the upper band edge at 125 C,
+is much smaller than the ss rows show, and is not in the table.
 
 The tuning is steep near 0.75 V and flat towards both ends, because the PMOS varactors are
 biased below VCC and their C-V step cannot be spread over 0.3 to 1.2 V. Table 6a gives the
@@ -554,9 +556,10 @@ The following parts of the behaviour are not simulated or not met.
   transient frequency of sections 4 to 8 carries that offset.
 
 Table 10 gives the row that stays open in ``signoff/pending``, with its figures from the CI run
-of commit 7318fe2. band_hold is met with 151 MHz or more to spare at the supply of the trim
-(table 6), and model_slope with 4.8% at the worst (table 8c). The three recorded attempts on
-mos_stress are in ``doc/attempts/mos_stress.rst``.
+of commit 7318fe2. band_hold is met at the supply of the trim (table 6), with 151 MHz or more
+at the codes listed there and much less at ss where the trim keeps code 4 (section 6), and
+model_slope with 4.8% at the worst (table 8c). The three recorded attempts on mos_stress are in
+``doc/attempts/mos_stress.rst``.
 
 *Table 10. Open rows*
 

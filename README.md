@@ -69,7 +69,7 @@ The project's own rows follow from the design review (`doc/design_review.rst`).
 | tuning_above_centre | cv.tune_high_steps | 0.7 step min | 1.301 (ss_hot) |
 | spare_codes | tune.spare_codes | 2 min | 3 (ss_hot, ss_cold and ff_cold) |
 | bank_bit_weight | steps.bit_weight_err_pct | 10% max | 1.67% (ff_cold), with ITRIM changing between codes |
-| band_hold | tune.hold_margin_mhz | 0 MHz min | 151.8 MHz (ff_cold), at the supply of the trim |
+| band_hold | tune.hold_margin_mhz | 0 MHz min | 151.8 MHz (ff_cold), at the supply of the trim; much less at ss where the trim keeps code 4 (datasheet, section 6) |
 | vvar_settling | vvar.settle_us | 100 us max | 71.2 us (ss_hot), VVAR and VCOMP together |
 | divider_pull | vvar.pull_steps | 0.2 step max | 0.007 (ss_hot) |
 | divider_range_low | divrange.ratio_min | 15.98 min | 15.997 (tt) |
